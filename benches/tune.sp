@@ -27,5 +27,6 @@ while k < npts
   wrdata tune_$&k v(vin) v(ph0) i(vring)
   let k = k + 1
 end
+echo "$&npts" > tune_points
 .endc
 .end

@@ -8,21 +8,34 @@ from sesringsizer.design import ROOT, load
 STAGES = 3
 
 
+def shown(design_file):
+    try:
+        return Path(design_file).resolve().relative_to(ROOT)
+    except ValueError:
+        return Path(design_file).name
+
+
 def render(design_file, template="templates/ring3.spice.j2"):
     design = load(design_file)
     devices = {kind: design[kind] | diffusion(design[kind]["w_um"]) for kind in ("nmos", "pmos")}
     stages = [{"index": n, "phase": f"PH{n}", "previous": f"PH{(n - 1) % STAGES}"} for n in range(STAGES)]
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    try:
-        shown = Path(design_file).resolve().relative_to(ROOT)
-    except ValueError:
-        shown = Path(design_file).name
-    return environment.get_template(template).render(name=design["name"], design_file=shown, stages=stages, **devices)
+    return environment.get_template(template).render(name=design["name"], design_file=shown(design_file), stages=stages,
+                                                     **devices)
 
 
-def write(design_file, out):
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(design_file))
-    return out
+def span(design_file):
+    design = load(design_file)
+    return (f"* span of {design['name']}, written by python -m sesringsizer netlist from {shown(design_file)}\n"
+            f".param vin_lo={design['span']['vin_lo']} vin_hi={design['span']['vin_hi']}\n")
+
+
+def write(design_file, out, span_out):
+    written = []
+    for path, text in ((out, render(design_file)), (span_out, span(design_file))):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
+    return written

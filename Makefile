@@ -1,0 +1,37 @@
+VENV ?= .venv
+PYTHON := $(abspath $(VENV))/bin/python
+DESIGN ?= designs/ring3.toml
+CONFIG ?= signoff/ring3.toml
+
+# the post scripts of the benches run as python3, so the environment's comes first
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export MPLBACKEND := Agg
+
+.PHONY: all netlist layout signoff test pytest sweep clean
+
+all: signoff
+
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e .
+	touch $(PYTHON)
+
+netlist: $(PYTHON)
+	$(PYTHON) -m sesringsizer netlist --design $(DESIGN) --out cells/ring3.spice --span-out benches/ring3_span.inc
+
+layout: $(PYTHON)
+	$(PYTHON) layout/ring3.py --design $(DESIGN) --out build/gds/ring3.gds
+
+signoff: netlist layout
+	signoff run $(CONFIG)
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+test: pytest signoff
+
+sweep: netlist layout
+	signoff sim $(CONFIG) tune --at points=31
+
+clean:
+	rm -rf build

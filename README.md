@@ -1,0 +1,32 @@
+# sesringsizer
+
+sesringsizer sizes ring-oscillator VCOs for open-loop VCO ADCs and proves the result on sky130A at a 1.2 V supply. The first block is ring3, three two-device delay cells in a loop. Each cell has an NMOS transconductor (sky130_fd_pr__nfet_01v8_lvt) with its gate on the control input VIN and a PMOS load (sky130_fd_pr__pfet_01v8_lvt) whose gate is driven by the previous phase. The NMOS current sets the falling edge and the difference of the PMOS and NMOS currents sets the rising edge, so the frequency rises with VIN.
+
+| port | direction | function |
+|---|---|---|
+| VIN | input | control voltage on every NMOS gate |
+| PH0, PH1, PH2 | output | ring phases, PHn drives the PMOS gate of cell n+1 |
+| VDDR | supply | ring supply on its own strap |
+| VSS | ground | NMOS sources, substrate and guard ring |
+
+The block is built from source in three steps. The design file designs/ring3.toml holds the sizing (at present the reference sizing of the plan, until the sizing step replaces it). `python -m sesringsizer netlist` renders templates/ring3.spice.j2 into cells/ring3.spice, with drain and source areas taken from the layout rules, and writes the input span to benches/ring3_span.inc. layout/ring3.py draws the block with laygo2 into build/gds/ring3.gds.
+
+The specification is the locked signoff/ring3.limits.toml. The configuration signoff/ring3.toml names the schematic, the layout, the "rc" parasitics and the startup and tune benches, whose post scripts (benches/startup.py, benches/tune.py) measure the waveforms through sesringsizer.measure. Every figure not met yet and every part of the plan not built yet has a row in signoff/pending.
+
+## Setting up
+
+The machine needs ngspice, Magic, netgen, KLayout and the sky130A kit under PDK_ROOT, Python 3.11, and the sign-off command `signoff`, which this project uses as it is installed. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+    make
+    make test
+
+`make` builds the netlist and the layout of the default design and runs the whole sign-off. `make test` runs every test and the whole sign-off. Both first install the pinned Python packages of pyproject.toml into the virtual environment .venv (VENV=folder names another), and CI calls `make test` with a fresh one.
+
+## Other targets
+
+| target | what it does |
+|---|---|
+| make netlist | cells/ring3.spice and benches/ring3_span.inc from the design file |
+| make layout | build/gds/ring3.gds |
+| make pytest | the Python tests alone |
+| make sweep | the tune bench with 31 points instead of the 7 run in CI |
