@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan of ring3 was reviewed before the first block was built, and a second review of the plan added three cases for the later blocks and benches. Each finding is kept here with its fix and with the test or sign-off run that covers it. Where the covering part is not built yet, the finding names that part, and signoff/pending holds a row for it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - The start-up equations (2) to (4) of the reduced-overhead paper describe a latch of two cells, not the start of a three-stage ring. At tt and the reference sizing the printed (4) gives a ratio of 1.80 and the consistent band of (2) and (3) is 2.00 to 2.36, while ngspice puts the self-start boundary near 2.87.
+     - The boundary is found in ngspice by bisection from the rest point with a 1 uA, 20 ps perturbation and confirmed by a supply ramp. The tool's closed form is the top edge of the band, the printed (4) is held between 0.3 and 1.0 times the boundary, and the single-pole gain estimate is printed beside them.
+     - Waits for the start-up study and its boundary test, and the faults kn_kp_swapped and kn_kp_swapped_paper (plan:startup-study).
+   * - R2
+     - high
+     - A sizing floor of 1.3 times the printed (4) is a ratio of 2.34, where a ring stays still even when kicked. A ring between the kicked and the self-start boundary passes the kicked tune bench and fails only the unkicked start-up row. A supply of 1.14 V raises the boundary by about 17 %.
+     - The floor is 1.3 times the self-start boundary at the worst corner and at 1.14 V.
+     - The startup row at tt, ss and ff in the whole signoff run. The floor waits for the sizing step (plan:sizing), and the run at 1.14 V for the crossings run (plan:crossings).
+   * - R3
+     - high
+     - Faults that stop or slow the ring void the bench runs, because a frequency measure that finds no crossing voids the run and a voided run is no catch.
+     - The decks only write waveforms and the post scripts measure. Frequency needs at least 2 whole periods and is 0 below that, the swing is printed for every point, KVCO and deviation are left out when a point is 0, and a script fails only on a missing or unreadable waveform.
+     - tests/test_measure.py (flat, single-period, stopped-point, missing, garbled and empty cases). The faults pmos_below_startup_swing, pmos_below_startup_start and gm_width_third wait for the start-up study.
+   * - R4
+     - medium
+     - A port probed as v(xdut.ph0) does not exist in ngspice, which names a port after the outer net, so every run is voided.
+     - The benches probe the outer nets (v(ph0)).
+     - benches/startup.sp and benches/tune.sp, run on the schematic and the extracted netlist by signoff.
+   * - R5
+     - medium
+     - The steps read each other in a circle, since the fits depend on the lengths and bias of the sizing, and nothing reran the study after a change of the span.
+     - The order is size, characterise, predict, study, test, and `make test` reruns the study and compares it with the committed boundary file within 2 %.
+     - Waits for the characterisation, the start-up study and the sizing (plan:characterise, plan:startup-study, plan:sizing).
+   * - R6
+     - medium
+     - The f0 margin set on the schematic, with no drain areas and no wiring, loses about a quarter after extraction and can fall under the 500 MHz row.
+     - The template writes ad, as, pd and ps from the layout rules, the delay model adds the wiring capacitance, f0 and swing are checked on the extracted netlist before a sizing is frozen, and the PMOS stays at least 2 um wide.
+     - tests/test_netlist.py (drain areas from the layout rules) and the f0 row on the extracted netlist in the whole signoff run. The delay model waits for the sizing step.
+   * - R7
+     - medium
+     - The smallest ratio with no consistent latch solution is ill-defined, because the consistent band is narrow and a scan or a bisection misses it.
+     - The band edges are computed in closed form and reported, and the step fails when the band is empty.
+     - Waits for sesringsizer/startup.py (plan:startup-study).
+   * - R8
+     - medium
+     - Halving a small WP for the start-up fault can go below 0.42 um, where the kit has no model and ngspice stops.
+     - Where half of WP is under 0.42 um, the fault doubles LP instead.
+     - Waits for the fault pmos_below_startup_swing. The design loader already refuses a device under 0.42 um by 0.15 um (tests/test_netlist.py).
+   * - R9
+     - low
+     - The plan put the swing under 0.6 VDD below about 0.72 V of input, which holds at LN = 0.15 um but not at the reference sizing.
+     - The text is corrected, and the low end of the span is found for each sizing.
+     - The swing row at tt, ss and ff in the whole signoff run. The span search waits for the sizing step.
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - case
+     - failing case
+     - rule
+     - covered by
+   * - 1
+     - A whole-period count plus the XOR fraction of the sampled phases does not give the phase advance. An XOR sets one bit for an advance of one state and of five, and the edge count already holds part of the fraction.
+     - The sampled phases are decoded into a state from 0 to 5, the word 6 x count + state is formed at each sample, and the output is the modulo difference of successive words.
+     - doc/quantizer.md. Waits for the quantizer (plan:block:quantizer).
+   * - 2
+     - A ripple counter sampled by an asynchronous clock can be read while its carry ripples, an error of up to 16 periods, and a settled counter can still disagree with the PH0 sampler by one period.
+     - A synchronous counter is captured at two instants half a PH0 period apart, and the sampled state selects the settled copy and its count.
+     - doc/quantizer.md. Waits for the quantizer (plan:block:quantizer).
+   * - 3
+     - The aggressor error measured only at mid input can pass while the span fails, since supply sensitivity grows near vin_hi and the ring crosses 500 MHz and 1 GHz within the span, where the aggressor can pull it.
+     - The aggressor bench runs at both span ends, mid input and inputs just beside ring frequencies of 500 MHz and 1 GHz, divides each error by the local KVCO and reports the greatest.
+     - doc/benches.md. Waits for the aggressor bench (plan:bench:aggressor).

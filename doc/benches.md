@@ -33,3 +33,5 @@ Each has a row in signoff/pending.
 | aggressor | the error must be measured at both span ends, at mid input and at inputs just beside ring frequencies of 500 MHz and 1 GHz (the aggressor's clock and its second harmonic), each divided by the local KVCO, and the greatest error is reported. Near vin_hi the rising edge rests on a small difference of PMOS and NMOS currents, so supply sensitivity grows there, and near those two frequencies the aggressor can pull or lock the ring. |
 | mc | mid input as in tune, 40 fixed-seed mismatch samples |
 | jitter | trnoise current sources at every phase, sized from the .noise output of the cell at its switching point, 200 periods |
+
+The growth of supply sensitivity toward vin_hi was looked at once on the schematic at tt, with the tune bench at 1.14 V and 1.26 V (`signoff sim signoff/ring3.toml tune --corner tt --schematic --at vdd=1.14,1.26`) against the 1.2 V run. The frequency falls with the supply, by 344 MHz/V at mid input and by 488 MHz/V at vin_hi, so the pushing ratio against the local KVCO rises from 0.14 to 0.19. With the 2.9 mV drop that the chain's loads cause in 10 ohm, that is about 0.55 mV at vin_hi, under the 1.0 mV of the specification. Extraction, ss, ff and the frequencies where the aggressor can pull the ring were not run.
