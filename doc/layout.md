@@ -1,0 +1,72 @@
+# ring3 layout
+
+The ring3 layout is drawn by a laygo2 generator (layout/ring3.py) on a laygo2 technology written for sky130A (layout/sky130a.py). It holds the three delay cells of the ring, each an NMOS transconductor under a PMOS load, the n-well with its tap row, the VDDR strap and a p+ guard ring. Every device size is read from the design file when the generator runs, so a changed design file gives a redrawn block. The figures below are for the reference sizing of designs/ring3.toml (WN = 1.26 um, LN = 0.5 um, WP = 6 um, LP = 0.5 um).
+
+## Floorplan
+
+The three cells stand side by side at a pitch of 1.56 um. Each cell has a one-finger sky130_fd_pr__nfet_01v8_lvt in the lower row and a one-finger sky130_fd_pr__pfet_01v8_lvt above it, with source on the left, gate in the middle and drain on the right. All gates are vertical poly with their contact below the diffusion. The source and drain diffusions extend exactly SD_LENGTH of layout/rules.py (0.285 um) beyond the gate, which is the length the netlist template uses for ad, as, pd and ps.
+
+VIN runs on met1 through the NMOS gate contacts. The NMOS sources reach the bottom side of the guard ring on li1. A met1 strap joins the NMOS drain to the PMOS drain of its cell. Each phase then crosses to the next PMOS gate on a met2 row of its own between the two device rows, with a via at the drain strap and a via on the gate contact. The rows are staggered so that no cell has its gate via and its drain via side by side, and a gate contact that lies below its via row climbs to it on met1. PH2 returns to the PMOS gate of cell 0 on the lowest row, which is the ring feedback metal and is drawn by one separate call in the generator.
+
+The PMOS row sits in one continuous n-well that also holds an n+ tap row above the devices. VDDR is a met2 strap of its own over the top of the PMOS row and the tap row, with one via on every PMOS source and six vias on the tap row. It touches no other supply. A closed p+ guard ring of tap, li1 and met1 surrounds the block and is tied to VSS.
+
+| port | label layer | place |
+|---|---|---|
+| VIN | met1 (68/5) | VIN line along the NMOS gate contacts |
+| PH0, PH1, PH2 | met1 (68/5) | drain strap of cell 0, 1 and 2 between the rows |
+| VDDR | met2 (69/5) | VDDR strap |
+| VSS | met1 (68/5) | bottom side of the guard ring |
+
+The guard ring measures 6.58 um by 11.14 um over its outer edges and leaves 5.90 um by 10.46 um inside. With the implants the bounding box is 6.83 um by 11.39 um, which is the 77.8 um2 that signoff reports as ring3.area_um2.
+
+## Technology
+
+All laygo2 coordinates are integers in nanometres. The layer map holds the drawing, label and pin purposes of the sky130A GDS layers that the block uses.
+
+| template | contents |
+|---|---|
+| nmos, pmos | diffusion, poly with end cap and gate contact pad, licon, npc, li1, mcon and met1 on the gate and on the source and drain, nsdm or psdm, lvtn enclosing the gate by 0.18 um, n-well for the PMOS |
+| ptap | p+ tap strip in psdm with licon, li1, mcon and met1, horizontal or vertical |
+| ntap | n+ tap strip in nsdm and n-well with licon, li1, mcon and met1 |
+| via_mcon, via_via1 | contact with its landing pads, centred on a grid point |
+
+The track pitch is half the contacted poly pitch of the longest gate (L + 0.28 um, 0.39 um here). It is widened where a short gate would bring via pads on neighbouring tracks too close, and the source and drain li1 then bridge from the contacts to the tracks. The placement grid has the contacted poly pitch (0.78 um) in x and 0.40 um rows in y, and a cell takes two placement columns. The routing grid li1_met1 carries li1 on the tracks and met1 on the rows with mcon at the crossings. The routing grid met1_met2 carries met1 on the tracks and met2 on the rows with via1 at the crossings.
+
+A PMOS gate contact lies 0.235 um below its diffusion against 0.19 um for the NMOS, because a poly licon must clear psdm by 0.11 um. Where a short gate leaves the source and drain li1 near the gate li1 pad, the contact steps down further.
+
+## Running the generator
+
+From the repository root:
+
+    /tmp/venv/bin/python layout/ring3.py --design designs/ring3.toml --out build/gds/ring3.gds
+
+The generator creates the output folder and prints the bounding box of the top cell ring3. tests/test_layout.py builds the GDS into a temporary folder under build/, checks that ring3 is the only top cell and that every port label lies on its metal, and redraws the block with WN divided by 3 and with WP halved.
+
+laygo2 0.6.9 writes the GDS through its gds interface (gdspy 1.6.13) but writes its integer coordinates as micrometres and leaves Text objects out. The export therefore reads the laygo2 file with klayout.db, scales it by 1/1000 and writes the port labels of the laygo2 design on their label layers. Only this step uses klayout.db.
+
+## Sign-off
+
+`signoff run signoff/ring3.toml --only drc,lvs,pex` was run on the reference sizing.
+
+| check | what ran | result |
+|---|---|---|
+| drc | the kit's KLayout deck sky130A_mr.drc and Magic's drc(full) rules | pass, no violation |
+| lvs | Magic extraction and netgen against cells/ring3.spice | pass, 6 devices and 6 ports match, port order as configured |
+| pex | Magic extraction with resistance and capacitance | pass, 14.24 fF and 91 resistors of wiring |
+
+The capacitance that the extracted netlist places on each phase, counted over every capacitor on the net, is 3.07 fF on PH0, 3.13 fF on PH1 and 3.43 fF on PH2. About 1.8 fF of it on PH0 and PH1 and 1.1 fF on PH2 couples to VDDR, mostly between the 6 um drain and source straps of the PMOS. PH2 has 1.1 fF to VSS from its longer met2 return.
+
+The same three checks passed on layouts drawn from copies of the design file with other sizes.
+
+| WN | LN | WP | LP |
+|---|---|---|---|
+| 0.42 um | 0.5 um | 6 um | 0.5 um |
+| 1.26 um | 0.5 um | 3 um | 0.5 um |
+| 1.237 um | 0.5 um | 2.345 um | 0.5 um |
+| 1.26 um | 0.5 um | 3 um | 1 um |
+| 1.26 um | 0.5 um | 0.42 um | 1 um |
+| 0.84 um | 0.15 um | 4 um | 0.35 um |
+| 0.42 um | 0.15 um | 0.6 um | 0.35 um |
+| 2 um | 0.8 um | 4.5 um | 0.5 um |
+
+The other signoff groups (lock, lef, spec, rebuilt, goals and faults) were not run, nor were the kit's antenna and density rules. The layout check layout/check.py is not yet in the repository and was not run.
