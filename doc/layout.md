@@ -38,7 +38,9 @@ A PMOS gate contact lies 0.235 um below its diffusion against 0.19 um for the NM
 
 From the repository root:
 
-    /tmp/venv/bin/python layout/ring3.py --design designs/ring3.toml --out build/gds/ring3.gds
+    make layout
+
+which runs `python layout/ring3.py --design designs/ring3.toml --out build/gds/ring3.gds` in the project's virtual environment.
 
 The generator creates the output folder and prints the bounding box of the top cell ring3. tests/test_layout.py builds the GDS into a temporary folder under build/, checks that ring3 is the only top cell and that every port label lies on its metal, and redraws the block with WN divided by 3 and with WP halved.
 
