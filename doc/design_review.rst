@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ring3 was reviewed before the first block was built, and a second review of the plan added three cases for the later blocks and benches. Each finding is kept here with its fix and with the test or sign-off run that covers it. Where the covering part is not built yet, the finding names that part, and signoff/pending holds a row for it.
+A design review of the ring3 plan found the faults below before the first block was built, and a second review of the plan added three cases for the later blocks and benches. Each finding is kept here with its fix and with the test or sign-off run that covers it. Where the covering part is not built yet, the finding names that part, and signoff/pending holds a row for it.
 
 First review
 ------------

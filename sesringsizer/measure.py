@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -242,3 +243,14 @@ def report(figures):
             raise MeasureError(f"{name} came out as {value}, not a finite number")
         lines.append(f"{name} = {value + 0.0:.6g}")
     return "\n".join(lines)
+
+
+def post(script, figures):
+    """Print the figures that figures(folder, vdd) measures in the run folder; 1 when a waveform can't be read."""
+    try:
+        folder, vdd = environment()
+        print(report(figures(folder, vdd)))
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    return 0
