@@ -7,7 +7,7 @@ CONFIG ?= signoff/ring3.toml
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all netlist layout signoff test pytest sweep clean
+.PHONY: all characterise netlist layout signoff test pytest sweep clean
 
 all: signoff
 
@@ -15,6 +15,9 @@ $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -e .
 	touch $(PYTHON)
+
+characterise: $(PYTHON)
+	$(PYTHON) -m sesringsizer characterise --design $(DESIGN) --out runs --work build/characterise
 
 netlist: $(PYTHON)
 	$(PYTHON) -m sesringsizer netlist --design $(DESIGN) --out cells/ring3.spice --span-out benches/ring3_span.inc

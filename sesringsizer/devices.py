@@ -1,0 +1,358 @@
+import math
+import os
+import re
+import shutil
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+from spicelib import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from layout.rules import diffusion
+from sesringsizer.design import ROOT, DesignError, load
+
+KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+KINDS = ("nmos", "pmos")
+TRANSFER_STEP_V = 0.005
+OUTPUT_STEP_V = 0.01
+SATURATION_MARGIN_V = 0.1
+MIN_FIT_POINTS = 5
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+DEVICE_COLUMNS = ("corner", "device", "w_um", "l_um", "kprime_ua_per_v2", "vth_v", "lambda_per_v")
+GMID_COLUMNS = ("vgs_v", "id_ua", "gm_us", "gm_id_per_v", "id_w_ua_per_um", "cgg_ff", "ft_ghz")
+
+
+class DeviceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+@dataclass(frozen=True)
+class Sweep:
+    bias: np.ndarray
+    current: np.ndarray
+    gm: np.ndarray | None = None
+    cgg: np.ndarray | None = None
+
+
+def kit_library(variables=None):
+    variables = os.environ if variables is None else variables
+    root = variables.get("PDK_ROOT", "").strip()
+    if not root:
+        raise DeviceError("PDK_ROOT is not set")
+    path = Path(root) / KIT_LIBRARY
+    if not path.is_file():
+        raise DeviceError(f"no kit library at {path}")
+    return path
+
+
+def kit_corners(library):
+    return set(re.findall(r"^\.lib\s+(\S+)", Path(library).read_text(errors="replace"), re.MULTILINE))
+
+
+def kit_devices(library):
+    names = set()
+    for path in sorted((Path(library).parent / "continuous").glob("*.spice")):
+        names.update(re.findall(r"^\.subckt\s+(\S+)", path.read_text(errors="replace"), re.MULTILINE | re.IGNORECASE))
+    return names
+
+
+def lock_corners(limits_file):
+    path = Path(limits_file)
+    if not path.is_file():
+        raise DeviceError(f"no limits file at {path}")
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise DeviceError(f"{path}: {error}") from None
+    corners = []
+    for entry in entries:
+        try:
+            corners.append(Corner(str(entry["name"]), str(entry["process"]), float(entry["temp"]), float(entry["vdd"])))
+        except (KeyError, TypeError, ValueError):
+            raise DeviceError(f"{path}: a [[corner]] lacks a name, process, temp or vdd") from None
+    if not corners:
+        raise DeviceError(f"{path} names no [[corner]]")
+    return corners
+
+
+def transfer_window(kind, span, vdd):
+    """Gate-drive window of the K' and Vth fit: the input span for the NMOS, a span as wide ending at VDD for the PMOS."""
+    low, high = min(span), max(span)
+    if kind == "nmos":
+        return low, high
+    return vdd - (high - low), vdd
+
+
+def bias_of_use(kind, span, vdd):
+    """Gate drive at which lambda is taken: mid input for the NMOS, a gate at ground for the PMOS."""
+    return (min(span) + max(span)) / 2 if kind == "nmos" else vdd
+
+
+def square_law(vov, vds, kprime, aspect, lam=0.0):
+    vov = np.maximum(np.asarray(vov, dtype=float), 0.0)
+    vds = np.asarray(vds, dtype=float)
+    triode = kprime * aspect * (vov * vds - vds**2 / 2)
+    saturated = 0.5 * kprime * aspect * vov**2
+    return np.where(vds < vov, triode, saturated) * (1 + lam * vds)
+
+
+def fit_transfer(vgs, current, vds, aspect, window):
+    """K'(1 + lambda VDS) and Vth fitted to ID against VGS inside the window in relative error, with the largest error."""
+    vgs, current = np.asarray(vgs, dtype=float), np.asarray(current, dtype=float)
+    low, high = window
+    inside = (vgs >= low - 1e-9) & (vgs <= high + 1e-9)
+    if inside.sum() < MIN_FIT_POINTS:
+        raise DeviceError(f"{inside.sum()} points between {low:.3f} V and {high:.3f} V, the fit needs {MIN_FIT_POINTS}")
+    x, y = vgs[inside], current[inside]
+    if (y <= 0).any():
+        raise DeviceError(f"the drain current is not positive everywhere between {low:.3f} V and {high:.3f} V")
+
+    # start from the saturated square-root line
+    slope, intercept = np.polyfit(x, np.sqrt(y), 1)
+    if slope <= 0:
+        raise DeviceError("the drain current does not rise with the gate drive inside the fit window")
+    start = (2 * slope**2 / aspect, -intercept / slope)
+
+    def model(v, beta, vth):
+        return square_law(v - vth, vds, beta, aspect)
+
+    try:
+        (beta, vth), _ = curve_fit(model, x, y, p0=start, sigma=y, maxfev=2000)
+    except RuntimeError as error:
+        raise DeviceError(f"the square-law fit did not converge: {error}") from None
+    if not (beta > 0 and 0 < vth < high):
+        raise DeviceError(f"the square-law fit gave K'(1 + lambda VDS) = {beta:.3g} A/V2 and Vth = {vth:.3f} V")
+    error = np.abs(model(x, beta, vth) / y - 1).max()
+    return beta, vth, error
+
+
+def fit_lambda(vds, current, vov, vdd):
+    """lambda = slope / intercept of the line through ID against VDS from VDS = Vov + margin up to VDD."""
+    vds, current = np.asarray(vds, dtype=float), np.asarray(current, dtype=float)
+    start = vov + SATURATION_MARGIN_V
+    inside = (vds >= start - 1e-9) & (vds <= vdd + 1e-9)
+    if inside.sum() < MIN_FIT_POINTS:
+        raise DeviceError(f"{inside.sum()} saturated points between {start:.3f} V and {vdd:.3f} V, "
+                          f"the lambda fit needs {MIN_FIT_POINTS}")
+    slope, intercept = np.polyfit(vds[inside], current[inside], 1)
+    if intercept <= 0:
+        raise DeviceError(f"the saturated drain current extrapolates to {intercept:.3g} A at zero VDS")
+    return slope / intercept
+
+
+def fit_device(kind, entry, corner, span, transfer, output):
+    aspect = entry["w_um"] / entry["l_um"]
+    vds = corner.vdd / 2
+    beta, vth, error = fit_transfer(transfer.bias, transfer.current, vds, aspect, transfer_window(kind, span, corner.vdd))
+    lam = fit_lambda(output.bias, output.current, bias_of_use(kind, span, corner.vdd) - vth, corner.vdd)
+    return {"corner": corner.name, "device": entry["device"], "w_um": entry["w_um"], "l_um": entry["l_um"],
+            "kprime_ua_per_v2": beta / (1 + lam * vds) * 1e6, "vth_v": vth, "lambda_per_v": lam,
+            "fit_error_pct": error * 100}
+
+
+def gmid_table(entry, sweep):
+    if (sweep.current <= 0).any():
+        raise DeviceError(f"{entry['device']}: the drain current is not positive at every point of the gate sweep")
+    if (sweep.cgg <= 0).any() or (sweep.gm < 0).any():
+        raise DeviceError(f"{entry['device']}: ngspice gave a negative gm or a gate capacitance that is not positive")
+    return {"vgs_v": sweep.bias, "id_ua": sweep.current * 1e6, "gm_us": sweep.gm * 1e6,
+            "gm_id_per_v": sweep.gm / sweep.current, "id_w_ua_per_um": sweep.current * 1e6 / entry["w_um"],
+            "cgg_ff": sweep.cgg * 1e15, "ft_ghz": sweep.gm / (2 * math.pi * sweep.cgg) * 1e-9}
+
+
+def weakest(rows, device):
+    """The row of the device whose K' is least over the corners."""
+    candidates = [row for row in rows if row["device"] == device]
+    if not candidates:
+        raise DeviceError(f"no characterised row for {device}")
+    return min(candidates, key=lambda row: row["kprime_ua_per_v2"])
+
+
+def short_name(device):
+    return device.removeprefix("sky130_fd_pr__")
+
+
+def deck(kind, entry, corner, library, sweep, drive):
+    device = entry["device"]
+    sizes = " ".join(f"{key}={value}" for key, value in
+                     ({"w": entry["w_um"], "l": entry["l_um"]} | diffusion(entry["w_um"])).items())
+    probe = f"@m.xm.m{device}"
+    vdd = corner.vdd
+    lines = [f"* {device} {sweep} sweep, {corner.name} at {corner.temp:g} C",
+             f".lib {library} {corner.process}", f".temp {corner.temp:g}"]
+    if kind == "nmos":
+        if sweep == "transfer":
+            lines += [f"vd d 0 {vdd / 2:g}", "vg g 0 0", f".dc vg 0 {vdd:g} {TRANSFER_STEP_V:g}"]
+        else:
+            lines += ["vd d 0 0", f"vg g 0 {drive:g}", f".dc vd 0 {vdd:g} {OUTPUT_STEP_V:g}"]
+        lines += [f"xm d g 0 0 {device} {sizes}", ".save i(vd)"]
+    else:
+        lines += [f"vs s 0 {vdd:g}"]
+        if sweep == "transfer":
+            lines += [f"vd s d {vdd / 2:g}", "vg s g 0", f".dc vg 0 {vdd:g} {TRANSFER_STEP_V:g}"]
+        else:
+            lines += ["vd s d 0", f"vg s g {drive:g}", f".dc vd 0 {vdd:g} {OUTPUT_STEP_V:g}"]
+        lines += [f"xm d g s s {device} {sizes}", ".save i(vd)"]
+    if sweep == "transfer":
+        lines += [f".save {probe}[gm] {probe}[cgg]"]
+    return "\n".join(lines + [".end", ""])
+
+
+def read_sweep(path, device, with_small_signal):
+    """Sweep axis and drain current (positive into the NMOS drain and out of the PMOS drain) of one ngspice run."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise DeviceError(f"ngspice wrote no output at {path}")
+    try:
+        raw = RawRead(str(path), verbose=False)
+        bias = np.real(np.asarray(raw.get_trace("v(v-sweep)").get_wave(), dtype=complex))
+        current = -np.real(np.asarray(raw.get_trace("i(vd)").get_wave(), dtype=complex))
+        gm = cgg = None
+        if with_small_signal:
+            probe = f"@m.xm.m{device}"
+            gm = np.abs(np.real(np.asarray(raw.get_trace(f"{probe}[gm]").get_wave(), dtype=complex)))
+            cgg = np.abs(np.real(np.asarray(raw.get_trace(f"{probe}[cgg]").get_wave(), dtype=complex)))
+    except Exception as error:
+        raise DeviceError(f"{path} cannot be read as ngspice output: {type(error).__name__}: {error}") from None
+    arrays = [array for array in (bias, current, gm, cgg) if array is not None]
+    if len(bias) < 2 or any(len(array) != len(bias) for array in arrays):
+        raise DeviceError(f"{path} holds {len(bias)} sweep points or traces of unequal length")
+    if not all(np.isfinite(array).all() for array in arrays):
+        raise DeviceError(f"{path} holds a value that is not finite")
+    return Sweep(bias, current, gm, cgg)
+
+
+def simulate(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("deck.*"):
+        stale.unlink()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    netlist = folder / "deck.sp"
+    netlist.write_text(text)
+    code = NGspiceSimulator.run(netlist.resolve(), cwd=folder, exe_log=True)
+    if code != 0:
+        log = folder / "deck.log"
+        tail = log.read_text(errors="replace").strip().splitlines()[-5:] if log.is_file() else []
+        raise DeviceError(f"ngspice stopped with code {code} in {folder}: {' | '.join(tail) or 'no log'}")
+    return folder / "deck.raw"
+
+
+def find_ngspice(variables=None):
+    variables = os.environ if variables is None else variables
+    path = shutil.which("ngspice", path=variables.get("PATH", ""))
+    if path is None:
+        raise DeviceError("ngspice is not on PATH")
+    NGspiceSimulator.create_from(path)
+    NGspiceSimulator.set_compatibility_mode("hsa")
+    return path
+
+
+def characterise(design_file, corners, work, jobs=None, variables=None):
+    """Fitted rows and gm/ID tables for both devices at every corner, as (rows, tables); nothing is written outside work."""
+    try:
+        design = load(design_file)
+    except DesignError as error:
+        raise DeviceError(str(error)) from None
+    library = kit_library(variables)
+    sections = kit_corners(library)
+    for corner in corners:
+        if corner.process not in sections:
+            raise DeviceError(f"corner {corner.name}: {corner.process} is not a corner of the kit library {library}")
+    known = kit_devices(library)
+    for kind in KINDS:
+        if design[kind]["device"] not in known:
+            raise DeviceError(f"[{kind}] device {design[kind]['device']} is not in the kit library {library}")
+    find_ngspice(variables)
+
+    span = (design["span"]["vin_lo"], design["span"]["vin_hi"])
+    runs = []
+    for corner in corners:
+        for kind in KINDS:
+            drive = bias_of_use(kind, span, corner.vdd)
+            for sweep in ("transfer", "output"):
+                folder = Path(work) / f"{corner.name}_{short_name(design[kind]['device'])}_{sweep}"
+                runs.append((corner, kind, sweep, folder, deck(kind, design[kind], corner, library, sweep, drive)))
+
+    workers = max(1, min(len(runs), jobs or os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        outputs = list(pool.map(lambda run: simulate(run[3], run[4]), runs))
+
+    sweeps = {}
+    for (corner, kind, sweep, _, _), path in zip(runs, outputs):
+        sweeps[corner.name, kind, sweep] = read_sweep(path, design[kind]["device"], sweep == "transfer")
+    rows, tables = [], {}
+    for corner in corners:
+        for kind in KINDS:
+            entry = design[kind]
+            try:
+                rows.append(fit_device(kind, entry, corner, span, sweeps[corner.name, kind, "transfer"],
+                                       sweeps[corner.name, kind, "output"]))
+            except DeviceError as error:
+                raise DeviceError(f"{entry['device']} at {corner.name}: {error}") from None
+            tables[short_name(entry["device"]), corner.name] = gmid_table(entry, sweeps[corner.name, kind, "transfer"])
+    return rows, tables
+
+
+def shown(path):
+    try:
+        return Path(path).resolve().relative_to(ROOT)
+    except ValueError:
+        return Path(path).name
+
+
+def number(value, digits):
+    return f"{value:.{digits}g}" if isinstance(value, float) else str(value)
+
+
+def write(rows, tables, out, source):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    header = f"# written by python -m sesringsizer characterise from {source}\n"
+    texts = {out / "devices.csv": header + ",".join(DEVICE_COLUMNS) + "\n" + "".join(
+        ",".join(number(row[column], 6) for column in DEVICE_COLUMNS) + "\n" for row in rows)}
+    for (device, corner), table in tables.items():
+        lines = [",".join(GMID_COLUMNS)]
+        lines += [",".join(f"{table[column][i]:.6g}" for column in GMID_COLUMNS) for i in range(len(table["vgs_v"]))]
+        texts[out / f"gmid_{device}_{corner}.csv"] = header + "\n".join(lines) + "\n"
+    for path, text in texts.items():
+        staged = path.with_suffix(".csv.new")
+        staged.write_text(text)
+        staged.replace(path)
+    return list(texts)
+
+
+def read_devices(path):
+    """Rows of a devices.csv as dictionaries with numbers as floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise DeviceError(f"no device table at {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0].split(",")) != DEVICE_COLUMNS:
+        raise DeviceError(f"{path} does not start with the columns {','.join(DEVICE_COLUMNS)}")
+    rows = []
+    for line_number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(DEVICE_COLUMNS):
+            raise DeviceError(f"{path} row {line_number} has {len(fields)} fields")
+        row = dict(zip(DEVICE_COLUMNS, fields))
+        try:
+            for column in DEVICE_COLUMNS[2:]:
+                row[column] = float(row[column])
+        except ValueError:
+            raise DeviceError(f"{path} row {line_number} holds a field that is not a number") from None
+        rows.append(row)
+    if not rows:
+        raise DeviceError(f"{path} holds no rows")
+    return rows

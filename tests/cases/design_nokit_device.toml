@@ -1,0 +1,16 @@
+# The NMOS names a device that the kit does not hold.
+name = "ring3"
+
+[nmos]
+device = "sky130_fd_pr__nfet_nokit"
+w_um = 1.26
+l_um = 0.5
+
+[pmos]
+device = "sky130_fd_pr__pfet_01v8_lvt"
+w_um = 6.0
+l_um = 0.5
+
+[span]
+vin_lo = 0.75
+vin_hi = 1.05

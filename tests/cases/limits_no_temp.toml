@@ -1,0 +1,5 @@
+# A corner without its temperature.
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
