@@ -1,13 +1,15 @@
 VENV ?= .venv
-PYTHON := $(abspath $(VENV))/bin/python
+# a fault's command runs make in a copy of the project, which must find this environment
+export VENV := $(abspath $(VENV))
+PYTHON := $(VENV)/bin/python
 DESIGN ?= designs/ring3.toml
 CONFIG ?= signoff/ring3.toml
 
 # the post scripts of the benches run as python3, so the environment's comes first
-export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PATH := $(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all characterise netlist layout signoff test pytest sweep clean
+.PHONY: all characterise predict study study-check boundary-test netlist layout signoff test pytest sweep clean
 
 all: signoff
 
@@ -18,6 +20,19 @@ $(PYTHON): pyproject.toml
 
 characterise: $(PYTHON)
 	$(PYTHON) -m sesringsizer characterise --design $(DESIGN) --out runs --work build/characterise
+
+predict: $(PYTHON)
+	$(PYTHON) -m sesringsizer predict --design $(DESIGN) --devices runs/devices.csv --out runs/startup.csv
+
+study: $(PYTHON)
+	$(PYTHON) -m sesringsizer study --design $(DESIGN) --out tests/cases/startup_boundary.csv --work build/study
+
+study-check: $(PYTHON)
+	$(PYTHON) -m sesringsizer study --design $(DESIGN) --out build/study/startup_boundary.csv --work build/study \
+		--against tests/cases/startup_boundary.csv
+
+boundary-test: | $(PYTHON)
+	$(PYTHON) -m pytest -q tests/test_boundary.py
 
 netlist: $(PYTHON)
 	$(PYTHON) -m sesringsizer netlist --design $(DESIGN) --out cells/ring3.spice --span-out benches/ring3_span.inc
@@ -31,7 +46,7 @@ signoff: netlist layout
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-test: pytest signoff
+test: study-check pytest signoff
 
 sweep: netlist layout
 	signoff sim $(CONFIG) tune --at points=31

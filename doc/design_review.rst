@@ -19,7 +19,7 @@ First review
      - high
      - The start-up equations (2) to (4) of the reduced-overhead paper describe a latch of two cells, not the start of a three-stage ring. At tt and the reference sizing the printed (4) gives a ratio of 1.80 and the consistent band of (2) and (3) is 2.00 to 2.36, while ngspice puts the self-start boundary near 2.87.
      - The boundary is found in ngspice by bisection from the rest point with a 1 uA, 20 ps perturbation and confirmed by a supply ramp. The tool's closed form is the top edge of the band, the printed (4) is held between 0.3 and 1.0 times the boundary, and the single-pole gain estimate is printed beside them.
-     - Waits for the start-up study and its boundary test, and the faults kn_kp_swapped and kn_kp_swapped_paper (plan:startup-study).
+     - tests/test_boundary.py at tt, ss and ff against tests/cases/startup_boundary.csv, written by the start-up study, and the faults kn_kp_swapped and kn_kp_swapped_paper in signoff's faults check (doc/startup.md).
    * - R2
      - high
      - A sizing floor of 1.3 times the printed (4) is a ratio of 2.34, where a ring stays still even when kicked. A ring between the kicked and the self-start boundary passes the kicked tune bench and fails only the unkicked start-up row. A supply of 1.14 V raises the boundary by about 17 %.
@@ -29,7 +29,7 @@ First review
      - high
      - Faults that stop or slow the ring void the bench runs, because a frequency measure that finds no crossing voids the run and a voided run is no catch.
      - The decks only write waveforms and the post scripts measure. Frequency needs at least 2 whole periods and is 0 below that, the swing is printed for every point, KVCO and deviation are left out when a point is 0, and a script fails only on a missing or unreadable waveform.
-     - tests/test_measure.py (flat, single-period, stopped-point, missing, garbled and empty cases). The faults pmos_below_startup_swing, pmos_below_startup_start and gm_width_third wait for the start-up study.
+     - tests/test_measure.py (flat, single-period, stopped-point, missing, garbled and empty cases). The faults pmos_below_startup_swing, pmos_below_startup_start and gm_width_third are not planted yet (rows in signoff/pending).
    * - R4
      - medium
      - A port probed as v(xdut.ph0) does not exist in ngspice, which names a port after the outer net, so every run is voided.
@@ -39,7 +39,7 @@ First review
      - medium
      - The steps read each other in a circle, since the fits depend on the lengths and bias of the sizing, and nothing reran the study after a change of the span.
      - The order is size, characterise, predict, study, test, and `make test` reruns the study and compares it with the committed boundary file within 2 %.
-     - Waits for the characterisation, the start-up study and the sizing (plan:characterise, plan:startup-study, plan:sizing).
+     - The characterisation fits at the design's own sizes (doc/devices.md), the test that holds runs/devices.csv to a fresh run, and `make study-check`, which `make test` runs before the tests. Sizing iterating on fresh predictions waits for the sizing step (plan:sizing).
    * - R6
      - medium
      - The f0 margin set on the schematic, with no drain areas and no wiring, loses about a quarter after extraction and can fall under the 500 MHz row.
@@ -49,7 +49,7 @@ First review
      - medium
      - The smallest ratio with no consistent latch solution is ill-defined, because the consistent band is narrow and a scan or a bisection misses it.
      - The band edges are computed in closed form and reported, and the step fails when the band is empty.
-     - Waits for sesringsizer/startup.py (plan:startup-study).
+     - tests/test_startup.py (band edges against a scan of the equations at tt, ss and ff, empty bands). The top edge is in closed form; the low edge is the least ratio along the closed-form solution curve, because it is a fold at tt and ff (doc/startup.md).
    * - R8
      - medium
      - Halving a small WP for the start-up fault can go below 0.42 um, where the kit has no model and ngspice stops.

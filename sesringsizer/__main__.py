@@ -1,19 +1,12 @@
 import argparse
 import sys
 
-from sesringsizer import devices, netlist
+from sesringsizer import devices, netlist, startup, study
 from sesringsizer.design import DesignError
 
 
 def characterise(args):
-    corners = devices.lock_corners(args.limits)
-    if args.corner:
-        named = {corner.name: corner for corner in corners}
-        unknown = [name for name in args.corner if name not in named]
-        if unknown:
-            raise devices.DeviceError(f"corner {', '.join(unknown)} is not in {args.limits}")
-        corners = [named[name] for name in args.corner]
-    rows, tables = devices.characterise(args.design, corners, args.work, jobs=args.jobs)
+    rows, tables = devices.characterise(args.design, selected_corners(args), args.work, jobs=args.jobs)
     source = f"{devices.shown(args.design)} and {devices.shown(args.limits)}"
     for path in devices.write(rows, tables, args.out, source):
         print(f"wrote {path}")
@@ -24,6 +17,47 @@ def characterise(args):
     for device in dict.fromkeys(row["device"] for row in rows):
         row = devices.weakest(rows, device)
         print(f"least K' of {device}: {row['corner']} ({row['kprime_ua_per_v2']:.2f} uA/V2)")
+
+
+def selected_corners(args):
+    corners = devices.lock_corners(args.limits)
+    if not args.corner:
+        return corners
+    named = {corner.name: corner for corner in corners}
+    unknown = [name for name in args.corner if name not in named]
+    if unknown:
+        raise devices.DeviceError(f"corner {', '.join(unknown)} is not in {args.limits}")
+    return [named[name] for name in args.corner]
+
+
+def predict(args):
+    rows = startup.predict(args.devices, args.design, selected_corners(args))
+    path = startup.write(rows, args.out, f"{devices.shown(args.devices)}, {devices.shown(args.design)} and "
+                                         f"{devices.shown(args.limits)}")
+    print(f"wrote {path}")
+    for row in rows:
+        print(f"{row['corner']:3} predicted {row['predicted_ratio']:.4f}  paper (4) {row['paper_eq4_ratio']:.4f}  "
+              f"latch band {row['latch_band_low']:.4f} to {row['latch_band_high']:.4f}  "
+              f"gain estimate {row['gain_estimate_ratio']:.4f}")
+
+
+def boundary_study(args):
+    results = study.study(args.design, selected_corners(args), args.work, jobs=args.jobs)
+    for corner, (boundary, outcomes, ramp) in results.items():
+        for number, outcome in enumerate(outcomes, start=1):
+            print(f"{corner:3} step {number:2}  ratio {outcome.ratio:.4f}  WP {outcome.wp_um:.4f} um  "
+                  f"swing {outcome.swing_v:.3f} V  {'started' if outcome.started else 'at rest'}")
+        print(f"{corner:3} boundary {boundary:.4f}; supply ramp at {ramp.ratio:.4f}: swing {ramp.swing_v:.3f} V, "
+              f"{'started' if ramp.started else 'did not start'}")
+    path = study.write(results, args.out, f"{devices.shown(args.design)} and {devices.shown(args.limits)}")
+    print(f"wrote {path}")
+    if args.against:
+        problems = study.drift(study.read(args.out), study.read(args.against))
+        for problem in problems:
+            print(f"error: {problem}", file=sys.stderr)
+        if problems:
+            raise study.StudyError(f"the fresh study differs from {args.against} by more than 2 %")
+        print(f"within 2 % of {args.against}")
 
 
 def main(argv=None):
@@ -40,6 +74,20 @@ def main(argv=None):
     step.add_argument("--out", default="runs")
     step.add_argument("--work", default="build/characterise")
     step.add_argument("--jobs", type=int, help="parallel ngspice runs (the core count when left out)")
+    step = steps.add_parser("predict", help="predict the self-start ratio from the device fits at every corner")
+    step.add_argument("--devices", default="runs/devices.csv")
+    step.add_argument("--design", default="designs/ring3.toml")
+    step.add_argument("--limits", default="signoff/ring3.limits.toml")
+    step.add_argument("--corner", action="append", help="a corner of the limits file, repeated (all when left out)")
+    step.add_argument("--out", default="runs/startup.csv")
+    step = steps.add_parser("study", help="find the ngspice self-start boundary ratio at vin_hi at every corner")
+    step.add_argument("--design", default="designs/ring3.toml")
+    step.add_argument("--limits", default="signoff/ring3.limits.toml")
+    step.add_argument("--corner", action="append", help="a corner of the limits file, repeated (all when left out)")
+    step.add_argument("--out", default="tests/cases/startup_boundary.csv")
+    step.add_argument("--work", default="build/study")
+    step.add_argument("--jobs", type=int, help="corners run in parallel (the core count when left out)")
+    step.add_argument("--against", help="a committed boundary file that the fresh one must match within 2 %%")
     args = parser.parse_args(argv)
 
     try:
@@ -48,7 +96,11 @@ def main(argv=None):
                 print(f"wrote {path}")
         elif args.step == "characterise":
             characterise(args)
-    except (DesignError, devices.DeviceError) as error:
+        elif args.step == "predict":
+            predict(args)
+        elif args.step == "study":
+            boundary_study(args)
+    except (DesignError, devices.DeviceError, startup.StartupError, study.StudyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -16,13 +16,15 @@ def shown(design_file):
 
 
 def render(design_file, template="templates/ring3.spice.j2"):
-    design = load(design_file)
+    return render_design(load(design_file), shown(design_file), template)
+
+
+def render_design(design, source, template="templates/ring3.spice.j2"):
     devices = {kind: design[kind] | diffusion(design[kind]["w_um"]) for kind in ("nmos", "pmos")}
     stages = [{"index": n, "phase": f"PH{n}", "previous": f"PH{(n - 1) % STAGES}"} for n in range(STAGES)]
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    return environment.get_template(template).render(name=design["name"], design_file=shown(design_file), stages=stages,
-                                                     **devices)
+    return environment.get_template(template).render(name=design["name"], design_file=source, stages=stages, **devices)
 
 
 def span(design_file):
