@@ -6,9 +6,9 @@ from sesringsizer.design import DesignError
 
 
 def characterise(args):
-    rows, tables = devices.characterise(args.design, selected_corners(args), args.work, jobs=args.jobs)
+    rows, gmid = devices.characterise(args.design, selected_corners(args), args.work, jobs=args.jobs)
     source = f"{devices.shown(args.design)} and {devices.shown(args.limits)}"
-    for path in devices.write(rows, tables, args.out, source):
+    for path in devices.write(rows, gmid, args.out, source):
         print(f"wrote {path}")
     for row in rows:
         print(f"{row['corner']:3} {row['device']:28} K' = {row['kprime_ua_per_v2']:7.2f} uA/V2  "
@@ -60,6 +60,13 @@ def boundary_study(args):
         print(f"within 2 % of {args.against}")
 
 
+def inputs(step):
+    step.add_argument("--design", default="designs/ring3.toml")
+    step.add_argument("--limits", default="signoff/ring3.limits.toml")
+    step.add_argument("--corner", action="append", help="a corner of the limits file, repeated (all when left out)")
+    return step
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sesringsizer")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -67,23 +74,14 @@ def main(argv=None):
     step.add_argument("--design", default="designs/ring3.toml")
     step.add_argument("--out", default="cells/ring3.spice")
     step.add_argument("--span-out", default="benches/ring3_span.inc")
-    step = steps.add_parser("characterise", help="fit K', Vth and lambda and write gm/ID tables at every corner")
-    step.add_argument("--design", default="designs/ring3.toml")
-    step.add_argument("--limits", default="signoff/ring3.limits.toml")
-    step.add_argument("--corner", action="append", help="a corner of the limits file, repeated (all when left out)")
+    step = inputs(steps.add_parser("characterise", help="fit K', Vth and lambda and write gm/ID tables at every corner"))
     step.add_argument("--out", default="runs")
     step.add_argument("--work", default="build/characterise")
     step.add_argument("--jobs", type=int, help="parallel ngspice runs (the core count when left out)")
-    step = steps.add_parser("predict", help="predict the self-start ratio from the device fits at every corner")
+    step = inputs(steps.add_parser("predict", help="predict the self-start ratio from the device fits at every corner"))
     step.add_argument("--devices", default="runs/devices.csv")
-    step.add_argument("--design", default="designs/ring3.toml")
-    step.add_argument("--limits", default="signoff/ring3.limits.toml")
-    step.add_argument("--corner", action="append", help="a corner of the limits file, repeated (all when left out)")
     step.add_argument("--out", default="runs/startup.csv")
-    step = steps.add_parser("study", help="find the ngspice self-start boundary ratio at vin_hi at every corner")
-    step.add_argument("--design", default="designs/ring3.toml")
-    step.add_argument("--limits", default="signoff/ring3.limits.toml")
-    step.add_argument("--corner", action="append", help="a corner of the limits file, repeated (all when left out)")
+    step = inputs(steps.add_parser("study", help="find the ngspice self-start boundary ratio at vin_hi at every corner"))
     step.add_argument("--out", default="tests/cases/startup_boundary.csv")
     step.add_argument("--work", default="build/study")
     step.add_argument("--jobs", type=int, help="corners run in parallel (the core count when left out)")

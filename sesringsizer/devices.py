@@ -13,6 +13,7 @@ from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from layout.rules import diffusion
+from sesringsizer import tables
 from sesringsizer.design import ROOT, DesignError, load
 
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -260,7 +261,7 @@ def find_ngspice(variables=None):
 
 
 def characterise(design_file, corners, work, jobs=None, variables=None):
-    """Fitted rows and gm/ID tables for both devices at every corner, as (rows, tables); nothing is written outside work."""
+    """Fitted rows and gm/ID tables for both devices at every corner, as (rows, gmid); nothing is written outside work."""
     try:
         design = load(design_file)
     except DesignError as error:
@@ -292,7 +293,7 @@ def characterise(design_file, corners, work, jobs=None, variables=None):
     sweeps = {}
     for (corner, kind, sweep, _, _), path in zip(runs, outputs):
         sweeps[corner.name, kind, sweep] = read_sweep(path, design[kind]["device"], sweep == "transfer")
-    rows, tables = [], {}
+    rows, gmid = [], {}
     for corner in corners:
         for kind in KINDS:
             entry = design[kind]
@@ -301,8 +302,8 @@ def characterise(design_file, corners, work, jobs=None, variables=None):
                                        sweeps[corner.name, kind, "output"]))
             except DeviceError as error:
                 raise DeviceError(f"{entry['device']} at {corner.name}: {error}") from None
-            tables[short_name(entry["device"]), corner.name] = gmid_table(entry, sweeps[corner.name, kind, "transfer"])
-    return rows, tables
+            gmid[short_name(entry["device"]), corner.name] = gmid_table(entry, sweeps[corner.name, kind, "transfer"])
+    return rows, gmid
 
 
 def shown(path):
@@ -316,36 +317,22 @@ def number(value, digits):
     return f"{value:.{digits}g}" if isinstance(value, float) else str(value)
 
 
-def write(rows, tables, out, source):
+def write(rows, gmid, out, source):
     out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    header = f"# written by python -m sesringsizer characterise from {source}\n"
-    texts = {out / "devices.csv": header + ",".join(DEVICE_COLUMNS) + "\n" + "".join(
-        ",".join(number(row[column], 6) for column in DEVICE_COLUMNS) + "\n" for row in rows)}
-    for (device, corner), table in tables.items():
-        lines = [",".join(GMID_COLUMNS)]
-        lines += [",".join(f"{table[column][i]:.6g}" for column in GMID_COLUMNS) for i in range(len(table["vgs_v"]))]
-        texts[out / f"gmid_{device}_{corner}.csv"] = header + "\n".join(lines) + "\n"
-    for path, text in texts.items():
-        staged = path.with_suffix(".csv.new")
-        staged.write_text(text)
-        staged.replace(path)
-    return list(texts)
+    generator = f"python -m sesringsizer characterise from {source}"
+    written = [tables.write(out / "devices.csv", generator, DEVICE_COLUMNS,
+                                   [[number(row[column], 6) for column in DEVICE_COLUMNS] for row in rows])]
+    for (device, corner), table in gmid.items():
+        written.append(tables.write(out / f"gmid_{device}_{corner}.csv", generator, GMID_COLUMNS,
+                                           [[f"{table[column][i]:.6g}" for column in GMID_COLUMNS]
+                                            for i in range(len(table["vgs_v"]))]))
+    return written
 
 
 def read_devices(path):
     """Rows of a devices.csv as dictionaries with numbers as floats."""
-    path = Path(path)
-    if not path.is_file():
-        raise DeviceError(f"no device table at {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not lines or tuple(lines[0].split(",")) != DEVICE_COLUMNS:
-        raise DeviceError(f"{path} does not start with the columns {','.join(DEVICE_COLUMNS)}")
     rows = []
-    for line_number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != len(DEVICE_COLUMNS):
-            raise DeviceError(f"{path} row {line_number} has {len(fields)} fields")
+    for line_number, fields in tables.read(path, DEVICE_COLUMNS, "device table", DeviceError):
         row = dict(zip(DEVICE_COLUMNS, fields))
         try:
             for column in DEVICE_COLUMNS[2:]:
@@ -353,6 +340,4 @@ def read_devices(path):
         except ValueError:
             raise DeviceError(f"{path} row {line_number} holds a field that is not a number") from None
         rows.append(row)
-    if not rows:
-        raise DeviceError(f"{path} holds no rows")
     return rows

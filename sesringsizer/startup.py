@@ -1,11 +1,10 @@
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-from sesringsizer import devices
+from sesringsizer import devices, tables
 from sesringsizer.design import DesignError, load
 
 CELLS = 3
@@ -211,11 +210,5 @@ def predict(devices_file, design_file, corners):
 
 
 def write(rows, out, source):
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"# written by python -m sesringsizer predict from {source}", ",".join(COLUMNS)]
-    lines += [",".join([row["corner"]] + [f"{row[column]:.4f}" for column in COLUMNS[1:]]) for row in rows]
-    staged = out.with_suffix(".csv.new")
-    staged.write_text("\n".join(lines) + "\n")
-    staged.replace(out)
-    return out
+    return tables.write(out, f"python -m sesringsizer predict from {source}", COLUMNS,
+                        [[row["corner"]] + [f"{row[column]:.4f}" for column in COLUMNS[1:]] for row in rows])

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from sesringsizer import devices
+from sesringsizer import devices, tables
 from sesringsizer.design import DesignError, load
 from sesringsizer.netlist import render_design
 
@@ -161,38 +161,24 @@ def study(design_file, corners, work, jobs=None, variables=None):
 
 
 def write(results, out, source):
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"# written by python -m sesringsizer study from {source}", ",".join(COLUMNS)]
-    lines += [f"{corner},{boundary:.4f},{str(ramp.started).lower()}" for corner, (boundary, _, ramp) in results.items()]
-    staged = out.with_suffix(".csv.new")
-    staged.write_text("\n".join(lines) + "\n")
-    staged.replace(out)
-    return out
+    return tables.write(out, f"python -m sesringsizer study from {source}", COLUMNS,
+                        [[corner, f"{boundary:.4f}", str(ramp.started).lower()]
+                         for corner, (boundary, _, ramp) in results.items()])
 
 
 def read(path):
     """Rows of a boundary file as {corner: (boundary ratio, ramp confirmed)}."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"no boundary file at {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not lines or tuple(lines[0].split(",")) != COLUMNS:
-        raise StudyError(f"{path} does not start with the columns {','.join(COLUMNS)}")
     rows = {}
-    for line_number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != len(COLUMNS) or fields[2] not in ("true", "false"):
-            raise StudyError(f"{path} row {line_number} is not corner,ratio,true or false")
+    for line_number, (corner, ratio_text, ramp) in tables.read(path, COLUMNS, "boundary file", StudyError):
+        if ramp not in ("true", "false"):
+            raise StudyError(f"{path} row {line_number} holds {ramp!r} where true or false belongs")
         try:
-            ratio = float(fields[1])
+            ratio = float(ratio_text)
         except ValueError:
             raise StudyError(f"{path} row {line_number} holds a ratio that is not a number") from None
         if not ratio > 0:
             raise StudyError(f"{path} row {line_number} holds a ratio that is not positive")
-        rows[fields[0]] = (ratio, fields[2] == "true")
-    if not rows:
-        raise StudyError(f"{path} holds no rows")
+        rows[corner] = (ratio, ramp == "true")
     return rows
 
 
