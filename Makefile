@@ -18,32 +18,32 @@ $(PYTHON): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e .
 	touch $(PYTHON)
 
-characterise: $(PYTHON)
+characterise: | $(PYTHON)
 	$(PYTHON) -m sesringsizer characterise --design $(DESIGN) --out runs --work build/characterise
 
-predict: $(PYTHON)
+predict: | $(PYTHON)
 	$(PYTHON) -m sesringsizer predict --design $(DESIGN) --devices runs/devices.csv --out runs/startup.csv
 
-study: $(PYTHON)
+study: | $(PYTHON)
 	$(PYTHON) -m sesringsizer study --design $(DESIGN) --out tests/cases/startup_boundary.csv --work build/study
 
-study-check: $(PYTHON)
+study-check: | $(PYTHON)
 	$(PYTHON) -m sesringsizer study --design $(DESIGN) --out build/study/startup_boundary.csv --work build/study \
 		--against tests/cases/startup_boundary.csv
 
 boundary-test: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests/test_boundary.py
 
-netlist: $(PYTHON)
+netlist: | $(PYTHON)
 	$(PYTHON) -m sesringsizer netlist --design $(DESIGN) --out cells/ring3.spice --span-out benches/ring3_span.inc
 
-layout: $(PYTHON)
+layout: | $(PYTHON)
 	$(PYTHON) layout/ring3.py --design $(DESIGN) --out build/gds/ring3.gds
 
 signoff: netlist layout
 	signoff run $(CONFIG)
 
-pytest: $(PYTHON)
+pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 test: study-check pytest signoff

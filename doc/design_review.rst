@@ -29,12 +29,12 @@ First review
      - high
      - Faults that stop or slow the ring void the bench runs, because a frequency measure that finds no crossing voids the run and a voided run is no catch.
      - The decks only write waveforms and the post scripts measure. Frequency needs at least 2 whole periods and is 0 below that, the swing is printed for every point, KVCO and deviation are left out when a point is 0, and a script fails only on a missing or unreadable waveform.
-     - tests/test_measure.py (flat, single-period, stopped-point, missing, garbled and empty cases). The faults pmos_below_startup_swing, pmos_below_startup_start and gm_width_third are not planted yet (rows in signoff/pending).
+     - tests/test_measure.py and tests/test_benches.py (flat, single-period, stopped-point, missing, garbled and empty cases) and the fault gm_width_third, caught by spec:f0. The faults pmos_below_startup_swing and pmos_below_startup_start are not planted yet (rows in signoff/pending).
    * - R4
      - medium
      - A port probed as v(xdut.ph0) does not exist in ngspice, which names a port after the outer net, so every run is voided.
      - The benches probe the outer nets (v(ph0)).
-     - benches/startup.sp and benches/tune.sp, run on the schematic and the extracted netlist by signoff.
+     - Every deck under benches/, run on the extracted netlist by signoff.
    * - R5
      - medium
      - The steps read each other in a circle, since the fits depend on the lengths and bias of the sizing, and nothing reran the study after a change of the span.
@@ -85,4 +85,4 @@ The second review read the plan and the specification and simulated nothing.
    * - 3
      - The aggressor error measured only at mid input can pass while the span fails, since supply sensitivity grows near vin_hi and the ring crosses 500 MHz and 1 GHz within the span, where the aggressor can pull it.
      - The aggressor bench runs at both span ends, mid input and inputs just beside ring frequencies of 500 MHz and 1 GHz, divides each error by the local KVCO and reports the greatest.
-     - doc/benches.md. Waits for the aggressor bench (plan:bench:aggressor).
+     - benches/aggressor.sp and its post script at tt, ss and ff in the whole signoff run (aggressor row), with tests/test_benches.py for the greatest-error pick in both orders (doc/benches.md).

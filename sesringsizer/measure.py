@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "v(vin)", "v(ph0)", "i(vring)")
+SHARED_COLUMNS = ("time", "v(vin)", "v(ph0)", "i(vfeed)", "v(vddr)")
 SETTLE_S = 4e-9
 MIN_PERIODS = 2
 FLAT_FRACTION = 0.01
@@ -15,6 +16,8 @@ HYSTERESIS_FRACTION = 0.1
 START_SWING_FRACTION = 0.3
 START_REACH = 0.9
 STARTUP_RUNS = 3
+PUSH_RUNS = 8
+JITTER_PERIODS = 200
 
 
 class MeasureError(Exception):
@@ -27,6 +30,7 @@ class Waveform:
     vin: np.ndarray
     ph0: np.ndarray
     current: np.ndarray
+    supply: np.ndarray | None = None
 
 
 def environment(variables=None):
@@ -49,7 +53,7 @@ def environment(variables=None):
     return folder, vdd
 
 
-def read(path):
+def read(path, columns=COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -61,16 +65,16 @@ def read(path):
     if not lines:
         raise MeasureError(f"{path} is empty")
     names = tuple(name.lower() for name in lines[0].split())
-    if names != COLUMNS:
-        raise MeasureError(f"{path} has columns {' '.join(names) or 'none'}, expected {' '.join(COLUMNS)}")
+    if names != columns:
+        raise MeasureError(f"{path} has columns {' '.join(names) or 'none'}, expected {' '.join(columns)}")
     if len(lines) < 3:
         raise MeasureError(f"{path} holds {len(lines) - 1} rows, too few for a transient")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise MeasureError(f"{path} line {number} has {len(fields)} fields, expected {len(COLUMNS)}")
+        if len(fields) != len(columns):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, expected {len(columns)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
@@ -84,7 +88,7 @@ def read(path):
         raise MeasureError(f"{path} has time running backwards")
     if time[-1] <= SETTLE_S:
         raise MeasureError(f"{path} ends at {time[-1] * 1e9:.6g} ns, before the {SETTLE_S * 1e9:g} ns settling time")
-    return Waveform(time, table[:, 1], table[:, 2], table[:, 3])
+    return Waveform(time, table[:, 1], table[:, 2], table[:, 3], table[:, 4] if len(columns) > 4 else None)
 
 
 def read_count(folder, prefix):
@@ -97,12 +101,36 @@ def read_count(folder, prefix):
     return int(text)
 
 
-def read_runs(folder, prefix, count):
+def read_runs(folder, prefix, count, columns=COLUMNS):
     folder = Path(folder)
-    runs = [read(folder / f"{prefix}_{k}") for k in range(count)]
+    runs = [read(folder / f"{prefix}_{k}", columns) for k in range(count)]
     if (folder / f"{prefix}_{count}").exists():
         raise MeasureError(f"{folder} holds {prefix}_{count}, more runs than the {count} the deck wrote")
     return runs
+
+
+def read_plan(folder, prefix, count, values=2):
+    """The values (input, and the ring supply where the bench steps it) of each run, from the prefix_runs file
+    that the deck writes a line a run."""
+    path = Path(folder) / f"{prefix}_runs"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing, so the runs' settings are unknown")
+    plan = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        try:
+            if len(fields) != values + 1:
+                raise ValueError
+            index, settings = int(float(fields[0])), tuple(float(field) for field in fields[1:])
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not a run number and {values} values: "
+                               f"{line.strip()[:80]}") from None
+        if index != len(plan):
+            raise MeasureError(f"{path} line {number} describes run {fields[0]}, expected run {len(plan)}")
+        plan.append(settings if values > 1 else settings[0])
+    if len(plan) != count:
+        raise MeasureError(f"{path} describes {len(plan)} runs, the bench makes {count}")
+    return plan
 
 
 def last_half(time):
@@ -232,6 +260,139 @@ def startup_figures(runs, vdd):
     figures |= {f"swing_frac_{k}": value for k, value in enumerate(swing_frac)}
     if all(start is not None for start in starts):
         figures["time_ns"] = max(starts) * 1e9
+    return figures
+
+
+def single_figures(run, vdd):
+    """Frequency, swing and current of one run at mid input; a stalled ring prints a frequency of 0."""
+    return {"f0_mhz": frequency(run.time, run.ph0, vdd) / 1e6, "swing_frac": swing(run.time, run.ph0) / vdd,
+            "idd_ma": supply_current(run.time, run.current, run.ph0, vdd) * 1e3}
+
+
+def push_figures(plan, runs, vdd):
+    """Supply sensitivity at mid input and both span ends, and its ratio to the end-point KVCO at vdd."""
+    if len(plan) != PUSH_RUNS or len(runs) != PUSH_RUNS:
+        raise MeasureError(f"the push bench has {PUSH_RUNS} runs, not {len(runs)}")
+    f_mhz = [frequency(run.time, run.ph0, vdd) / 1e6 for run in runs]
+    inputs = sorted({round(vin, 6) for vin, _ in plan})
+    if len(inputs) != 3 or abs(inputs[1] - (inputs[0] + inputs[2]) / 2) > 1e-6:
+        raise MeasureError(f"the push runs are at inputs {inputs}, not at vin_lo, mid input and vin_hi")
+
+    def runs_at(vin):
+        return sorted((supply, k) for k, (v, supply) in enumerate(plan) if abs(v - vin) <= 1e-6)
+
+    figures = {}
+    for k in range(PUSH_RUNS):
+        figures |= {f"f_mhz_{k}": f_mhz[k], f"swing_frac_{k}": swing(runs[k].time, runs[k].ph0) / vdd}
+    nominal = {}
+    for vin in (inputs[0], inputs[2]):
+        at_vdd = [k for supply, k in runs_at(vin) if abs(supply - vdd) <= 1e-6]
+        if len(at_vdd) != 1:
+            raise MeasureError(f"the push runs hold {len(at_vdd)} runs at {vin} V and vdd, not 1")
+        nominal[vin] = f_mhz[at_vdd[0]]
+    kvco = None
+    if all(value > 0 for value in nominal.values()):
+        kvco = (nominal[inputs[2]] - nominal[inputs[0]]) / (inputs[2] - inputs[0])
+        figures["kvco_mhz_per_v"] = kvco
+
+    for suffix, vin in (("", inputs[1]), ("_lo", inputs[0]), ("_hi", inputs[2])):
+        stepped = [(supply, k) for supply, k in runs_at(vin) if abs(supply - vdd) > 1e-6]
+        if len(stepped) != 2 or not stepped[0][0] < vdd < stepped[1][0]:
+            raise MeasureError(f"the push runs at {vin} V do not step the supply once below and once above vdd")
+        (low, k_low), (high, k_high) = stepped
+        if f_mhz[k_low] > 0 and f_mhz[k_high] > 0:
+            slope = (f_mhz[k_high] - f_mhz[k_low]) / (high - low)
+            figures[f"dfdvdd{suffix}_mhz_per_v"] = slope
+            if kvco is not None and kvco > 0:
+                figures[f"ratio{suffix}"] = abs(slope) / kvco
+    return figures
+
+
+def paired_frequencies(first, second, vdd):
+    """Mean frequencies of two runs over the same whole number of periods from the settling time, 0 and 0 when
+    either holds fewer than the least number of periods."""
+    crossings = [edges(run.time, run.ph0, vdd) for run in (first, second)]
+    periods = min(len(found) for found in crossings) - 1
+    if periods < MIN_PERIODS:
+        return 0.0, 0.0
+    return tuple(periods / (found[periods] - found[0]) for found in crossings)
+
+
+def supply_mean(run, vdd):
+    """Mean of the shared supply over the run's whole periods, or over its last half when it has none."""
+    crossings = whole_periods(run.time, run.ph0, vdd)
+    start, stop = (crossings[0], crossings[-1]) if len(crossings) else ((run.time[0] + run.time[-1]) / 2, run.time[-1])
+    return time_mean(run.time, run.supply, start, stop)
+
+
+def aggressor_figures(inputs, idle, toggling, vdd):
+    """Frequency shift from the toggling chain at each input, referred to the input through the local KVCO of the
+    idle runs; error_mv is the greatest of them."""
+    if len(inputs) < 3 or not len(inputs) == len(idle) == len(toggling):
+        raise MeasureError(f"the aggressor bench needs an idle and a toggling run at each of at least 3 inputs, "
+                           f"not {len(inputs)} inputs, {len(idle)} idle and {len(toggling)} toggling runs")
+    if any(run.supply is None for run in [*idle, *toggling]):
+        raise MeasureError("the aggressor runs lack the shared supply v(vddr)")
+    pairs = [tuple(value / 1e6 for value in paired_frequencies(off, on, vdd)) for off, on in zip(idle, toggling)]
+    idle_f = [frequency(off.time, off.ph0, vdd) / 1e6 for off in idle]
+
+    # local KVCO from the idle runs, one point per distinct input
+    curve = {}
+    for vin, f in sorted(zip(inputs, idle_f)):
+        curve.setdefault(round(vin, 6), f)
+    slope = None
+    if len(curve) >= 2 and all(f > 0 for f in curve.values()):
+        slope = np.gradient(np.array(list(curve.values())), np.array(list(curve)))
+
+    figures, errors, ripples = {}, [], []
+    for k, (vin, off, on) in enumerate(zip(inputs, idle, toggling)):
+        f_off, f_on = pairs[k]
+        ripple = 1e3 * np.ptp(on.supply[on.time >= SETTLE_S])
+        ripples.append(ripple)
+        figures |= {f"vin_v_{k}": vin, f"f_off_mhz_{k}": f_off, f"f_on_mhz_{k}": f_on, f"ripple_mv_{k}": ripple,
+                    f"drop_mv_{k}": 1e3 * (supply_mean(off, vdd) - supply_mean(on, vdd))}
+        if slope is None or f_off == 0 or f_on == 0:
+            continue
+        kvco = float(np.interp(vin, np.array(list(curve)), slope))
+        if kvco <= 0:
+            continue
+        error = 1e3 * abs(f_on - f_off) / kvco
+        figures |= {f"kvco_mhz_per_v_{k}": kvco, f"error_mv_{k}": error}
+        errors.append(error)
+
+    middle = int(np.argmin([abs(vin - (min(inputs) + max(inputs)) / 2) for vin in inputs]))
+    figures |= {"drop_mv": figures[f"drop_mv_{middle}"], "ripple_mv": max(ripples)}
+    if len(errors) == len(inputs):
+        figures["error_mv"] = max(errors)
+    return figures
+
+
+def read_noise(folder):
+    """(rest point, noise density of one cell, trnoise amplitude) that the jitter deck writes to jitter_noise."""
+    path = Path(folder) / "jitter_noise"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing, so the injected noise is unknown")
+    words = path.read_text().split()
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise MeasureError(f"{path} holds {' '.join(words)[:80]!r}, not three numbers") from None
+    if len(values) != 3 or not all(math.isfinite(value) for value in values) or values[1] <= 0 or values[2] <= 0:
+        raise MeasureError(f"{path} holds {' '.join(words)[:80]!r}, not a rest point and two positive numbers")
+    return tuple(values)
+
+
+def jitter_figures(run, noise, vdd, periods=JITTER_PERIODS):
+    """rms of each period less the mean period over the first whole periods after settling; left out when the
+    run holds fewer."""
+    rest, density, amplitude = noise
+    figures = {"rest_v": rest, "noise_density_a2_per_hz": density, "trnoise_amplitude_a": amplitude,
+               "f_mhz": frequency(run.time, run.ph0, vdd) / 1e6}
+    crossings = edges(run.time, run.ph0, vdd)
+    figures["periods"] = max(len(crossings) - 1, 0)
+    if len(crossings) > periods:
+        lengths = np.diff(crossings[:periods + 1])
+        figures["period_jitter_ps"] = 1e12 * np.sqrt(np.mean((lengths - lengths.mean()) ** 2))
     return figures
 
 

@@ -11,27 +11,59 @@ Every bench is a plain ngspice deck under benches/ that signoff runs on the extr
 | current | mean ring supply current over the whole periods used for the frequency, or over the last half of the run when there are none |
 | KVCO | slope of the least-squares line of frequency against input over the span |
 | deviation | largest distance of a point from that line, in percent of the tuning range (largest less least frequency) |
+| supply sensitivity | frequency at {vdd} + 60 mV less that at {vdd} - 60 mV, over 120 mV, signed |
+| paired frequencies | two runs measured over the same whole number of periods from 4 ns, the lesser count of the two |
+| period jitter | rms of each period less the mean period over the first 200 whole periods after 4 ns |
 
 A ring that stops prints a swing near 0 and a frequency of 0, so it fails its rows instead of voiding the run. KVCO and deviation are not printed when any point of the span has a frequency of 0, and their rows then fail as not measured. A post script exits non-zero only when a waveform file or the run's environment is missing or cannot be read.
 
-## Built benches
+## Benches
 
 | bench | deck | what it runs | figures |
 |---|---|---|---|
 | startup | benches/startup.sp | VDDR ramps from 0 to {vdd} in 1 ns with no initial condition and no kick, at vin_lo, mid input and vin_hi, with 0.3 fF more on ph2, 40 ns each | swing_frac (least of the three), time_ns (latest start, printed only when all three start) |
 | tune | benches/tune.sp | a 200 uA, 20 ps current kick into ph0 at t = 0, then 40 ns at each of 7 evenly spaced inputs over the span (31 with `make sweep`) | f0_mhz, kvco_mhz_per_v, lin_err_pct, swing_frac (least over the span), span_mv, idd_ma, and per point f_mhz_K, swing_frac_K and idd_ma_K |
+| push | benches/push.sp | kicked, 40 ns each: VDDR at {vdd} - 60 mV and {vdd} + 60 mV at mid input, vin_lo and vin_hi, then VDDR at {vdd} at vin_lo and vin_hi; the flip-flops stay on {vdd} | dfdvdd_mhz_per_v (signed, mid input), kvco_mhz_per_v (end points at {vdd}), ratio, and dfdvdd and ratio at _lo and _hi |
+| aggressor | benches/aggressor.sp | VDDR is one node fed from {vdd} through {rsup} with {csup} to ground, shared with 16 sky130_fd_sc_hd__inv_4 in a chain, each loaded with 30 fF, whose first input is a {fagg} clock from its own source; kicked, 40 ns with the clock held and 40 ns with it toggling at each of 5 inputs | error_mv (greatest), drop_mv and ripple_mv, and per input vin_v_K, f_off_mhz_K, f_on_mhz_K, kvco_mhz_per_v_K, error_mv_K, drop_mv_K, ripple_mv_K |
+| mc | benches/mc.sp | kicked, 40 ns at mid input; signoff runs it over 40 fixed-seed mismatch samples at tt | f0_mhz, swing_frac, idd_ma |
+| jitter | benches/jitter.sp | .noise of a second ring whose phases are all held at the rest point of the first, then trnoise current sources into every phase and 450 ns at mid input, kicked | period_jitter_ps, periods, f_mhz, rest_v, noise_density_a2_per_hz, trnoise_amplitude_a |
 
 A run of startup starts when its swing is at least 0.3 VDD and it has at least 2 whole periods. Its start time is the beginning of the first period whose peak-to-peak reaches 90 % of the final swing. The number of points of tune is the deck parameter points, which `signoff sim ... --at points=31` overrides.
 
-## Benches not built yet
+The push deck writes each run's input and ring supply to push_runs, and the post script finds the runs by those values, so the order of the runs does not matter to it. The ratios are the magnitude of the supply sensitivity over the end-point KVCO at {vdd} of the same corner, and a ratio is left out when one of its runs stalls.
 
-Each has a row in signoff/pending.
+The aggressor's inputs are vin_lo, mid input, vin_hi and the two inputs where the ring, with the chain held, runs nearest to fagg and to 2 fagg. The deck finds those two from the idle frequencies of the first three inputs (5 whole periods from 8 ns, measured with meas), by linear interpolation between them, or at the nearest of them when the frequency lies outside their range; an input can therefore repeat a span end. The post script takes the local KVCO at each input from the slope of the idle frequencies of the distinct inputs (numpy's gradient) and divides |f_on - f_off| by it. drop_mv is the mean of the shared node with the chain held less its mean with the chain toggling, at mid input, and ripple_mv is the greatest peak-to-peak of the node with the chain toggling. These runs use a 10 ps step, because at 2 ps one corner took about 4.5 minutes; at tt the error moved from 0.4222 mV to 0.4218 mV.
 
-| bench | rule it must keep |
-|---|---|
-| push | mid input at {vdd} - 60 mV and {vdd} + 60 mV and the span ends at {vdd}, the ratio against the end-point KVCO of the same corner |
-| aggressor | the error must be measured at both span ends, at mid input and at inputs just beside ring frequencies of 500 MHz and 1 GHz (the aggressor's clock and its second harmonic), each divided by the local KVCO, and the greatest error is reported. Near vin_hi the rising edge rests on a small difference of PMOS and NMOS currents, so supply sensitivity grows there, and near those two frequencies the aggressor can pull or lock the ring. |
-| mc | mid input as in tune, 40 fixed-seed mismatch samples |
-| jitter | trnoise current sources at every phase, sized from the .noise output of the cell at its switching point, 200 periods |
+The jitter deck senses the current into the held phases through a 1 ohm current-controlled voltage source, takes its one-sided density at 1 GHz from .noise and divides it by three cells. A trnoise source with rms amplitude sqrt(S / (2 NT)) at a step NT of 20 ps has that one-sided density S below 1/NT. The conversion is tested on its own (tests/test_benches.py): the same two lines of the deck drive a trnoise source into 10 kohm and 10 fF, whose transient rms must match the .noise total of the resistor, kT/C, within 10 %. Note that trnoise in ngspice 45 does not repeat from run to run, even with setseed before the reset or rndseed in .spiceinit (both tried), so the period jitter changes by about 1 % between runs.
 
-The growth of supply sensitivity toward vin_hi was looked at once on the schematic at tt, with the tune bench at 1.14 V and 1.26 V (`signoff sim signoff/ring3.toml tune --corner tt --schematic --at vdd=1.14,1.26`) against the 1.2 V run. The frequency falls with the supply, by 344 MHz/V at mid input and by 488 MHz/V at vin_hi, so the pushing ratio against the local KVCO rises from 0.14 to 0.19. With the 2.9 mV drop that the chain's loads cause in 10 ohm, that is about 0.55 mV at vin_hi, under the 1.0 mV of the specification. Extraction, ss, ff and the frequencies where the aggressor can pull the ring were not run.
+## Results
+
+From the whole `make signoff` run of 2026-12-22 on the reference sizing, on the extracted ring (rc); the jitter is from `signoff sim signoff/ring3.toml jitter --corner tt` on the same day.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| push.dfdvdd_mhz_per_v (mid input) | -242.2 | -196.0 | -317.0 |
+| push.kvco_mhz_per_v | 1977.1 | 1571.7 | 2674.4 |
+| push.ratio (pushing row, at most 0.8) | 0.1225 | 0.1247 | 0.1185 |
+| push.ratio_lo | 0.0422 | 0.0444 | 0.0353 |
+| push.ratio_hi | 0.1700 | 0.1730 | 0.1661 |
+| aggressor.error_mv (aggressor row, at most 1.0 mV) | 0.422 (vin_hi) | 0.261 (vin_hi) | 0.331 (vin_hi) |
+| aggressor error nearest fagg | 0.267 at 0.853 V (495.6 MHz) | 0.188 at 0.910 V (500.1 MHz) | 0.157 at 0.805 V (491.0 MHz) |
+| aggressor error nearest 2 fagg | vin_hi (894 MHz at most) | vin_hi (725 MHz at most) | 0.304 at 0.992 V (1002.2 MHz) |
+| aggressor.drop_mv | 2.563 | 1.489 | 2.071 |
+| aggressor.ripple_mv | 3.884 | 3.155 | 2.948 |
+| mc.f0_mhz over 40 samples | mean 590.17, sigma 9.05, sigma/mean 0.0153 (f0_sigma row, at most 0.05) | | |
+| jitter.period_jitter_ps | 1.99 at 589.9 MHz (262 periods run, 200 used) | | |
+
+The supply sensitivity is negative at every corner and grows towards vin_hi, where the ratio is about 0.17. Near fagg the toggling chain did not pull the ring into lock at any corner; the largest error is at vin_hi, where the supply sensitivity is largest.
+
+## Checks at one point
+
+| figure | check | result |
+|---|---|---|
+| push.ratio | `signoff sim signoff/ring3.toml tune --corner tt --at vdd=1.14,1.26`: f0 605.67 and 575.50 MHz, so -251.4 MHz/V over the 1.2 V KVCO of 1990.3 MHz/V | 0.126 against 0.1225; the tune runs move the flip-flop supply too |
+| aggressor.error_mv | drop_mv x dfdvdd / local KVCO at mid input, tt: 2.563 mV x 242.2 / 2024.5 | 0.307 mV against 0.311 mV |
+| mc.f0_mhz | the nominal sample (`signoff sim signoff/ring3.toml mc --corner tt --samples 0`) against tune's f0 | 589.78 MHz against 589.78 MHz |
+| jitter.period_jitter_ps | hand estimate from the impulse sensitivity function of "Jitter and Phase Noise in Ring Oscillators" (Hajimiri, Limotyrakis and Lee): sigma_T^2 = N S Gamma_rms^2 T / (2 q_max^2 w0^2), with Gamma_rms^2 = 2 pi^2 / (3 eta^3 N^3) at eta = 0.75, N = 3, the bench's S = 9.15e-24 A2/Hz, T = 1.696 ns and q_max = C V_swing with C = 21.1 fF (the NMOS current of 42.8 uA at mid input over the falling slew of 2.03 V/ns in the bench's waveform) and V_swing = 1.07 V | 1.38 ps against 1.99 ps, 1.43 times apart |
+
+The jitter check is not tight enough to separate a factor of 2, because eta and the node capacitance are estimates; it stays open as plan:check:jitter in signoff/pending. The trnoise conversion test and the synthetic period-jitter test (0.93 ps from alternating periods) cover the conversion and the measurement on their own.
