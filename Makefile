@@ -9,7 +9,7 @@ CONFIG ?= signoff/ring3.toml
 export PATH := $(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all characterise predict study study-check boundary-test netlist layout signoff test pytest sweep clean
+.PHONY: all characterise predict study study-check boundary-test netlist layout check-layout signoff test pytest sweep crossings clean
 
 all: signoff
 
@@ -40,13 +40,19 @@ netlist: | $(PYTHON)
 layout: | $(PYTHON)
 	$(PYTHON) layout/ring3.py --design $(DESIGN) --out build/gds/ring3.gds
 
+check-layout: layout
+	$(PYTHON) layout/check.py build/gds/ring3.gds
+
 signoff: netlist layout
 	signoff run $(CONFIG)
 
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-test: study-check pytest signoff
+test: study-check pytest check-layout signoff
+
+crossings: netlist layout
+	signoff run signoff/ring3_crossings.toml --only spec
 
 sweep: netlist layout
 	signoff sim $(CONFIG) tune --at points=31

@@ -24,7 +24,7 @@ First review
      - high
      - A sizing floor of 1.3 times the printed (4) is a ratio of 2.34, where a ring stays still even when kicked. A ring between the kicked and the self-start boundary passes the kicked tune bench and fails only the unkicked start-up row. A supply of 1.14 V raises the boundary by about 17 %.
      - The floor is 1.3 times the self-start boundary at the worst corner and at 1.14 V.
-     - The startup row at tt, ss and ff in the whole signoff run. The floor waits for the sizing step (plan:sizing), and the run at 1.14 V for the crossings run (plan:crossings).
+     - The startup row at tt, ss and ff in the whole signoff run. The crossing run (`make crossings`, doc/crossings.md) holds the startup row at 1.14 V and 1.26 V at slow-cold, fast-hot and tt, where slow-cold at 1.14 V starts with 0.614 VDD. The floor waits for the sizing step (plan:sizing).
    * - R3
      - high
      - Faults that stop or slow the ring void the bench runs, because a frequency measure that finds no crossing voids the run and a voided run is no catch.

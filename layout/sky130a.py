@@ -12,7 +12,7 @@ from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from layout import rules
+from sesringsizer import rules
 
 LAYERS = {
     ("nwell", "drawing"): (64, 20),

@@ -12,7 +12,7 @@ from scipy.optimize import curve_fit
 from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from layout.rules import diffusion
+from sesringsizer.rules import diffusion
 from sesringsizer import tables
 from sesringsizer.design import ROOT, DesignError, load
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from layout.rules import diffusion
+from sesringsizer.rules import diffusion
 from sesringsizer.design import ROOT, load
 
 STAGES = 3

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from layout.rules import SD_LENGTH
+from sesringsizer.rules import SD_LENGTH
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "ring3.toml"

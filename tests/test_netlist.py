@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from layout.rules import SD_LENGTH
+from sesringsizer.rules import SD_LENGTH
 from sesringsizer import netlist
 from sesringsizer.design import ROOT, DesignError
 

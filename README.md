@@ -20,7 +20,7 @@ The machine needs ngspice, Magic, netgen, KLayout and the sky130A kit under PDK_
     make
     make test
 
-`make` builds the netlist and the layout of the default design and runs the whole sign-off. `make test` reruns the start-up study and holds it within 2 % of the committed boundary file, then runs every test, among them a fresh device characterisation that must match the committed runs/ tables, and the whole sign-off. Both first install the pinned Python packages of pyproject.toml into the virtual environment .venv (VENV=folder names another), and CI calls `make test` with a fresh one.
+`make` builds the netlist and the layout of the default design and runs the whole sign-off. `make test` reruns the start-up study and holds it within 2 % of the committed boundary file, then runs every test, among them a fresh device characterisation that must match the committed runs/ tables, the layout check, and the whole sign-off. Both first install the pinned Python packages of pyproject.toml into the virtual environment .venv (VENV=folder names another), and CI calls `make test` with a fresh one.
 
 ## Other targets
 
@@ -34,4 +34,6 @@ The machine needs ngspice, Magic, netgen, KLayout and the sky130A kit under PDK_
 | make netlist | cells/ring3.spice and benches/ring3_span.inc from the design file |
 | make layout | build/gds/ring3.gds |
 | make pytest | the Python tests alone |
+| make check-layout | the guard ring and VDDR strap check of build/gds/ring3.gds (doc/layout.md) |
+| make crossings | startup, tune and push at slow-cold, fast-hot and tt at 1.14 V and 1.26 V, outside CI (doc/crossings.md) |
 | make sweep | the tune bench with 31 points instead of the 7 run in CI |

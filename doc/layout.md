@@ -4,7 +4,7 @@ The ring3 layout is drawn by a laygo2 generator (layout/ring3.py) on a laygo2 te
 
 ## Floorplan
 
-The three cells stand side by side at a pitch of 1.56 um. Each cell has a one-finger sky130_fd_pr__nfet_01v8_lvt in the lower row and a one-finger sky130_fd_pr__pfet_01v8_lvt above it, with source on the left, gate in the middle and drain on the right. All gates are vertical poly with their contact below the diffusion. The source and drain diffusions extend exactly SD_LENGTH of layout/rules.py (0.285 um) beyond the gate, which is the length the netlist template uses for ad, as, pd and ps.
+The three cells stand side by side at a pitch of 1.56 um. Each cell has a one-finger sky130_fd_pr__nfet_01v8_lvt in the lower row and a one-finger sky130_fd_pr__pfet_01v8_lvt above it, with source on the left, gate in the middle and drain on the right. All gates are vertical poly with their contact below the diffusion. The source and drain diffusions extend exactly SD_LENGTH of sesringsizer/rules.py (0.285 um) beyond the gate, which is the length the netlist template uses for ad, as, pd and ps.
 
 VIN runs on met1 through the NMOS gate contacts. The NMOS sources reach the bottom side of the guard ring on li1. A met1 strap joins the NMOS drain to the PMOS drain of its cell. Each phase then crosses to the next PMOS gate on a met2 row of its own between the two device rows, with a via at the drain strap and a via on the gate contact. The rows are staggered so that no cell has its gate via and its drain via side by side, and a gate contact that lies below its via row climbs to it on met1. PH2 returns to the PMOS gate of cell 0 on the lowest row, which is the ring feedback metal and is drawn by one separate call in the generator.
 
@@ -45,6 +45,33 @@ which runs `python layout/ring3.py --design designs/ring3.toml --out build/gds/r
 The generator creates the output folder and prints the bounding box of the top cell ring3. tests/test_layout.py builds the GDS into a temporary folder under build/, checks that ring3 is the only top cell and that every port label lies on its metal, and redraws the block with WN divided by 3 and with WP halved.
 
 laygo2 0.6.9 writes the GDS through its gds interface (gdspy 1.6.13) but writes its integer coordinates as micrometres and leaves Text objects out. The export therefore reads the laygo2 file with klayout.db, scales it by 1/1000 and writes the port labels of the laygo2 design on their label layers. Only this step uses klayout.db.
+
+## Layout check
+
+layout/check.py (`make check-layout`, run by `make test` before signoff) reads build/gds/ring3.gds with klayout.db and checks the structure that signoff's drc, lvs and pex do not judge. Connectivity comes from klayout.db's LayoutToNetlist over the drawn layers diff (less poly), tap, poly, licon, li1, mcon, met1, via and met2, and each port is found by its label on li1, met1 or met2.
+
+| check | fails with |
+|---|---|
+| the p+ tap (tap inside psdm) merges into exactly one polygon with a hole | the p+ guard ring is not one closed loop |
+| every diffusion lies inside that hole | the p+ guard ring does not surround every device |
+| every piece of p+ tap is on the net of the VSS label | the p+ guard ring is not connected to VSS |
+| the net of the VDDR label holds met2 | VDDR has no met2 strap |
+| every PMOS gate (poly over p+ diffusion in the n-well) has exactly one of its two diffusions on that net | VDDR does not reach the source of the PMOS at (x, y) um |
+| every n+ tap is on that net | VDDR does not reach the n-tap at (x, y) um |
+| no other port label is on that net | VDDR shares a net with PORT |
+
+A missing or unreadable file, a layout without exactly one top cell, an empty top cell and a port without a label fail as well. The check does not look at spacing, widths, device sizes, the ring's netlist or the parasitics, which signoff checks, nor at whether the guard ring is continuous on li1 and met1 as well as on tap. tests/test_layout_check.py passes the built layout and fails copies made in the test with a gap cut across the guard ring, the strap removed, one source via removed, the strap shorted to the top of the guard ring, VSS relabelled onto VIN, a stray diffusion outside the ring, an empty top cell, two top cells, a garbled file and a missing file.
+
+## Faults
+
+Each fault is a patch under tests/faults whose first lines say that it is a deliberate test bug. signoff's faults check applies it to a copy of the project, rebuilds the layout with `make layout` and requires the named check to fail.
+
+| fault | patch to layout/ring3.py | must fail |
+|---|---|---|
+| guard_missing | no guard ring | `make check-layout`, with "the p+ guard ring is not one closed loop" |
+| strap_missing | no met2 VDDR strap | `make check-layout`, with "VDDR has no met2 strap" |
+| feedback_open | no PH2 return to the PMOS gate of cell 0 | lvs |
+| spacing_cut | the VIN met1 line one row lower, 100 nm under the met1 of the NMOS gate contacts | drc |
 
 ## Sign-off
 
