@@ -211,28 +211,34 @@ def deck(kind, entry, corner, library, sweep, drive):
     return "\n".join(lines + [".end", ""])
 
 
-def read_sweep(path, device, with_small_signal):
-    """Sweep axis and drain current (positive into the NMOS drain and out of the PMOS drain) of one ngspice run."""
+def read_raw(path, names, error=None):
+    """Real parts of named traces of an ngspice raw file; error is the exception class to raise."""
+    error = error or DeviceError
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
-        raise DeviceError(f"ngspice wrote no output at {path}")
+        raise error(f"ngspice wrote no output at {path}")
     try:
         raw = RawRead(str(path), verbose=False)
-        bias = np.real(np.asarray(raw.get_trace("v(v-sweep)").get_wave(), dtype=complex))
-        current = -np.real(np.asarray(raw.get_trace("i(vd)").get_wave(), dtype=complex))
-        gm = cgg = None
-        if with_small_signal:
-            probe = f"@m.xm.m{device}"
-            gm = np.abs(np.real(np.asarray(raw.get_trace(f"{probe}[gm]").get_wave(), dtype=complex)))
-            cgg = np.abs(np.real(np.asarray(raw.get_trace(f"{probe}[cgg]").get_wave(), dtype=complex)))
-    except Exception as error:
-        raise DeviceError(f"{path} cannot be read as ngspice output: {type(error).__name__}: {error}") from None
-    arrays = [array for array in (bias, current, gm, cgg) if array is not None]
-    if len(bias) < 2 or any(len(array) != len(bias) for array in arrays):
-        raise DeviceError(f"{path} holds {len(bias)} sweep points or traces of unequal length")
-    if not all(np.isfinite(array).all() for array in arrays):
-        raise DeviceError(f"{path} holds a value that is not finite")
-    return Sweep(bias, current, gm, cgg)
+        traces = {name: np.real(np.asarray(raw.get_trace(name).get_wave(), dtype=complex)) for name in names}
+    except Exception as failure:
+        raise error(f"{path} cannot be read as ngspice output: {type(failure).__name__}: {failure}") from None
+    lengths = {len(trace) for trace in traces.values()}
+    if len(lengths) != 1 or lengths.pop() < 2:
+        raise error(f"{path} holds too few points or traces of unequal length")
+    if not all(np.isfinite(trace).all() for trace in traces.values()):
+        raise error(f"{path} holds a value that is not finite")
+    return traces
+
+
+def read_sweep(path, device, with_small_signal):
+    """Sweep axis and drain current (positive into the NMOS drain and out of the PMOS drain) of one ngspice run."""
+    probe = f"@m.xm.m{device}"
+    names = ["v(v-sweep)", "i(vd)"] + ([f"{probe}[gm]", f"{probe}[cgg]"] if with_small_signal else [])
+    traces = read_raw(path, names)
+    gm = cgg = None
+    if with_small_signal:
+        gm, cgg = np.abs(traces[f"{probe}[gm]"]), np.abs(traces[f"{probe}[cgg]"])
+    return Sweep(traces["v(v-sweep)"], -traces["i(vd)"], gm, cgg)
 
 
 def simulate(folder, text):

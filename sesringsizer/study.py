@@ -5,7 +5,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 from sesringsizer import devices, tables
 from sesringsizer.design import DesignError, load
@@ -74,18 +73,8 @@ def deck(corner, vin, kick, ramp, pdk_root):
 
 
 def read_transient(path):
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise StudyError(f"ngspice wrote no output at {path}")
-    try:
-        raw = RawRead(str(path), verbose=False)
-        time = np.real(np.asarray(raw.get_trace("time").get_wave(), dtype=complex))
-        phase = np.real(np.asarray(raw.get_trace("v(ph0)").get_wave(), dtype=complex))
-    except Exception as error:
-        raise StudyError(f"{path} cannot be read as ngspice output: {type(error).__name__}: {error}") from None
-    if len(time) < 2 or len(time) != len(phase) or not (np.isfinite(time).all() and np.isfinite(phase).all()):
-        raise StudyError(f"{path} holds no usable transient of v(ph0)")
-    return np.abs(time), phase
+    traces = devices.read_raw(path, ["time", "v(ph0)"], StudyError)
+    return np.abs(traces["time"]), traces["v(ph0)"]
 
 
 def late_swing(time, phase, run_s=RUN_NS * 1e-9, window_s=WINDOW_NS * 1e-9):
