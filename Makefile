@@ -9,9 +9,14 @@ CONFIG ?= signoff/ring3.toml
 export PATH := $(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all characterise predict study study-check boundary-test netlist layout check-layout signoff test pytest sweep crossings clean
+.PHONY: all characterise predict size study study-check boundary-test netlist layout check-layout signoff test pytest sweep crossings clean
 
-all: signoff
+# each step reads the files of the one before, so the chain runs in order even under -j
+all:
+	$(MAKE) characterise
+	$(MAKE) predict
+	$(MAKE) size
+	$(MAKE) signoff
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
@@ -23,6 +28,10 @@ characterise: | $(PYTHON)
 
 predict: | $(PYTHON)
 	$(PYTHON) -m sesringsizer predict --design $(DESIGN) --devices runs/devices.csv --out runs/startup.csv
+
+size: | $(PYTHON)
+	$(PYTHON) -m sesringsizer size --design $(DESIGN) --out runs/sizing.csv --runs runs \
+		--boundary tests/cases/startup_boundary.csv --work build/sizing --crossings signoff/ring3_crossings.toml
 
 study: | $(PYTHON)
 	$(PYTHON) -m sesringsizer study --design $(DESIGN) --out tests/cases/startup_boundary.csv --work build/study

@@ -24,7 +24,7 @@ First review
      - high
      - A sizing floor of 1.3 times the printed (4) is a ratio of 2.34, where a ring stays still even when kicked. A ring between the kicked and the self-start boundary passes the kicked tune bench and fails only the unkicked start-up row. A supply of 1.14 V raises the boundary by about 17 %.
      - The floor is 1.3 times the self-start boundary at the worst corner and at 1.14 V.
-     - The startup row at tt, ss and ff in the whole signoff run. The crossing run (`make crossings`, doc/crossings.md) holds the startup row at 1.14 V and 1.26 V at slow-cold, fast-hot and tt, where slow-cold at 1.14 V starts with 0.614 VDD. The floor waits for the sizing step (plan:sizing).
+     - The sizing step holds the ratio to 1.3 times the greatest boundary of its own start-up study at tt, ss and ff and at 1.2 V and 1.14 V (doc/sizing.md, runs/sizing.csv). tests/test_sizing.py holds the floor margin either side of its limit and the worst pick in both orders. The startup row at tt, ss and ff in the whole signoff run, and the crossing run (`make crossings`, doc/crossings.md) at 1.14 V and 1.26 V.
    * - R3
      - high
      - Faults that stop or slow the ring void the bench runs, because a frequency measure that finds no crossing voids the run and a voided run is no catch.
@@ -39,12 +39,12 @@ First review
      - medium
      - The steps read each other in a circle, since the fits depend on the lengths and bias of the sizing, and nothing reran the study after a change of the span.
      - The order is size, characterise, predict, study, test, and `make test` reruns the study and compares it with the committed boundary file within 2 %.
-     - The characterisation fits at the design's own sizes (doc/devices.md), the test that holds runs/devices.csv to a fresh run, and `make study-check`, which `make test` runs before the tests. Sizing iterating on fresh predictions waits for the sizing step (plan:sizing).
+     - The sizing step reruns the characterisation, the start-up prediction and the study at every candidate's lengths and span, and stops when a round ends on the sizing it characterised (doc/sizing.md). The test that holds runs/devices.csv to a fresh run, and `make study-check`, which `make test` runs before the tests.
    * - R6
      - medium
      - The f0 margin set on the schematic, with no drain areas and no wiring, loses about a quarter after extraction and can fall under the 500 MHz row.
      - The template writes ad, as, pd and ps from the layout rules, the delay model adds the wiring capacitance, f0 and swing are checked on the extracted netlist before a sizing is frozen, and the PMOS stays at least 2 um wide.
-     - tests/test_netlist.py (drain areas from the layout rules) and the f0 row on the extracted netlist in the whole signoff run. The delay model waits for the sizing step.
+     - tests/test_netlist.py (drain areas from the layout rules), tests/test_sizing.py (the node capacitance holds the wiring, the PMOS bound), the extracted check of every sizing round (doc/sizing.md) and the f0 row on the extracted netlist in the whole signoff run.
    * - R7
      - medium
      - The smallest ratio with no consistent latch solution is ill-defined, because the consistent band is narrow and a scan or a bisection misses it.
@@ -54,7 +54,7 @@ First review
      - medium
      - Halving a small WP for the start-up fault can go below 0.42 um, where the kit has no model and ngspice stops.
      - Where half of WP is under 0.42 um, the fault doubles LP instead.
-     - Waits for the fault pmos_below_startup_swing. The design loader already refuses a device under 0.42 um by 0.15 um (tests/test_netlist.py).
+     - The faults pmos_below_startup_swing and pmos_below_startup_start in signoff's faults check, and tests/test_sizing.py, which holds both patches to the rule against the committed design and boundary file. The design loader refuses a device under 0.42 um by 0.15 um (tests/test_netlist.py).
    * - R9
      - low
      - The plan put the swing under 0.6 VDD below about 0.72 V of input, which holds at LN = 0.15 um but not at the reference sizing.

@@ -56,6 +56,21 @@ def floorplan(wn, ln, wp, lp):
     return plan
 
 
+def phase_wiring_um(design):
+    """Drawn length of each phase's own wiring (li1 over both drains, drain strap, met2 row and gate climb), in um."""
+    wn, ln = nm(design["nmos"]["w_um"]), nm(design["nmos"]["l_um"])
+    wp, lp = nm(design["pmos"]["w_um"]), nm(design["pmos"]["l_um"])
+    half = sky130a.half_pitch(max(ln, lp))
+    plan = floorplan(wn, ln, wp, lp)
+    strap = (plan["gate"] + 1 - plan["strap_foot"]) * PITCH + wn + wp
+    lengths = []
+    for k in range(STAGES):
+        row, following = plan["gate"] - k, (k + 1) % STAGES
+        across = abs(track(following, "G") - track(k, "D")) * half
+        lengths.append((strap + across + (plan["gate"] - row) * PITCH) / 1000)
+    return lengths
+
+
 def build(design):
     wn, ln = nm(design["nmos"]["w_um"]), nm(design["nmos"]["l_um"])
     wp, lp = nm(design["pmos"]["w_um"]), nm(design["pmos"]["l_um"])

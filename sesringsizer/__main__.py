@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from sesringsizer import devices, netlist, startup, study
+from sesringsizer import adc, devices, netlist, sizing, startup, study
 from sesringsizer.design import DesignError
 
 
@@ -60,6 +60,30 @@ def boundary_study(args):
         print(f"within 2 % of {args.against}")
 
 
+def size(args):
+    rounds, targets, converged = sizing.size(args.design, args.limits, args.work, extracted=args.extracted,
+                                             jobs=args.jobs, crossings_file=args.crossings)
+    total = devices.runs.value
+    if not converged:
+        raise sizing.SizingError(f"the sizing still changed after {len(rounds)} rounds ({total} ngspice runs); "
+                                 "nothing was written")
+    for path in sizing.write_outputs(rounds, targets, args.design, args.limits, args.out, args.runs, args.boundary,
+                                     total):
+        print(f"wrote {path}")
+    print(f"sized in {len(rounds)} rounds with {total} ngspice runs: {sizing.describe(rounds[-1].best)}")
+    for figure, corner, vin, model, measured, error, unit in sizing.comparison(rounds[-1], targets,
+                                                                               sizing.load(args.design)):
+        line = f"{figure:26} {corner:3} {vin:>7} model {model or '-':>10} ngspice {measured or '-':>10} {unit}"
+        print(line + (f"  {error} %" if error else ""))
+        if figure == "f_mhz" and error and abs(float(error)) > sizing.MODEL_AIM_PCT and \
+                abs(float(vin) - rounds[-1].best.centre) < 1e-6:
+            print(f"miss: the delay model is {error} % from ngspice at {corner} mid input, outside "
+                  f"{sizing.MODEL_AIM_PCT:g} %")
+        if figure == "swing_frac_extracted" and measured and float(measured) < targets.row_swing_frac:
+            print(f"miss: the extracted swing at {corner} is {float(measured):.3f} VDD, under the swing row's "
+                  f"{targets.row_swing_frac:g} VDD")
+
+
 def inputs(step):
     step.add_argument("--design", default="designs/ring3.toml")
     step.add_argument("--limits", default="signoff/ring3.limits.toml")
@@ -86,6 +110,17 @@ def main(argv=None):
     step.add_argument("--work", default="build/study")
     step.add_argument("--jobs", type=int, help="corners run in parallel (the core count when left out)")
     step.add_argument("--against", help="a committed boundary file that the fresh one must match within 2 %%")
+    step = steps.add_parser("size", help="size the ring from the specification, the fits and the start-up study")
+    step.add_argument("--design", default="designs/ring3.toml")
+    step.add_argument("--limits", default="signoff/ring3.limits.toml")
+    step.add_argument("--out", default="runs/sizing.csv")
+    step.add_argument("--runs", default="runs", help="folder of the final device tables and start-up prediction")
+    step.add_argument("--boundary", default="tests/cases/startup_boundary.csv")
+    step.add_argument("--work", default="build/sizing")
+    step.add_argument("--extracted", default="build/extracted/ring3.spice")
+    step.add_argument("--crossings", default="signoff/ring3_crossings.toml",
+                      help="a file of crossed corners whose swing the sizing holds to the swing row")
+    step.add_argument("--jobs", type=int, help="parallel ngspice runs (the core count when left out)")
     args = parser.parse_args(argv)
 
     try:
@@ -98,7 +133,10 @@ def main(argv=None):
             predict(args)
         elif args.step == "study":
             boundary_study(args)
-    except (DesignError, devices.DeviceError, startup.StartupError, study.StudyError) as error:
+        elif args.step == "size":
+            size(args)
+    except (DesignError, devices.DeviceError, startup.StartupError, study.StudyError, sizing.SizingError,
+            adc.AdcError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import shutil
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -24,11 +25,26 @@ SATURATION_MARGIN_V = 0.1
 MIN_FIT_POINTS = 5
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 DEVICE_COLUMNS = ("corner", "device", "w_um", "l_um", "kprime_ua_per_v2", "vth_v", "lambda_per_v")
-GMID_COLUMNS = ("vgs_v", "id_ua", "gm_us", "gm_id_per_v", "id_w_ua_per_um", "cgg_ff", "ft_ghz")
+GMID_COLUMNS = ("vgs_v", "id_ua", "gm_us", "gm_id_per_v", "id_w_ua_per_um", "cgg_ff", "cdb_ff", "ft_ghz")
 
 
 class DeviceError(Exception):
     pass
+
+
+class RunCounter:
+    """ngspice runs made by this process, for the steps that print how many they used."""
+
+    def __init__(self):
+        self.value = 0
+        self.lock = threading.Lock()
+
+    def add(self):
+        with self.lock:
+            self.value += 1
+
+
+runs = RunCounter()
 
 
 @dataclass(frozen=True)
@@ -45,6 +61,7 @@ class Sweep:
     current: np.ndarray
     gm: np.ndarray | None = None
     cgg: np.ndarray | None = None
+    cdb: np.ndarray | None = None
 
 
 def kit_library(variables=None):
@@ -166,11 +183,12 @@ def fit_device(kind, entry, corner, span, transfer, output):
 def gmid_table(entry, sweep):
     if (sweep.current <= 0).any():
         raise DeviceError(f"{entry['device']}: the drain current is not positive at every point of the gate sweep")
-    if (sweep.cgg <= 0).any() or (sweep.gm < 0).any():
-        raise DeviceError(f"{entry['device']}: ngspice gave a negative gm or a gate capacitance that is not positive")
+    if (sweep.cgg <= 0).any() or (sweep.cdb <= 0).any() or (sweep.gm < 0).any():
+        raise DeviceError(f"{entry['device']}: ngspice gave a negative gm or a gate or drain capacitance that is "
+                          "not positive")
     return {"vgs_v": sweep.bias, "id_ua": sweep.current * 1e6, "gm_us": sweep.gm * 1e6,
             "gm_id_per_v": sweep.gm / sweep.current, "id_w_ua_per_um": sweep.current * 1e6 / entry["w_um"],
-            "cgg_ff": sweep.cgg * 1e15, "ft_ghz": sweep.gm / (2 * math.pi * sweep.cgg) * 1e-9}
+            "cgg_ff": sweep.cgg * 1e15, "cdb_ff": sweep.cdb * 1e15, "ft_ghz": sweep.gm / (2 * math.pi * sweep.cgg) * 1e-9}
 
 
 def weakest(rows, device):
@@ -207,7 +225,7 @@ def deck(kind, entry, corner, library, sweep, drive):
             lines += ["vd s d 0", f"vg s g {drive:g}", f".dc vd 0 {vdd:g} {OUTPUT_STEP_V:g}"]
         lines += [f"xm d g s s {device} {sizes}", ".save i(vd)"]
     if sweep == "transfer":
-        lines += [f".save {probe}[gm] {probe}[cgg]"]
+        lines += [f".save {probe}[gm] {probe}[cgg] {probe}[capbd]"]
     return "\n".join(lines + [".end", ""])
 
 
@@ -233,12 +251,13 @@ def read_raw(path, names, error=None):
 def read_sweep(path, device, with_small_signal):
     """Sweep axis and drain current (positive into the NMOS drain and out of the PMOS drain) of one ngspice run."""
     probe = f"@m.xm.m{device}"
-    names = ["v(v-sweep)", "i(vd)"] + ([f"{probe}[gm]", f"{probe}[cgg]"] if with_small_signal else [])
+    names = ["v(v-sweep)", "i(vd)"] + ([f"{probe}[{name}]" for name in ("gm", "cgg", "capbd")]
+                                       if with_small_signal else [])
     traces = read_raw(path, names)
-    gm = cgg = None
+    gm = cgg = cdb = None
     if with_small_signal:
-        gm, cgg = np.abs(traces[f"{probe}[gm]"]), np.abs(traces[f"{probe}[cgg]"])
-    return Sweep(traces["v(v-sweep)"], -traces["i(vd)"], gm, cgg)
+        gm, cgg, cdb = (np.abs(traces[f"{probe}[{name}]"]) for name in ("gm", "cgg", "capbd"))
+    return Sweep(traces["v(v-sweep)"], -traces["i(vd)"], gm, cgg, cdb)
 
 
 def simulate(folder, text):
@@ -249,6 +268,7 @@ def simulate(folder, text):
     netlist = folder / "deck.sp"
     netlist.write_text(text)
     code = NGspiceSimulator.run(netlist.resolve(), cwd=folder, exe_log=True)
+    runs.add()
     if code != 0:
         log = folder / "deck.log"
         tail = log.read_text(errors="replace").strip().splitlines()[-5:] if log.is_file() else []

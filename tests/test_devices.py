@@ -6,7 +6,7 @@ import pytest
 
 from sesringsizer import devices
 from sesringsizer.__main__ import main
-from sesringsizer.design import ROOT
+from sesringsizer.design import ROOT, load
 
 DESIGN = ROOT / "designs/ring3.toml"
 LIMITS = ROOT / "signoff/ring3.limits.toml"
@@ -16,6 +16,7 @@ TT = devices.Corner("tt", "tt", 27.0, 1.2)
 NMOS = {"device": "sky130_fd_pr__nfet_01v8_lvt", "w_um": 1.26, "l_um": 0.5}
 PMOS = {"device": "sky130_fd_pr__pfet_01v8_lvt", "w_um": 6.0, "l_um": 0.5}
 SPAN = (0.75, 1.05)
+SIZED = load(DESIGN)
 
 
 def synthetic(entry, kprime, vth, lam, drive):
@@ -228,8 +229,8 @@ def test_committed_files_name_their_generator():
 
 
 @pytest.mark.parametrize("kind, entry, lines, gate, drain", [
-    ("nmos", NMOS, ["vd d 0 0.6", "vg g 0 0.95", ".dc vg 0.95 0.96 0.01"], 0.95, 0.6),
-    ("pmos", PMOS, ["vs s 0 1.2", "vd s d 0.6", "vg s g 1.1", ".dc vg 1.1 1.11 0.01"], 1.1, 0.6),
+    ("nmos", SIZED["nmos"], ["vd d 0 0.6", "vg g 0 0.9", ".dc vg 0.9 0.91 0.01"], 0.9, 0.6),
+    ("pmos", SIZED["pmos"], ["vs s 0 1.2", "vd s d 0.6", "vg s g 1.1", ".dc vg 1.1 1.11 0.01"], 1.1, 0.6),
 ])
 def test_fitted_law_reproduces_ngspice_at_tt(tmp_path, kind, entry, lines, gate, drain):
     device = entry["device"]
@@ -242,8 +243,8 @@ def test_fitted_law_reproduces_ngspice_at_tt(tmp_path, kind, entry, lines, gate,
 
 
 @pytest.mark.parametrize("kind, entry, lines", [
-    ("nmos", NMOS, ["vd d 0 0.6", "vg g 0 0", ".dc vg 0.895 0.905 0.01"]),
-    ("pmos", PMOS, ["vs s 0 1.2", "vd s d 0.6", "vg s g 0", ".dc vg 0.895 0.905 0.01"]),
+    ("nmos", SIZED["nmos"], ["vd d 0 0.6", "vg g 0 0", ".dc vg 0.895 0.905 0.01"]),
+    ("pmos", SIZED["pmos"], ["vs s 0 1.2", "vd s d 0.6", "vg s g 0", ".dc vg 0.895 0.905 0.01"]),
 ])
 def test_gm_over_id_against_a_central_difference(tmp_path, kind, entry, lines):
     device = entry["device"]
@@ -253,15 +254,17 @@ def test_gm_over_id_against_a_central_difference(tmp_path, kind, entry, lines):
     gmid = table(RUNS / f"gmid_{devices.short_name(device)}_tt.csv")
     point = int(np.argmin(np.abs(gmid["vgs_v"] - 0.9)))
     by_hand = (sweep.current[1] - sweep.current[0]) / 0.01 / (gmid["id_ua"][point] * 1e-6)
-    # ngspice's gm is taken inside the kit's source resistance (rsh x nrs, about 57 ohm on the NMOS), so the
-    # terminal difference reads about 1.5 % lower
+    # ngspice's gm is taken inside the kit's source resistance (rsh x nrs), so the terminal difference reads
+    # a little lower
     assert gmid["gm_id_per_v"][point] == pytest.approx(by_hand, rel=0.03)
     assert gmid["gm_id_per_v"][point] > by_hand
 
 
-def test_review_cross_check_at_tt():
-    # near the review's K'N 190, Vth,N 0.48, K'P 54 and |Vth,P| 0.41; the differences are explained in the device notes
-    rows = {row["device"]: row for row in devices.read_devices(RUNS / "devices.csv") if row["corner"] == "tt"}
+def test_review_cross_check_at_tt(tmp_path):
+    # near the review's K'N 190, Vth,N 0.48, K'P 54 and |Vth,P| 0.41 at the reference sizing; the differences are
+    # explained in the device notes
+    fitted, _ = devices.characterise(CASES / "design_reference.toml", [TT], tmp_path)
+    rows = {row["device"]: row for row in fitted}
     assert rows[NMOS["device"]]["kprime_ua_per_v2"] == pytest.approx(190, rel=0.1)
     assert rows[NMOS["device"]]["vth_v"] == pytest.approx(0.48, abs=0.03)
     assert rows[PMOS["device"]]["kprime_ua_per_v2"] == pytest.approx(54, rel=0.1)

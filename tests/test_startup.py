@@ -74,11 +74,12 @@ def test_nmos_conductance_against_a_difference():
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_band_edges_against_a_scan(corner):
-    # the low edge is a fold at tt and ff and the saturation edge of the NMOS of cell 0 at ss
-    fit = startup.fits(devices.read_devices(ROOT / "runs/devices.csv"), load(DESIGN))[corner]
-    low, high = startup.band(fit, 1.05, 1.2)
-    ratios = np.arange(1.8, 2.8, 0.002)
-    inside = [ratio for ratio in ratios if any(ok for _, _, ok in startup.solve(ratio, fit, 1.05, 1.2))]
+    design = load(DESIGN)
+    x = design["span"]["vin_hi"]
+    fit = startup.fits(devices.read_devices(ROOT / "runs/devices.csv"), design)[corner]
+    low, high = startup.band(fit, x, 1.2)
+    ratios = np.arange(1.5, 3.0, 0.002)
+    inside = [ratio for ratio in ratios if any(ok for _, _, ok in startup.solve(ratio, fit, x, 1.2))]
     assert inside, "the scan found no consistent solution"
     assert min(inside) == pytest.approx(low, abs=0.004)
     assert max(inside) == pytest.approx(high, abs=0.004)
@@ -127,7 +128,10 @@ def test_table_without_a_device_or_at_another_length_fails(tmp_path):
     table.write_text("\n".join(line for line in text.splitlines() if "pfet" not in line) + "\n")
     with pytest.raises(startup.StartupError, match="no row for sky130_fd_pr__pfet_01v8_lvt"):
         startup.predict(table, DESIGN, corners)
-    table.write_text(text.replace("nfet_01v8_lvt,1.26,0.5,", "nfet_01v8_lvt,1.26,0.15,"))
+    nmos = load(DESIGN)["nmos"]
+    sized = f"nfet_01v8_lvt,{nmos['w_um']:g},{nmos['l_um']:g},"
+    assert sized in text
+    table.write_text(text.replace(sized, f"nfet_01v8_lvt,{nmos['w_um']:g},0.15,"))
     with pytest.raises(startup.StartupError, match="characterise again"):
         startup.predict(table, DESIGN, corners)
 
@@ -207,9 +211,10 @@ def test_bisection_that_never_changes_fails():
 
 
 def test_pmos_width_for_a_ratio():
-    design = load(DESIGN)
+    design = load(CASES / "design_reference.toml")
     assert study.ratio_of(design) == pytest.approx(6.0 / 1.26)
     assert study.at_ratio(design, 6.0 / 1.26)["pmos"]["w_um"] == pytest.approx(6.0)
+    assert study.at_ratio(design, 3.0 / 1.26)["pmos"]["w_um"] == pytest.approx(3.0)
     assert design["pmos"]["w_um"] == 6.0
     with pytest.raises(study.StudyError, match="under the kit"):
         study.at_ratio(design, 0.3)

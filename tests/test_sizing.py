@@ -1,0 +1,394 @@
+import copy
+import math
+import os
+import subprocess
+from dataclasses import astuple, replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sesringsizer import devices, sizing, startup, study, tables
+from sesringsizer.design import ROOT, load
+
+DESIGN = ROOT / "designs/ring3.toml"
+LIMITS = ROOT / "signoff/ring3.limits.toml"
+CASES = ROOT / "tests/cases"
+LIBERTY = CASES / "sizing_dfxtp.lib"
+EXTRACTED = CASES / "sizing_extracted.spice"
+GMID = CASES / "sizing_gmid.csv"
+
+HAND = startup.Fit(kn=200e-6, vtn=0.5, ln=0.0, kp=50e-6, vtp=0.4, lp=0.0)
+PROCESS = sizing.Process("hand", 1.2, HAND, gate_ff_per_um2=1.0, nmos_drain_ff_per_um=0.5,
+                         pmos_drain_ff_per_um=0.4, d_pin_ff=2.0)
+RING = sizing.Sizing(wn=1.26, ln=0.5, wp=6.0, lp=0.5, vin_lo=0.75, vin_hi=1.05)
+VIN = 0.9
+WIRE_FF = 3.3
+
+
+def kit():
+    return Path(os.environ["PDK_ROOT"])
+
+
+# delay model by hand
+
+def test_estimate_against_a_hand_calculation():
+    vdd = PROCESS.vdd
+    node_ff = 2.0 + 1.0 * 6.0 * 0.5 + 0.5 * 1.26 + 0.4 * 6.0 + WIRE_FF
+    c = node_ff * 1e-15
+    i_n = 0.5 * HAND.kn * (1.26 / 0.5) * (VIN - HAND.vtn) ** 2
+    beta = HAND.kp * 6.0 / 0.5
+
+    # levels and trip point
+    drive = vdd - HAND.vtp
+    high = vdd - (drive - math.sqrt(drive**2 - 2 * i_n / beta))
+    assert vdd - high < HAND.vtp
+    low = 0.0
+    overdrive = math.sqrt(2 * i_n / beta)
+    trip = vdd - HAND.vtp - overdrive
+
+    # rise from the cubic
+    s = i_n / c
+    roots = np.roots([beta * s**2 / 6, 0.5 * beta * overdrive * s, 0.0, -c * (trip - low)])
+    rise = max(root.real for root in roots if abs(root.imag) < 1e-9 * abs(root) and root.real > 0)
+    rising = 0.5 * beta * (2 * overdrive * s * rise + s**2 * rise**2) / c
+    fall = c * (high - trip) / i_n + overdrive / (3 * rising)
+    f = 1 / (3 * (fall + rise))
+
+    found = sizing.estimate(RING, PROCESS, VIN, WIRE_FF)
+    assert found.node_ff == pytest.approx(node_ff, rel=1e-6)
+    assert found.fall_ps == pytest.approx(fall * 1e12, rel=1e-6)
+    assert found.rise_ps == pytest.approx(rise * 1e12, rel=1e-6)
+    assert found.f_mhz == pytest.approx(f / 1e6, rel=1e-6)
+    assert found.swing_frac == pytest.approx((high - low) / vdd, rel=1e-6)
+    assert found.idd_ma == pytest.approx(3 * i_n * (1 - 1 / 6) * 1e3, rel=1e-6)
+
+
+def test_twice_the_node_capacitance_halves_the_frequency():
+    single = sizing.estimate(RING, PROCESS, VIN, WIRE_FF)
+    double = sizing.estimate(RING, PROCESS, VIN, WIRE_FF + single.node_ff)
+    assert double.node_ff == pytest.approx(2 * single.node_ff, rel=1e-12)
+    assert double.f_mhz == pytest.approx(single.f_mhz / 2, rel=1e-6)
+
+
+def test_node_capacitance_holds_the_wiring():
+    bare = sizing.node_capacitance(RING, PROCESS, 0.0)
+    assert sizing.node_capacitance(RING, PROCESS, WIRE_FF) == pytest.approx(bare + WIRE_FF, rel=1e-12)
+    assert bare == pytest.approx(2.0 + 3.0 + 0.63 + 2.4, rel=1e-12)
+
+
+def test_rise_and_fall_are_not_swapped():
+    found = sizing.estimate(RING, PROCESS, VIN, WIRE_FF)
+    assert found.rise_ps < found.fall_ps
+    swapped = replace(PROCESS, fit=replace(HAND, kn=HAND.kp, kp=HAND.kn))
+    assert sizing.estimate(RING, swapped, VIN, WIRE_FF).f_mhz != pytest.approx(found.f_mhz, rel=0.01)
+
+
+def test_ring_with_a_weak_pmos_cannot_switch():
+    weak = replace(PROCESS, fit=replace(HAND, kp=1e-6))
+    assert sizing.estimate(RING, weak, VIN, WIRE_FF) is None
+
+
+# margins either side of each limit
+
+MET = {name: {"f0_mhz": 700.0, "kvco_mhz_per_v": 600.0, "lin_err_pct": 2.0, "idd_ma": 0.8,
+              "swing_frac": np.array([0.8, 0.8, 0.8]), "pushing": 0.3} for name in sizing.PROCESS_ORDER}
+MET_FLOOR = RING.ratio / 1.5
+MARGIN_CASES = [("f0", "tt", "f0_mhz", 625.1, 624.9),
+                ("kvco", "tt", "kvco_mhz_per_v", 500.1, 499.9),
+                ("linearity", "tt", "lin_err_pct", 3.99, 4.01),
+                ("current", "tt", "idd_ma", 1.199, 1.201)]
+MARGIN_CASES += [(f"swing:{name}", name, "swing_frac", 0.651, 0.649) for name in sizing.PROCESS_ORDER]
+MARGIN_CASES += [(f"pushing:{name}", name, "pushing", 0.599, 0.601) for name in sizing.PROCESS_ORDER]
+
+
+def found_with(corner, key, value):
+    found = copy.deepcopy(MET)
+    found[corner][key] = np.array([0.8, value, 0.8]) if key == "swing_frac" else value
+    return found
+
+
+def test_targets_of_the_limits_file():
+    targets = sizing.read_targets(LIMITS)
+    assert astuple(targets) == pytest.approx((625, 500, 0.65, 0.3, 0.6, 4.0, 1.2, 0.6), rel=1e-12)
+
+
+def test_met_case_meets_every_margin():
+    values = sizing.margins(MET, sizing.read_targets(LIMITS), RING, MET_FLOOR)
+    assert len(values) == len(sizing.MARGIN_NAMES)
+    assert (values >= 0).all()
+
+
+@pytest.mark.parametrize("name, corner, key, inside, past", MARGIN_CASES)
+def test_margin_either_side_of_its_limit(name, corner, key, inside, past):
+    targets = sizing.read_targets(LIMITS)
+    k = sizing.MARGIN_NAMES.index(name)
+    assert sizing.margins(found_with(corner, key, inside), targets, RING, MET_FLOOR)[k] >= 0
+    assert sizing.margins(found_with(corner, key, past), targets, RING, MET_FLOOR)[k] < 0
+
+
+def test_floor_margin_either_side():
+    targets = sizing.read_targets(LIMITS)
+    k = sizing.MARGIN_NAMES.index("floor")
+    assert sizing.margins(MET, targets, RING, RING.ratio / 1.001)[k] >= 0
+    assert sizing.margins(MET, targets, RING, RING.ratio / 0.999)[k] < 0
+
+
+def test_crossed_corners_of_the_crossings_file(tmp_path):
+    corners = devices.lock_corners(LIMITS)
+    crossed, modelled = sizing.crossed_corners(ROOT / "signoff/ring3_crossings.toml", corners)
+    assert [corner.name for corner in crossed] == ["slow_cold_1v14", "slow_cold_1v26", "fast_hot_1v14",
+                                                   "fast_hot_1v26", "tt_1v14", "tt_1v26"]
+    assert modelled["fast_hot_1v26"] == ("ff", 1.26) and modelled["slow_cold_1v14"] == ("ss", 1.14)
+    assert sizing.crossed_corners(None, corners) == ([], {})
+    wrong = tmp_path / "crossings.toml"
+    wrong.write_text('[[corner]]\nname = "odd"\nprocess = "nokit"\nvdd = 1.2\ntemp = 27\n')
+    with pytest.raises(sizing.SizingError, match="no corner of the limits file models"):
+        sizing.crossed_corners(wrong, corners)
+
+
+def test_span_margin_either_side():
+    targets = sizing.read_targets(LIMITS)
+    k = sizing.MARGIN_NAMES.index("span")
+    assert sizing.margins(MET, targets, replace(RING, vin_hi=1.051), MET_FLOOR)[k] >= 0
+    assert sizing.margins(MET, targets, replace(RING, vin_hi=1.049), MET_FLOOR)[k] < 0
+
+
+def test_ring_that_cannot_switch_misses_every_margin():
+    values = sizing.margins(None, sizing.read_targets(LIMITS), RING, MET_FLOOR)
+    assert len(values) == len(sizing.MARGIN_NAMES)
+    assert (values < 0).all()
+
+
+# worst pick
+
+def test_worst_in_either_order():
+    assert sizing.worst({("tt", 1.2): 2.9, ("ff", 1.14): 3.5})[0] == ("ff", 1.14)
+    assert sizing.worst({("ff", 1.14): 3.5, ("tt", 1.2): 2.9})[0] == ("ff", 1.14)
+    assert sizing.worst({("tt", 1.2): 3.5, ("ff", 1.14): 3.5})[0] == ("ff", 1.14)
+
+
+def test_floor_at_the_studied_vin_hi():
+    fits = {"tt": HAND, "ff": replace(HAND, kn=250e-6)}
+    for boundaries in ({("tt", 1.2): 2.0, ("ff", 1.14): 2.5}, {("ff", 1.14): 2.5, ("tt", 1.2): 2.0}):
+        floor_of = sizing.floor_function(boundaries, fits, RING.vin_hi)
+        assert floor_of(RING) == pytest.approx(1.3 * 2.5, rel=1e-12)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(sizing.SizingError, match="no values"):
+        sizing.worst({})
+
+
+# liberty pin capacitance
+
+def test_liberty_file_of_each_corner():
+    picks = {"tt": (27, "sky130_fd_sc_hd__tt_025C_1v80.lib"), "ss": (85, "sky130_fd_sc_hd__ss_100C_1v40.lib"),
+             "ff": (-40, "sky130_fd_sc_hd__ff_n40C_1v56.lib")}
+    for name, (temp, expected) in picks.items():
+        assert sizing.liberty_file(kit(), devices.Corner(name, name, temp, 1.2)).name == expected
+
+
+def test_kit_d_pin_capacitance():
+    path = sizing.liberty_file(kit(), devices.Corner("tt", "tt", 27, 1.2))
+    assert sizing.pin_capacitance(path) == pytest.approx(0.0016780000 * 1000, rel=1e-12)
+
+
+def test_pin_capacitance_skips_nested_groups():
+    assert sizing.pin_capacitance(LIBERTY) == pytest.approx(2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('cell ("sky130_fd_sc_hd__dfxtp_1")', 'cell ("sky130_fd_sc_hd__dfxtp_2")', "no cell"),
+    ('pin ("D")', 'pin ("CLK")', "no pin D"),
+    ("capacitance : 0.0020;", "", "states no capacitance"),
+    ("capacitance : 0.0020;", "capacitance : 0.00.20;", "not a number"),
+    ('capacitive_load_unit(1.0, "pf");', "", "no capacitive_load_unit"),
+])
+def test_broken_liberty_fails(tmp_path, old, new, message):
+    text = LIBERTY.read_text()
+    assert old in text
+    broken = tmp_path / "broken.lib"
+    broken.write_text(text.replace(old, new))
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.pin_capacitance(broken)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no Liberty file at"):
+        sizing.pin_capacitance(tmp_path / "absent.lib")
+    with pytest.raises(sizing.SizingError, match="no Liberty file of process nokit"):
+        sizing.liberty_file(kit(), devices.Corner("nokit", "nokit", 27, 1.2))
+
+
+# phase wiring
+
+def test_extracted_wiring_by_hand():
+    wiring, sizes = sizing.extracted_wiring(EXTRACTED)
+    assert wiring == pytest.approx({"PH0": 0.1 + 0.2, "PH1": 0.1, "PH2": 0.4}, rel=1e-9)
+    assert sizes == {"sky130_fd_pr__pfet_01v8_lvt": (6.0, 0.5), "sky130_fd_pr__nfet_01v8_lvt": (1.26, 0.5)}
+
+
+def test_node_phase():
+    assert sizing.node_phase("PH1__label3xt2") == "PH1"
+    assert sizing.node_phase("ph2") == "PH2"
+    assert sizing.node_phase("PH10") is None
+    assert sizing.node_phase("VDDR__x") is None
+
+
+def test_broken_extracted_netlist_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(EXTRACTED.read_text().replace("2e-16", "2e-16x"))
+    with pytest.raises(sizing.SizingError, match="capacitor Cw1 has no numeric value"):
+        sizing.extracted_wiring(garbled)
+    with pytest.raises(sizing.SizingError, match="no extracted netlist"):
+        sizing.extracted_wiring(tmp_path / "absent.spice")
+    bare = tmp_path / "bare.spice"
+    bare.write_text("\n".join(line for line in EXTRACTED.read_text().splitlines() if not line.startswith("C")))
+    with pytest.raises(sizing.SizingError, match="holds no capacitance"):
+        sizing.extracted_wiring(bare)
+
+
+def test_wiring_before_any_extraction():
+    wire_ff, note = sizing.wiring_estimate(load(DESIGN), None)
+    assert wire_ff == sizing.DEFAULT_WIRE_FF
+    assert "no extracted netlist" in note
+
+
+def test_wiring_at_the_extracted_sizes():
+    wire_ff, note = sizing.wiring_estimate(load(CASES / "design_reference.toml"), EXTRACTED)
+    assert wire_ff == pytest.approx((0.3 + 0.1 + 0.4) / 3, rel=1e-9)
+    assert "here by 1.000" in note
+
+
+def with_pmos_width(width):
+    design = load(DESIGN)
+    design["pmos"]["w_um"] = width
+    return design
+
+
+def test_wider_pmos_gives_more_wiring():
+    wide, narrow = with_pmos_width(8.0), with_pmos_width(3.0)
+    assert sizing.wiring_estimate(wide, EXTRACTED)[0] > sizing.wiring_estimate(narrow, EXTRACTED)[0]
+    assert sizing.wiring_estimate(narrow, EXTRACTED)[0] < sizing.wiring_estimate(wide, EXTRACTED)[0]
+
+
+# limits and gm/ID inputs
+
+def test_missing_or_garbled_limits_fail(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no limits file"):
+        sizing.read_targets(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(LIMITS.read_text().replace('name = "f0"', 'name = "f0'))
+    with pytest.raises(sizing.SizingError, match="cannot be read as a limits file"):
+        sizing.read_targets(garbled)
+
+
+def test_limits_without_an_f0_row_fail(tmp_path):
+    blocks = LIMITS.read_text().split("[[spec]]")
+    assert sum('name = "f0"\n' in block for block in blocks) == 1
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[spec]]".join(block for block in blocks if 'name = "f0"\n' not in block))
+    with pytest.raises(sizing.SizingError, match="no \\[\\[spec\\]\\] row named f0"):
+        sizing.read_targets(limits)
+
+
+def test_read_gmid_case():
+    table = sizing.read_gmid(GMID)
+    assert table["cdb_ff"] == pytest.approx([1.2, 1.1])
+
+
+def test_missing_or_garbled_gmid_fail(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no gm/ID table"):
+        sizing.read_gmid(tmp_path / "absent.csv")
+    garbled = tmp_path / "gmid.csv"
+    garbled.write_text(GMID.read_text().replace("6.5,1.2", "6.5,fast"))
+    with pytest.raises(sizing.SizingError, match="not a number"):
+        sizing.read_gmid(garbled)
+
+
+# command line
+
+def test_size_with_a_broken_limits_file_writes_nothing(tmp_path, capsys):
+    from sesringsizer.__main__ import main
+    out = tmp_path / "sizing.csv"
+    assert main(["size", "--limits", str(tmp_path / "absent.toml"), "--out", str(out), "--runs", str(tmp_path),
+                 "--work", str(tmp_path / "work")]) == 1
+    assert "no limits file" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_size_with_a_nokit_pdk_fails(tmp_path, monkeypatch, capsys):
+    from sesringsizer.__main__ import main
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert main(["size", "--out", str(tmp_path / "sizing.csv"), "--runs", str(tmp_path),
+                 "--work", str(tmp_path / "work")]) == 1
+    assert "no kit library" in capsys.readouterr().err
+
+
+# design faults against the committed design
+
+def patched(tmp_path, name):
+    folder = tmp_path / name
+    (folder / "designs").mkdir(parents=True)
+    (folder / "designs/ring3.toml").write_text(DESIGN.read_text())
+    applied = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests/faults" / f"{name}.patch")], cwd=folder,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return load(folder / "designs/ring3.toml")
+
+
+def test_gm_width_third_divides_the_nmos_width_by_three(tmp_path):
+    design, fault = load(DESIGN), patched(tmp_path, "gm_width_third")
+    assert fault["nmos"]["w_um"] == pytest.approx(design["nmos"]["w_um"] / 3, abs=0.006)
+    assert fault["pmos"] == design["pmos"] and fault["span"] == design["span"]
+
+
+@pytest.mark.parametrize("name", ["pmos_below_startup_swing", "pmos_below_startup_start"])
+def test_pmos_below_startup_halves_the_lowest_boundary(tmp_path, name):
+    design, fault = load(DESIGN), patched(tmp_path, name)
+    lowest = min(ratio for ratio, _ in study.read(ROOT / "tests/cases/startup_boundary.csv").values())
+    boundary_width = lowest * design["nmos"]["w_um"] / design["nmos"]["l_um"] * design["pmos"]["l_um"]
+    assert fault["nmos"] == design["nmos"] and fault["span"] == design["span"]
+    if boundary_width / 2 >= 0.42:
+        assert fault["pmos"]["w_um"] == pytest.approx(boundary_width / 2, abs=0.006)
+        assert fault["pmos"]["l_um"] == design["pmos"]["l_um"]
+    else:
+        assert fault["pmos"]["l_um"] == pytest.approx(2 * design["pmos"]["l_um"])
+        assert fault["pmos"]["w_um"] == design["pmos"]["w_um"]
+
+
+# the committed sizing
+
+def sizing_table():
+    rows = tables.read(ROOT / "runs/sizing.csv", sizing.COLUMNS, "sizing table", sizing.SizingError)
+    return [dict(zip(sizing.COLUMNS, fields)) for _, fields in rows]
+
+
+def test_committed_design_is_sized_within_the_bounds():
+    design = load(DESIGN)
+    assert DESIGN.read_text().startswith("# written by python -m sesringsizer size")
+    assert design["status"] == "sized"
+    assert design["nmos"]["w_um"] >= sizing.NMOS_LEAST_WIDTH - 1e-9
+    assert design["pmos"]["w_um"] >= sizing.PMOS_LEAST_WIDTH and design["pmos"]["l_um"] >= sizing.PMOS_LEAST_LENGTH
+    assert design["span"]["vin_hi"] - design["span"]["vin_lo"] >= 0.3 - 1e-9
+
+
+def test_committed_design_clears_its_floor():
+    design, rows = load(DESIGN), sizing_table()
+    boundaries = [float(row["ngspice"]) for row in rows if row["figure"].startswith("boundary_ratio_")]
+    assert len(boundaries) == 6
+    floor = next(float(row["model"]) for row in rows if row["figure"] == "floor_ratio")
+    assert floor == pytest.approx(sizing.FLOOR * max(boundaries), rel=1e-4)
+    assert study.ratio_of(design) >= floor
+    assert next(float(row["model"]) for row in rows if row["figure"] == "ratio") == pytest.approx(
+        study.ratio_of(design), rel=1e-4)
+
+
+def test_delay_model_within_its_aim_at_mid_input():
+    design, rows = load(DESIGN), sizing_table()
+    centre = (design["span"]["vin_lo"] + design["span"]["vin_hi"]) / 2
+    middle = [row for row in rows if row["figure"] == "f_mhz" and abs(float(row["vin_v"]) - centre) < 1e-6]
+    assert sorted(row["corner"] for row in middle) == ["ff", "ss", "tt"]
+    for row in middle:
+        assert abs(float(row["error_pct"])) <= sizing.MODEL_AIM_PCT

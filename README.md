@@ -9,7 +9,7 @@ sesringsizer sizes ring-oscillator VCOs for open-loop VCO ADCs and proves the re
 | VDDR | supply | ring supply on its own strap |
 | VSS | ground | NMOS sources, substrate and guard ring |
 
-The block is built from source in three steps. The design file designs/ring3.toml holds the sizing (at present the reference sizing of the plan, until the sizing step replaces it). `python -m sesringsizer characterise` fits K', Vth and lambda of both devices at the design's lengths and at every corner of the limits file, and writes runs/devices.csv and the gm/ID tables runs/gmid_DEVICE_CORNER.csv (doc/devices.md). `python -m sesringsizer predict` turns the fits into the least W/L ratio at which the ring starts by itself (runs/startup.csv), and `python -m sesringsizer study` finds that ratio in ngspice at every corner (tests/cases/startup_boundary.csv); doc/startup.md compares the two. `python -m sesringsizer netlist` renders templates/ring3.spice.j2 into cells/ring3.spice, with drain and source areas taken from the layout rules, and writes the input span to benches/ring3_span.inc. layout/ring3.py draws the block with laygo2 into build/gds/ring3.gds.
+The block is built from source in three steps. The design file designs/ring3.toml holds the sizing, written by the sizing step `python -m sesringsizer size` from the specification, the device fits, the start-up study, the flip-flop's D pin in the kit's Liberty and the wiring of the last extracted layout (doc/sizing.md). `python -m sesringsizer characterise` fits K', Vth and lambda of both devices at the design's lengths and at every corner of the limits file, and writes runs/devices.csv and the gm/ID tables runs/gmid_DEVICE_CORNER.csv (doc/devices.md). `python -m sesringsizer predict` turns the fits into the least W/L ratio at which the ring starts by itself (runs/startup.csv), and `python -m sesringsizer study` finds that ratio in ngspice at every corner (tests/cases/startup_boundary.csv); doc/startup.md compares the two. `python -m sesringsizer netlist` renders templates/ring3.spice.j2 into cells/ring3.spice, with drain and source areas taken from the layout rules, and writes the input span to benches/ring3_span.inc. layout/ring3.py draws the block with laygo2 into build/gds/ring3.gds.
 
 The specification is the locked signoff/ring3.limits.toml. The configuration signoff/ring3.toml names the schematic, the layout, the "rc" parasitics, the benches startup, tune, push, aggressor, mc and jitter, whose post scripts (benches/*.py) measure the waveforms through sesringsizer.measure (doc/benches.md), and the planted faults under tests/faults. Every figure not met yet and every part of the plan not built yet has a row in signoff/pending.
 
@@ -20,7 +20,7 @@ The machine needs ngspice, Magic, netgen, KLayout and the sky130A kit under PDK_
     make
     make test
 
-`make` builds the netlist and the layout of the default design and runs the whole sign-off. `make test` reruns the start-up study and holds it within 2 % of the committed boundary file, then runs every test, among them a fresh device characterisation that must match the committed runs/ tables, the layout check, and the whole sign-off. Both first install the pinned Python packages of pyproject.toml into the virtual environment .venv (VENV=folder names another), and CI calls `make test` with a fresh one.
+`make` runs the chain characterise, predict, size, netlist, layout and the whole sign-off. The sizing step takes several hundred ngspice runs and rewrites designs/ring3.toml and the committed run files, so it is not part of `make test`. `make test` reruns the start-up study and holds it within 2 % of the committed boundary file, then runs every test, among them a fresh device characterisation that must match the committed runs/ tables, the layout check, and the whole sign-off. Both first install the pinned Python packages of pyproject.toml into the virtual environment .venv (VENV=folder names another), and CI calls `make test` with a fresh one.
 
 ## Other targets
 
@@ -28,6 +28,7 @@ The machine needs ngspice, Magic, netgen, KLayout and the sky130A kit under PDK_
 |---|---|
 | make characterise | runs/devices.csv and runs/gmid_*.csv from the design file and the limits file |
 | make predict | runs/startup.csv from runs/devices.csv and the design file |
+| make size | designs/ring3.toml, runs/sizing.csv, the final device tables, runs/startup.csv and tests/cases/startup_boundary.csv |
 | make study | tests/cases/startup_boundary.csv, the ngspice self-start boundary at every corner |
 | make study-check | a fresh study in build/study, compared with the committed boundary file |
 | make boundary-test | the start-up prediction against the committed boundary (the command of two faults) |

@@ -38,7 +38,7 @@ The jitter deck senses the current into the held phases through a 1 ohm current-
 
 ## Results
 
-From the whole `make signoff` run of 2026-12-22 on the reference sizing, on the extracted ring (rc); the jitter is from `signoff sim signoff/ring3.toml jitter --corner tt` on the same day.
+From the whole `make signoff` run of 2026-12-22 on the reference sizing, on the extracted ring (rc); the jitter is from `signoff sim signoff/ring3.toml jitter --corner tt` on the same day. The benches were written and checked at the reference sizing, so the figures and checks of this page are for it. The sized design's figures from the same benches are in doc/sizing.md.
 
 | figure | tt | ss | ff |
 |---|---|---|---|

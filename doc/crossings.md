@@ -10,20 +10,19 @@ The specification holds ring3 at tt (27 C), ss (85 C, resistors and capacitors h
 
 ## Results
 
-From `make crossings` on 2026-12-22 with the reference sizing (WN = 1.26 um, WP = 6 um, LN = LP = 0.5 um), as written to build/signoff/ring3_crossings/spec/values.csv and the benches' post logs. The swings are fractions of the corner's own supply. f0, KVCO, linearity and current are rows at tt only, so at the other corners they are printed and not gated.
+From `make crossings` on 2026-12-22 with the sized design (WN = 1.26 um, LN = 1.0 um, WP = 2.0 um, LP = 0.35 um, span 0.655 V to 0.955 V), as written to build/signoff/ring3_crossings/spec/values.csv and the benches' post logs. The swings are fractions of the corner's own supply. f0, KVCO, linearity and current are rows at tt only, so at the other corners they are printed and not gated.
 
 | corner | startup.swing_frac | start time | tune.swing_frac | f0 (MHz) | KVCO (MHz/V) | deviation | current (mA) | push.ratio | push.ratio_hi |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.826 | 2.49 ns | 0.827 | 589.8 | 1990 | 1.08 % | 0.104 | 0.123 | 0.170 |
-| ss | 0.826 | 2.88 ns | 0.826 | 483.9 | 1581 | 0.93 % | 0.085 | 0.125 | 0.173 |
-| ff | 0.829 | 2.11 ns | 0.829 | 748.1 | 2696 | 1.19 % | 0.129 | 0.119 | 0.166 |
-| slow_cold_1v14 | 0.614 | 7.72 ns | 0.614 | 563.5 | 2840 | 6.48 % | 0.078 | 0.127 | not measured |
-| slow_cold_1v26 | 0.861 | 3.00 ns | 0.861 | 528.1 | 2429 | 2.66 % | 0.085 | 0.106 | 0.229 |
-| fast_hot_1v14 | 0.761 | 2.58 ns | 0.761 | 626.1 | 1665 | 0.30 % | 0.120 | 0.132 | 0.190 |
-| fast_hot_1v26 | 0.811 | 2.62 ns | 0.812 | 600.9 | 1592 | 0.79 % | 0.127 | 0.116 | 0.153 |
-| tt_1v14 | 0.793 | 3.46 ns | 0.794 | 605.7 | 2046 | 0.89 % | 0.100 | 0.132 | 0.199 |
-| tt_1v26 | 0.845 | 2.54 ns | 0.845 | 575.5 | 1939 | 1.33 % | 0.107 | 0.114 | 0.156 |
+| slow_cold_1v14 | 0.765 | 3.51 ns | 0.765 | 539.6 | 3171 | 4.98 % | 0.031 | 0.063 | 0.315 |
+| slow_cold_1v26 | 0.855 | 3.55 ns | 0.856 | 519.0 | 2981 | 4.83 % | 0.033 | 0.052 | 0.114 |
+| fast_hot_1v14 | 0.650 | 2.92 ns | 0.648 | 709.4 | 2113 | 2.53 % | 0.051 | 0.069 | 0.095 |
+| fast_hot_1v26 | 0.594 | 2.31 ns | 0.592 | 691.5 | 2011 | 2.74 % | 0.053 | 0.053 | 0.090 |
+| tt_1v14 | 0.775 | 2.30 ns | 0.775 | 651.1 | 2592 | 2.58 % | 0.041 | 0.076 | 0.075 |
+| tt_1v26 | 0.744 | 2.29 ns | 0.739 | 629.1 | 2483 | 3.01 % | 0.043 | 0.056 | 0.089 |
 
-Every row of the specification that these benches serve holds at every crossed corner: the start-up and tuning swings stay above 0.6 VDD, the span is 300 mV and the pushing ratio is at most 0.132. The aggressor row fails in this run only because the crossing configuration has no aggressor bench (ring3_crossings:spec:aggressor in signoff/pending).
+The tt, ss and ff rows of the same run equal those of the whole sign-off run (doc/sizing.md).
 
-The slow-cold corner at 1.14 V is the weak one, as the design review (finding R2) expected for the low supply. At vin_hi the swing is only 0.614 VDD, under the 0.05 VDD of margin that the sizing objective asks for, and the ring takes 7.7 ns to start. The tuning curve bends upward there, to a deviation of 6.48 %, above the 5 % that the linearity row holds at tt. The push bench steps that corner's supply down to 1.08 V, below the operating range, and the ring then stops at vin_hi even with its kick, so ratio_hi is not measured there. These points are listed as plan:crossings rows in signoff/pending for the sizing step.
+The fast-hot corner at 1.26 V fails the start-up and swing rows: at vin_lo the phase swings 0.594 and 0.592 VDD, under the 0.6 VDD row, and at 1.14 V it keeps 0.650 and 0.648 VDD, just under the 0.05 VDD margin of the sizing objective. At the low end of the span the NMOS is weak, so a phase is still falling when its PMOS turns on again. The sizing step measures these corners and prints the miss, and the points stand as plan:crossings rows in signoff/pending. The slow-cold corners bend the tuning curve to 4.8 % to 5.0 %, inside the 5 % row but above the 4 % of the sizing objective.
+
+The same run at the reference sizing (WN = 1.26 um, WP = 6 um, LN = LP = 0.5 um) held every served row at every crossed corner. There slow-cold at 1.14 V was the weak corner: 0.614 VDD of swing at vin_hi, 7.7 ns to start, a deviation of 6.48 %, and at a supply stepped to 1.08 V the ring stopped at vin_hi, so ratio_hi was not measured.

@@ -23,13 +23,26 @@ Each device at each corner gets two DC sweeps in batch ngspice 45 through spicel
 | transfer | VGS from 0 to VDD | VDS = VDD/2 | 5 mV |
 | output | VDS from 0 to VDD | NMOS at mid input, PMOS at VSG = VDD | 10 mV |
 
-Vth and the product K' (1 + lambda VDD/2) are fitted to the transfer sweep by least squares in relative error, inside a window set by the bias of use. The NMOS window is the input span (0.75 V to 1.05 V for the present design). The PMOS window is as wide as the span and ends at VSG = VDD (0.90 V to 1.20 V), because the start-up condition loads the PMOS with its gate near ground. At VSD = 0.6 V the PMOS enters triode at about VSG = 1.03 V, inside its window, and the triode branch of the law covers that part.
+Vth and the product K' (1 + lambda VDD/2) are fitted to the transfer sweep by least squares in relative error, inside a window set by the bias of use. The NMOS window is the input span (0.655 V to 0.955 V for the sized design). The PMOS window is as wide as the span and ends at VSG = VDD (0.90 V to 1.20 V), because the start-up condition loads the PMOS with its gate near ground. At VSD = 0.6 V the PMOS enters triode at about VSG = 0.94 V at the sized design's length, inside its window, and the triode branch of the law covers that part.
 
 lambda is slope over intercept of the straight line through the output sweep from VDS = VGS - Vth + 0.1 V up to VDD, and K' is the fitted product divided by 1 + lambda VDD/2. Both fits need at least five points inside their windows.
 
 ## Results
 
-Written by `make characterise` on 2026-12-22 from the reference sizing (WN = 1.26 um, LN = 0.5 um, WP = 6 um, LP = 0.5 um), at 1.2 V. The committed runs/devices.csv is this run, and the test suite holds it within 0.1 % of a fresh run.
+Written by `make characterise` on 2026-12-22 from the sized design (WN = 1.26 um, LN = 1.0 um, WP = 2.0 um, LP = 0.35 um, span 0.655 V to 0.955 V), at 1.2 V. The committed runs/devices.csv is this run, and the test suite holds it within 0.1 % of a fresh run.
+
+| corner | device | K' (uA/V2) | Vth (V) | lambda (1/V) | worst fit error |
+|---|---|---|---|---|---|
+| tt, 27 C | nfet_01v8_lvt | 198.58 | 0.4644 | 0.0995 | 1.0 % |
+| tt, 27 C | pfet_01v8_lvt | 43.16 | 0.3387 | 0.3259 | 1.8 % |
+| ss, 85 C | nfet_01v8_lvt | 147.45 | 0.4431 | 0.0943 | 1.3 % |
+| ss, 85 C | pfet_01v8_lvt | 35.28 | 0.3249 | 0.3095 | 1.6 % |
+| ff, -40 C | nfet_01v8_lvt | 298.28 | 0.4978 | 0.1092 | 1.0 % |
+| ff, -40 C | pfet_01v8_lvt | 55.00 | 0.3626 | 0.3487 | 1.8 % |
+
+The worst fit error is the largest relative distance between the law and ngspice inside the transfer window. Vth is lower at ss than at tt for both devices, because the corner's 85 C lowers the threshold by more than the slow process raises it, and -40 C makes the ff thresholds the highest. The least K' of both devices is at ss. The 0.35 um PMOS has a lower K', a lower |Vth,P| and a lambda about 1.7 times that of the 0.5 um device below.
+
+The same step at the reference sizing (WN = 1.26 um, LN = 0.5 um, WP = 6 um, LP = 0.5 um, span 0.75 V to 1.05 V), run on 2026-12-22 before the sizing step replaced it, gave:
 
 | corner | device | K' (uA/V2) | Vth (V) | lambda (1/V) | worst fit error |
 |---|---|---|---|---|---|
@@ -40,9 +53,7 @@ Written by `make characterise` on 2026-12-22 from the reference sizing (WN = 1.2
 | ff, -40 C | nfet_01v8_lvt | 267.82 | 0.5113 | 0.0998 | 2.1 % |
 | ff, -40 C | pfet_01v8_lvt | 72.69 | 0.4750 | 0.2091 | 1.2 % |
 
-The worst fit error is the largest relative distance between the law and ngspice inside the transfer window. Vth is lower at ss than at tt for both devices, because the corner's 85 C lowers the threshold by more than the slow process raises it, and -40 C makes the ff thresholds the highest. The least K' of both devices is at ss.
-
-The design review's cross-check at tt for LN = LP = 0.5 um was K'N about 190 uA/V2, Vth,N about 0.48 V, K'P about 54 uA/V2 and |Vth,P| about 0.41 V. Vth,N and K'P agree. The NMOS product K' (1 + lambda VDS) before lambda is divided out is 193 uA/V2, close to the review's K'N, so the 4 % difference is the output-conductance term. The PMOS threshold depends on the window. A fit of the same tt transfer run over VSG = 0.70 V to 1.00 V, where the PMOS stays saturated, gives |Vth,P| = 0.408 V and K'(1 + lambda VDS) = 54.8 uA/V2. The window that ends at VDD is kept, because that is where the start-up condition uses the PMOS.
+The design review's cross-check at tt for LN = LP = 0.5 um was K'N about 190 uA/V2, Vth,N about 0.48 V, K'P about 54 uA/V2 and |Vth,P| about 0.41 V. Vth,N and K'P agree. The NMOS product K' (1 + lambda VDS) before lambda is divided out is 193 uA/V2, close to the review's K'N, so the 4 % difference is the output-conductance term. The PMOS threshold depends on the window. A fit of the same tt transfer run over VSG = 0.70 V to 1.00 V, where the PMOS stays saturated, gives |Vth,P| = 0.408 V and K'(1 + lambda VDS) = 54.8 uA/V2. The window that ends at VDD is kept, because that is where the start-up condition uses the PMOS. tests/test_devices.py characterises the reference sizing (tests/cases/design_reference.toml) at tt afresh and holds it to the review's figures.
 
 ## gm/ID tables
 
@@ -56,19 +67,20 @@ runs/gmid_DEVICE_CORNER.csv (for example runs/gmid_nfet_01v8_lvt_tt.csv) holds t
 | gm_id_per_v | gm over ID |
 | id_w_ua_per_um | ID over the drawn width |
 | cgg_ff | ngspice's total gate capacitance Cgg |
+| cdb_ff | ngspice's drain junction capacitance (BSIM4 capbd) with the template's drain area and perimeter |
 | ft_ghz | gm / (2 pi Cgg) |
 
-gm and Cgg come from ngspice's operating-point output of the BSIM4 instance and are not found by differencing. Note that ngspice takes gm inside the kit's source and drain resistance (rsh x nrs of the device wrapper, about 57 ohm on the 1.26 um NMOS), so a difference of the terminal current over 10 mV at VGS = 0.90 V at tt is 1.4 % lower than the table on the NMOS and 1.6 % lower on the PMOS. The NMOS gm/ID peaks at 27.8 /V near VGS = 0.19 V at tt and falls to 15 /V at VGS = 0, where the drain current is about 1 pA and part of it does not follow the gate.
+gm and Cgg come from ngspice's operating-point output of the BSIM4 instance and are not found by differencing. Note that ngspice takes gm inside the kit's source and drain resistance (rsh x nrs of the device wrapper), so a difference of the terminal current over 10 mV at VGS = 0.90 V at tt reads lower than the table (see the checks below). The sizing step reads cgg_ff and cdb_ff for the node capacitance of its delay model (doc/sizing.md).
 
 ## Checks
 
 | check | result at tt |
 |---|---|
-| the law with the tt fit against a separate ngspice run at NMOS VGS = 0.95 V, VDS = 0.6 V | 53.14 uA against 53.36 uA |
-| the same for the PMOS at VSG = 1.10 V, VSD = 0.6 V | 158.96 uA against 158.05 uA |
-| gm/ID at VGS = 0.90 V against the central difference of two ngspice runs at 0.895 V and 0.905 V | 4.81 /V against 4.74 /V (NMOS), 4.20 /V against 4.13 /V (PMOS) |
+| the law with the tt fit against a separate ngspice run at NMOS VGS = 0.90 V, VDS = 0.6 V | 25.15 uA against 25.10 uA |
+| the same for the PMOS at VSG = 1.10 V, VSD = 0.6 V | 81.61 uA against 81.36 uA |
+| gm/ID at VGS = 0.90 V against the central difference of two ngspice runs at 0.895 V and 0.905 V | 4.51 /V against 4.47 /V (NMOS), 3.26 /V against 3.18 /V (PMOS) |
 
-These figures are from the test suite's runs on 2026-12-22. The tests hold the first two within 10 % and the third within 3 %. The fits also recover K', Vth and lambda from square-law data made in the test within 1 %, for an NMOS in saturation and for a PMOS window that crosses into triode.
+These figures are from the same runs as the tests make, at the sized design's devices, on 2026-12-22. The tests hold the first two within 10 % and the third within 3 %. The fits also recover K', Vth and lambda from square-law data made in the test within 1 %, for an NMOS in saturation and for a PMOS window that crosses into triode.
 
 ## Errors
 

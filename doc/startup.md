@@ -32,7 +32,7 @@ The curve ends where the PMOS of cell 1 reaches its threshold, Vph,0 = VDD - abs
 
 This is the tool's predicted least ratio. Above it no latched state of the assumed kind exists.
 
-The low edge of the band is not given by one closed form. At tt and ff for the present design the two roots of (2) and (3) in Vph,0 merge there, which is a fold of the system. At ss the low edge is instead where the NMOS of cell 0 leaves saturation (Vph,0 = x - Vth,N). The low edge is therefore the least ratio along the curve, taken from the grid and refined with scipy's bounded scalar minimisation of r(Vph,0), which covers both cases. The step stops with an error when no point of the curve meets the conditions (an empty band), for example when vin_hi is below Vth,N.
+The low edge of the band is not given by one closed form. Where the two roots of (2) and (3) in Vph,0 merge, it is a fold of the system. Elsewhere it is where the NMOS of cell 0 leaves saturation (Vph,0 = x - Vth,N). The low edge is therefore the least ratio along the curve, taken from the grid and refined with scipy's bounded scalar minimisation of r(Vph,0), which covers both cases. The step stops with an error when no point of the curve meets the conditions (an empty band), for example when vin_hi is below Vth,N.
 
 ## The paper's printed (4) and the gain estimate
 
@@ -53,11 +53,23 @@ The study finds the self-start boundary at vin_hi at each corner as the startup 
 | loads | one sky130_fd_sc_hd__dfxtp_1 on every phase (clock low, own supply), drain areas of the netlist template |
 | runs | one ngspice thread a run, one folder a corner under build/study, corners in parallel |
 
-The study stops with an error when the ring started at every step or at none, because the boundary then lies outside the bracket. A run whose transient ends before 100 ns or whose output cannot be read also stops it. Near the boundary a kicked ring grows slowly, so the boundary is where the swing exceeds 0.3 VDD within 100 ns. At tt the last step, at r = 2.858, had grown to 0.115 V and counted as at rest.
+The study stops with an error when the ring started at every step or at none, because the boundary then lies outside the bracket. A run whose transient ends before 100 ns or whose output cannot be read also stops it. Near the boundary a kicked ring grows slowly, so the boundary is where the swing exceeds 0.3 VDD within 100 ns. For the sized design at ss the last step, at r = 2.313, had grown to 0.014 V and counted as at rest. The sizing step runs the same study at 1.14 V as well (doc/sizing.md).
+
+The low edge of the band is a fold at all three corners for the sized design. At the reference sizing it was a fold at tt and ff and the saturation edge of the NMOS of cell 0 at ss.
 
 ## Results
 
-Boundaries from `python -m sesringsizer study` on 2026-12-22 (the committed tests/cases/startup_boundary.csv), predictions from `python -m sesringsizer predict` on the same day (runs/startup.csv), both for the reference sizing at 1.2 V and vin_hi = 1.05 V.
+Boundaries from `python -m sesringsizer study` on 2026-12-22 (the committed tests/cases/startup_boundary.csv), predictions from `python -m sesringsizer predict` on the same day (runs/startup.csv), both for the sized design (r = 4.535) at 1.2 V and vin_hi = 0.955 V.
+
+| corner | boundary | ramp at 1.05 times | tool (4) | tool against boundary | paper's (4) | paper over boundary | latch band | gain estimate |
+|---|---|---|---|---|---|---|---|---|
+| tt, 27 C | 2.3020 | started, 0.646 V | 2.5650 | +11.4 % | 1.4927 | 0.648 | 1.8481 to 2.5650 | 2.7795 (+20.7 %) |
+| ss, 85 C | 2.3152 | started, 0.653 V | 2.5604 | +10.6 % | 1.4300 | 0.618 | 1.7917 to 2.5604 | 2.7083 (+17.0 %) |
+| ff, -40 C | 2.3416 | started, 0.634 V | 2.6006 | +11.1 % | 1.6168 | 0.690 | 1.9644 to 2.6006 | 2.9298 (+25.1 %) |
+
+For the sized design the tool's equation (4) lies 11 % above the boundary at every corner, inside the 30 % that the boundary test allows, and the paper's printed (4) lies at 0.62 to 0.69 times the boundary. The boundary is highest at ff, where K'N / K'P is also highest (5.42 against 4.60 at tt and 4.18 at ss). At 1.14 V the sizing step's study put the boundary at 2.7151 (tt), 2.7019 (ss) and 2.7898 (ff), 15 % to 19 % above the 1.2 V figures (runs/sizing.csv, `make size` of 2026-12-22). The sized r = 4.535 is 1.63 times the greatest of these, above the floor of 1.3 times.
+
+The same study and prediction at the reference sizing (r = 4.76, vin_hi = 1.05 V), run on 2026-12-22 before the sizing step replaced it, gave:
 
 | corner | boundary | ramp at 1.05 times | tool (4) | tool against boundary | paper's (4) | paper over boundary | latch band | gain estimate |
 |---|---|---|---|---|---|---|---|---|
@@ -65,11 +77,7 @@ Boundaries from `python -m sesringsizer study` on 2026-12-22 (the committed test
 | ss, 85 C | 2.7107 | started, 0.726 V | 2.4154 | -10.9 % | 1.7245 | 0.636 | 2.0255 to 2.4154 | 3.5335 (+30.4 %) |
 | ff, -40 C | 3.0535 | started, 0.777 V | 2.4754 | -18.9 % | 2.0340 | 0.666 | 2.2732 to 2.4754 | 4.0713 (+33.3 %) |
 
-The tool's equation (4) lies 11 % to 19 % under the boundary at every corner, inside the 30 % that the boundary test allows, and the paper's printed (4) lies at 0.64 to 0.67 times the boundary. The latch forms bound the boundary from below and the gain estimate bounds it from above by about 30 %. The boundary is highest at ff, where K'N / K'P is also highest (3.68 against 3.38 at tt and 3.17 at ss).
-
-The plan quoted 2.36, 1.80 and 3.77 at tt against a boundary of about 2.87. The tool's ratio here is 2.45, of which the factor (1 + lambdaN (VDD - abs(Vth,P))) is 1.074; without that factor the present fits give 2.28.
-
-The reference sizing has r = 4.76, which is 1.56 times the highest boundary (ff). The sizing floor of the design review (finding R2) is 1.3 times the boundary at the worst corner and at 1.14 V. The study has not been run at 1.14 V.
+The plan quoted 2.36, 1.80 and 3.77 at tt for the reference sizing against a boundary of about 2.87. The tool's ratio there was 2.45, of which the factor (1 + lambdaN (VDD - abs(Vth,P))) is 1.074; without that factor those fits give 2.28.
 
 ## Checks
 
