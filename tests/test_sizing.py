@@ -30,7 +30,7 @@ def kit():
     return Path(os.environ["PDK_ROOT"])
 
 
-# delay model by hand
+# delay model against a hand calculation
 
 def test_estimate_against_a_hand_calculation():
     vdd = PROCESS.vdd
