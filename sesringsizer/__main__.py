@@ -119,7 +119,8 @@ def main(argv=None):
     step.add_argument("--work", default="build/sizing")
     step.add_argument("--extracted", default="build/extracted/ring3.spice")
     step.add_argument("--crossings", default="signoff/ring3_crossings.toml",
-                      help="a file of crossed corners whose swing the sizing holds to the swing row")
+                      help="a file of crossed corners that the sizing measures and reports, printing a swing "
+                           "under the swing row there as a miss")
     step.add_argument("--jobs", type=int, help="parallel ngspice runs (the core count when left out)")
     args = parser.parse_args(argv)
 
