@@ -19,7 +19,7 @@ from sesringsizer.netlist import render_design
 CELLS = 3
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 LIBERTY_NAME = re.compile(r"sky130_fd_sc_hd__(tt|ss|ff)_(n?)(\d+)C_(\d)v(\d\d)\.lib")
-FLIP_FLOP = "sky130_fd_sc_hd__dfxtp_1"
+FLIP_FLOP = study.FLIP_FLOP
 FLIP_FLOP_PIN = "D"
 PHASES = ("PH0", "PH1", "PH2")
 PROCESS_ORDER = ("tt", "ss", "ff")
@@ -596,16 +596,9 @@ def floor_function(boundaries, fits, studied_vin_hi):
 # ngspice runs of a candidate
 
 def ring_deck(corner, vin, vdd, pdk_root):
-    lines = [f"* ring3 sizing run at {corner.name}, {vin:.4f} V in, {vdd:g} V supply",
-             f".lib {Path(pdk_root) / devices.KIT_LIBRARY} {corner.process}",
-             f".include {Path(pdk_root) / study.STANDARD_CELLS}",
-             ".include ring3.spice",
-             f".temp {corner.temp:g}",
-             f"vring vddr 0 {vdd:g}",
-             f"vdig vdig 0 {vdd:g}",
-             f"vctl vin 0 {vin:.6g}",
-             "xdut vin ph0 ph1 ph2 vddr 0 ring3"]
-    lines += [f"xff{n} 0 ph{n} 0 0 vdig vdig q{n} {FLIP_FLOP}" for n in range(3)]
+    """A kicked ring3 transient with its ring and flip-flops on the supply vdd."""
+    lines = study.bench_lines(f"ring3 sizing run at {corner.name}, {vin:.4f} V in, {vdd:g} V supply",
+                              replace(corner, vdd=vdd), vin, f"{vdd:g}", pdk_root)
     lines += [f"ikick 0 ph0 pulse(0 {KICK_UA}u 0 1p 1p {KICK_PS}p 1)",
               ".save v(vin) v(ph0) i(vring)", f".tran {STEP_PS}p {RUN_NS}n 0 {STEP_PS}p", ".end", ""]
     return "\n".join(lines)

@@ -23,6 +23,7 @@ RAMP_MARGIN = 1.05
 EXTRA_FF = 0.3
 MIN_WIDTH_UM = 0.42
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FLIP_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 COLUMNS = ("corner", "boundary_ratio", "ramp_confirmed")
 
 
@@ -52,18 +53,25 @@ def at_ratio(design, ratio):
     return sized
 
 
-def deck(corner, vin, kick, ramp, pdk_root):
-    supply = f"pwl(0 0 {RAMP_NS}n {corner.vdd:g})" if ramp else f"{corner.vdd:g}"
-    lines = [f"* ring3 self-start at {corner.name}, {'supply ramp' if ramp else 'kicked from the rest point'}",
+def bench_lines(title, corner, vin, ring_supply, pdk_root):
+    """Opening lines of a ring3 transient: the kit at the corner, the ring on its own supply and the three
+    flip-flop loads on the corner's digital supply."""
+    lines = [f"* {title}",
              f".lib {Path(pdk_root) / devices.KIT_LIBRARY} {corner.process}",
              f".include {Path(pdk_root) / STANDARD_CELLS}",
              ".include ring3.spice",
              f".temp {corner.temp:g}",
-             f"vring vddr 0 {supply}",
+             f"vring vddr 0 {ring_supply}",
              f"vdig vdig 0 {corner.vdd:g}",
              f"vctl vin 0 {vin:g}",
              "xdut vin ph0 ph1 ph2 vddr 0 ring3"]
-    lines += [f"xff{n} 0 ph{n} 0 0 vdig vdig q{n} sky130_fd_sc_hd__dfxtp_1" for n in range(3)]
+    return lines + [f"xff{n} 0 ph{n} 0 0 vdig vdig q{n} {FLIP_FLOP}" for n in range(3)]
+
+
+def deck(corner, vin, kick, ramp, pdk_root):
+    supply = f"pwl(0 0 {RAMP_NS}n {corner.vdd:g})" if ramp else f"{corner.vdd:g}"
+    lines = bench_lines(f"ring3 self-start at {corner.name}, {'supply ramp' if ramp else 'kicked from the rest point'}",
+                        corner, vin, supply, pdk_root)
     if kick:
         lines.append(f"ikick 0 ph0 pulse(0 {KICK_UA}u 0 1p 1p {KICK_PS}p 1)")
     if ramp:
