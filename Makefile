@@ -20,6 +20,7 @@ all:
 
 $(PYTHON): pyproject.toml
 	python3 -m venv $(VENV)
+	$(PYTHON) --version
 	$(PYTHON) -m pip install --quiet -e .
 	touch $(PYTHON)
 

@@ -1,2 +1,2 @@
 * span of ring3, written by python -m sesringsizer netlist from designs/ring3.toml
-.param vin_lo=0.655 vin_hi=0.955
+.param vin_lo=0.695 vin_hi=0.995

@@ -1,7 +1,7 @@
 Design review
 =============
 
-A design review of the ring3 plan found the faults below before the first block was built, and a second review of the plan added three cases for the later blocks and benches. Each finding is kept here with its fix and with the test or sign-off run that covers it. Where the covering part is not built yet, the finding names that part, and signoff/pending holds a row for it.
+A design review of the ring3 plan found the faults below before the first block was built, a second review of the plan added three cases for the later blocks and benches, and a third review of the sized ring3 drew single changes of the code that no test caught. Each finding is kept here with its fix and with the test or sign-off run that covers it. Where the covering part is not built yet, the finding names that part, and signoff/pending holds a row for it.
 
 First review
 ------------
@@ -86,3 +86,43 @@ The second review read the plan and the specification and simulated nothing.
      - The aggressor error measured only at mid input can pass while the span fails, since supply sensitivity grows near vin_hi and the ring crosses 500 MHz and 1 GHz within the span, where the aggressor can pull it.
      - The aggressor bench runs at both span ends, mid input and inputs just beside ring frequencies of 500 MHz and 1 GHz, divides each error by the local KVCO and reports the greatest.
      - benches/aggressor.sp and its post script at tt, ss and ff in the whole signoff run (aggressor row), with tests/test_benches.py for the greatest-error pick in both orders (doc/benches.md).
+
+Third review
+------------
+
+The third review ran CI on a clean clone of the sized ring3 and a random mutation draw (seed 1222) of 24 single changes of an operator or a constant in sesringsizer, layout/check.py and the bench scripts, with pytest run on a copy for each. It killed 13 of 23 changes that altered a file. The rows below are the survivors, each with the test that now fails on it. Each test was run on a copy of the tree with that change applied and failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - case
+     - surviving change
+     - killed by
+   * - a
+     - sizing.figures, the pushing ratio's frequency difference between the two supply steps made a sum
+     - tests/test_sizing_search.py, test_pushing_from_the_model_at_either_supply_step (a process whose frequency falls with supply, against the model at both steps)
+   * - b
+     - sizing.read_targets, the greater of the swing and startup rows made the lesser
+     - tests/test_sizing_search.py, test_swing_target_is_the_greater_of_the_swing_and_startup_rows (unequal rows in both orders)
+   * - c
+     - sizing.size, the round limit made two rounds shorter
+     - tests/test_sizing.py, test_size_stops_at_the_round_limit, test_size_settles_in_its_last_round and test_size_at_the_round_limit_writes_nothing (the round limit reached fails and writes no design file)
+   * - d
+     - sizing.error_pct, the percentage divided by 100 instead of multiplied
+     - tests/test_sizing_search.py, test_error_in_percent_of_ngspice
+   * - e
+     - measure.last_half, the window started at a quarter of the run
+     - tests/test_measure.py, test_swing_is_that_of_the_last_half and test_last_half_starts_at_the_middle_sample (a waveform whose first half swings differently from its last)
+   * - f
+     - layout/check.py, the guard ring's hole made the union of the hull and the ring
+     - tests/test_layout_check.py, test_diffusion_just_inside_the_hole_passes and test_diffusion_on_the_guard_ring_fails
+   * - g
+     - sizing.BOUNDS, the upper centre bound 0.90 V made 1.8 V, and LEAST_OVERDRIVE_V 0.15 V made 0.3 V
+     - tests/test_sizing_search.py, test_size_bounds_of_the_search, test_centre_bound_of_low_thresholds_is_its_own_least, test_centre_starts_above_the_highest_threshold and test_threshold_just_past_the_centre_bound_fails (a case just past each bound)
+   * - h
+     - startup.band, the refined low edge made the greater of the grid's and the refined value
+     - tests/test_startup.py, test_band_low_edge_lies_between_the_grid_points. The change moves the low edge by less than 1e-7, under the four decimals that any output prints, so the test compares with a finer scan at 1e-10.
+   * - i
+     - devices.fit_transfer, the start of the square-law fit doubled
+     - No test. Both starts reach the same least-squares fit on the committed device sweeps and on a fresh characterisation (K' within 8e-8 relative, Vth within 3e-8 V, the rows of runs/devices.csv identical), so the change alters only the number of function calls.

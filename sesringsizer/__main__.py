@@ -71,14 +71,13 @@ def size(args):
                                      total):
         print(f"wrote {path}")
     print(f"sized in {len(rounds)} rounds with {total} ngspice runs: {sizing.describe(rounds[-1].best)}")
-    for figure, corner, vin, model, measured, error, unit in sizing.comparison(rounds[-1], targets,
-                                                                               sizing.load(args.design)):
-        line = f"{figure:26} {corner:3} {vin:>7} model {model or '-':>10} ngspice {measured or '-':>10} {unit}"
-        print(line + (f"  {error} %" if error else ""))
-        if figure == "f_mhz" and error and abs(float(error)) > sizing.MODEL_AIM_PCT and \
-                abs(float(vin) - rounds[-1].best.centre) < 1e-6:
-            print(f"miss: the delay model is {error} % from ngspice at {corner} mid input, outside "
-                  f"{sizing.MODEL_AIM_PCT:g} %")
+    for figure, corner, vin, model, measured, error, first, first_error, unit in sizing.comparison(
+            rounds[-1], targets, sizing.load(args.design)):
+        line = f"{figure:26} {corner:14} {vin:>7} model {model or '-':>10} ngspice {measured or '-':>10} {unit}"
+        print(line + (f"  {error} %" if error else "") + (f"  first-order {first} ({first_error} %)" if first_error
+                                                            else ""))
+        for miss in sizing.model_misses(figure, corner, vin, model, measured, error):
+            print(f"miss: {miss}")
         if figure == "swing_frac_extracted" and measured and float(measured) < targets.row_swing_frac:
             print(f"miss: the extracted swing at {corner} is {float(measured):.3f} VDD, under the swing row's "
                   f"{targets.row_swing_frac:g} VDD")
@@ -119,8 +118,8 @@ def main(argv=None):
     step.add_argument("--work", default="build/sizing")
     step.add_argument("--extracted", default="build/extracted/ring3.spice")
     step.add_argument("--crossings", default="signoff/ring3_crossings.toml",
-                      help="a file of crossed corners that the sizing measures and reports, printing a swing "
-                           "under the swing row there as a miss")
+                      help="a file of crossed corners, characterised and measured with every candidate, at which "
+                           "the sizing holds the swing row plus 0.02 VDD")
     step.add_argument("--jobs", type=int, help="parallel ngspice runs (the core count when left out)")
     args = parser.parse_args(argv)
 

@@ -30,6 +30,7 @@ MARGIN_NAMES = ["f0", "kvco", "linearity", "current", "floor", "span"] + [
 F0_MARGIN = 1.25
 KVCO_MARGIN = 1.25
 SWING_MARGIN = 0.05
+CROSSING_SWING_MARGIN = 0.02
 PUSHING_MOST = 0.6
 LINEARITY_MOST_PCT = 4.0
 FLOOR = 1.3
@@ -78,10 +79,17 @@ CROSSING_POINTS = (0.0, 1.0)
 # wiring per phase of the first extracted ring, used only until a layout has been extracted
 DEFAULT_WIRE_FF = 3.3
 
-# the delay model's aim against ngspice at mid input, in percent
-MODEL_AIM_PCT = 15
+# the delay model's aim against ngspice at every input, in percent of frequency and in VDD of swing
+MODEL_AIM_PCT = 10
+MODEL_SWING_AIM = 0.05
 
-COLUMNS = ("figure", "corner", "vin_v", "model", "ngspice", "error_pct", "unit")
+# the low level's search: the bottom of the pull-down grid, a tolerance and a count of rounds
+LEAST_LOW_V = 1e-4
+LOW_TOLERANCE_V = 1e-5
+LOW_ROUNDS = 60
+
+COLUMNS = ("figure", "corner", "vin_v", "model", "ngspice", "error_pct", "first_order", "first_order_error_pct",
+           "unit")
 
 
 class SizingError(Exception):
@@ -98,6 +106,7 @@ class Targets:
     linearity_pct: float
     current_ma: float
     row_swing_frac: float
+    crossing_swing_frac: float
 
 
 @dataclass(frozen=True)
@@ -123,8 +132,9 @@ class Sizing:
 
 @dataclass(frozen=True)
 class Process:
-    """What the delay model needs of one corner: the square-law fits, capacitance per unit size and the
-    flip-flop's D pin."""
+    """What the delay model needs of one corner: the square-law fits, capacitance per unit size, the flip-flop's
+    D pin, and the PMOS gate capacitance per unit area against VSG as (VSG, Cgg) pairs. With no pairs the gate
+    capacitance is gate_ff_per_um2 at every VSG and no channel charge moves at the next rise."""
     name: str
     vdd: float
     fit: startup.Fit
@@ -132,6 +142,7 @@ class Process:
     nmos_drain_ff_per_um: float
     pmos_drain_ff_per_um: float
     d_pin_ff: float
+    gate_curve: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -145,6 +156,7 @@ class Estimate:
     fall_ps: float
     rise_ps: float
     node_ff: float
+    kick_v: float = 0.0
 
 
 @dataclass
@@ -192,7 +204,8 @@ def read_targets(limits_file):
                    span_v=bound("span", "min") / 1000, pushing=min(bound("pushing", "max"), PUSHING_MOST),
                    linearity_pct=min(bound("linearity", "max"), LINEARITY_MOST_PCT),
                    current_ma=bound("current", "max"),
-                   row_swing_frac=max(bound("swing", "min"), bound("startup", "min")))
+                   row_swing_frac=max(bound("swing", "min"), bound("startup", "min")),
+                   crossing_swing_frac=max(bound("swing", "min"), bound("startup", "min")) + CROSSING_SWING_MARGIN)
 
 
 # flip-flop load from the kit's Liberty
@@ -353,12 +366,20 @@ def wiring_estimate(design, extracted):
 
 # delay model
 
+def square_law(vov, vds, kprime, aspect, lam):
+    """devices.square_law for one operating point, without numpy's cost per call"""
+    vov = max(vov, 0.0)
+    if vds < vov:
+        return kprime * aspect * (vov * vds - vds * vds / 2) * (1 + lam * vds)
+    return 0.5 * kprime * aspect * vov * vov * (1 + lam * vds)
+
+
 def nmos_current(sizing, fit, vin, vds):
-    return float(devices.square_law(vin - fit.vtn, vds, fit.kn, sizing.wn / sizing.ln, fit.ln))
+    return square_law(vin - fit.vtn, float(vds), fit.kn, sizing.wn / sizing.ln, fit.ln)
 
 
 def pmos_current(sizing, fit, vsg, vsd):
-    return float(devices.square_law(vsg - fit.vtp, vsd, fit.kp, sizing.wp / sizing.lp, fit.lp))
+    return square_law(vsg - fit.vtp, float(vsd), fit.kp, sizing.wp / sizing.lp, fit.lp)
 
 
 def node_capacitance(sizing, process, wire_ff):
@@ -367,9 +388,130 @@ def node_capacitance(sizing, process, wire_ff):
             + process.nmos_drain_ff_per_um * sizing.wn + process.pmos_drain_ff_per_um * sizing.wp + wire_ff)
 
 
+def gate_tables(sizing, process):
+    """The next PMOS's VSG grid in V, its gate capacitance in F and its gate charge from VSG = 0 in C, with the
+    last point carried on to 3 V so that a supply above the swept one keeps the last capacitance."""
+    if process.gate_curve:
+        vsg, cgg = (np.array(values, dtype=float) for values in zip(*process.gate_curve))
+    else:
+        vsg, cgg = np.array([0.0, 1.0]), np.full(2, process.gate_ff_per_um2)
+    vsg, cgg = np.append(vsg, 3.0), np.append(cgg, cgg[-1])
+    cgg = cgg * sizing.wp * sizing.lp * 1e-15
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(vsg) * (cgg[1:] + cgg[:-1]) / 2)))
+    return vsg, cgg, charge
+
+
+def channel_capacitance(sizing, process):
+    """Cox W L of the next PMOS in F, taken as 1.5 times the rise of Cgg over the gate sweep, because Cgg in
+    saturation is two thirds of the channel capacitance above the capacitance of the device turned off."""
+    if not process.gate_curve:
+        return 0.0
+    cgg = [value for _, value in process.gate_curve]
+    return 1.5 * max(cgg[-1] - cgg[0], 0.0) * sizing.wp * sizing.lp * 1e-15
+
+
 def estimate(sizing, process, vin, wire_ff, vdd=None):
     """Frequency, current and swing of the ring from the square-law fits, or None when it cannot switch.
-    The fall runs on the NMOS current from the high level to the trip point of the next PMOS, plus a third of
+    Every edge moves the charge of the next PMOS gate at the phase voltages it crosses. The fall runs on the NMOS
+    current from the high level to the trip point of the next PMOS, plus a third of the time the previous phase
+    takes to turn this PMOS off. The rise runs on the PMOS current less the NMOS current, with the PMOS gate
+    still falling at the NMOS rate. A phase keeps falling past the trip point for a stage delay, less a third
+    of the time its own PMOS takes to turn on, and the next rise moves a third of the next PMOS's channel charge
+    onto it. Where it then stands is its low level, which lowers the next high level and shortens the next rise."""
+    vdd = process.vdd if vdd is None else vdd
+    fit = process.fit
+    fixed = (process.d_pin_ff + process.nmos_drain_ff_per_um * sizing.wn + process.pmos_drain_ff_per_um * sizing.wp
+             + wire_ff) * 1e-15
+    vsg, cgg, gate_charge = gate_tables(sizing, process)
+    channel = channel_capacitance(sizing, process)
+
+    def nmos(vds):
+        return nmos_current(sizing, fit, vin, vds)
+
+    def pmos(vsg_value, vsd):
+        return pmos_current(sizing, fit, vsg_value, vsd)
+
+    def capacitance(v):
+        return fixed + np.interp(vdd - v, vsg, cgg)
+
+    def charge_between(lower, upper):
+        return fixed * (upper - lower) + float(np.interp(vdd - lower, vsg, gate_charge)
+                                               - np.interp(vdd - upper, vsg, gate_charge))
+
+    if nmos(vdd / 2) <= 0 or pmos(vdd, vdd / 2) <= nmos(vdd / 2):
+        return None
+    gate = brentq(lambda vsg_value: pmos(vsg_value, vdd / 2) - nmos(vdd / 2), fit.vtp, vdd, xtol=1e-9)
+    trip = vdd - gate
+    overdrive = gate - fit.vtp
+    beta = fit.kp * sizing.wp / sizing.lp * (1 + fit.lp * vdd / 2)
+
+    # time for the NMOS to pull a phase down to each voltage of the grid from the bottom of the grid
+    grid = np.unique(np.concatenate((np.geomspace(LEAST_LOW_V, 0.05, 24), np.linspace(0.05, vdd, 100))))
+    pulled = devices.square_law(vin - fit.vtn, grid, fit.kn, sizing.wn / sizing.ln, fit.ln)
+    if not (pulled > 0).all():
+        return None
+    elapsed = np.concatenate(([0.0], np.cumsum(np.diff(grid) * (capacitance(grid[1:]) / pulled[1:]
+                                                                 + capacitance(grid[:-1]) / pulled[:-1]) / 2)))
+
+    def fall_time(lower, upper):
+        return float(np.interp(upper, grid, elapsed) - np.interp(lower, grid, elapsed))
+
+    def fallen(start, duration):
+        left = np.interp(start, grid, elapsed) - duration
+        return LEAST_LOW_V if left <= 0 else float(np.interp(left, elapsed, grid))
+
+    def edges(low):
+        if pmos(vdd - low, vdd) <= 0:
+            return None
+        high = brentq(lambda v: pmos(vdd - low, vdd - v) - nmos(v), 0.0, vdd, xtol=1e-9)
+        if not low < trip < high:
+            return None
+        slope = nmos(trip) / capacitance(trip)
+        charge = charge_between(low, trip)
+
+        def charged(t):
+            return 0.5 * beta * (overdrive * slope * t**2 + slope**2 * t**3 / 3) - charge
+
+        if charged(1e-6) <= 0:
+            return None
+        rise = brentq(charged, 0.0, 1e-6, xtol=1e-16)
+        rising = 0.5 * beta * (2 * overdrive * slope * rise + slope**2 * rise**2) / capacitance(trip)
+        fall = fall_time(trip, high) + overdrive / rising / 3
+        past = fall + rise - fall_time(trip, min(vdd - fit.vtp, high)) / 3
+        at_rise = fallen(trip, min(rise, past))
+        kick = channel / 3 * max(vdd - at_rise - fit.vtp, 0.0) / capacitance(at_rise)
+        found = fallen(min(at_rise + kick, trip), max(past - rise, 0.0))
+        return high, fall, rise, kick, found
+
+    # the low level is the fixed point of the edges that it sets, found by secant steps from the bottom
+    low, previous = LEAST_LOW_V, None
+    for _ in range(LOW_ROUNDS):
+        solved = edges(low)
+        if solved is None:
+            return None
+        step = solved[-1] - low
+        if abs(step) < LOW_TOLERANCE_V:
+            break
+        secant = None
+        if previous is not None and previous[1] != step:
+            secant = low - step * (low - previous[0]) / (step - previous[1])
+        previous = (low, step)
+        low = secant if secant is not None and LEAST_LOW_V <= secant < trip else low + step / 2
+        low = min(low, trip - LOW_TOLERANCE_V)
+    else:
+        return None
+    high, fall, rise, kick, _ = solved
+    frequency = 1 / (CELLS * (fall + rise))
+
+    # every cell's NMOS conducts except while its phase sits low, about half a fall and a rise in N of each
+    current = CELLS * nmos(vdd / 2) * (1 - 1 / (2 * CELLS))
+    return Estimate(frequency / 1e6, current * 1e3, (high - low) / vdd, high, low, trip, fall * 1e12, rise * 1e12,
+                    node_capacitance(sizing, process, wire_ff), kick)
+
+
+def first_order(sizing, process, vin, wire_ff, vdd=None):
+    """The first-order delay model, kept beside the delay model in runs/sizing.csv: the low level at 0 V and the
+    mean gate capacitance on every edge, or None when the ring cannot switch. The fall runs on the NMOS current from the high level to the trip point of the next PMOS, plus a third of
     the time the previous phase takes to turn this PMOS off. The rise runs on the PMOS current less the NMOS
     current, with the PMOS gate still falling at the NMOS rate."""
     vdd = process.vdd if vdd is None else vdd
@@ -419,11 +561,17 @@ def points_of(corner):
     return TT_POINTS if corner == "tt" else CORNER_POINTS
 
 
-def figures(sizing, processes, wire_ff, correction):
-    """Corrected model figures of a sizing at every corner, or None when the ring cannot switch somewhere;
-    wire_ff is a number or a function of the sizing."""
+def figures(sizing, processes, wire_ff, correction, crossed=None):
+    """Corrected model figures of a sizing at every corner, and the swing at both span ends of every crossed
+    corner, or None when the ring cannot switch somewhere; wire_ff is a number or a function of the sizing."""
     wire_ff = wire_ff(sizing) if callable(wire_ff) else wire_ff
-    result = {}
+    result = {"crossings": {}}
+    for name, process in (crossed or {}).items():
+        found = [estimate(sizing, process, sizing.at(u), wire_ff) for u in CROSSING_POINTS]
+        if any(item is None for item in found):
+            return None
+        result["crossings"][name] = np.array([item.swing_frac + correction.swing_at(name, u)
+                                              for item, u in zip(found, CROSSING_POINTS)])
     for name, process in processes.items():
         points = points_of(name)
         found = [estimate(sizing, process, sizing.at(u), wire_ff) for u in points]
@@ -447,10 +595,15 @@ def figures(sizing, processes, wire_ff, correction):
     return result
 
 
-def margins(found, targets, sizing, floor):
-    """Every constraint of the objective as a margin that is at least 0 when met."""
+def margin_names(crossed=()):
+    return MARGIN_NAMES + [f"swing:{name}" for name in crossed]
+
+
+def margins(found, targets, sizing, floor, crossed=()):
+    """Every constraint of the objective as a margin that is at least 0 when met, the crossed corners' swings
+    last in the order given."""
     if found is None:
-        return np.full(len(MARGIN_NAMES), -1.0)
+        return np.full(len(margin_names(crossed)), -1.0)
     tt = found["tt"]
     values = [tt["f0_mhz"] / targets.f0_mhz - 1,
               (tt["kvco_mhz_per_v"] or 0) / targets.kvco_mhz_per_v - 1,
@@ -461,6 +614,8 @@ def margins(found, targets, sizing, floor):
     for name in PROCESS_ORDER:
         corner = found[name]
         values += [corner["swing_frac"].min() / targets.swing_frac - 1, 1 - corner["pushing"] / targets.pushing]
+    for name in crossed:
+        values.append(found["crossings"][name].min() / targets.crossing_swing_frac - 1)
     return np.array(values)
 
 
@@ -492,18 +647,19 @@ def objective_value(found):
     return tt["idd_ma"] - SWING_WEIGHT_MA * least_swing
 
 
-def search(processes, targets, wire_ff, correction, floor_of, start=None, local=False):
+def search(processes, targets, wire_ff, correction, floor_of, start=None, local=False, crossed=None):
     """Least current at mid input and tt that meets every margin, by differential evolution with a fixed seed
     and the previous best, when there is one, in the first population; floor_of gives the ratio floor at a
     candidate's vin_hi. A local search stays in the trust region around start."""
     cache = {}
+    names = sorted(crossed or {})
 
     def evaluate(vector):
         key = tuple(np.round(vector, 9))
         if key not in cache:
             sizing = sizing_of(vector, targets.span_v)
-            found = figures(sizing, processes, wire_ff, correction)
-            cache[key] = (found, margins(found, targets, sizing, floor_of(sizing)))
+            found = figures(sizing, processes, wire_ff, correction, crossed)
+            cache[key] = (found, margins(found, targets, sizing, floor_of(sizing), names))
         return cache[key]
 
     def objective(vector):
@@ -511,7 +667,7 @@ def search(processes, targets, wire_ff, correction, floor_of, start=None, local=
         return 10.0 if found is None else objective_value(found)
 
     # the span is held by construction and has no cushion
-    cushion = np.array([0.0 if name == "span" else SEARCH_CUSHION for name in MARGIN_NAMES])
+    cushion = np.array([0.0 if name == "span" else SEARCH_CUSHION for name in margin_names(names)])
     constraint = NonlinearConstraint(lambda vector: evaluate(vector)[1], cushion, np.inf)
     bounds = [BOUNDS[key] for key in ("wn", "ln", "wp", "lp", "centre")]
     lowest = max(process.fit.vtn for process in processes.values()) + LEAST_OVERDRIVE_V + targets.span_v / 2
@@ -531,8 +687,8 @@ def search(processes, targets, wire_ff, correction, floor_of, start=None, local=
                                     maxiter=SEARCH_GENERATIONS, popsize=SEARCH_POPULATION, polish=False,
                                     tol=1e-7, init="sobol", x0=None if start is None else vector_of(start, bounds))
     best = rounded(sizing_of(result.x, targets.span_v))
-    found = figures(best, processes, wire_ff, correction)
-    return best, found, margins(found, targets, best, floor_of(best))
+    found = figures(best, processes, wire_ff, correction, crossed)
+    return best, found, margins(found, targets, best, floor_of(best), names)
 
 
 # device data of every corner
@@ -557,8 +713,10 @@ def process_of(corner, fit, design, gmid_folder, pdk_root):
     # mean over a gate swing from 0 to VDD, that is the charge the phase moves into the next gate per volt
     gate_per_um2 = float(np.mean(gate)) / (pmos["w_um"] * pmos["l_um"])
     drains = [float(np.median(tables_of[kind]["cdb_ff"])) / design[kind]["w_um"] for kind in ("nmos", "pmos")]
+    area = pmos["w_um"] * pmos["l_um"]
+    curve = tuple((float(v), float(c) / area) for v, c in zip(tables_of["pmos"]["vgs_v"], gate))
     return Process(corner.name, corner.vdd, fit, gate_per_um2, drains[0], drains[1],
-                   pin_capacitance(liberty_file(pdk_root, corner)))
+                   pin_capacitance(liberty_file(pdk_root, corner)), curve)
 
 
 def processes_of(corners, fits, design, gmid_folder, pdk_root):
@@ -663,9 +821,15 @@ def measured_figures(sizing, measured, corners, crossed=()):
     return result
 
 
-def correction_from(sizing, measured, processes, extraction=1.0):
+def correction_from(sizing, measured, processes, extraction=1.0, crossed=None):
     """Schematic over model at the candidate, with no wiring on either."""
     correction = Correction(extraction=extraction)
+    for name, process in (crossed or {}).items():
+        found = [estimate(sizing, process, sizing.at(u), 0.0) for u in CROSSING_POINTS]
+        if any(item is None for item in found):
+            raise SizingError(f"the model cannot switch the measured candidate at {name}")
+        correction.swing[name] = (CROSSING_POINTS, tuple(s - item.swing_frac
+                                                         for s, item in zip(measured["crossings"][name], found)))
     for name, process in processes.items():
         points = points_of(name)
         found = [estimate(sizing, process, sizing.at(u), 0.0) for u in points]
@@ -782,31 +946,33 @@ class Round:
     rows: list = None
     gmid: dict = None
     processes: dict = None
+    crossed: dict = None
     correction: Correction = None
     schematic: dict = None
     extracted: dict = None
     extracted_margins: np.ndarray = None
-    modelled: dict = None
     runs: int = 0
 
 
+@dataclass(frozen=True)
+class Setting:
+    """What every sizing round reads: the design, the objective, the corners and where to run."""
+    design: dict
+    targets: Targets
+    corners: list
+    crossed: list
+    pdk_root: Path
+    work: Path
+    jobs: int = None
+
+
 def crossed_corners(crossings_file, corners):
-    """Corners of the crossings file that are not corners of the limits file, each with the limits corner of the
-    same process, whose fits model it."""
+    """Corners of the crossings file that are not corners of the limits file."""
     if crossings_file is None:
-        return [], {}
-    by_process = {corner.process: corner.name for corner in corners}
+        return []
     known = {(corner.process, corner.temp, corner.vdd) for corner in corners}
-    crossed, modelled = [], {}
-    for corner in devices.lock_corners(crossings_file):
-        if (corner.process, corner.temp, corner.vdd) in known:
-            continue
-        if corner.process not in by_process:
-            raise SizingError(f"crossed corner {corner.name} has process {corner.process}, which no corner of the "
-                              "limits file models")
-        crossed.append(corner)
-        modelled[corner.name] = (by_process[corner.process], corner.vdd)
-    return crossed, modelled
+    return [corner for corner in devices.lock_corners(crossings_file)
+            if (corner.process, corner.temp, corner.vdd) not in known]
 
 
 def size(design_file, limits_file, work, extracted=None, jobs=None, variables=None, log=print, crossings_file=None):
@@ -822,97 +988,110 @@ def size(design_file, limits_file, work, extracted=None, jobs=None, variables=No
         raise SizingError(f"sizing needs the corners {', '.join(PROCESS_ORDER)} in that order")
     devices.kit_library(variables)
     pdk_root = Path(variables["PDK_ROOT"])
-    for corner in corners:
+    crossed = crossed_corners(crossings_file, corners)
+    for corner in corners + crossed:
         liberty_file(pdk_root, corner)
     devices.find_ngspice(variables)
-    crossed, modelled = crossed_corners(crossings_file, corners)
+    setting = Setting(design, targets, corners, crossed, pdk_root, Path(work).resolve(), jobs)
     extracted = Path(extracted) if extracted else ROOT / "build/extracted/ring3.spice"
-    work = Path(work).resolve()
     extraction = 1.0
     candidate = sizing_from(design)
     rounds = []
 
     for number in range(1, SIZING_ROUNDS + 1):
-        start = devices.runs.value
-        folder = work / f"round{number}"
-        current = Round(number, candidate)
+        current, extraction, extracted = sizing_round(setting, number, candidate, extraction, extracted, log)
         rounds.append(current)
-        candidate_design = design_of(design, candidate)
-        candidate_file = write_design(folder / "design.toml", candidate_design, "candidate",
-                                      [f"candidate of sizing round {number}"])
-
-        # steps 1 and 2 at the candidate's lengths and bias
-        current.rows, current.gmid = devices.characterise(candidate_file, corners, folder / "characterise", jobs=jobs)
-        devices.write(current.rows, current.gmid, folder / "runs", f"sizing round {number}")
-        fits = startup.fits(current.rows, candidate_design)
-        current.nominal_study, current.boundaries = boundaries_of(candidate_file, corners, folder / "study", jobs)
-        floor_of = floor_function(current.boundaries, fits, candidate.vin_hi)
-        current.processes = processes_of(corners, fits, candidate_design, folder / "runs", pdk_root)
-        wire_of, current.wire_note = wiring_model(candidate_design, extracted)
-        current.wire_ff = wire_of
-        log(f"round {number}: candidate {describe(candidate)}; wiring {wire_of(candidate):.2f} fF per phase "
-            f"({current.wire_note}); boundary worst {worst(current.boundaries)}; floor at the candidate "
-            f"{floor_of(candidate):.3f}")
-
-        # search, corrected by schematic runs at the three corners, from the measured candidate
-        best = candidate
-        for attempt in range(CORRECTION_ROUNDS + 1):
-            if attempt:
-                proposal, found, held = search(current.processes, targets, current.wire_ff, correction, floor_of,
-                                               start=best, local=number > 1 or attempt > 1)
-                log(f"round {number}, search {attempt}: {describe(proposal)}; least margin {least_margin(held)}")
-                if proposal == best or settled(best, proposal, current, correction, targets, floor_of):
-                    break
-                best = proposal
-            measured = measure_candidate(best, render_design(design_of(design, best), "a sizing candidate"),
-                                         corners, folder / f"schematic{attempt}", pdk_root, jobs, crossed)
-            current.schematic = measured_figures(best, measured, corners, crossed)
-            correction = correction_from(best, current.schematic, current.processes, extraction)
-        current.best, current.correction, current.floor = best, correction, floor_of(best)
-        current.wire_ff = wire_of(best)
-
-        # one check on the extracted netlist before the sizing is taken
-        extracted = extract(design_of(design, best), folder / "layout", pdk_root)
-        measured = measure_candidate(best, extracted.read_text(), corners, folder / "extracted", pdk_root, jobs,
-                                     crossed)
-        current.extracted = measured_figures(best, measured, corners, crossed)
-        corrected = figures(best, current.processes, wiring_model(design_of(design, best), extracted)[0],
-                            replace(correction, extraction=1.0))
-        extraction = current.extracted["tt"]["f0_mhz"] / corrected["tt"]["f0_mhz"]
-        current.extracted_margins = measured_margins(current.extracted, targets, best, current.floor)
-        current.modelled = modelled
-        current.runs = devices.runs.value - start
-        log(f"round {number}: extracted f0 {current.extracted['tt']['f0_mhz']:.1f} MHz, extraction factor "
-            f"{extraction:.3f}, least extracted margin {least_margin(current.extracted_margins)}, "
-            f"{current.runs} ngspice runs")
-        if best == candidate and (current.extracted_margins >= 0).all():
+        if current.best == candidate and (current.extracted_margins >= 0).all():
             return rounds, targets, True
-        candidate = best
+        candidate = current.best
     return rounds, targets, False
 
 
-def settled(best, proposal, current, correction, targets, floor_of):
+def sizing_round(setting, number, candidate, extraction, extracted, log=print):
+    """One round at a candidate: characterise and study it, search from it with schematic corrections, then draw,
+    extract and measure the best; returns the round, the next extraction factor and the extracted netlist."""
+    design, targets, corners, crossed = setting.design, setting.targets, setting.corners, setting.crossed
+    pdk_root, jobs = setting.pdk_root, setting.jobs
+    start = devices.runs.value
+    folder = setting.work / f"round{number}"
+    current = Round(number, candidate)
+    candidate_design = design_of(design, candidate)
+    candidate_file = write_design(folder / "design.toml", candidate_design, "candidate",
+                                  [f"candidate of sizing round {number}"])
+
+    # steps 1 and 2 at the candidate's lengths and bias, the crossed corners characterised at their own
+    current.rows, current.gmid = devices.characterise(candidate_file, corners + crossed, folder / "characterise",
+                                                      jobs=jobs)
+    devices.write(current.rows, current.gmid, folder / "runs", f"sizing round {number}")
+    fits = startup.fits(current.rows, candidate_design)
+    current.nominal_study, current.boundaries = boundaries_of(candidate_file, corners, folder / "study", jobs)
+    floor_of = floor_function(current.boundaries, fits, candidate.vin_hi)
+    current.processes = processes_of(corners, fits, candidate_design, folder / "runs", pdk_root)
+    current.crossed = {corner.name: process_of(corner, fits[corner.name], candidate_design, folder / "runs",
+                                               pdk_root) for corner in crossed}
+    names = sorted(current.crossed)
+    wire_of, current.wire_note = wiring_model(candidate_design, extracted)
+    log(f"round {number}: candidate {describe(candidate)}; wiring {wire_of(candidate):.2f} fF per phase "
+        f"({current.wire_note}); boundary worst {worst(current.boundaries)}; floor at the candidate "
+        f"{floor_of(candidate):.3f}")
+
+    # search, corrected by schematic runs at every corner, from the measured candidate
+    best, correction = candidate, None
+    for attempt in range(CORRECTION_ROUNDS + 1):
+        if attempt:
+            proposal, found, held = search(current.processes, targets, wire_of, correction, floor_of, start=best,
+                                           local=number > 1 or attempt > 1, crossed=current.crossed)
+            log(f"round {number}, search {attempt}: {describe(proposal)}; least margin "
+                f"{least_margin(held, names)}")
+            if proposal == best or settled(best, proposal, current, wire_of, correction, targets, floor_of):
+                break
+            best = proposal
+        measured = measure_candidate(best, render_design(design_of(design, best), "a sizing candidate"), corners,
+                                     folder / f"schematic{attempt}", pdk_root, jobs, crossed)
+        current.schematic = measured_figures(best, measured, corners, crossed)
+        correction = correction_from(best, current.schematic, current.processes, extraction, current.crossed)
+    current.best, current.correction, current.floor = best, correction, floor_of(best)
+    current.wire_ff = wire_of(best)
+
+    # one check on the extracted netlist before the sizing is taken
+    extracted = extract(design_of(design, best), folder / "layout", pdk_root)
+    measured = measure_candidate(best, extracted.read_text(), corners, folder / "extracted", pdk_root, jobs, crossed)
+    current.extracted = measured_figures(best, measured, corners, crossed)
+    corrected = figures(best, current.processes, wiring_model(design_of(design, best), extracted)[0],
+                        replace(correction, extraction=1.0))
+    extraction = current.extracted["tt"]["f0_mhz"] / corrected["tt"]["f0_mhz"]
+    current.extracted_margins = measured_margins(current.extracted, targets, best, current.floor, names)
+    current.runs = devices.runs.value - start
+    log(f"round {number}: extracted f0 {current.extracted['tt']['f0_mhz']:.1f} MHz, extraction factor "
+        f"{extraction:.3f}, least extracted margin {least_margin(current.extracted_margins, names)}, "
+        f"{current.runs} ngspice runs")
+    return current, extraction, extracted
+
+
+def settled(best, proposal, current, wire_ff, correction, targets, floor_of):
     """The measured candidate meets every margin once wiring is added, and the proposal saves little current."""
     if best is None:
         return False
-    kept = figures(best, current.processes, current.wire_ff, correction)
-    if not (margins(kept, targets, best, floor_of(best)) >= 0).all():
+    names = sorted(current.crossed or {})
+    kept = figures(best, current.processes, wire_ff, correction, current.crossed)
+    if not (margins(kept, targets, best, floor_of(best), names) >= 0).all():
         return False
-    proposed = figures(proposal, current.processes, current.wire_ff, correction)
+    proposed = figures(proposal, current.processes, wire_ff, correction, current.crossed)
     if proposed is None:
         return True
     return 1 - proposed["tt"]["idd_ma"] / kept["tt"]["idd_ma"] < SETTLED_FRACTION
 
 
-def measured_margins(found, targets, sizing, floor):
+def measured_margins(found, targets, sizing, floor, crossed=()):
     corners = {name: {**values, "pushing": values["pushing"] if values["pushing"] is not None else math.inf}
                for name, values in found.items() if name != "crossings"}
-    return margins(corners, targets, sizing, floor)
+    corners["crossings"] = found.get("crossings", {})
+    return margins(corners, targets, sizing, floor, crossed)
 
 
-def least_margin(values):
+def least_margin(values, crossed=()):
     k = int(np.argmin(values))
-    return f"{MARGIN_NAMES[k]} {values[k]:+.3f}"
+    return f"{margin_names(crossed)[k]} {values[k]:+.3f}"
 
 
 def describe(sizing):
@@ -926,25 +1105,54 @@ def error_pct(model, measured):
     return "" if not measured else f"{(model / measured - 1) * 100:+.1f}"
 
 
+def model_misses(figure, corner, vin, model, measured, error):
+    """The delay model's misses of its aim on one row of runs/sizing.csv at a corner of the limits file."""
+    if figure not in ("f_mhz", "swing_frac") or corner not in PROCESS_ORDER or not vin or not measured:
+        return []
+    if not model:
+        return [f"the delay model cannot switch the ring at {corner}, {vin} V"]
+    if figure == "f_mhz" and abs(float(error)) > MODEL_AIM_PCT:
+        return [f"the delay model is {error} % from ngspice at {corner}, {vin} V, outside {MODEL_AIM_PCT:g} %"]
+    if figure == "swing_frac" and abs(float(model) - float(measured)) > MODEL_SWING_AIM:
+        return [f"the delay model's swing is {float(model) - float(measured):+.3f} VDD from ngspice at {corner}, "
+                f"{vin} V, outside {MODEL_SWING_AIM:g} VDD"]
+    return []
+
+
 def comparison(final, targets, design):
-    """Rows of runs/sizing.csv for the final round: the uncorrected model beside ngspice."""
+    """Rows of runs/sizing.csv for the final round: the uncorrected model, and where it applies the first-order
+    model, beside ngspice."""
     best, rows = final.best, []
 
-    def row(figure, corner, vin, model, measured, unit):
-        rows.append([figure, corner, "" if vin is None else f"{vin:.4f}", "" if model is None else f"{model:.6g}",
-                     "" if measured is None else f"{measured:.6g}",
-                     error_pct(model, measured) if model is not None and measured is not None else "", unit])
+    def row(figure, corner, vin, model, measured, unit, first=None):
+        def shown_value(value):
+            return "" if value is None else f"{value:.6g}"
+
+        def error(value):
+            return error_pct(value, measured) if value is not None and measured is not None else ""
+
+        rows.append([figure, corner, "" if vin is None else f"{vin:.4f}", shown_value(model), shown_value(measured),
+                     error(model), shown_value(first), error(first), unit])
+
+    def both(process, u, vdd=None):
+        return estimate(best, process, best.at(u), 0.0, vdd), first_order(best, process, best.at(u), 0.0, vdd)
 
     for name, process in final.processes.items():
-        for k, u in enumerate(points_of(name)):
-            found = estimate(best, process, best.at(u), 0.0)
-            row("f_mhz", name, best.at(u), found.f_mhz if found else None, final.schematic[name]["f_mhz"][k], "MHz")
-        for k, u in enumerate(points_of(name)):
-            found = estimate(best, process, best.at(u), 0.0)
-            row("swing_frac", name, best.at(u), found.swing_frac if found else None,
-                final.schematic[name]["swing_frac"][k], "VDD")
-        model = figures(best, {name: process}, 0.0, Correction())[name]
-        row("pushing", name, best.centre, model["pushing"], final.schematic[name]["pushing"], "x KVCO")
+        found = [both(process, u) for u in points_of(name)]
+        for k, (model, first) in enumerate(found):
+            row("f_mhz", name, best.at(points_of(name)[k]), model.f_mhz if model else None,
+                final.schematic[name]["f_mhz"][k], "MHz", first.f_mhz if first else None)
+        for k, (model, first) in enumerate(found):
+            row("swing_frac", name, best.at(points_of(name)[k]), model.swing_frac if model else None,
+                final.schematic[name]["swing_frac"][k], "VDD", first.swing_frac if first else None)
+        model = figures(best, {name: process}, 0.0, Correction())
+        row("pushing", name, best.centre, model[name]["pushing"] if model else None, final.schematic[name]["pushing"],
+            "x KVCO")
+    for name, process in sorted(final.crossed.items()):
+        for k, u in enumerate(CROSSING_POINTS):
+            model, first = both(process, u)
+            row("swing_frac", name, best.at(u), model.swing_frac if model else None,
+                final.schematic["crossings"][name][k], "VDD", first.swing_frac if first else None)
     tt = final.processes["tt"]
     middle = estimate(best, tt, best.centre, 0.0)
     row("idd_ma", "tt", best.centre, middle.idd_ma, final.schematic["tt"]["idd_ma"], "mA")
@@ -956,11 +1164,7 @@ def comparison(final, targets, design):
     for name in PROCESS_ORDER:
         row("swing_frac_extracted", name, None, None, final.extracted[name]["swing_frac"].min(), "VDD")
         row("pushing_extracted", name, best.centre, None, final.extracted[name]["pushing"], "x KVCO")
-    for name, (modelled_by, vdd) in sorted(final.modelled.items()):
-        for k, u in enumerate(CROSSING_POINTS):
-            found = estimate(best, final.processes[modelled_by], best.at(u), 0.0, vdd)
-            row("swing_frac", name, best.at(u), found.swing_frac if found else None,
-                final.schematic["crossings"][name][k], "VDD")
+    for name in sorted(final.crossed):
         row("swing_frac_extracted", name, None, None, final.extracted["crossings"][name].min(), "VDD")
     fits = {name: process.fit for name, process in final.processes.items()}
     for (name, vdd), boundary in sorted(final.boundaries.items()):
@@ -992,12 +1196,15 @@ def write_outputs(rounds, targets, design_file, limits_file, out, runs_folder, b
               f"{len(rounds)} rounds, {total_runs} ngspice runs; figures in runs/sizing.csv"]
     written = [write_design(design_file, sized, "sized", header)]
     rows = comparison(final, targets, sized)
-    rows.append(["ngspice_runs", "", "", str(total_runs), "", "", "runs"])
-    rows.append(["rounds", "", "", str(len(rounds)), "", "", "rounds"])
+    rows.append(["ngspice_runs", "", "", str(total_runs), "", "", "", "", "runs"])
+    rows.append(["rounds", "", "", str(len(rounds)), "", "", "", "", "rounds"])
     written.append(tables.write(out, f"python -m sesringsizer size from {shown(design_file)} and {shown(limits_file)}",
                                 COLUMNS, rows))
     source = f"{shown(design_file)} and {shown(limits_file)}"
-    written += devices.write(final.rows, final.gmid, runs_folder, source)
+    # the crossed corners' tables stay in the round's folder, runs/ holds the corners of the limits file
+    device_rows = [entry for entry in final.rows if entry["corner"] in PROCESS_ORDER]
+    gmid = {key: table for key, table in final.gmid.items() if key[1] in PROCESS_ORDER}
+    written += devices.write(device_rows, gmid, runs_folder, source)
     predicted = startup.predict(Path(runs_folder) / "devices.csv", design_file, devices.lock_corners(limits_file))
     written.append(startup.write(predicted, Path(runs_folder) / "startup.csv",
                                  f"{shown(Path(runs_folder) / 'devices.csv')}, {source}"))

@@ -142,3 +142,38 @@ def test_device_outside_the_ring_fails(built, tmp_path):
 
     with pytest.raises(check.LayoutError, match="does not surround every device"):
         check.check(edited(built, tmp_path / "stray.gds", stray_diffusion))
+
+
+def guard_hole(layout, top):
+    ring = next(polygon for polygon in (region(layout, top, "tap") & region(layout, top, "psdm")).merged().each()
+                if polygon.holes() == 1)
+    return kdb.Polygon(list(ring.each_point_hole(0))).bbox()
+
+
+def diffusion_at_the_hole(overlap):
+    # a diffusion against the left inner edge of the ring, reaching overlap nm onto the ring itself
+    def edit(layout, top):
+        hole = guard_hole(layout, top)
+        middle = hole.center().y
+        top.shapes(layout.layer(65, 20)).insert(kdb.Box(hole.left - overlap, middle - 250, hole.left + 200,
+                                                        middle + 250))
+
+    return edit
+
+
+def diffusion_on_the_ring(layout, top):
+    ring = guard_box(layout, top)
+    hole = guard_hole(layout, top)
+    middle = hole.center().y
+    top.shapes(layout.layer(65, 20)).insert(kdb.Box(ring.left + 40, middle - 250, hole.left - 40, middle + 250))
+
+
+def test_diffusion_just_inside_the_hole_passes(built, tmp_path):
+    check.check(edited(built, tmp_path / "inside.gds", diffusion_at_the_hole(0)))
+
+
+@pytest.mark.parametrize("edit", [diffusion_at_the_hole(5), diffusion_on_the_ring],
+                         ids=["five_nm_onto_the_ring", "on_the_ring"])
+def test_diffusion_on_the_guard_ring_fails(built, tmp_path, edit):
+    with pytest.raises(check.LayoutError, match="does not surround every device"):
+        check.check(edited(built, tmp_path / "on_ring.gds", edit))

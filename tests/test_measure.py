@@ -97,6 +97,26 @@ def test_current_sign_and_window():
     assert measure.supply_current(TIME, halves, np.full_like(TIME, 0.6), VDD) * 1e3 == pytest.approx(0.3, rel=1e-9)
 
 
+@pytest.mark.parametrize("start_s", [0.0, 10e-9])
+def test_swing_is_that_of_the_last_half(start_s):
+    # 1.0 V of swing up to the middle of the run, then 0.6 V
+    time = TIME + start_s
+    middle = start_s + TIME[-1] / 2
+    wide, narrow = trapezoid(700e6), trapezoid(700e6, low=0.3, high=0.9)
+    voltage = np.where(time < middle, wide, narrow)
+    assert measure.levels(time, voltage) == pytest.approx((0.9, 0.3), abs=1e-9)
+    assert measure.swing(time, voltage) == pytest.approx(0.6, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset, expected", [(-1, 0.0), (0, 0.5), (1, 0.5)])
+def test_last_half_starts_at_the_middle_sample(offset, expected):
+    # one sample of 0.5 V above a flat 0.3 V, just before, at or just after 20 ns
+    voltage = np.full_like(TIME, 0.3)
+    voltage[len(TIME) // 2 + offset] = 0.8
+    assert TIME[len(TIME) // 2] == pytest.approx(20e-9, abs=1e-18)
+    assert measure.swing(TIME, voltage) == pytest.approx(expected, abs=1e-12)
+
+
 def test_real_tt_point():
     # schematic run at tt, vin 0.9 V, every 20th row of tune_3
     wave = measure.read(FIXTURES / "ring3_tt_tune_3")

@@ -32,7 +32,7 @@ def kit():
 
 # delay model against a hand calculation
 
-def test_estimate_against_a_hand_calculation():
+def test_first_order_model_against_a_hand_calculation():
     vdd = PROCESS.vdd
     node_ff = 2.0 + 1.0 * 6.0 * 0.5 + 0.5 * 1.26 + 0.4 * 6.0 + WIRE_FF
     c = node_ff * 1e-15
@@ -55,13 +55,69 @@ def test_estimate_against_a_hand_calculation():
     fall = c * (high - trip) / i_n + overdrive / (3 * rising)
     f = 1 / (3 * (fall + rise))
 
-    found = sizing.estimate(RING, PROCESS, VIN, WIRE_FF)
+    found = sizing.first_order(RING, PROCESS, VIN, WIRE_FF)
     assert found.node_ff == pytest.approx(node_ff, rel=1e-6)
     assert found.fall_ps == pytest.approx(fall * 1e12, rel=1e-6)
     assert found.rise_ps == pytest.approx(rise * 1e12, rel=1e-6)
     assert found.f_mhz == pytest.approx(f / 1e6, rel=1e-6)
     assert found.swing_frac == pytest.approx((high - low) / vdd, rel=1e-6)
     assert found.idd_ma == pytest.approx(3 * i_n * (1 - 1 / 6) * 1e3, rel=1e-6)
+
+
+def test_swing_loss_against_a_hand_calculation():
+    # One cell with a constant node capacitance and a saturated NMOS, so that the fall runs at one rate: the
+    # gate capacitance is flat over the swing and steps up in the last millivolt of the sweep, which sets the
+    # channel capacitance.
+    fit = replace(HAND, vtn=0.6)
+    on, top = 1.0, 1.6
+    process = replace(PROCESS, fit=fit, gate_curve=((0.0, on), (1.199, on), (1.2, top)))
+    vdd, vin = 1.2, 0.66
+    c = (2.0 + on * 6.0 * 0.5 + 0.5 * 1.26 + 0.4 * 6.0 + WIRE_FF) * 1e-15
+    i_n = 0.5 * fit.kn * (1.26 / 0.5) * (vin - fit.vtn) ** 2
+    beta = fit.kp * 6.0 / 0.5
+    s = i_n / c
+    channel = 1.5 * (top - on) * 6.0 * 0.5 * 1e-15
+    overdrive = math.sqrt(2 * i_n / beta)
+    trip = vdd - fit.vtp - overdrive
+
+    low = 0.0
+    for _ in range(5000):
+        drive = vdd - low - fit.vtp
+        high = vdd - (drive - math.sqrt(drive**2 - 2 * i_n / beta))
+        roots = np.roots([beta * s**2 / 6, 0.5 * beta * overdrive * s, 0.0, -c * (trip - low)])
+        rise = max(root.real for root in roots if abs(root.imag) < 1e-9 * abs(root) and root.real > 0)
+        rising = 0.5 * beta * (2 * overdrive * s * rise + s**2 * rise**2) / c
+        fall = c * (high - trip) / i_n + overdrive / (3 * rising)
+        past = fall + rise - (vdd - fit.vtp - trip) / s / 3
+        at_rise = trip - s * rise
+        kick = channel / 3 * (vdd - at_rise - fit.vtp) / c
+        low = 0.5 * low + 0.5 * (at_rise + kick - s * (past - rise))
+    assert vin - fit.vtn < low and low > 0.001
+
+    found = sizing.estimate(RING, process, vin, WIRE_FF)
+    assert found.kick_v == pytest.approx(kick, rel=1e-3)
+    assert found.low_v == pytest.approx(low, rel=1e-3)
+    assert found.high_v == pytest.approx(high, rel=1e-4)
+    assert found.swing_frac == pytest.approx((high - low) / vdd, rel=1e-3)
+    assert found.f_mhz == pytest.approx(1 / (3 * (fall + rise)) / 1e6, rel=1e-3)
+
+
+def test_swing_loss_shortens_the_rise():
+    process = replace(PROCESS, gate_curve=((0.0, 0.4), (1.2, 1.0)))
+    found = sizing.estimate(RING, process, VIN, WIRE_FF)
+    first = sizing.first_order(RING, process, VIN, WIRE_FF)
+    assert found.low_v > 0.01 and first.low_v == 0.0
+    assert found.swing_frac < first.swing_frac
+
+
+def test_delay_model_misses_either_side_of_its_aim():
+    assert sizing.model_misses("f_mhz", "tt", "0.7", "109.9", "100", "+9.9") == []
+    assert "outside 10 %" in sizing.model_misses("f_mhz", "ss", "0.7", "89.9", "100", "-10.1")[0]
+    assert sizing.model_misses("swing_frac", "ff", "0.7", "0.849", "0.8", "+6.1") == []
+    assert "+0.051 VDD" in sizing.model_misses("swing_frac", "tt", "0.7", "0.851", "0.8", "+6.4")[0]
+    assert "-0.051 VDD" in sizing.model_misses("swing_frac", "tt", "0.7", "0.749", "0.8", "-6.4")[0]
+    assert "cannot switch" in sizing.model_misses("f_mhz", "tt", "0.7", "", "100", "")[0]
+    assert sizing.model_misses("swing_frac", "fast_hot_1v26", "0.7", "0.9", "0.6", "+50") == []
 
 
 def test_twice_the_node_capacitance_halves_the_frequency():
@@ -110,7 +166,7 @@ def found_with(corner, key, value):
 
 def test_targets_of_the_limits_file():
     targets = sizing.read_targets(LIMITS)
-    assert astuple(targets) == pytest.approx((625, 500, 0.65, 0.3, 0.6, 4.0, 1.2, 0.6), rel=1e-12)
+    assert astuple(targets) == pytest.approx((625, 500, 0.65, 0.3, 0.6, 4.0, 1.2, 0.6, 0.62), rel=1e-12)
 
 
 def test_met_case_meets_every_margin():
@@ -134,17 +190,26 @@ def test_floor_margin_either_side():
     assert sizing.margins(MET, targets, RING, RING.ratio / 0.999)[k] < 0
 
 
-def test_crossed_corners_of_the_crossings_file(tmp_path):
+def test_crossed_corners_of_the_crossings_file():
     corners = devices.lock_corners(LIMITS)
-    crossed, modelled = sizing.crossed_corners(ROOT / "signoff/ring3_crossings.toml", corners)
+    crossed = sizing.crossed_corners(ROOT / "signoff/ring3_crossings.toml", corners)
     assert [corner.name for corner in crossed] == ["slow_cold_1v14", "slow_cold_1v26", "fast_hot_1v14",
                                                    "fast_hot_1v26", "tt_1v14", "tt_1v26"]
-    assert modelled["fast_hot_1v26"] == ("ff", 1.26) and modelled["slow_cold_1v14"] == ("ss", 1.14)
-    assert sizing.crossed_corners(None, corners) == ([], {})
-    wrong = tmp_path / "crossings.toml"
-    wrong.write_text('[[corner]]\nname = "odd"\nprocess = "nokit"\nvdd = 1.2\ntemp = 27\n')
-    with pytest.raises(sizing.SizingError, match="no corner of the limits file models"):
-        sizing.crossed_corners(wrong, corners)
+    assert sizing.crossed_corners(None, corners) == []
+
+
+def test_crossed_swing_margin_either_side():
+    targets = sizing.read_targets(LIMITS)
+    names = ["fast_hot_1v26", "tt_1v14"]
+    for inside, past in ((0.621, 0.619),):
+        for held, missed in ((names[0], names[1]), (names[1], names[0])):
+            found = copy.deepcopy(MET)
+            found["crossings"] = {held: np.array([0.8, inside]), missed: np.array([past, 0.8])}
+            values = sizing.margins(found, targets, RING, MET_FLOOR, names)
+            assert len(values) == len(sizing.margin_names(names))
+            assert values[sizing.margin_names(names).index(f"swing:{held}")] >= 0
+            assert values[sizing.margin_names(names).index(f"swing:{missed}")] < 0
+            assert sizing.least_margin(values, names).startswith(f"swing:{missed}")
 
 
 def test_span_margin_either_side():
@@ -326,6 +391,48 @@ def test_size_with_a_nokit_pdk_fails(tmp_path, monkeypatch, capsys):
     assert "no kit library" in capsys.readouterr().err
 
 
+def rounds_that_settle_at(tmp_path, monkeypatch, settling):
+    """size() with every round replaced by one that moves the candidate until round settling, then keeps it."""
+    calls = []
+
+    def one_round(setting, number, candidate, extraction, extracted, log=print):
+        calls.append(number)
+        best = candidate if number >= settling else replace(candidate, wn=round(candidate.wn + 0.01, 6))
+        found = sizing.Round(number, candidate, best=best)
+        found.extracted_margins = np.zeros(len(sizing.MARGIN_NAMES))
+        return found, extraction, extracted
+
+    monkeypatch.setattr(sizing, "sizing_round", one_round)
+    return calls
+
+
+def test_size_stops_at_the_round_limit(tmp_path, monkeypatch):
+    calls = rounds_that_settle_at(tmp_path, monkeypatch, sizing.SIZING_ROUNDS + 1)
+    rounds, _, converged = sizing.size(DESIGN, LIMITS, tmp_path / "work", log=lambda line: None)
+    assert not converged
+    assert calls == list(range(1, sizing.SIZING_ROUNDS + 1)) and len(rounds) == sizing.SIZING_ROUNDS
+
+
+def test_size_settles_in_its_last_round(tmp_path, monkeypatch):
+    calls = rounds_that_settle_at(tmp_path, monkeypatch, sizing.SIZING_ROUNDS)
+    rounds, _, converged = sizing.size(DESIGN, LIMITS, tmp_path / "work", log=lambda line: None)
+    assert converged and len(calls) == sizing.SIZING_ROUNDS
+
+
+def test_size_at_the_round_limit_writes_nothing(tmp_path, monkeypatch, capsys):
+    from sesringsizer.__main__ import main
+    rounds_that_settle_at(tmp_path, monkeypatch, sizing.SIZING_ROUNDS + 1)
+    design = tmp_path / "ring3.toml"
+    design.write_text(DESIGN.read_text())
+    out = tmp_path / "sizing.csv"
+    assert main(["size", "--design", str(design), "--out", str(out), "--runs", str(tmp_path / "runs"),
+                 "--boundary", str(tmp_path / "boundary.csv"), "--work", str(tmp_path / "work"),
+                 "--crossings", str(ROOT / "signoff/ring3_crossings.toml")]) == 1
+    assert f"after {sizing.SIZING_ROUNDS} rounds" in capsys.readouterr().err
+    assert design.read_text() == DESIGN.read_text()
+    assert not out.exists() and not (tmp_path / "runs").exists() and not (tmp_path / "boundary.csv").exists()
+
+
 # design faults against the committed design
 
 def patched(tmp_path, name):
@@ -385,10 +492,14 @@ def test_committed_design_clears_its_floor():
         study.ratio_of(design), rel=1e-4)
 
 
-def test_delay_model_within_its_aim_at_mid_input():
-    design, rows = load(DESIGN), sizing_table()
-    centre = (design["span"]["vin_lo"] + design["span"]["vin_hi"]) / 2
-    middle = [row for row in rows if row["figure"] == "f_mhz" and abs(float(row["vin_v"]) - centre) < 1e-6]
-    assert sorted(row["corner"] for row in middle) == ["ff", "ss", "tt"]
-    for row in middle:
-        assert abs(float(row["error_pct"])) <= sizing.MODEL_AIM_PCT
+def test_delay_model_misses_are_listed():
+    # a miss of the model's aim is allowed only as a row of signoff/pending that names its corner and input
+    rows = [row for row in sizing_table() if row["corner"] in sizing.PROCESS_ORDER]
+    inputs = {row["vin_v"] for row in rows if row["figure"] == "f_mhz"}
+    assert len([row for row in rows if row["figure"] == "f_mhz"]) == 11 and len(inputs) == 5
+    listed = "\n".join(line for line in (ROOT / "signoff/pending").read_text().splitlines()
+                       if line.startswith("plan:model:aim"))
+    for row in rows:
+        if sizing.model_misses(row["figure"], row["corner"], row["vin_v"], row["model"], row["ngspice"],
+                               row["error_pct"]):
+            assert f"{row['figure']} {row['corner']} {float(row['vin_v']):.3f} V" in listed

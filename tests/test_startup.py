@@ -78,7 +78,8 @@ def test_band_edges_against_a_scan(corner):
     x = design["span"]["vin_hi"]
     fit = startup.fits(devices.read_devices(ROOT / "runs/devices.csv"), design)[corner]
     low, high = startup.band(fit, x, 1.2)
-    ratios = np.arange(1.5, 3.0, 0.002)
+    ratios = np.arange(1.5, 4.5, 0.002)
+    assert ratios[0] < low and high < ratios[-1], "the scan does not reach past both edges of the band"
     inside = [ratio for ratio in ratios if any(ok for _, _, ok in startup.solve(ratio, fit, x, 1.2))]
     assert inside, "the scan found no consistent solution"
     assert min(inside) == pytest.approx(low, abs=0.004)
@@ -274,3 +275,21 @@ def test_prediction_without_a_device_table_writes_nothing(tmp_path, capsys):
     code = main(["predict", "--devices", str(tmp_path / "absent.csv"), "--out", str(out)])
     assert code == 1 and not out.exists()
     assert "no device table" in capsys.readouterr().err
+
+
+# low edge of the latch band
+
+def least_ratio_near(fit, x, vdd, low, high, count):
+    ratios = [(min(ratios), v0) for v0 in np.linspace(low, high, count)
+              if (ratios := [ratio for _, ratio in startup.curve(v0, fit, x, vdd)])]
+    return min(ratios)
+
+
+def test_band_low_edge_lies_between_the_grid_points():
+    # The band's own grid has 4001 points, so its least point sits 2.5e-8 above the curve's minimum here;
+    # the tolerance is set below that.
+    fit = HAND
+    top = 1.2 - fit.vtp
+    _, coarse = least_ratio_near(fit, 1.05, 1.2, 0.0, top, 401)
+    least, _ = least_ratio_near(fit, 1.05, 1.2, coarse - 2 * top / 400, coarse + 2 * top / 400, 4001)
+    assert startup.band(fit, 1.05, 1.2)[0] == pytest.approx(least, abs=1e-10)

@@ -15,7 +15,7 @@ The specification is the locked signoff/ring3.limits.toml. The configuration sig
 
 ## Setting up
 
-The machine needs ngspice, Magic, netgen, KLayout and the sky130A kit under PDK_ROOT, Python 3.11, and the sign-off command `signoff`, which this project uses as it is installed. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The machine needs ngspice, Magic, netgen, KLayout and the sky130A kit under PDK_ROOT, Python 3.11, 3.12 or 3.13, and the sign-off command `signoff`, which this project uses as it is installed. The virtual environment is made with the first `python3` on PATH, which must be one of these. gdspy has no binary wheel for Linux, so it is compiled at installation with the C++ compiler and the headers of that Python. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
     make
     make test

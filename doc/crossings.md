@@ -10,19 +10,19 @@ The specification holds ring3 at tt (27 C), ss (85 C, resistors and capacitors h
 
 ## Results
 
-From `make crossings` on 2026-12-22 with the sized design (WN = 1.26 um, LN = 1.0 um, WP = 2.0 um, LP = 0.35 um, span 0.655 V to 0.955 V), as written to build/signoff/ring3_crossings/spec/values.csv and the benches' post logs. The swings are fractions of the corner's own supply. f0, KVCO, linearity and current are rows at tt only, so at the other corners they are printed and not gated.
+From `make crossings` on 2026-12-22 with the sized design (WN = 1.26 um, LN = 1.33 um, WP = 2.0 um, LP = 0.35 um, span 0.695 V to 0.995 V), as written to build/signoff/ring3_crossings/spec/values.csv and the benches' post logs. The swings are fractions of the corner's own supply. f0, KVCO, linearity and current are rows at tt only, so at the other corners they are printed and not gated.
 
 | corner | startup.swing_frac | start time | tune.swing_frac | f0 (MHz) | KVCO (MHz/V) | deviation | current (mA) | push.ratio | push.ratio_hi |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_cold_1v14 | 0.765 | 3.51 ns | 0.765 | 539.6 | 3171 | 4.98 % | 0.031 | 0.063 | 0.315 |
-| slow_cold_1v26 | 0.855 | 3.55 ns | 0.856 | 519.0 | 2981 | 4.83 % | 0.033 | 0.052 | 0.114 |
-| fast_hot_1v14 | 0.650 | 2.92 ns | 0.648 | 709.4 | 2113 | 2.53 % | 0.051 | 0.069 | 0.095 |
-| fast_hot_1v26 | 0.594 | 2.31 ns | 0.592 | 691.5 | 2011 | 2.74 % | 0.053 | 0.053 | 0.090 |
-| tt_1v14 | 0.775 | 2.30 ns | 0.775 | 651.1 | 2592 | 2.58 % | 0.041 | 0.076 | 0.075 |
-| tt_1v26 | 0.744 | 2.29 ns | 0.739 | 629.1 | 2483 | 3.01 % | 0.043 | 0.056 | 0.089 |
+| slow_cold_1v14 | 0.775 | 3.21 ns | 0.775 | 554.7 | 2615 | 2.79 % | 0.033 | 0.061 | 0.238 |
+| slow_cold_1v26 | 0.853 | 2.59 ns | 0.853 | 536.5 | 2522 | 3.07 % | 0.035 | 0.058 | 0.075 |
+| fast_hot_1v14 | 0.678 | 2.50 ns | 0.676 | 675.3 | 1716 | 1.58 % | 0.048 | 0.064 | 0.053 |
+| fast_hot_1v26 | 0.624 | 2.46 ns | 0.621 | 660.6 | 1662 | 2.18 % | 0.050 | 0.054 | 0.061 |
+| tt_1v14 | 0.775 | 2.45 ns | 0.776 | 633.9 | 2116 | 1.21 % | 0.041 | 0.073 | 0.045 |
+| tt_1v26 | 0.788 | 2.42 ns | 0.784 | 615.9 | 2071 | 2.12 % | 0.043 | 0.060 | 0.057 |
 
 The tt, ss and ff rows of the same run equal those of the whole sign-off run (doc/sizing.md).
 
-The fast-hot corner at 1.26 V fails the start-up and swing rows: at vin_lo the phase swings 0.594 and 0.592 VDD, under the 0.6 VDD row, and at 1.14 V it keeps 0.650 and 0.648 VDD, just under the 0.05 VDD margin of the sizing objective. At the low end of the span the NMOS is weak, so a phase is still falling when its PMOS turns on again. The sizing step measures these corners and prints the miss, and the points stand as plan:crossings rows in signoff/pending. The slow-cold corners bend the tuning curve to 4.8 % to 5.0 %, inside the 5 % row but above the 4 % of the sizing objective.
+Every crossed corner holds the start-up and swing rows. The weakest is fast_hot_1v26, at 0.621 VDD (tune) and 0.624 VDD (startup) at vin_lo, which is the 0.62 VDD that the sizing step holds there (the swing row plus 0.02 VDD). At the low end of the span the NMOS is weak, so a phase is still falling when its PMOS turns on again, and the hot fast PMOS turns on earliest. The slow-cold corners bend the tuning curve to 2.8 % and 3.1 %, under the 4 % of the sizing objective.
 
-The same run at the reference sizing (WN = 1.26 um, WP = 6 um, LN = LP = 0.5 um) held every served row at every crossed corner. There slow-cold at 1.14 V was the weak corner: 0.614 VDD of swing at vin_hi, 7.7 ns to start, a deviation of 6.48 %, and at a supply stepped to 1.08 V the ring stopped at vin_hi, so ratio_hi was not measured.
+The first sizing of the step (LN = 1.0 um, span 0.655 V to 0.955 V) did not hold these corners: fast_hot_1v26 swung 0.592 VDD (tune) and 0.594 VDD (startup) at vin_lo, under the 0.6 VDD row, and slow_cold_1v14 bent the tuning curve to 4.98 %. The same run at the reference sizing (WN = 1.26 um, WP = 6 um, LN = LP = 0.5 um) held every served row at every crossed corner. There slow-cold at 1.14 V was the weak corner: 0.614 VDD of swing at vin_hi, 7.7 ns to start, a deviation of 6.48 %, and at a supply stepped to 1.08 V the ring stopped at vin_hi, so ratio_hi was not measured.

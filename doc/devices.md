@@ -23,21 +23,21 @@ Each device at each corner gets two DC sweeps in batch ngspice 45 through spicel
 | transfer | VGS from 0 to VDD | VDS = VDD/2 | 5 mV |
 | output | VDS from 0 to VDD | NMOS at mid input, PMOS at VSG = VDD | 10 mV |
 
-Vth and the product K' (1 + lambda VDD/2) are fitted to the transfer sweep by least squares in relative error, inside a window set by the bias of use. The NMOS window is the input span (0.655 V to 0.955 V for the sized design). The PMOS window is as wide as the span and ends at VSG = VDD (0.90 V to 1.20 V), because the start-up condition loads the PMOS with its gate near ground. At VSD = 0.6 V the PMOS enters triode at about VSG = 0.94 V at the sized design's length, inside its window, and the triode branch of the law covers that part.
+Vth and the product K' (1 + lambda VDD/2) are fitted to the transfer sweep by least squares in relative error, inside a window set by the bias of use. The NMOS window is the input span (0.695 V to 0.995 V for the sized design). The PMOS window is as wide as the span and ends at VSG = VDD (0.90 V to 1.20 V), because the start-up condition loads the PMOS with its gate near ground. At VSD = 0.6 V the PMOS enters triode at about VSG = 0.94 V at the sized design's length, inside its window, and the triode branch of the law covers that part.
 
 lambda is slope over intercept of the straight line through the output sweep from VDS = VGS - Vth + 0.1 V up to VDD, and K' is the fitted product divided by 1 + lambda VDD/2. Both fits need at least five points inside their windows.
 
 ## Results
 
-Written by `make characterise` on 2026-12-22 from the sized design (WN = 1.26 um, LN = 1.0 um, WP = 2.0 um, LP = 0.35 um, span 0.655 V to 0.955 V), at 1.2 V. The committed runs/devices.csv is this run, and the test suite holds it within 0.1 % of a fresh run.
+Written by the sizing step on 2026-12-22 for the sized design (WN = 1.26 um, LN = 1.33 um, WP = 2.0 um, LP = 0.35 um, span 0.695 V to 0.995 V), at 1.2 V, and equal to a run of `python -m sesringsizer characterise` on the same design the same day, which printed the fit errors. The committed runs/devices.csv is this run, and the test suite holds it within 0.1 % of a fresh run.
 
 | corner | device | K' (uA/V2) | Vth (V) | lambda (1/V) | worst fit error |
 |---|---|---|---|---|---|
-| tt, 27 C | nfet_01v8_lvt | 198.58 | 0.4644 | 0.0995 | 1.0 % |
+| tt, 27 C | nfet_01v8_lvt | 196.22 | 0.4490 | 0.0788 | 0.9 % |
 | tt, 27 C | pfet_01v8_lvt | 43.16 | 0.3387 | 0.3259 | 1.8 % |
-| ss, 85 C | nfet_01v8_lvt | 147.45 | 0.4431 | 0.0943 | 1.3 % |
+| ss, 85 C | nfet_01v8_lvt | 143.84 | 0.4225 | 0.0753 | 1.0 % |
 | ss, 85 C | pfet_01v8_lvt | 35.28 | 0.3249 | 0.3095 | 1.6 % |
-| ff, -40 C | nfet_01v8_lvt | 298.28 | 0.4978 | 0.1092 | 1.0 % |
+| ff, -40 C | nfet_01v8_lvt | 295.18 | 0.4851 | 0.0846 | 1.0 % |
 | ff, -40 C | pfet_01v8_lvt | 55.00 | 0.3626 | 0.3487 | 1.8 % |
 
 The worst fit error is the largest relative distance between the law and ngspice inside the transfer window. Vth is lower at ss than at tt for both devices, because the corner's 85 C lowers the threshold by more than the slow process raises it, and -40 C makes the ff thresholds the highest. The least K' of both devices is at ss. The 0.35 um PMOS has a lower K', a lower |Vth,P| and a lambda about 1.7 times that of the 0.5 um device below.
@@ -76,11 +76,11 @@ gm and Cgg come from ngspice's operating-point output of the BSIM4 instance and 
 
 | check | result at tt |
 |---|---|
-| the law with the tt fit against a separate ngspice run at NMOS VGS = 0.90 V, VDS = 0.6 V | 25.15 uA against 25.10 uA |
+| the law with the tt fit against a separate ngspice run at NMOS VGS = 0.90 V, VDS = 0.6 V | 19.80 uA against 19.84 uA |
 | the same for the PMOS at VSG = 1.10 V, VSD = 0.6 V | 81.61 uA against 81.36 uA |
-| gm/ID at VGS = 0.90 V against the central difference of two ngspice runs at 0.895 V and 0.905 V | 4.51 /V against 4.47 /V (NMOS), 3.26 /V against 3.18 /V (PMOS) |
+| gm/ID at VGS = 0.90 V against the central difference of two ngspice runs at 0.895 V and 0.905 V | 4.39 /V against 4.36 /V (NMOS), 3.26 /V against 3.18 /V (PMOS) |
 
-These figures are from the same runs as the tests make, at the sized design's devices, on 2026-12-22. The tests hold the first two within 10 % and the third within 3 %. The fits also recover K', Vth and lambda from square-law data made in the test within 1 %, for an NMOS in saturation and for a PMOS window that crosses into triode.
+These figures are from the same decks as the tests run, at the sized design's devices (LN = 1.33 um), run on 2026-12-22 after the sizing of doc/sizing.md. The tests hold the first two within 10 % and the third within 3 %. The fits also recover K', Vth and lambda from square-law data made in the test within 1 %, for an NMOS in saturation and for a PMOS window that crosses into triode.
 
 ## Errors
 

@@ -60,7 +60,7 @@ layout/check.py (`make check-layout`, run by `make test` before signoff) reads b
 | every n+ tap is on that net | VDDR does not reach the n-tap at (x, y) um |
 | no other port label is on that net | VDDR shares a net with PORT |
 
-A missing or unreadable file, a layout without exactly one top cell, an empty top cell and a port without a label fail as well. The check does not look at spacing, widths, device sizes, the ring's netlist or the parasitics, which signoff checks, nor at whether the guard ring is continuous on li1 and met1 as well as on tap. tests/test_layout_check.py passes the built layout and fails copies made in the test with a gap cut across the guard ring, the strap removed, one source via removed, the strap shorted to the top of the guard ring, VSS relabelled onto VIN, a stray diffusion outside the ring, an empty top cell, two top cells, a garbled file and a missing file.
+A missing or unreadable file, a layout without exactly one top cell, an empty top cell and a port without a label fail as well. The check does not look at spacing, widths, device sizes, the ring's netlist or the parasitics, which signoff checks, nor at whether the guard ring is continuous on li1 and met1 as well as on tap. tests/test_layout_check.py passes the built layout and fails copies made in the test with a gap cut across the guard ring, the strap removed, one source via removed, the strap shorted to the top of the guard ring, VSS relabelled onto VIN, a stray diffusion outside the ring, a diffusion on the ring's band and one reaching 5 nm onto it from the hole (a diffusion that only touches the ring from inside the hole passes), an empty top cell, two top cells, a garbled file and a missing file.
 
 ## Faults
 

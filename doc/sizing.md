@@ -1,6 +1,6 @@
 # Sizing
 
-The sizing step (`python -m sesringsizer size`, `make size`, sesringsizer/sizing.py) chooses WN, LN, WP, LP and the span centre of ring3 for the least ring current at mid input and tt that meets every binding row of the specification at tt, ss and ff with the margins below. It starts from the design file, rewrites it with status "sized" and a first line that names its generator and inputs, and writes runs/sizing.csv, the final device tables (runs/devices.csv, runs/gmid_*.csv), the start-up prediction (runs/startup.csv) and the start-up boundary file (tests/cases/startup_boundary.csv) of the sizing it settles on.
+The sizing step (`python -m sesringsizer size`, `make size`, sesringsizer/sizing.py) chooses WN, LN, WP, LP and the span centre of ring3 for the least ring current at mid input and tt that meets every binding row of the specification at tt, ss and ff with the margins below, and holds the swing at the crossed corners of signoff/ring3_crossings.toml, the ends of the operating range. It starts from the design file, rewrites it with status "sized" and a first line that names its generator and inputs, and writes runs/sizing.csv, the final device tables (runs/devices.csv, runs/gmid_*.csv), the start-up prediction (runs/startup.csv) and the start-up boundary file (tests/cases/startup_boundary.csv) of the sizing it settles on.
 
 ## Margins and bounds
 
@@ -8,7 +8,8 @@ The sizing step (`python -m sesringsizer size`, `make size`, sesringsizer/sizing
 |---|---|---|
 | f0 at tt, mid input, after extraction | at least 1.25 times the f0 row | specification row f0 |
 | KVCO at tt, best-fit line over the span | at least 1.25 times the kvco row | specification row kvco |
-| least swing over the span, every corner | at least the swing row plus 0.05 VDD | specification rows swing and startup |
+| least swing over the span, tt, ss and ff | at least the swing row plus 0.05 VDD | specification rows swing and startup |
+| swing at both span ends, every crossed corner | at least the swing row plus 0.02 VDD | specification rows swing and startup, at the corners of signoff/ring3_crossings.toml |
 | span | the span row | specification row span |
 | pushing ratio at mid input, every corner | at most 0.6 | specification row pushing (0.8) |
 | deviation from the best-fit line at tt | at most 4 % | specification row linearity (5 %) |
@@ -21,94 +22,138 @@ The search keeps WN of at least three minimum widths (1.26 um), WP of at least 2
 
 Each phase node carries the D pin of sky130_fd_sc_hd__dfxtp_1, the gate of the next PMOS, the drains of both devices of its cell and its wiring:
 
-    C = C_D + c_gate WP LP + c_dn WN + c_dp WP + C_wire
+    C = C_D + C_gate(VDD - V) + c_dn WN + c_dp WP + C_wire
 
-C_D is read from the kit's Liberty file of the corner's process at the nearest temperature and then the nearest supply (tt_025C_1v80, ss_100C_1v40 and ff_n40C_1v56). c_gate is the mean of Cgg over a gate sweep from 0 to VDD in the PMOS gm/ID table, per unit gate area, which is the charge the phase moves into the next gate per volt. c_dn and c_dp are the drain junction capacitances (BSIM4 capbd at VDS = VDD/2) per unit width, saved by the characterisation with the template's drain areas. C_wire is the mean wiring per phase of the last netlist written by `signoff extract`, counting every capacitor from a phase to any other net, scaled by the phase wiring length that the layout generator draws at the candidate's sizes (layout/ring3.py, phase_wiring_um). Before any layout has been extracted, 3.3 fF is used, the figure of the first extraction.
+C_D is read from the kit's Liberty file of the corner's process at the nearest temperature and then the nearest supply (tt_025C_1v80, ss_100C_1v40 and ff_n40C_1v56 for the corners of the specification). C_gate is the gate capacitance of the next PMOS at the phase voltage V, which is its VSG = VDD - V, from the Cgg sweep of the PMOS gm/ID table per unit gate area. It is small while the next PMOS is off (1.5 fF at VSG = 0 for the sized design at tt) and three times that in strong inversion, so a phase moves less charge above VDD - |Vth,P| than below it. c_dn and c_dp are the drain junction capacitances (BSIM4 capbd at VDS = VDD/2) per unit width, saved by the characterisation with the template's drain areas. C_wire is the mean wiring per phase of the last netlist written by `signoff extract`, counting every capacitor from a phase to any other net, scaled by the phase wiring length that the layout generator draws at the candidate's sizes (layout/ring3.py, phase_wiring_um). Before any layout has been extracted, 3.3 fF is used, the figure of the first extraction. The node capacitance printed in runs/sizing.csv (node_ff) takes C_gate as its mean over the sweep.
 
-The levels follow from the square-law fits of runs/devices.csv at the corner. The high level is where the PMOS, with its gate at the low level, carries the NMOS current. The low level is 0 V when the PMOS is then off. The trip point is the phase voltage at which the next PMOS, at VSD = VDD/2, carries the NMOS current.
+The levels follow from the square-law fits of runs/devices.csv at the corner. The trip point is the phase voltage at which the next PMOS, at VSD = VDD/2, carries the NMOS current. The high level is where the PMOS, with its gate at the low level of the previous phase, carries the NMOS current.
 
-The fall runs on the NMOS current from the high level to the trip point. It is lengthened by a third of the time that the previous phase takes to raise the PMOS gate from the trip point by the PMOS overdrive at the trip point, because the PMOS current fades out over that time. The rise runs on the PMOS current less the NMOS current. Its gate, the previous phase, is still falling at the NMOS rate s = I_N / C when the rise starts, so the charge moved in a rise time t is
+The fall runs on the NMOS current from the high level to the trip point, integrated over the phase voltage with C(V) / I_N(V). It is lengthened by a third of the time that the previous phase takes to raise the PMOS gate from the trip point by the PMOS overdrive at the trip point, because the PMOS current fades out over that time. The rise runs on the PMOS current less the NMOS current. Its gate, the previous phase, is still falling at the NMOS rate s = I_N / C at the trip point when the rise starts, so the charge moved in a rise time t is
 
-    Q(t) = 0.5 beta (Vov,t s t^2 + s^2 t^3 / 3) = C (V_trip - V_low)
+    Q(t) = 0.5 beta (Vov,t s t^2 + s^2 t^3 / 3) = Q(V_low to V_trip)
 
-with beta = K'P (W/L)P (1 + lambdaP VDD/2) and Vov,t the PMOS overdrive at the trip point. The frequency is 1 / (N (t_fall + t_rise)) with N = 3. Every NMOS conducts except while its phase sits low, for about half of a fall and a rise in N of each, so the ring current is taken as N I_N (1 - 1/(2N)).
+with beta = K'P (W/L)P (1 + lambdaP VDD/2), Vov,t the PMOS overdrive at the trip point and the right side the charge of the node from the low level to the trip point. The frequency is 1 / (N (t_fall + t_rise)) with N = 3. Every NMOS conducts except while its phase sits low, for about half of a fall and a rise in N of each, so the ring current is taken as N I_N (1 - 1/(2N)).
+
+### Swing loss
+
+A phase does not fall to 0 V. After it crosses the trip point it keeps falling on its NMOS for one stage delay, t_fall + t_rise, until the previous phase crosses the trip point on its own fall and turns this phase's PMOS back on. Over the last part of that delay, while the previous phase falls from VDD - |Vth,P| to the trip point, the PMOS current grows with the square of its overdrive and takes back a third of the fall, so the phase falls for
+
+    t_past = t_fall + t_rise - t_on / 3
+
+with t_on that time. The rise of the next phase moves its PMOS from saturation into triode while this phase is its gate. The gate charge of that PMOS grows from two thirds to the whole of Cox W L times its overdrive, and the third that moves lifts this phase by
+
+    dV = Cox W L (VDD - V - |Vth,P|) / (3 C)
+
+at the phase voltage V that it has reached after t_rise. Cox W L is taken as 1.5 times the rise of Cgg over the gate sweep of the PMOS table. The low level is where the phase stands after t_past with this lift. It sets the high level of the next phase, whose PMOS gate falls only to it, and the charge of the next rise, so the low level is solved as the fixed point of the edges it sets, by secant steps from 0.1 mV to within 10 uV in at most 60 steps. A ring whose fixed point is not found in those steps is taken as one that cannot switch.
+
+The first-order model that the step used before the swing loss was added (sesringsizer.sizing.first_order: the low level at 0 V, the high level with the PMOS gate at 0 V and the mean gate capacitance on every edge) is kept beside the delay model, and runs/sizing.csv prints both against the schematic runs.
+
+A hand calculation in tests/test_sizing.py holds the swing loss at one cell: a constant node capacitance of 11.33 fF, an NMOS held in saturation at 0.66 V of input (Vth,N = 0.6 V), and a channel capacitance of 2.7 fF. The test iterates the equations above on their own to their fixed point, and the model agrees with it within 0.1 % on the low level, the lift and the frequency. A lift or a turn-on share twice or half as large moves the low level by at least 4 %.
 
 ## Search and correction
 
 The search is scipy's differential evolution (fixed seed, 60 generations of 40 candidates, the previous best in the first population) over WN, LN, WP, LP and the span centre, with every margin a constraint that it holds with 1 % to spare. Only the first search of the first round ranges over the whole of the bounds. Every later search stays within 15 % of the measured candidate's sizes and 30 mV of its centre, because the corrections hold near the candidate they were measured on. Among candidates of equal current it prefers the larger least swing margin, at 1 uA for 0.1 VDD. Sizes are rounded to 0.01 um and the centre to 5 mV.
 
-Each candidate that the search proposes is corrected by 29 schematic runs with drain areas: five inputs at tt and three at ss and ff, mid input at VDD plus and minus 60 mV at every corner, and both span ends at each crossed corner, each a 30 ns transient with a 200 uA, 20 ps kick and three flip-flop loads. The crossed corners (signoff/ring3_crossings.toml, the ends of the operating range) are measured and reported, and a swing under the swing row there is printed as a miss, but they do not constrain the search. A run that held them as constraints, with each crossed corner modelled by the fits of the limits corner of the same process plus a measured swing offset, did not converge in six rounds (1512 ngspice runs, `make size` of 2026-12-22), because the model has no description of the swing loss at vin_lo that binds there, so the offset changed with every candidate. The ratio of ngspice to the model (frequency), their difference (swing and pushing) and the current ratio at tt become the corrections of the next search, taken against the position in the span. A search round ends when the search proposes the measured candidate again, or when the measured candidate meets every margin with its wiring added and the new proposal would save less than 2 % of its current. At most six searches run in a round.
+Each candidate that the search proposes is corrected by 41 schematic runs with drain areas: five inputs at tt and three at ss and ff, mid input at VDD plus and minus 60 mV at tt, ss and ff, and both span ends at each of the six crossed corners, each a 30 ns transient with a 200 uA, 20 ps kick and three flip-flop loads. The ratio of ngspice to the model (frequency), their difference (swing and pushing) and the current ratio at tt become the corrections of the next search, taken against the position in the span, and the swing at each crossed corner is corrected at both span ends in the same way. A search round ends when the search proposes the measured candidate again, or when the measured candidate meets every margin with its wiring added and the new proposal would save less than 2 % of its current. At most six searches run in a round.
 
-A sizing round first runs the characterisation (12 runs) and the start-up study at 1.2 V and at 1.14 V (66 runs) at the candidate's lengths and span, then searches, then draws the best candidate, extracts it with `signoff extract` and runs the same 29 runs on the extracted netlist. The ratio of the extracted f0 at tt to the corrected model with wiring becomes the extraction factor of the next round. The floor moves with a candidate's vin_hi in proportion to the tool's equation (4), anchored on the study of the round. The sizing is taken when a round ends on the candidate that it characterised and studied, and every margin holds on the extracted netlist. At most six rounds run, and the step fails without writing anything when the sizing still changes after them.
+A sizing round first runs the characterisation at tt, ss, ff and the six crossed corners, each at its own temperature and supply (36 runs), and the start-up study at 1.2 V and at 1.14 V (66 runs) at the candidate's lengths and span, then searches, then draws the best candidate, extracts it with `signoff extract` and runs the same 41 runs on the extracted netlist. The ratio of the extracted f0 at tt to the corrected model with wiring becomes the extraction factor of the next round. The floor moves with a candidate's vin_hi in proportion to the tool's equation (4), anchored on the study of the round. The sizing is taken when a round ends on the candidate that it characterised and studied, and every margin, the crossed corners' swing among them, holds on the extracted netlist. At most six rounds run, and the step fails without writing anything when the sizing still changes after them.
+
+The crossed corners differ from the corners of the specification in temperature or supply, so each is characterised at its own. An earlier form of the step modelled each crossed corner with the fits of the specification corner of the same process and the first-order model, plus a measured swing offset. It did not converge in six rounds (1512 ngspice runs, `make size` of 2026-12-22), because the first-order model has no swing loss and the offset changed with every candidate.
 
 ## Outputs
 
-runs/sizing.csv holds one row a figure of the final round: the uncorrected model with no wiring beside the schematic runs (frequency and swing at every input and corner, pushing, current), the model with wiring beside the extracted netlist at tt mid input, the extracted figures at every corner, the start-up boundaries at 1.2 V and 1.14 V with the tool's equation (4) beside them, the floor, the ratio, the wiring and node capacitance, and N with the resolution. N is the fewest odd number of cells, at least three, for which N x f_osc reaches the effective frequency of the design file's [adc] feff_mhz, 1875 MHz by default (three times the f0 margin). The resolution is log2(f_tune / f_s x N) with f_tune the extracted tuning range at tt and f_s from [adc] fs_mhz, 100 MHz by default. The step prints the table and a miss line wherever the model is more than 15 % from ngspice at mid input.
+runs/sizing.csv holds one row a figure of the final round: the uncorrected delay model and the first-order model, both with no wiring, beside the schematic runs (frequency and swing at every input and corner, the swing at both span ends of every crossed corner, pushing, current), the model with wiring beside the extracted netlist at tt mid input, the extracted figures at every corner and crossed corner, the start-up boundaries at 1.2 V and 1.14 V with the tool's equation (4) beside them, the floor, the ratio, the wiring and node capacitance, and N with the resolution. N is the fewest odd number of cells, at least three, for which N x f_osc reaches the effective frequency of the design file's [adc] feff_mhz, 1875 MHz by default (three times the f0 margin). The resolution is log2(f_tune / f_s x N) with f_tune the extracted tuning range at tt and f_s from [adc] fs_mhz, 100 MHz by default.
+
+The delay model aims to be within 10 % of the schematic frequency and 0.05 VDD of the schematic swing at every input of the span at tt, ss and ff. The step prints a miss line for every point outside that aim, and every such point stands as a plan:model:aim row in signoff/pending, which tests/test_sizing.py holds against runs/sizing.csv.
 
 ## The sized design
 
-`make size` on 2026-12-22 started from the reference sizing with no extracted layout and settled in four rounds and 805 ngspice runs (223, 281, 165 and 136), taking 23 minutes on 8 cores. An earlier run of the same step without the crossed corners took the same path to the same sizing in 601 runs, and the figures of the sign-off and crossing runs below were made on that sizing.
+`make size` on 2026-12-22 started from the sizing of the first run of the step (WN = 1.26 um, LN = 1.0 um, WP = 2.0 um, LP = 0.35 um, span 0.655 V to 0.955 V) with no extracted layout in the build folder, and settled in three rounds and 596 ngspice runs (218, 218 and 160), taking 32 minutes on 8 cores.
 
 | round | candidate characterised and studied | best of the round | extracted f0 at tt |
 |---|---|---|---|
-| 1 | reference: WN 1.26, LN 0.5, WP 6, LP 0.5 um, 0.750 to 1.050 V | WN 1.28, LN 1.34, WP 2.0, LP 0.35 um, 0.745 to 1.045 V | 735.3 MHz |
-| 2 | the best of round 1 | WN 1.26, LN 0.94, WP 2.0, LP 0.35 um, 0.635 to 0.935 V | 608.0 MHz |
-| 3 | the best of round 2 | WN 1.26, LN 1.0, WP 2.0, LP 0.35 um, 0.655 to 0.955 V | 639.9 MHz |
-| 4 | the best of round 3 | the same | 639.9 MHz |
+| 1 | the first run's sizing: WN 1.26, LN 1.0, WP 2.0, LP 0.35 um, 0.655 to 0.955 V | WN 1.26, LN 1.4, WP 2.01, LP 0.35 um, 0.750 to 1.050 V | 719.3 MHz |
+| 2 | the best of round 1 | WN 1.26, LN 1.33, WP 2.0, LP 0.35 um, 0.695 to 0.995 V | 625.1 MHz |
+| 3 | the best of round 2 | the same | 625.1 MHz |
 
-The first round's fits were made at the reference lengths, so its model overrated the current that a 1.34 um NMOS needs, and its extracted f0 came out 18 % above the margin. The second round undershot by 2.7 %, and its extraction factor (0.969) moved the third. The sized design is WN = 1.26 um, LN = 1.0 um, WP = 2.0 um, LP = 0.35 um and a span of 0.655 V to 0.955 V, at r = 4.535 against a floor of 3.627. WN, WP and LP sit at their least values. The search drives them there because the next PMOS gate is the largest part of the node, so the smallest gate gives the least current for the f0 margin, and the NMOS length then sets the ratio.
+The first search met the crossed corners' swing by moving the span to its upper bound, where the NMOS is strong enough at vin_lo to pull a phase further down, and lengthened the NMOS to hold f0 and the current. The second round's study raised the floor to 5.88 at that vin_hi, and its search brought the span back down by 55 mV, to where fast_hot_1v26 keeps 0.620 VDD at vin_lo, the swing row plus 0.02 VDD. The third round's search proposed a sizing that would save less than 2 % of the current, so the round ended on its candidate.
+
+The sized design is WN = 1.26 um, LN = 1.33 um, WP = 2.0 um, LP = 0.35 um and a span of 0.695 V to 0.995 V, at r = 6.032 against a floor of 4.632. WN, WP and LP sit at their least values, as in the first run. The binding margins are f0 after extraction (625.1 MHz against 625 MHz) and the swing at fast_hot_1v26 at vin_lo (0.620 VDD on the schematic and 0.621 VDD extracted, against 0.62 VDD).
 
 ## Model against ngspice
 
-Final round of `make size` on 2026-12-22, schematic runs with drain areas and no wiring against the model with no wiring, both uncorrected.
+Final round of `make size` on 2026-12-22, schematic runs with drain areas and no wiring against the delay model and the first-order model, both with no wiring and uncorrected (runs/sizing.csv).
 
-| corner | input | model | ngspice | error |
+| corner | input | ngspice | delay model | error | first-order | error | swing, ngspice | swing, delay model | swing, first-order |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.695 V | 450.8 MHz | 443.9 MHz | -1.5 % | 377.8 MHz | -16.2 % | 0.783 | 0.789 | 0.976 |
+| tt | 0.770 V | 635.0 MHz | 641.4 MHz | +1.0 % | 582.7 MHz | -8.2 % | 0.844 | 0.842 | 0.958 |
+| tt | 0.845 V | 844.5 MHz | 867.0 MHz | +2.7 % | 821.3 MHz | -2.7 % | 0.845 | 0.845 | 0.936 |
+| tt | 0.920 V | 1057.8 MHz | 1122.1 MHz | +6.1 % | 1093.9 MHz | +3.4 % | 0.824 | 0.823 | 0.909 |
+| tt | 0.995 V | 1258.2 MHz | 1380.0 MHz | +9.7 % | 1402.4 MHz | +11.5 % | 0.798 | 0.791 | 0.877 |
+| ss | 0.695 V | 385.2 MHz | 396.1 MHz | +2.8 % | 338.5 MHz | -12.1 % | 0.793 | 0.789 | 0.974 |
+| ss | 0.845 V | 698.3 MHz | 735.4 MHz | +5.3 % | 689.9 MHz | -1.2 % | 0.834 | 0.834 | 0.936 |
+| ss | 0.995 V | 1017.2 MHz | 1136.7 MHz | +11.7 % | 1141.3 MHz | +12.2 % | 0.789 | 0.785 | 0.881 |
+| ff | 0.695 V | 526.2 MHz | 515.6 MHz | -2.0 % | 432.5 MHz | -17.8 % | 0.780 | 0.785 | 0.978 |
+| ff | 0.845 V | 1064.3 MHz | 1096.7 MHz | +3.0 % | 1050.3 MHz | -1.3 % | 0.864 | 0.859 | 0.936 |
+| ff | 0.995 V | 1643.0 MHz | 1822.6 MHz | +10.9 % | 1887.2 MHz | +14.9 % | 0.811 | 0.796 | 0.869 |
+
+The delay model is within 0.015 VDD of the schematic swing at every input and corner, where the first-order model was 0.06 to 0.20 VDD high, and within 10 % of the schematic frequency at every point but vin_hi at ss (+11.7 %) and ff (+10.9 %), which stand as plan:model:aim in signoff/pending. At vin_lo the swing loss and the gate charge that follows the phase voltage take the error from -12 % to -18 % down to 3 %. At vin_hi both models are fast, because the previous phase's fall there is slower than the model's ramp at the NMOS rate of the trip point. The pushing ratio of the model is 13 % to 23 % under ngspice, and its current at tt mid input 11 % under (0.0382 against 0.0427 mA). The schematic runs correct all of these in the search.
+
+At the crossed corners the delay model's swing is within 0.03 VDD of ngspice except at fast-hot vin_lo, where it is 0.049 VDD (1.14 V) and 0.071 VDD (1.26 V) high, against 0.29 and 0.35 VDD for the first-order model. The measured offset there is what the search corrects.
+
+| crossed corner | input | swing, ngspice | swing, delay model | swing, first-order |
 |---|---|---|---|---|
-| tt | 0.655 V | 322.1 MHz | 404.2 MHz | -20.3 % |
-| tt | 0.730 V | 552.9 MHz | 610.3 MHz | -9.4 % |
-| tt | 0.805 V | 829.6 MHz | 858.1 MHz | -3.3 % |
-| tt | 0.880 V | 1152.6 MHz | 1124.0 MHz | +2.5 % |
-| tt | 0.955 V | 1524.8 MHz | 1385.1 MHz | +10.1 % |
-| ss | 0.655 V | 293.6 MHz | 347.6 MHz | -15.5 % |
-| ss | 0.805 V | 699.2 MHz | 711.7 MHz | -1.8 % |
-| ss | 0.955 V | 1242.9 MHz | 1119.0 MHz | +11.1 % |
-| ff | 0.655 V | 348.7 MHz | 455.5 MHz | -23.4 % |
-| ff | 0.805 V | 1049.2 MHz | 1071.2 MHz | -2.0 % |
-| ff | 0.955 V | 2048.7 MHz | 1813.5 MHz | +13.0 % |
+| fast_hot_1v14 | 0.695 V | 0.676 | 0.725 | 0.966 |
+| fast_hot_1v14 | 0.995 V | 0.705 | 0.735 | 0.870 |
+| fast_hot_1v26 | 0.695 V | 0.620 | 0.691 | 0.973 |
+| fast_hot_1v26 | 0.995 V | 0.746 | 0.760 | 0.899 |
+| slow_cold_1v14 | 0.695 V | 0.922 | 0.938 | 0.980 |
+| slow_cold_1v14 | 0.995 V | 0.779 | 0.799 | 0.831 |
+| slow_cold_1v26 | 0.695 V | 0.879 | 0.870 | 0.985 |
+| slow_cold_1v26 | 0.995 V | 0.847 | 0.833 | 0.878 |
+| tt_1v14 | 0.695 V | 0.811 | 0.814 | 0.972 |
+| tt_1v14 | 0.995 V | 0.779 | 0.776 | 0.857 |
+| tt_1v26 | 0.695 V | 0.753 | 0.763 | 0.979 |
+| tt_1v26 | 0.995 V | 0.810 | 0.803 | 0.893 |
 
-At mid input the model is within 3.3 % at every corner, inside the aim of 15 %. At vin_lo it is 16 % to 23 % slow and at vin_hi 10 % to 13 % fast, so its KVCO is about a third too steep. The square law underrates the NMOS near threshold at vin_lo, where subthreshold current adds to it, and the fall of the previous phase is slower than the model's straight ramp at vin_hi. The model's swing is 5 % to 9 % high over most of the span and about 30 % high at vin_lo (0.98 against 0.73 to 0.76 VDD), because a slow fall leaves the phase short of 0 V before its PMOS turns on again. The model's current at tt mid input is 11 % under ngspice (0.0384 against 0.0432 mA), and its pushing ratio 24 % to 33 % under (0.044 to 0.056 against 0.066 to 0.074). The schematic runs correct all of these in the search, which is why the sizing converges although the model does not hold 15 % at the span ends.
+The first run of the step, at its own sizing (LN = 1.0 um, span 0.655 V to 0.955 V), had only the first-order model, which was within 3.3 % at mid input at every corner, 16 % to 23 % slow at vin_lo and 10 % to 13 % fast at vin_hi, with its swing 5 % to 9 % high over most of the span and about 30 % high at vin_lo.
 
-With wiring (1.96 fF per phase, scaled from the round's extraction) the model gives 637.1 MHz at tt mid input against 639.9 MHz on the extracted netlist, 0.4 % apart. The node capacitance at tt is 8.42 fF: 1.68 fF of flip-flop D pin, 3.35 fF of PMOS gate, 0.54 fF and 0.90 fF of NMOS and PMOS drain, and 1.96 fF of wiring.
+With wiring (2.06 fF per phase, scaled from the round's extraction) the delay model gives 648.0 MHz at tt mid input against 625.1 MHz on the extracted netlist, 3.7 % apart. The node capacitance at tt with the mean gate capacitance is 8.53 fF.
 
-## Sized design against the reference sizing
+## Sized design against the earlier sizings
 
-Reference sizing: `signoff run signoff/ring3.toml --only spec` (and `--only lvs` for the area) on a clone of commit 81c0b40, 2026-12-22. Sized design: the whole `make signoff` run of 2026-12-22 on the sized design, which passed with all nine faults caught. Both on the extracted ring (rc).
+Reference sizing: `signoff run signoff/ring3.toml --only spec` (and `--only lvs` for the area) on a clone of commit 81c0b40, 2026-12-22, and the crossing run of doc/crossings.md at that sizing. First sizing: the whole `make signoff` and `make crossings` runs of 2026-12-22 on the sizing of the first run of the step. Sized design: `make signoff` and `make crossings` of 2026-12-22 on the present sizing. All on the extracted ring (rc).
 
-| figure | reference sizing | sized design |
-|---|---|---|
-| WN / LN, WP / LP | 1.26 / 0.5 um, 6 / 0.5 um | 1.26 / 1.0 um, 2.0 / 0.35 um |
-| span | 0.750 V to 1.050 V | 0.655 V to 0.955 V |
-| W/L ratio | 4.762 | 4.535 |
-| current at tt, mid input | 0.1035 mA | 0.0422 mA |
-| f0 at tt | 589.8 MHz | 639.9 MHz |
-| f0 at ss and ff (printed, not gated) | 483.9 and 748.1 MHz | 535.6 and 787.1 MHz |
-| KVCO at tt | 1990 MHz/V | 2543 MHz/V |
-| deviation at tt | 1.08 % | 2.87 % |
-| least tune swing, tt / ss / ff | 0.827 / 0.826 / 0.829 VDD | 0.772 / 0.786 / 0.763 VDD |
-| least startup swing, tt / ss / ff | 0.826 / 0.826 / 0.829 VDD | 0.777 / 0.791 / 0.768 VDD |
-| pushing ratio at mid input, tt / ss / ff | 0.123 / 0.125 / 0.119 | 0.066 / 0.072 / 0.062 |
-| aggressor error, tt / ss / ff | 0.42 / 0.26 / 0.33 mV | 0.24 / 0.14 / 0.18 mV |
-| f0 spread (sigma over mean, 40 samples) | 0.0153 | 0.0120 |
-| period jitter at tt | 2.00 ps | 3.41 ps |
-| area (bounding box) | 77.8 um2 | 80.0 um2 |
-| wiring on the three phases and the supplies (ring3.wiring_fF) | 14.24 fF | 10.70 fF |
+| figure | reference sizing | first sizing | sized design |
+|---|---|---|---|
+| WN / LN, WP / LP | 1.26 / 0.5 um, 6 / 0.5 um | 1.26 / 1.0 um, 2.0 / 0.35 um | 1.26 / 1.33 um, 2.0 / 0.35 um |
+| span | 0.750 V to 1.050 V | 0.655 V to 0.955 V | 0.695 V to 0.995 V |
+| W/L ratio | 4.762 | 4.535 | 6.032 |
+| ngspice runs of the sizing step | none | 805 in 4 rounds | 596 in 3 rounds |
+| current at tt, mid input | 0.1035 mA | 0.0422 mA | 0.0418 mA |
+| f0 at tt | 589.8 MHz | 639.9 MHz | 625.1 MHz |
+| f0 at ss and ff (printed, not gated) | 483.9 and 748.1 MHz | 535.6 and 787.1 MHz | 521.3 and 776.5 MHz |
+| KVCO at tt | 1990 MHz/V | 2543 MHz/V | 2101 MHz/V |
+| deviation at tt | 1.08 % | 2.87 % | 1.73 % |
+| least tune swing, tt / ss / ff | 0.827 / 0.826 / 0.829 VDD | 0.772 / 0.786 / 0.763 VDD | 0.798 / 0.790 / 0.809 VDD |
+| least startup swing, tt / ss / ff | 0.826 / 0.826 / 0.829 VDD | 0.777 / 0.791 / 0.768 VDD | 0.798 / 0.790 / 0.809 VDD |
+| least tune swing, slow_cold 1.14 V / 1.26 V | 0.614 VDD at 1.14 V, the least of all crossed corners | 0.765 / 0.856 VDD | 0.775 / 0.853 VDD |
+| least tune swing, fast_hot 1.14 V / 1.26 V | not recorded, above 0.614 VDD | 0.648 / 0.592 VDD | 0.676 / 0.621 VDD |
+| least tune swing, tt 1.14 V / 1.26 V | not recorded, above 0.614 VDD | 0.775 / 0.739 VDD | 0.776 / 0.784 VDD |
+| least startup swing, fast_hot 1.14 V / 1.26 V | not recorded | 0.650 / 0.594 VDD | 0.678 / 0.624 VDD |
+| pushing ratio at mid input, tt / ss / ff | 0.123 / 0.125 / 0.119 | 0.066 / 0.072 / 0.062 | 0.068 / 0.073 / 0.065 |
+| aggressor error, tt / ss / ff | 0.42 / 0.26 / 0.33 mV | 0.24 / 0.14 / 0.18 mV | 0.18 / 0.11 / 0.15 mV |
+| f0 spread (sigma over mean, 40 samples) | 0.0153 | 0.0120 | 0.0081 |
+| period jitter at tt | 2.00 ps | 3.41 ps | 3.51 ps |
+| area (bounding box) | 77.8 um2 | 80.0 um2 | 87.6 um2 |
 
-The sized ring draws 41 % of the reference current and meets the f0 row with the 25 % margin that the reference missed. Its smaller node raises the period jitter by 1.7 times, which the specification prints but does not bound. The gate area of the PMOS falls from 3 um2 to 0.7 um2 and that of the NMOS rises from 0.63 um2 to 1.26 um2, and the f0 spread over the mismatch samples falls from 0.0153 to 0.0120. The pushing ratio is about half the reference's at every corner.
+The sized design holds the swing row with 0.02 VDD to spare at every corner of the operating range, where the first sizing fell to 0.592 VDD at fast_hot_1v26, for 1 % less current than the first sizing and 40 % of the reference's. The longer NMOS raises its gate area from 1.26 um2 to 1.68 um2 and the block area by 9 %, and the f0 spread falls from 0.0120 to 0.0081. The slow-cold deviation falls from 4.98 % to 2.79 % at 1.14 V. The jitter bench moves by about 1 % from run to run (plan:bench:jitter-seed), so the first and present sizings are not told apart by it.
 
 ## Faults
 
-pmos_below_startup_swing and pmos_below_startup_start (tests/faults) set WP to half the PMOS width at the lowest self-start boundary of the committed boundary file, which is 0.51 um for the sized design (tt, r = 2.302), and are rebuilt with `make netlist layout`. Half of that width is above 0.42 um, so LP is not doubled. The first fault must fail the swing row and the second the startup row in signoff's faults check, and both did in the run above. tests/test_sizing.py holds both patches, and gm_width_third, to their rule against the committed design and boundary file.
+pmos_below_startup_swing and pmos_below_startup_start (tests/faults) set WP to half the PMOS width at the lowest self-start boundary of the committed boundary file, which is 0.49 um for the sized design (tt, r = 2.926), and are rebuilt with `make netlist layout`. Half of that width is above 0.42 um, so LP is not doubled. The first fault must fail the swing row and the second the startup row in signoff's faults check. gm_width_third divides WN by three (0.42 um) and must fail the f0 row. tests/test_sizing.py holds the three patches to their rules against the committed design and boundary file. The patches are rewritten with every sizing, because their context lines hold the design file's sizes.
 
 ## Not run
 
-The sizing step does not run in CI, because it takes several hundred ngspice runs; CI holds its outputs through the device, start-up and sizing tests and the whole sign-off. The two-finger PMOS and the gate contacted at both ends were not drawn, because the search chose the least PMOS (2 um), whose drain strap is a third of the reference's. The crossed corners constrain nothing (see above). The model has no term for the swing loss at vin_lo.
+The sizing step does not run in CI, because it takes several hundred ngspice runs; CI holds its outputs through the device, start-up and sizing tests and the whole sign-off. The two-finger PMOS and the gate contacted at both ends were not drawn, because the search keeps the least PMOS (2 um). The crossed corners are held at both span ends only, where the least swing lies in every run above, and not at the inputs between.
