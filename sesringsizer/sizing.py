@@ -511,9 +511,10 @@ def estimate(sizing, process, vin, wire_ff, vdd=None):
 
 def first_order(sizing, process, vin, wire_ff, vdd=None):
     """The first-order delay model, kept beside the delay model in runs/sizing.csv: the low level at 0 V and the
-    mean gate capacitance on every edge, or None when the ring cannot switch. The fall runs on the NMOS current from the high level to the trip point of the next PMOS, plus a third of
-    the time the previous phase takes to turn this PMOS off. The rise runs on the PMOS current less the NMOS
-    current, with the PMOS gate still falling at the NMOS rate."""
+    mean gate capacitance on every edge, or None when the ring cannot switch. The fall runs on the NMOS current
+    from the high level to the trip point of the next PMOS, plus a third of the time the previous phase takes to
+    turn this PMOS off. The rise runs on the PMOS current less the NMOS current, with the PMOS gate still falling
+    at the NMOS rate."""
     vdd = process.vdd if vdd is None else vdd
     fit = process.fit
     capacitance = node_capacitance(sizing, process, wire_ff) * 1e-15

@@ -198,6 +198,14 @@ def test_crossed_corners_of_the_crossings_file():
     assert sizing.crossed_corners(None, corners) == []
 
 
+def test_crossed_corner_of_no_kit_process_fails(tmp_path, monkeypatch):
+    wrong = tmp_path / "crossings.toml"
+    wrong.write_text('[[corner]]\nname = "odd"\nprocess = "nokit"\nvdd = 1.2\ntemp = 27\n')
+    monkeypatch.setattr(sizing, "sizing_round", lambda *args, **kwargs: pytest.fail("a round ran"))
+    with pytest.raises(sizing.SizingError, match="no Liberty file of process nokit"):
+        sizing.size(DESIGN, LIMITS, tmp_path / "work", crossings_file=wrong, log=lambda line: None)
+
+
 def test_crossed_swing_margin_either_side():
     targets = sizing.read_targets(LIMITS)
     names = ["fast_hot_1v26", "tt_1v14"]
