@@ -209,15 +209,14 @@ def test_crossed_corner_of_no_kit_process_fails(tmp_path, monkeypatch):
 def test_crossed_swing_margin_either_side():
     targets = sizing.read_targets(LIMITS)
     names = ["fast_hot_1v26", "tt_1v14"]
-    for inside, past in ((0.621, 0.619),):
-        for held, missed in ((names[0], names[1]), (names[1], names[0])):
-            found = copy.deepcopy(MET)
-            found["crossings"] = {held: np.array([0.8, inside]), missed: np.array([past, 0.8])}
-            values = sizing.margins(found, targets, RING, MET_FLOOR, names)
-            assert len(values) == len(sizing.margin_names(names))
-            assert values[sizing.margin_names(names).index(f"swing:{held}")] >= 0
-            assert values[sizing.margin_names(names).index(f"swing:{missed}")] < 0
-            assert sizing.least_margin(values, names).startswith(f"swing:{missed}")
+    for held, missed in ((names[0], names[1]), (names[1], names[0])):
+        found = copy.deepcopy(MET)
+        found["crossings"] = {held: np.array([0.8, 0.621]), missed: np.array([0.619, 0.8])}
+        values = sizing.margins(found, targets, RING, MET_FLOOR, names)
+        assert len(values) == len(sizing.margin_names(names))
+        assert values[sizing.margin_names(names).index(f"swing:{held}")] >= 0
+        assert values[sizing.margin_names(names).index(f"swing:{missed}")] < 0
+        assert sizing.least_margin(values, names).startswith(f"swing:{missed}")
 
 
 def test_span_margin_either_side():
@@ -399,7 +398,7 @@ def test_size_with_a_nokit_pdk_fails(tmp_path, monkeypatch, capsys):
     assert "no kit library" in capsys.readouterr().err
 
 
-def rounds_that_settle_at(tmp_path, monkeypatch, settling):
+def rounds_that_settle_at(monkeypatch, settling):
     """size() with every round replaced by one that moves the candidate until round settling, then keeps it."""
     calls = []
 
@@ -415,21 +414,21 @@ def rounds_that_settle_at(tmp_path, monkeypatch, settling):
 
 
 def test_size_stops_at_the_round_limit(tmp_path, monkeypatch):
-    calls = rounds_that_settle_at(tmp_path, monkeypatch, sizing.SIZING_ROUNDS + 1)
+    calls = rounds_that_settle_at(monkeypatch, sizing.SIZING_ROUNDS + 1)
     rounds, _, converged = sizing.size(DESIGN, LIMITS, tmp_path / "work", log=lambda line: None)
     assert not converged
     assert calls == list(range(1, sizing.SIZING_ROUNDS + 1)) and len(rounds) == sizing.SIZING_ROUNDS
 
 
 def test_size_settles_in_its_last_round(tmp_path, monkeypatch):
-    calls = rounds_that_settle_at(tmp_path, monkeypatch, sizing.SIZING_ROUNDS)
+    calls = rounds_that_settle_at(monkeypatch, sizing.SIZING_ROUNDS)
     rounds, _, converged = sizing.size(DESIGN, LIMITS, tmp_path / "work", log=lambda line: None)
     assert converged and len(calls) == sizing.SIZING_ROUNDS
 
 
 def test_size_at_the_round_limit_writes_nothing(tmp_path, monkeypatch, capsys):
     from sesringsizer.__main__ import main
-    rounds_that_settle_at(tmp_path, monkeypatch, sizing.SIZING_ROUNDS + 1)
+    rounds_that_settle_at(monkeypatch, sizing.SIZING_ROUNDS + 1)
     design = tmp_path / "ring3.toml"
     design.write_text(DESIGN.read_text())
     out = tmp_path / "sizing.csv"
@@ -505,6 +504,14 @@ def test_delay_model_misses_are_listed():
     rows = [row for row in sizing_table() if row["corner"] in sizing.PROCESS_ORDER]
     inputs = {row["vin_v"] for row in rows if row["figure"] == "f_mhz"}
     assert len([row for row in rows if row["figure"] == "f_mhz"]) == 11 and len(inputs) == 5
+
+    # at mid input the model holds its aim at every corner, with no miss allowed
+    centre = sizing.sizing_from(load(DESIGN)).centre
+    middle = [row for row in rows if row["figure"] == "f_mhz" and abs(float(row["vin_v"]) - centre) < 1e-6]
+    assert sorted(row["corner"] for row in middle) == ["ff", "ss", "tt"]
+    for row in middle:
+        assert abs(float(row["error_pct"])) <= sizing.MODEL_AIM_PCT
+
     listed = "\n".join(line for line in (ROOT / "signoff/pending").read_text().splitlines()
                        if line.startswith("plan:model:aim"))
     for row in rows:
