@@ -9,7 +9,9 @@ CONFIG ?= signoff/ring3.toml
 export PATH := $(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all characterise predict size study study-check boundary-test netlist layout check-layout signoff test pytest sweep crossings clean
+.PHONY: all characterise predict size study study-check boundary-test netlist layout lef check-layout signoff test pytest \
+	sweep crossings views xschem-views veriloga datasheet xschem-check model-check record record-check update-views \
+	clean
 
 # each step reads the files of the one before, so the chain runs in order even under -j
 all:
@@ -50,16 +52,53 @@ netlist: | $(PYTHON)
 layout: | $(PYTHON)
 	$(PYTHON) layout/ring3.py --design $(DESIGN) --out build/gds/ring3.gds
 
+lef: layout
+	$(PYTHON) layout/lef.py build/gds/ring3.gds --out build/lef/ring3.lef
+
 check-layout: layout
 	$(PYTHON) layout/check.py build/gds/ring3.gds
 
-signoff: netlist layout
+# the views are built from committed files before the sign-off, whose rebuilt check holds the committed copies to them
+views: lef xschem-views veriloga datasheet
+
+xschem-views: | $(PYTHON)
+	$(PYTHON) -m sesringsizer xschem --design $(DESIGN) --out build/views/xschem
+
+veriloga: | $(PYTHON)
+	$(PYTHON) -m sesringsizer veriloga --out build/views/veriloga/ring3.va --osdi build/views/ring3.osdi
+
+datasheet: | $(PYTHON)
+	$(PYTHON) -m sesringsizer datasheet --design $(DESIGN) --out build/views/datasheet/ring3.md \
+		--plot build/views/datasheet/ring3_tuning.png
+
+signoff: netlist layout views
 	signoff run $(CONFIG)
+
+xschem-check: netlist | $(PYTHON)
+	$(PYTHON) -m sesringsizer xschem-check --design $(DESIGN) --config $(CONFIG) --out build/xschem --jobs 2
+
+# after a whole sign-off run
+model-check: | $(PYTHON)
+	$(PYTHON) -m sesringsizer model-check --run build/signoff/ring3 --osdi build/views/ring3.osdi
+
+record-check: | $(PYTHON)
+	$(PYTHON) -m sesringsizer record-check --run build/signoff/ring3 --record runs/signoff_ring3.csv
+
+# after make signoff model-check crossings on a committed tree, then make views update-views
+record: | $(PYTHON)
+	$(PYTHON) -m sesringsizer record --run build/signoff/ring3 --crossings build/signoff/ring3_crossings \
+		--model-check build/views/model_check.csv --out runs
+
+update-views: views
+	cp build/lef/ring3.lef lef/ring3.lef
+	cp build/views/veriloga/ring3.va veriloga/ring3.va
+	cp build/views/xschem/ring3.sym build/views/xschem/tb_ring3.sch xschem/
+	cp build/views/datasheet/ring3.md build/views/datasheet/ring3_tuning.png doc/datasheet/
 
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-test: study-check pytest check-layout signoff
+test: study-check pytest check-layout signoff xschem-check model-check record-check
 
 crossings: netlist layout
 	signoff run signoff/ring3_crossings.toml --only spec

@@ -1,7 +1,8 @@
 import argparse
 import sys
 
-from sesringsizer import adc, devices, netlist, sizing, startup, study
+from sesringsizer import adc, devices, modelcheck, netlist, record, sizing, startup, study, veriloga, xschem
+from sesringsizer import datasheet
 from sesringsizer.design import DesignError
 
 
@@ -83,6 +84,53 @@ def size(args):
                   f"{targets.row_swing_frac:g} VDD")
 
 
+def xschem_check(args):
+    xschem_mhz, bench_mhz, error = xschem.check(args.design, args.limits, args.config, args.views, args.rcfile,
+                                                args.out, jobs=args.jobs)
+    print(f"xschem testbench f0 {xschem_mhz:.6g} MHz, tune bench f0 {bench_mhz:.6g} MHz at {xschem.CORNER} and mid "
+          f"input: {round(error, 3) + 0.0:+.3f} % (at most {xschem.TOLERANCE_PCT:g} %)")
+
+
+def record_run(args):
+    for path in record.record(args.run, args.out):
+        print(f"wrote {path}")
+    if args.crossings:
+        print(f"wrote {record.record_crossings(args.crossings, f'{args.out}/crossings_ring3.csv')}")
+    if args.model_check:
+        stamp = record.read_stamp(f"{args.out}/signoff_ring3.csv")
+        made = f"written by python -m sesringsizer model-check from {record.shown(args.run)}, copied by record"
+        line = f"run {stamp[0]} at commit {stamp[1]}{f' ({stamp[2]})' if stamp[2] else ''}, SIGNOFF {stamp[3]}"
+        path = record.write_csv(f"{args.out}/model_ring3.csv", [made, line], modelcheck.CHECK_COLUMNS,
+                                modelcheck.read(args.model_check))
+        print(f"wrote {path}")
+
+
+def record_check(args):
+    problems = record.drift(record.read_values(args.record), record.run_values(args.run))
+    for problem in problems:
+        print(f"error: {problem}", file=sys.stderr)
+    if problems:
+        raise record.RecordError(f"the sign-off run in {args.run} differs from {args.record} by more than "
+                                 f"{100 * record.DRIFT_TOLERANCE:g} %; record it again and rebuild the views")
+    print(f"every figure of {args.run} except the jitter is within {100 * record.DRIFT_TOLERANCE:g} % of {args.record}")
+
+
+def model_check(args):
+    rows, problems = modelcheck.check(args.run, args.osdi, args.work, jobs=args.jobs)
+    print(f"wrote {modelcheck.write(rows, args.out, f'{record.shown(args.run)} and {record.shown(args.osdi)}')}")
+    for row in rows:
+        if row["figure"] != "f_mhz":
+            print(f"{row['corner']:3} {row['figure']:22} {row['vin_v']:>4}  model {row['model']:8.4g}  push bench "
+                  f"{row['transistor']:8.4g} MHz/V  {row['error_pct']:+7.2f} %")
+    for corner, row in modelcheck.greatest(rows).items():
+        print(f"{corner:3} greatest frequency error {row['error_pct']:+.3f} % at {row['vin_v']:.4f} V "
+              f"({row['source']}: model {row['model']:.6g} MHz, extracted {row['transistor']:.6g} MHz)")
+    for problem in problems:
+        print(f"error: {problem}", file=sys.stderr)
+    if problems:
+        raise modelcheck.CheckError(f"the model misses the extracted ring in {len(problems)} places")
+
+
 def inputs(step):
     step.add_argument("--design", default="designs/ring3.toml")
     step.add_argument("--limits", default="signoff/ring3.limits.toml")
@@ -121,6 +169,53 @@ def main(argv=None):
                       help="a file of crossed corners, characterised and measured with every candidate, at which "
                            "the sizing holds the swing row plus 0.02 VDD")
     step.add_argument("--jobs", type=int, help="parallel ngspice runs (the core count when left out)")
+    step = steps.add_parser("xschem", help="write the block's xschem symbol and testbench from its design file and "
+                                           "the limits file's tt corner")
+    step.add_argument("--design", default="designs/ring3.toml")
+    step.add_argument("--limits", default="signoff/ring3.limits.toml")
+    step.add_argument("--out", default="xschem")
+    step = steps.add_parser("xschem-check", help="netlist and run the xschem testbench and hold it within 1 %% of the "
+                                                 "tune bench's f0 at tt")
+    step.add_argument("--design", default="designs/ring3.toml")
+    step.add_argument("--limits", default="signoff/ring3.limits.toml")
+    step.add_argument("--config", default="signoff/ring3.toml")
+    step.add_argument("--views", default="xschem", help="folder of the committed symbol and testbench")
+    step.add_argument("--rcfile", default="xschemrc")
+    step.add_argument("--out", default="build/xschem")
+    step.add_argument("--jobs", type=int, default=2, help="cores for the tune bench")
+    step = steps.add_parser("record", help="copy the figures of a whole sign-off run that the views are made from")
+    step.add_argument("--run", default="build/signoff/ring3")
+    step.add_argument("--crossings", help="the folder of a sign-off run of the crossed corners")
+    step.add_argument("--model-check", help="the model check's figures of the same run")
+    step.add_argument("--out", default="runs")
+    step = steps.add_parser("record-check", help="hold a fresh sign-off run to the recorded figures within 1 %%")
+    step.add_argument("--run", default="build/signoff/ring3")
+    step.add_argument("--record", default="runs/signoff_ring3.csv")
+    step = steps.add_parser("veriloga", help="write the Verilog-A model from the recorded tune and push figures")
+    step.add_argument("--tuning", default="runs/tuning_ring3.csv")
+    step.add_argument("--push", default="runs/push_ring3.csv")
+    step.add_argument("--out", default="build/views/veriloga/ring3.va")
+    step.add_argument("--osdi", help="compile the model with OpenVAF into this file")
+    step = steps.add_parser("model-check", help="hold the Verilog-A model within 2 %% of the extracted tuning curve")
+    step.add_argument("--run", default="build/signoff/ring3")
+    step.add_argument("--osdi", default="build/views/ring3.osdi")
+    step.add_argument("--work", default="build/views/model_check")
+    step.add_argument("--out", default="build/views/model_check.csv")
+    step.add_argument("--jobs", type=int, help="parallel ngspice runs (the core count when left out)")
+    step = steps.add_parser("datasheet", help="write the block's datasheet and tuning plot from the recorded runs")
+    step.add_argument("--design", default="designs/ring3.toml")
+    step.add_argument("--limits", default="signoff/ring3.limits.toml")
+    step.add_argument("--record", default="runs/signoff_ring3.csv")
+    step.add_argument("--tuning", default="runs/tuning_ring3.csv")
+    step.add_argument("--push", default="runs/push_ring3.csv")
+    step.add_argument("--model", default="runs/model_ring3.csv")
+    step.add_argument("--crossings", default="runs/crossings_ring3.csv")
+    step.add_argument("--crossings-limits", default="signoff/ring3_crossings.toml")
+    step.add_argument("--startup", default="runs/startup.csv")
+    step.add_argument("--boundary", default="tests/cases/startup_boundary.csv")
+    step.add_argument("--sizing", default="runs/sizing.csv")
+    step.add_argument("--out", default="doc/datasheet/ring3.md")
+    step.add_argument("--plot", default="doc/datasheet/ring3_tuning.png")
     args = parser.parse_args(argv)
 
     try:
@@ -135,8 +230,29 @@ def main(argv=None):
             boundary_study(args)
         elif args.step == "size":
             size(args)
+        elif args.step == "xschem":
+            for path in xschem.write(args.design, args.limits, args.out):
+                print(f"wrote {path}")
+        elif args.step == "xschem-check":
+            xschem_check(args)
+        elif args.step == "record":
+            record_run(args)
+        elif args.step == "record-check":
+            record_check(args)
+        elif args.step == "veriloga":
+            print(f"wrote {veriloga.write(args.tuning, args.push, args.out)}")
+            if args.osdi:
+                print(f"wrote {veriloga.compile_model(args.out, args.osdi)}")
+        elif args.step == "model-check":
+            model_check(args)
+        elif args.step == "datasheet":
+            for path in datasheet.generate(args.design, args.limits, args.record, args.tuning, args.push, args.model,
+                                           args.crossings, args.crossings_limits, args.startup, args.boundary,
+                                           args.sizing, args.out, args.plot):
+                print(f"wrote {path}")
     except (DesignError, devices.DeviceError, startup.StartupError, study.StudyError, sizing.SizingError,
-            adc.AdcError) as error:
+            adc.AdcError, xschem.XschemError, record.RecordError, veriloga.ModelError, modelcheck.CheckError,
+            datasheet.DatasheetError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,141 @@
+import hashlib
+import json
+
+import numpy as np
+import pytest
+
+from sesringsizer import record
+
+VALUES = """row,where,value,unit,netlist
+swing,tt,0.797715,VDD,layout
+f0,tt,625.109,MHz,layout
+current,tt,0.041823,mA,layout
+jitter,tt,3.40957,ps rms,layout
+"""
+
+
+def square(folder, name, f_hz, vin, low=0.15, high=1.15):
+    time = np.linspace(0, 20e-9, 4001)
+    ph0 = np.where(np.sin(2 * np.pi * f_hz * time) > 0, high, low)
+    rows = ["time v(vin) v(ph0) i(vring)"] + [f"{t:.6e} {vin} {v} -4e-05" for t, v in zip(time, ph0)]
+    (folder / name).write_text("\n".join(rows) + "\n")
+
+
+def sign_off_run(tmp_path, verdict="PASS", not_run=()):
+    run = tmp_path / "run"
+    source = tmp_path / "cells.spice"
+    source.write_text("* cell\n")
+    (run / "spec").mkdir(parents=True)
+    (run / "report.json").write_text(json.dumps({
+        "verdict": verdict, "not_run": list(not_run), "figures": {"ring3.wiring_fF": 12.3},
+        "inputs": {"cells.spice": hashlib.sha256(source.read_bytes()).hexdigest(), "build/gds/ring3.gds": "0"}}))
+    (run / "spec" / "values.csv").write_text(VALUES)
+    for corner in record.CORNERS:
+        tune = run / "spec" / "tune" / corner
+        tune.mkdir(parents=True)
+        figures = []
+        for k, vin in enumerate((0.7, 0.8, 0.9)):
+            square(tune, f"tune_{k}", (400 + 200 * k) * 1e6, vin)
+            figures += [f"f_mhz_{k} = {400 + 200 * k}", f"swing_frac_{k} = 0.83", f"idd_ma_{k} = 0.04"]
+        (tune / "tune_points").write_text("3\n")
+        (tune / "post.log").write_text("\n".join(figures) + "\n")
+        push = run / "spec" / "push" / corner
+        push.mkdir(parents=True)
+        (push / "post.log").write_text("dfdvdd_mhz_per_v = -141.4\nratio = 0.068\ndfdvdd_lo_mhz_per_v = -5.5\n"
+                                       "ratio_lo = 0.0026\ndfdvdd_hi_mhz_per_v = -115.4\nratio_hi = 0.0555\n")
+    return run
+
+
+def test_record_writes_the_three_files_with_their_run(tmp_path):
+    paths = record.record(sign_off_run(tmp_path), tmp_path / "out", commit=("abc1234", ""), root=tmp_path)
+    assert [path.name for path in paths] == ["signoff_ring3.csv", "tuning_ring3.csv", "push_ring3.csv"]
+    for path in paths:
+        date, commit, note, verdict = record.read_stamp(path)
+        assert (commit, note, verdict) == ("abc1234", None, "PASS")
+    values = record.read_values(paths[0])
+    assert values[-1]["row"] == "wiring" and values[-1]["value"] == 12.3
+    text = paths[1].read_text()
+    assert "tt,1,0.8,600,0.83,0.04,1.15,0.15" in text
+
+
+def test_record_refuses_a_failed_or_partial_run(tmp_path):
+    with pytest.raises(record.RecordError, match="verdict 'FAIL'"):
+        record.record(sign_off_run(tmp_path, verdict="FAIL"), tmp_path / "out", commit=("a", ""), root=tmp_path)
+    (tmp_path / "partial").mkdir()
+    run = sign_off_run(tmp_path / "partial", verdict="PARTIAL", not_run=["faults"])
+    with pytest.raises(record.RecordError, match="verdict 'PARTIAL'"):
+        record.record(run, tmp_path / "out", commit=("a", ""), root=tmp_path / "partial")
+
+
+def test_record_refuses_a_changed_source(tmp_path):
+    run = sign_off_run(tmp_path)
+    (tmp_path / "cells.spice").write_text("* changed\n")
+    with pytest.raises(record.RecordError, match="cells.spice changed after the run"):
+        record.record(run, tmp_path / "out", commit=("a", ""), root=tmp_path)
+
+
+def test_record_refuses_a_missing_figure(tmp_path):
+    run = sign_off_run(tmp_path)
+    post = run / "spec" / "push" / "ss" / "post.log"
+    post.write_text(post.read_text().replace("dfdvdd_hi_mhz_per_v = -115.4\n", ""))
+    with pytest.raises(record.RecordError, match="no figure dfdvdd_hi_mhz_per_v"):
+        record.record(run, tmp_path / "out", commit=("a", ""), root=tmp_path)
+
+
+def test_record_refuses_a_missing_report(tmp_path):
+    run = sign_off_run(tmp_path)
+    (run / "report.json").unlink()
+    with pytest.raises(record.RecordError, match="not a finished sign-off run"):
+        record.record(run, tmp_path / "out", commit=("a", ""), root=tmp_path)
+
+
+def test_crossings_record_takes_a_spec_run(tmp_path):
+    run = sign_off_run(tmp_path, verdict="PARTIAL", not_run=["lock", "drc"])
+    path = record.record_crossings(run, tmp_path / "crossings.csv", commit=("abc1234", "with uncommitted changes"),
+                                   root=tmp_path)
+    assert record.read_stamp(path)[1:] == ("abc1234", "with uncommitted changes", "PARTIAL")
+
+
+def values(**changes):
+    rows = [{"row": name, "where": "tt", "value": value}
+            for name, value in {"f0": 625.109, "current": 0.041823, "jitter": 3.40957}.items()]
+    for row in rows:
+        row["value"] = changes.get(row["row"], row["value"])
+    return rows
+
+
+@pytest.mark.parametrize("factor", [1.0101, 0.9899])
+def test_drift_just_past_one_percent_fails_either_way(factor):
+    problems = record.drift(values(), values(f0=625.109 * factor))
+    assert len(problems) == 1 and problems[0].startswith("f0 at tt")
+
+
+@pytest.mark.parametrize("factor", [1.0099, 0.9901])
+def test_drift_just_inside_passes_and_jitter_moves_freely(factor):
+    assert record.drift(values(), values(f0=625.109 * factor, jitter=4.0)) == []
+
+
+def test_drift_from_zero_fails():
+    assert record.drift(values(current=0.0), values(current=1e-9)) == [
+        "current at tt: 1e-09 now, 0 recorded (from zero)"]
+
+
+def test_drift_of_a_missing_row_fails():
+    fresh = [row for row in values() if row["row"] != "current"]
+    assert record.drift(values(), fresh) == ["current at tt is recorded but not in the fresh run"]
+    assert record.drift(fresh, values()) == ["current at tt is in the fresh run but not recorded"]
+
+
+def test_garbled_values_fail(tmp_path):
+    (tmp_path / "values.csv").write_text(VALUES.replace("625.109", "six hundred"))
+    with pytest.raises(record.RecordError, match="not a number"):
+        record.read_values(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("row,value\nf0,625\n")
+    with pytest.raises(record.RecordError, match="columns"):
+        record.read_values(tmp_path / "values.csv")
+
+
+def test_stamp_missing_fails(tmp_path):
+    (tmp_path / "values.csv").write_text("# written by a test\n" + VALUES)
+    with pytest.raises(record.RecordError, match="does not name its run"):
+        record.read_stamp(tmp_path / "values.csv")

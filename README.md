@@ -13,14 +13,18 @@ The block is built from source in three steps. The design file designs/ring3.tom
 
 The specification is the locked signoff/ring3.limits.toml. The lock also holds signoff/csring3.limits.toml for the current-starved rival, which is not built yet (plan:block:csring3 in signoff/pending). The configuration signoff/ring3.toml names the schematic, the layout, the "rc" parasitics, the benches startup, tune, push, aggressor, mc and jitter, whose post scripts (benches/*.py) measure the waveforms through sesringsizer.measure (doc/benches.md), and the planted faults under tests/faults. Every figure not met yet and every part of the plan not built yet has a row in signoff/pending.
 
+## Views
+
+ring3 is handed over with an xschem symbol and testbench (xschem/ring3.sym, xschem/tb_ring3.sch, with the project's xschemrc), a LEF abstract (lef/ring3.lef), a Verilog-A model (veriloga/ring3.va, compiled by OpenVAF and loaded in ngspice with pre_osdi) and a datasheet (doc/datasheet/ring3.md with the tuning plot ring3_tuning.png). Each is written by a generator from committed files, and signoff's rebuilt check holds the committed copies to a fresh build. The model and the datasheet are made from the figures of a whole sign-off run, which `make record` copies into runs/ with the date and commit of the run (doc/views.md).
+
 ## Setting up
 
-The machine needs ngspice, Magic, netgen, KLayout and the sky130A kit under PDK_ROOT, Python 3.11, 3.12 or 3.13, and the sign-off command `signoff`, which this project uses as it is installed. The virtual environment is made with the first `python3` on PATH, which must be one of these. gdspy has no binary wheel for Linux, so it is compiled at installation with the C++ compiler and the headers of that Python. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The machine needs ngspice, Magic, netgen, KLayout, xschem, OpenVAF and the sky130A kit under PDK_ROOT, Python 3.11, 3.12 or 3.13, and the sign-off command `signoff`, which this project uses as it is installed. The virtual environment is made with the first `python3` on PATH, which must be one of these. gdspy has no binary wheel for Linux, so it is compiled at installation with the C++ compiler and the headers of that Python. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
     make
     make test
 
-`make` runs the chain characterise, predict, size, netlist, layout and the whole sign-off. The sizing step takes several hundred ngspice runs and rewrites designs/ring3.toml and the committed run files, so it is not part of `make test`. `make test` reruns the start-up study and holds it within 2 % of the committed boundary file, then runs every test, among them a fresh device characterisation that must match the committed runs/ tables, the layout check, and the whole sign-off. Both first install the pinned Python packages of pyproject.toml into the virtual environment .venv (VENV=folder names another), and CI calls `make test` with a fresh one.
+`make` runs the chain characterise, predict, size, netlist, layout, the views and the whole sign-off. The sizing step takes several hundred ngspice runs and rewrites designs/ring3.toml and the committed run files, so it is not part of `make test`. `make test` reruns the start-up study and holds it within 2 % of the committed boundary file, then runs every test, among them a fresh device characterisation that must match the committed runs/ tables, the layout check, the views and the whole sign-off, and after it the xschem check, the model check and the record check. Both first install the pinned Python packages of pyproject.toml into the virtual environment .venv (VENV=folder names another), and CI calls `make test` with a fresh one.
 
 ## Other targets
 
@@ -38,3 +42,13 @@ The machine needs ngspice, Magic, netgen, KLayout and the sky130A kit under PDK_
 | make check-layout | the guard ring and VDDR strap check of build/gds/ring3.gds (doc/layout.md) |
 | make crossings | startup, tune and push at slow-cold, fast-hot and tt at 1.14 V and 1.26 V, outside CI (doc/crossings.md) |
 | make sweep | the tune bench with 31 points instead of the 7 run in CI |
+| make lef | build/lef/ring3.lef, the LEF abstract of build/gds/ring3.gds, of which lef/ring3.lef is a copy |
+| make xschem-views | build/views/xschem/, the symbol and testbench from the design file and the tt corner of the limits file |
+| make veriloga | build/views/veriloga/ring3.va from runs/tuning_ring3.csv and runs/push_ring3.csv, compiled into build/views/ring3.osdi |
+| make datasheet | build/views/datasheet/ring3.md and ring3_tuning.png from the design, limits and run files |
+| make views | lef, xschem-views, veriloga and datasheet |
+| make xschem-check | the xschem testbench netlisted by xschem and run in ngspice, within 1 % of the tune bench's f0 on the schematic at tt |
+| make model-check | the Verilog-A model against the extracted tuning curve of the last sign-off run, within 2 %, and its df/dVDD within 10 % of the push bench's |
+| make record-check | every figure of the last sign-off run except the jitter within 1 % of runs/signoff_ring3.csv |
+| make record | runs/signoff_ring3.csv, tuning_ring3.csv, push_ring3.csv, crossings_ring3.csv and model_ring3.csv from the last whole sign-off, crossing and model-check runs |
+| make update-views | the views built again and copied over the committed ones |

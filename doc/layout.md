@@ -44,7 +44,7 @@ which runs `python layout/ring3.py --design designs/ring3.toml --out build/gds/r
 
 The generator creates the output folder and prints the bounding box of the top cell ring3. tests/test_layout.py builds the GDS into a temporary folder under build/, checks that ring3 is the only top cell and that every port label lies on its metal, and redraws the block with WN divided by 3 and with WP halved.
 
-laygo2 0.6.9 writes the GDS through its gds interface (gdspy 1.6.13) but writes its integer coordinates as micrometres and leaves Text objects out. The export therefore reads the laygo2 file with klayout.db, scales it by 1/1000 and writes the port labels of the laygo2 design on their label layers. Only this step uses klayout.db.
+laygo2 0.6.9 writes the GDS through its gds interface (gdspy 1.6.13) but writes its integer coordinates as micrometres and leaves Text objects out. The export therefore reads the laygo2 file with klayout.db, scales it by 1/1000 and writes the port labels of the laygo2 design on their label layers. The layout check below and the LEF writer of the views read the GDS with klayout.db too.
 
 ## Layout check
 
