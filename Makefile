@@ -90,6 +90,7 @@ record: | $(PYTHON)
 		--model-check build/views/model_check.csv --out runs
 
 update-views: views
+	mkdir -p lef veriloga xschem doc/datasheet
 	cp build/lef/ring3.lef lef/ring3.lef
 	cp build/views/veriloga/ring3.va veriloga/ring3.va
 	cp build/views/xschem/ring3.sym build/views/xschem/tb_ring3.sch xschem/

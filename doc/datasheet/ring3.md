@@ -103,7 +103,7 @@ The sizing step holds r at or above a floor of 4.632, which is 1.300 times the g
 
 ## Layout
 
-The bounding box of the layout is given by the area row above. The extracted netlist carries 12.33 fF of wiring capacitance, summed over every net.
+The bounding box of the layout is given by the area row above. The extracted netlist carries 12.33 fF of wiring capacitance (the figure wiring_fF of the sign-off report).
 
 ## Tuning curve
 
