@@ -71,7 +71,11 @@ datasheet: | $(PYTHON)
 	$(PYTHON) -m sesringsizer datasheet --design $(DESIGN) --out build/views/datasheet/ring3.md \
 		--plot build/views/datasheet/ring3_tuning.png
 
+# the commit of a run is written beside its folder, which signoff empties, for make record
+COMMIT = mkdir -p build/signoff && ({ git rev-parse --short=7 HEAD && git status --porcelain | head -1; } 2>/dev/null || echo "no commit")
+
 signoff: netlist layout views
+	$(COMMIT) > build/signoff/$(basename $(notdir $(CONFIG))).commit
 	signoff run $(CONFIG)
 
 xschem-check: netlist | $(PYTHON)
@@ -102,6 +106,7 @@ pytest: | $(PYTHON)
 test: study-check pytest check-layout signoff xschem-check model-check record-check
 
 crossings: netlist layout
+	$(COMMIT) > build/signoff/ring3_crossings.commit
 	signoff run signoff/ring3_crossings.toml --only spec
 
 sweep: netlist layout

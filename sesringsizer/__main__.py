@@ -92,12 +92,10 @@ def xschem_check(args):
 
 
 def record_run(args):
-    # the tree is read once, before the first record file changes it
-    commit = record.commit_of()
-    for path in record.record(args.run, args.out, commit=commit):
+    for path in record.record(args.run, args.out):
         print(f"wrote {path}")
     if args.crossings:
-        print(f"wrote {record.record_crossings(args.crossings, f'{args.out}/crossings_ring3.csv', commit=commit)}")
+        print(f"wrote {record.record_crossings(args.crossings, f'{args.out}/crossings_ring3.csv')}")
     if args.model_check:
         stamp = record.read_stamp(f"{args.out}/signoff_ring3.csv")
         made = f"written by python -m sesringsizer model-check from {record.shown(args.run)}, copied by record"

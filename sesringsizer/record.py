@@ -3,7 +3,6 @@ import hashlib
 import json
 import math
 import re
-import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -93,15 +92,18 @@ def changed_inputs(inputs, root=ROOT):
     return changed
 
 
-def commit_of(root=ROOT):
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True,
-                                 check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise RecordError(f"the commit of the run cannot be read from git: {error}") from None
-    return head, ("with uncommitted changes" if changes else "")
+def commit_of(run, finished):
+    """(commit, note) that the Makefile wrote beside the run folder before the run: the short hash of HEAD, and any
+    further line when the tree held uncommitted changes."""
+    path = Path(f"{Path(run)}.commit")
+    if not path.is_file():
+        raise RecordError(f"{path} is missing, so the commit of the run in {run} is unknown; run it with make")
+    lines = path.read_text().splitlines()
+    if not lines or not re.fullmatch(r"[0-9a-f]{7,40}", lines[0].strip()):
+        raise RecordError(f"{path} does not start with a commit hash")
+    if datetime.fromtimestamp(path.stat().st_mtime, timezone.utc) > finished:
+        raise RecordError(f"{path} was written after the run in {run} ended")
+    return lines[0].strip(), ("with uncommitted changes" if any(line.strip() for line in lines[1:]) else "")
 
 
 def tuning_rows(run):
@@ -184,9 +186,8 @@ def stamp_of(run, partial=False, commit=None, root=ROOT):
     verdict, finished, figures, inputs = read_report(run, partial)
     changed = changed_inputs(inputs, root)
     if changed:
-        raise RecordError(f"{', '.join(changed)} changed after the run in {run}, so its commit is unknown; "
-                          "run it again")
-    head, note = commit or commit_of(root)
+        raise RecordError(f"{', '.join(changed)} changed after the run in {run}; run it again")
+    head, note = commit or commit_of(run, finished)
     return f"run {finished:%Y-%m-%d %H:%M} UTC at commit {head}{f' ({note})' if note else ''}, SIGNOFF {verdict}", figures
 
 

@@ -1,5 +1,6 @@
 import hashlib
 import json
+import os
 
 import numpy as np
 import pytest
@@ -21,10 +22,11 @@ def square(folder, name, f_hz, vin, low=0.15, high=1.15):
     (folder / name).write_text("\n".join(rows) + "\n")
 
 
-def sign_off_run(tmp_path, verdict="PASS", not_run=()):
+def sign_off_run(tmp_path, verdict="PASS", not_run=(), commit="abc1234\n"):
     run = tmp_path / "run"
     source = tmp_path / "cells.spice"
     source.write_text("* cell\n")
+    (tmp_path / "run.commit").write_text(commit)
     (run / "spec").mkdir(parents=True)
     (run / "report.json").write_text(json.dumps({
         "verdict": verdict, "not_run": list(not_run), "figures": {"ring3.wiring_fF": 12.3},
@@ -87,6 +89,27 @@ def test_record_refuses_a_missing_report(tmp_path):
     (run / "report.json").unlink()
     with pytest.raises(record.RecordError, match="not a finished sign-off run"):
         record.record(run, tmp_path / "out", commit=("a", ""), root=tmp_path)
+
+
+def test_record_reads_the_commit_written_before_the_run(tmp_path):
+    paths = record.record(sign_off_run(tmp_path, commit="abc1234\n M cells/ring3.spice\n"), tmp_path / "out",
+                          root=tmp_path)
+    assert record.read_stamp(paths[0])[1:] == ("abc1234", "with uncommitted changes", "PASS")
+
+
+def test_record_refuses_a_missing_or_late_or_garbled_commit(tmp_path):
+    run = sign_off_run(tmp_path)
+    commit = tmp_path / "run.commit"
+    os.utime(commit, (0, (run / "report.json").stat().st_mtime + 10))
+    with pytest.raises(record.RecordError, match="written after the run"):
+        record.record(run, tmp_path / "out", root=tmp_path)
+    commit.write_text("no commit\n")
+    os.utime(commit, (0, 0))
+    with pytest.raises(record.RecordError, match="does not start with a commit hash"):
+        record.record(run, tmp_path / "out", root=tmp_path)
+    commit.unlink()
+    with pytest.raises(record.RecordError, match="run.commit is missing"):
+        record.record(run, tmp_path / "out", root=tmp_path)
 
 
 def test_crossings_record_takes_a_spec_run(tmp_path):

@@ -23,7 +23,7 @@ The Verilog-A model and the datasheet are made from figures of the extracted rin
 | runs/model_ring3.csv | the model check of the same run |
 | runs/crossings_ring3.csv | spec/values.csv of the crossed-corner run (`make crossings`) |
 
-The record is refused when the run did not end SIGNOFF PASS or OPEN, when checks were left out (except for the crossed-corner run, which runs the spec group alone), or when a committed input of the run (netlist, benches, span, fault patches) has changed since. The commit named is the one checked out when the record was made, with a note when the tree held uncommitted changes. The built GDS is left out of that comparison because it holds the time at which it was written.
+The record is refused when the run did not end SIGNOFF PASS or OPEN, when checks were left out (except for the crossed-corner run, which runs the spec group alone), or when a committed input of the run (netlist, benches, span, fault patches) has changed since. The commit named is the one that `make signoff` and `make crossings` write beside the run folder (build/signoff/ring3.commit) just before the run, with a note when the tree held uncommitted changes, and a run without that file is not recorded. The built GDS is left out of the comparison of inputs because it holds the time at which it was written.
 
 Because the views are built from the record and not from the run in progress, the rebuilt check compares files that do not move from run to run. The period jitter is the one figure that moves (trnoise does not repeat in ngspice 45, see plan:bench:jitter-seed in signoff/pending), and it stays in the datasheet as recorded. `make record-check` holds every other figure of a fresh sign-off run, the wiring capacitance included, within 1 % of runs/signoff_ring3.csv and leaves the jitter out, so a change of the design that moves a figure fails until the record and the views are made again:
 
