@@ -1,4 +1,3 @@
-import csv
 import os
 import re
 import shutil
@@ -6,7 +5,6 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 
 from sesringsizer import measure, record
 from sesringsizer.devices import SPICEINIT
@@ -219,19 +217,5 @@ def write(rows, out, source):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    rows = list(csv.DictReader(lines))
-    if not rows or tuple(rows[0].keys()) != CHECK_COLUMNS:
-        raise CheckError(f"{path} does not have the columns {','.join(CHECK_COLUMNS)}")
-    for number, row in enumerate(rows, start=2):
-        for key in ("transistor", "model", "error_pct") + (("vin_v",) if row["figure"] == "f_mhz" else ()):
-            try:
-                row[key] = float(row[key])
-            except (TypeError, ValueError):
-                raise CheckError(f"{path} row {number}: {key} is {row[key]!r}, not a number") from None
-            if not np.isfinite(row[key]):
-                raise CheckError(f"{path} row {number}: {key} is {row[key]}")
-    return rows
+    return record.read_rows(path, CHECK_COLUMNS, lambda row: ("transistor", "model", "error_pct")
+                            + (("vin_v",) if row["figure"] == "f_mhz" else ()), CheckError)

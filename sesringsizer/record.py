@@ -139,23 +139,30 @@ def push_rows(run, tuning):
     return rows
 
 
-def read_values(path):
+def read_rows(path, columns, numbers, error=None):
+    """The rows of a CSV table under its "# " lines, with the columns named by numbers (a tuple, or a function of
+    the row) converted."""
+    error = error or RecordError
     path = Path(path)
     if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+        raise error(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     rows = list(csv.DictReader(lines))
-    if not rows or tuple(rows[0].keys()) != VALUE_COLUMNS:
-        raise RecordError(f"{path} does not have the columns {','.join(VALUE_COLUMNS)}")
+    if not rows or tuple(rows[0].keys()) != tuple(columns):
+        raise error(f"{path} does not have the columns {','.join(columns)}")
     for number, row in enumerate(rows, start=2):
-        try:
-            value = float(row["value"])
-        except (TypeError, ValueError):
-            raise RecordError(f"{path} row {number}: {row['value']!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path} row {number}: {row['row']} is {value}")
-        row["value"] = value
+        for key in numbers(row) if callable(numbers) else numbers:
+            try:
+                row[key] = float(row[key])
+            except (TypeError, ValueError):
+                raise error(f"{path} row {number}: {key} is {row[key]!r}, not a number") from None
+            if not math.isfinite(row[key]):
+                raise error(f"{path} row {number}: {key} is {row[key]}")
     return rows
+
+
+def read_values(path):
+    return read_rows(path, VALUE_COLUMNS, ("value",))
 
 
 def read_stamp(path):

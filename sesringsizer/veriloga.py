@@ -1,5 +1,3 @@
-import csv
-import math
 import shutil
 import subprocess
 from pathlib import Path
@@ -20,24 +18,7 @@ class ModelError(Exception):
 
 
 def read_table(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    rows = list(csv.DictReader(lines))
-    if not rows or tuple(rows[0].keys()) != columns:
-        raise ModelError(f"{path} does not have the columns {','.join(columns)}")
-    for number, row in enumerate(rows, start=2):
-        for key in columns[1:]:
-            if key == "input":
-                continue
-            try:
-                row[key] = float(row[key])
-            except (TypeError, ValueError):
-                raise ModelError(f"{path} row {number}: {key} is {row[key]!r}, not a number") from None
-            if not math.isfinite(row[key]):
-                raise ModelError(f"{path} row {number}: {key} is {row[key]}")
-    return rows
+    return record.read_rows(path, columns, [key for key in columns[1:] if key != "input"], ModelError)
 
 
 def corner_curves(tuning_rows, push_rows, corners=record.CORNERS):

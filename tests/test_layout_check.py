@@ -1,7 +1,6 @@
 import re
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as kdb
@@ -12,17 +11,6 @@ from layout import check
 ROOT = Path(__file__).resolve().parent.parent
 LAYERS = {"tap": (65, 44), "psdm": (94, 20), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
           "via": (68, 44), "met2": (69, 20)}
-
-
-@pytest.fixture(scope="module")
-def built():
-    # under build/, since no GDS is written outside it
-    (ROOT / "build").mkdir(exist_ok=True)
-    with tempfile.TemporaryDirectory(dir=ROOT / "build") as name:
-        gds = Path(name) / "ring3.gds"
-        subprocess.run([sys.executable, "layout/ring3.py", "--out", str(gds)], cwd=ROOT, check=True,
-                       capture_output=True)
-        yield gds
 
 
 def edited(source, target, edit):

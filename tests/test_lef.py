@@ -1,24 +1,12 @@
 import re
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-@pytest.fixture(scope="module")
-def built():
-    # under build/, since no GDS is written outside it
-    (ROOT / "build").mkdir(exist_ok=True)
-    with tempfile.TemporaryDirectory(dir=ROOT / "build") as name:
-        gds = Path(name) / "ring3.gds"
-        subprocess.run([sys.executable, "layout/ring3.py", "--out", str(gds)], cwd=ROOT, check=True,
-                       capture_output=True)
-        yield gds
 
 
 def write_lef(gds, out):
