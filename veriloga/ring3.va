@@ -1,5 +1,5 @@
 // ring3 behavioural model, written by python -m sesringsizer veriloga from runs/tuning_ring3.csv and runs/push_ring3.csv
-// figures of the extracted ring3, run 2026-12-22 16:02 UTC at commit 6cf66b4 (with uncommitted changes), SIGNOFF PASS
+// figures of the extracted ring3, run 2026-12-22 18:08 UTC at commit 5534b34, SIGNOFF PASS
 // corner: 0 tt, 1 ss, 2 ff
 `include "disciplines.vams"
 `include "constants.vams"

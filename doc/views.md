@@ -25,7 +25,7 @@ The Verilog-A model and the datasheet are made from figures of the extracted rin
 
 The record is refused when the run did not end SIGNOFF PASS or OPEN, when checks were left out (except for the crossed-corner run, which runs the spec group alone), or when a committed input of the run (netlist, benches, span, fault patches) has changed since. The commit named is the one that `make signoff` and `make crossings` write beside the run folder (build/signoff/ring3.commit) just before the run, with a note when the tree held uncommitted changes, and a run without that file is not recorded. The built GDS is left out of the comparison of inputs because it holds the time at which it was written.
 
-Because the views are built from the record and not from the run in progress, the rebuilt check compares files that do not move from run to run. The period jitter is the one figure that moves (trnoise does not repeat in ngspice 45, see plan:bench:jitter-seed in signoff/pending), and it stays in the datasheet as recorded. `make record-check` holds every other figure of a fresh sign-off run, the wiring capacitance included, within 1 % of runs/signoff_ring3.csv and leaves the jitter out, so a change of the design that moves a figure fails until the record and the views are made again:
+Because the views are built from the record and not from the run in progress, the rebuilt check compares files that do not move from run to run. The period jitter is the one figure that moves (trnoise does not repeat in ngspice 45, see plan:bench:jitter-seed in signoff/pending). The three whole sign-off runs of 2026-12-22 gave 3.410, 3.484 and 3.471 ps rms at tt, and the datasheet prints the recorded one. `make record-check` holds every other figure of a fresh sign-off run, the wiring capacitance included, within 1 % of runs/signoff_ring3.csv and leaves the jitter out, so a change of the design that moves a figure fails until the record and the views are made again:
 
     make signoff model-check crossings
     make record
@@ -101,3 +101,17 @@ tests/test_veriloga.py runs the model on a straight tuning line of test figures:
 `python -m sesringsizer datasheet` renders templates/datasheet.md.j2 with jinja2 and draws the tuning plot with matplotlib. It reads the design file, the limits file and the crossed-corner configuration with tomllib, and the run files with pandas: runs/signoff_ring3.csv, tuning_ring3.csv, push_ring3.csv, model_ring3.csv and crossings_ring3.csv, runs/startup.csv, tests/cases/startup_boundary.csv and runs/sizing.csv. It stops when the record files name different runs, or when the W/L ratio of runs/sizing.csv differs from the design file's by more than 0.1 %.
 
 The datasheet holds the ports, the sizing, the corners, one table of every row of the specification with its limit, the figures at tt, ss and ff and the margin of the worst gated figure, the stretch rows, the crossed corners, the start-up ratio against its boundary, N and the resolution, the wiring, the tuning plot and the model's greatest error at each corner. Where the specification sets a row at tt only, the ss and ff figures are taken from the tuning record and printed in parentheses as not gated. Figures are rounded to four significant digits, except the jitter, which is printed as recorded. The PNG is written with fixed size, resolution and metadata, and two runs give the same bytes, so both files are in the rebuilt check.
+
+## Results
+
+The record of the views is the whole sign-off run of 2026-12-22 18:08 UTC at commit 5534b34 (SIGNOFF PASS, faults 9 of 9), and the model check below was run on it by `make model-check` the same day. The model's greatest frequency error lies at 0.72 V, the first midpoint, at every corner, where the spline bends most.
+
+| corner | greatest frequency error | at VIN | model | extracted | df/dVDD at mid input, model and push bench |
+|---|---|---|---|---|---|
+| tt | -0.059 % | 0.72 V | 370.14 MHz | 370.36 MHz | -141.4 MHz/V |
+| ss | -0.019 % | 0.72 V | 318.19 MHz | 318.25 MHz | -120.5 MHz/V |
+| ff | -0.125 % | 0.72 V | 431.61 MHz | 432.15 MHz | -184.5 MHz/V |
+
+At the bench's own inputs the model reproduces the extracted frequency within 0.001 %, because the spline passes through them. The model's df/dVDD equals the push bench's at its three inputs within 0.001 %, because the quadratic passes through them too, so the pushing comparison guards the sign, the scale and the input at which the slope is taken, not the shape between the inputs.
+
+`make xschem-check` on the same day gave 844.466 MHz from the xschem testbench and 844.466 MHz from the tune bench on the schematic at tt and 0.845 V.

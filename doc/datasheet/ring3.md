@@ -3,7 +3,7 @@
 
 ring3 is the three-stage ring oscillator of an open-loop VCO ADC on sky130A at a 1.2 V supply. Each delay cell has an NMOS transconductor (sky130_fd_pr__nfet_01v8_lvt) with its gate on the control input VIN and a PMOS load (sky130_fd_pr__pfet_01v8_lvt) whose gate is driven by the previous phase. The NMOS current sets the falling edge and the difference of the PMOS and NMOS currents sets the rising edge, so the frequency rises with VIN.
 
-The figures of the specification rows, the extracted tuning curve and the wiring come from the sign-off run of 2026-12-22 16:02 UTC at commit 6cf66b4 (with uncommitted changes), which ended SIGNOFF PASS. They were measured on the netlist extracted from the layout.
+The figures of the specification rows, the extracted tuning curve and the wiring come from the sign-off run of 2026-12-22 18:08 UTC at commit 5534b34, which ended SIGNOFF PASS. They were measured on the netlist extracted from the layout.
 
 ## Ports
 
@@ -59,13 +59,13 @@ The stretch rows are printed by the sign-off and gate nothing.
 |---|---|---|---|---|---|---|---|
 | area | ring3.area_um2 | um2 | at most 2000 | 87.65 | the bounding box of ring3 | +1912 um2 (+95.6 %) | met |
 | f0_sigma | f0 spread over fixed-seed mismatch samples | of mean | at most 0.05 | 0.008123 | tt, sigma/mean of 40 samples | +0.04188 of mean (+83.8 %) | met |
-| jitter | period jitter with trnoise sources sized against .noise, measured and printed | ps rms | none | 3.40957 | tt |  | printed |
+| jitter | period jitter with trnoise sources sized against .noise, measured and printed | ps rms | none | 3.4709 | tt |  | printed |
 
-The period jitter is printed as the run recorded it. It moves by about 1 % between runs, because the trnoise sources of ngspice 45 do not repeat from one run to the next.
+The period jitter is printed as the run recorded it. It moves by a few per cent from run to run, because the trnoise sources of ngspice 45 do not repeat from one run to the next.
 
 ## Crossed corners
 
-The ends of the operating range (1.14 V to 1.26 V, -40 C to 85 C) are checked at the crossed corners, with the wiring corner crossed against the transistor corner. Their figures come from a separate run of the startup, tune and push benches, of 2026-12-22 15:55 UTC at commit 6cf66b4 (with uncommitted changes), which ended SIGNOFF PARTIAL. The swings are fractions of the corner's own supply, and the margin is that of the smaller of the two swings against its row.
+The ends of the operating range (1.14 V to 1.26 V, -40 C to 85 C) are checked at the crossed corners, with the wiring corner crossed against the transistor corner. Their figures come from a separate run of the startup, tune and push benches, of 2026-12-22 18:20 UTC at commit ce49ec1, which ended SIGNOFF PARTIAL. The swings are fractions of the corner's own supply, and the margin is that of the smaller of the two swings against its row.
 
 | corner | process | temperature | supply | resistors and capacitors | startup | swing | margin | status |
 |---|---|---|---|---|---|---|---|---|
