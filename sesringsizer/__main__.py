@@ -1,8 +1,7 @@
 import argparse
 import sys
 
-from sesringsizer import adc, devices, modelcheck, netlist, record, sizing, startup, study, veriloga, xschem
-from sesringsizer import datasheet
+from sesringsizer import adc, datasheet, devices, modelcheck, netlist, record, sizing, startup, study, veriloga, xschem
 from sesringsizer.design import DesignError
 
 
@@ -97,10 +96,9 @@ def record_run(args):
     if args.crossings:
         print(f"wrote {record.record_crossings(args.crossings, f'{args.out}/crossings_ring3.csv')}")
     if args.model_check:
-        stamp = record.read_stamp(f"{args.out}/signoff_ring3.csv")
+        stamp = record.stamp_line(*record.read_stamp(f"{args.out}/signoff_ring3.csv"))
         made = f"written by python -m sesringsizer model-check from {record.shown(args.run)}, copied by record"
-        line = f"run {stamp[0]} at commit {stamp[1]}{f' ({stamp[2]})' if stamp[2] else ''}, SIGNOFF {stamp[3]}"
-        path = record.write_csv(f"{args.out}/model_ring3.csv", [made, line], modelcheck.CHECK_COLUMNS,
+        path = record.write_csv(f"{args.out}/model_ring3.csv", [made, stamp], modelcheck.CHECK_COLUMNS,
                                 modelcheck.read(args.model_check))
         print(f"wrote {path}")
 

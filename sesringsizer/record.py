@@ -189,13 +189,18 @@ def write_csv(path, header, columns, rows):
     return path
 
 
+def stamp_line(date, commit, note, verdict):
+    """The line that names a run, which read_stamp parses."""
+    return f"run {date} at commit {commit}{f' ({note})' if note else ''}, SIGNOFF {verdict}"
+
+
 def stamp_of(run, partial=False, commit=None, root=ROOT):
     verdict, finished, figures, inputs = read_report(run, partial)
     changed = changed_inputs(inputs, root)
     if changed:
         raise RecordError(f"{', '.join(changed)} changed after the run in {run}; run it again")
     head, note = commit or commit_of(run, finished)
-    return f"run {finished:%Y-%m-%d %H:%M} UTC at commit {head}{f' ({note})' if note else ''}, SIGNOFF {verdict}", figures
+    return stamp_line(f"{finished:%Y-%m-%d %H:%M} UTC", head, note, verdict), figures
 
 
 def run_values(run, figures=None, name="ring3"):

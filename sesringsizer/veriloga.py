@@ -94,7 +94,6 @@ def render(tuning_file, push_file, name="ring3"):
     stamp = record.read_stamp(tuning_file)
     if record.read_stamp(push_file) != stamp:
         raise ModelError(f"{tuning_file} and {push_file} name different sign-off runs")
-    date, commit, note, verdict = stamp
     curves = corner_curves(tuning_rows, push_rows)
     corners = [{"name": corner, "segments": segments(curve), "push": push_quadratic(curve),
                 "push_lo": number(curve["push_vin"][0]), "push_mid": number(curve["push_vin"][1]),
@@ -103,7 +102,7 @@ def render(tuning_file, push_file, name="ring3"):
                                      keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     return environment.get_template(TEMPLATE).render(
         name=name, tuning_file=record.shown(tuning_file), push_file=record.shown(push_file), corners=corners,
-        stamp=f"run {date} at commit {commit}{f' ({note})' if note else ''}, SIGNOFF {verdict}", vdd=VDD)
+        stamp=record.stamp_line(*stamp), vdd=VDD)
 
 
 def write(tuning_file, push_file, out, name="ring3"):
