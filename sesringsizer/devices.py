@@ -24,6 +24,8 @@ OUTPUT_STEP_V = 0.01
 SATURATION_MARGIN_V = 0.1
 MIN_FIT_POINTS = 5
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|Timestep too small|"
+                           r"Unable to open input file|no such command|Could not find include file", re.MULTILINE)
 DEVICE_COLUMNS = ("corner", "device", "w_um", "l_um", "kprime_ua_per_v2", "vth_v", "lambda_per_v")
 GMID_COLUMNS = ("vgs_v", "id_ua", "gm_us", "gm_id_per_v", "id_w_ua_per_um", "cgg_ff", "cdb_ff", "ft_ghz")
 

@@ -5,9 +5,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-
 from sesringsizer import measure, record
-from sesringsizer.devices import SPICEINIT
+from sesringsizer.devices import NGSPICE_ERROR, SPICEINIT
 
 FREQUENCY_TOLERANCE = 0.02
 PUSH_TOLERANCE = 0.10
@@ -80,11 +79,13 @@ def simulate(folder, text, files=()):
         raise CheckError("ngspice is not on PATH")
     result = subprocess.run([ngspice, "-b", "run.sp", "-o", "run.log"], cwd=folder, capture_output=True, text=True)
     log = folder / "run.log"
-    tail = log.read_text(errors="replace").strip().splitlines()[-5:] if log.is_file() else []
+    lines = log.read_text(errors="replace").strip().splitlines() if log.is_file() else []
     if result.returncode != 0:
-        raise CheckError(f"ngspice stopped with code {result.returncode} in {folder}: {' | '.join(tail) or 'no log'}")
-    if any(re.search(r"\berror\b", line, flags=re.IGNORECASE) for line in tail):
-        raise CheckError(f"ngspice reported an error in {folder}: {' | '.join(tail)}")
+        raise CheckError(f"ngspice stopped with code {result.returncode} in {folder}: "
+                         f"{' | '.join(lines[-5:]) or 'no log'}")
+    errors = [line.strip() for line in lines if NGSPICE_ERROR.search(line)]
+    if errors:
+        raise CheckError(f"ngspice reported {len(errors)} errors in {log}: {errors[0][:160]}")
     return folder
 
 

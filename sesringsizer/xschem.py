@@ -7,7 +7,7 @@ from pathlib import Path
 
 from sesringsizer import measure
 from sesringsizer.design import ROOT, DesignError, load
-from sesringsizer.devices import SPICEINIT, DeviceError, lock_corners
+from sesringsizer.devices import NGSPICE_ERROR, SPICEINIT, DeviceError, lock_corners
 from sesringsizer.netlist import shown
 
 XSCHEM_VERSION = "xschem version=3.4.7 file_version=1.2"
@@ -24,9 +24,6 @@ TOLERANCE_PCT = 1.0
 BENCH = "tune"
 BENCH_FIGURE = "f0_mhz"
 NETLIST = "tb_ring3.spice"
-XSCHEM_MINUTES = 2
-LOG_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|Timestep too small|"
-                       r"Unable to open input file|no such command|Could not find include file", re.MULTILINE)
 
 
 class XschemError(Exception):
@@ -272,12 +269,8 @@ def tool(name):
     return path
 
 
-def run(command, folder, log, what, minutes=None):
-    try:
-        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                timeout=minutes * 60 if minutes else None)
-    except subprocess.TimeoutExpired:
-        raise XschemError(f"{what} did not finish in {minutes} minutes") from None
+def run(command, folder, log, what):
+    result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     Path(log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         tail = " | ".join((result.stdout + result.stderr).strip().splitlines()[-8:]) or "no output"
@@ -294,7 +287,7 @@ def netlist(rcfile, schematic, out):
     # without -r (no tclreadline) xschem prints nothing, not even the xschemrc's errors, when stdin is no terminal
     command = [tool("xschem"), "-r", "-n", "-s", "-q", "-x", "--rcfile", str(Path(rcfile).resolve()),
                "-o", str(out.resolve()), "--netlist_filename", NETLIST, str(Path(schematic).resolve())]
-    run(command, ROOT, out / "xschem.log", "xschem", XSCHEM_MINUTES)
+    run(command, ROOT, out / "xschem.log", "xschem")
     if not target.is_file():
         raise XschemError(f"xschem wrote no netlist {target}")
     return target
@@ -306,7 +299,7 @@ def simulate(netlist_file, vdd):
     waveform.unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     text = run([tool("ngspice"), "-b", Path(netlist_file).name], folder, folder / "ngspice.log", "ngspice")
-    errors = [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
+    errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
     if errors:
         raise XschemError(f"ngspice reported {len(errors)} errors in {folder / 'ngspice.log'}: {errors[0][:160]}")
     try:

@@ -170,3 +170,22 @@ def test_garbled_check_file_fails(tmp_path):
     (tmp_path / "check.csv").write_text(text)
     with pytest.raises(modelcheck.CheckError, match="not a number"):
         modelcheck.read(tmp_path / "check.csv")
+
+
+def test_ngspice_stop_fails(tmp_path):
+    deck = "* broken\n.include nothere.spice\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(modelcheck.CheckError, match="stopped with code"):
+        modelcheck.simulate(tmp_path / "run", deck)
+
+
+def test_ngspice_error_in_the_middle_of_the_log_fails(tmp_path):
+    # ngspice goes on after an unknown command and exits with 0, so only the log shows it
+    deck = ("* unknown command\nv1 a 0 1\nr1 a 0 1k\n.control\nnosuchcommand\nop\nprint v(a)\nprint v(a)\n"
+            "print v(a)\nprint v(a)\nprint v(a)\nprint v(a)\n.endc\n.end\n")
+    with pytest.raises(modelcheck.CheckError, match="errors in"):
+        modelcheck.simulate(tmp_path / "run", deck)
+
+
+def test_clean_ngspice_run_passes(tmp_path):
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    assert (modelcheck.simulate(tmp_path / "run", deck) / "run.log").is_file()
