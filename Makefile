@@ -4,6 +4,15 @@ export VENV := $(abspath $(VENV))
 PYTHON := $(VENV)/bin/python
 DESIGN ?= designs/ring3.toml
 CONFIG ?= signoff/ring3.toml
+# the block that DESIGN draws, which names its cell, limits, layout generator and sizing outputs
+BLOCK := $(basename $(notdir $(DESIGN)))
+
+# ring3 keeps the sizing files that its datasheet and tests read; another block has its own
+ifeq ($(BLOCK),ring3)
+SIZE_OUTPUTS := --out runs/sizing.csv --runs runs --boundary tests/cases/startup_boundary.csv
+else
+SIZE_OUTPUTS := --out runs/sizing_$(BLOCK).csv --runs runs/$(BLOCK)
+endif
 
 # the post scripts of the benches run as python3, so the environment's comes first
 export PATH := $(VENV)/bin:$(PATH)
@@ -33,8 +42,8 @@ predict: | $(PYTHON)
 	$(PYTHON) -m sesringsizer predict --design $(DESIGN) --devices runs/devices.csv --out runs/startup.csv
 
 size: | $(PYTHON)
-	$(PYTHON) -m sesringsizer size --design $(DESIGN) --out runs/sizing.csv --runs runs \
-		--boundary tests/cases/startup_boundary.csv --work build/sizing --crossings signoff/ring3_crossings.toml
+	$(PYTHON) -m sesringsizer size --design $(DESIGN) --limits signoff/$(BLOCK).limits.toml $(SIZE_OUTPUTS) \
+		--work build/sizing/$(BLOCK) --crossings signoff/ring3_crossings.toml
 
 study: | $(PYTHON)
 	$(PYTHON) -m sesringsizer study --design $(DESIGN) --out tests/cases/startup_boundary.csv --work build/study
@@ -47,10 +56,10 @@ boundary-test: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests/test_boundary.py
 
 netlist: | $(PYTHON)
-	$(PYTHON) -m sesringsizer netlist --design $(DESIGN) --out cells/ring3.spice --span-out benches/ring3_span.inc
+	$(PYTHON) -m sesringsizer netlist --design $(DESIGN) --out cells/$(BLOCK).spice --span-out benches/$(BLOCK)_span.inc
 
 layout: | $(PYTHON)
-	$(PYTHON) layout/ring3.py --design $(DESIGN) --out build/gds/ring3.gds
+	$(PYTHON) layout/$(BLOCK).py --design $(DESIGN) --out build/gds/$(BLOCK).gds
 
 lef: layout
 	$(PYTHON) layout/lef.py build/gds/ring3.gds --out build/lef/ring3.lef

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -7,12 +6,10 @@ from pathlib import Path
 # run as a script, so the repository root is not yet on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from laygo2.object.database import Design, Library
-from laygo2.object.physical import Text
+from laygo2.object.database import Design
 
 from layout import sky130a
 from layout.sky130a import nm, rect
-from sesringsizer.design import load
 
 STAGES = 3
 TRACKS = 4
@@ -154,22 +151,8 @@ def build(design):
               ("VDDR", "met2", middle, (plan["supply"] * PITCH + ntap_y) // 2)]
     labels += [(f"PH{k}", "met1", track(k, "D") * half, (plan["nmos_top"] + plan["pmos_bottom"]) // 2)
                for k in range(STAGES)]
-    for text, layer, x, y in labels:
-        dsn.append(Text(xy=[x, y], layer=[layer, "label"], text=text))
-
-    library = Library(name="sesringsizer")
-    library.append(dsn)
-    return library
-
-
-def main():
-    parser = argparse.ArgumentParser(description="draw the ring3 layout")
-    parser.add_argument("--design", default="designs/ring3.toml")
-    parser.add_argument("--out", default="build/gds/ring3.gds")
-    args = parser.parse_args()
-    box = sky130a.export(build(load(args.design)), "ring3", args.out)
-    print(f"{args.out}: ring3, {box.width():.2f} um x {box.height():.2f} um")
+    return sky130a.labelled(dsn, labels)
 
 
 if __name__ == "__main__":
-    main()
+    sky130a.main("ring3", build)

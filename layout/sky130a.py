@@ -1,5 +1,6 @@
 """laygo2 technology for sky130A: layer map, device and tap templates, grids and GDS export, in nanometres."""
 
+import argparse
 import math
 import tempfile
 from pathlib import Path
@@ -7,12 +8,13 @@ from pathlib import Path
 import klayout.db as kdb
 import numpy as np
 from laygo2.interface import gds
-from laygo2.object.database import GridLibrary, TemplateLibrary
+from laygo2.object.database import GridLibrary, Library, TemplateLibrary
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
-from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
 from sesringsizer import rules
+from sesringsizer.design import load
 
 LAYERS = {
     ("nwell", "drawing"): (64, 20),
@@ -316,3 +318,22 @@ def export(library, cellname, path):
         top.shapes(layer).insert(kdb.Text(text.text, int(text.xy[0]), int(text.xy[1])))
     layout.write(str(path))
     return top.dbbox()
+
+
+def labelled(design, labels):
+    """The library of one drawn cell with its port labels, each (text, metal, x, y)."""
+    for text, layer, x, y in labels:
+        design.append(Text(xy=[x, y], layer=[layer, "label"], text=text))
+    library = Library(name="sesringsizer")
+    library.append(design)
+    return library
+
+
+def main(cellname, build):
+    """The command line of a generator: draw the cell of a design file into a GDS and print its size."""
+    parser = argparse.ArgumentParser(description=f"draw the {cellname} layout")
+    parser.add_argument("--design", default=f"designs/{cellname}.toml")
+    parser.add_argument("--out", default=f"build/gds/{cellname}.gds")
+    args = parser.parse_args()
+    box = export(build(load(args.design)), cellname, args.out)
+    print(f"{args.out}: {cellname}, {box.width():.2f} um x {box.height():.2f} um")

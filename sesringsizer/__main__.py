@@ -1,8 +1,10 @@
 import argparse
 import sys
 
-from sesringsizer import adc, datasheet, devices, modelcheck, netlist, record, sizing, startup, study, veriloga, xschem
-from sesringsizer.design import DesignError
+from sesringsizer import (adc, datasheet, devices, modelcheck, netlist, outputs, record, rounds, startup, study,
+                          veriloga, xschem)
+from sesringsizer.design import DesignError, load
+from sesringsizer.sizes import SizingError
 
 
 def characterise(args):
@@ -61,22 +63,22 @@ def boundary_study(args):
 
 
 def size(args):
-    rounds, targets, converged = sizing.size(args.design, args.limits, args.work, extracted=args.extracted,
-                                             jobs=args.jobs, crossings_file=args.crossings)
+    found, targets, converged = rounds.size(args.design, args.limits, args.work, extracted=args.extracted,
+                                            jobs=args.jobs, crossings_file=args.crossings)
     total = devices.runs.value
     if not converged:
-        raise sizing.SizingError(f"the sizing still changed after {len(rounds)} rounds ({total} ngspice runs); "
-                                 "nothing was written")
-    for path in sizing.write_outputs(rounds, targets, args.design, args.limits, args.out, args.runs, args.boundary,
-                                     total):
+        raise SizingError(f"the sizing still changed after {len(found)} rounds ({total} ngspice runs); "
+                          "nothing was written")
+    for path in outputs.write_outputs(found, targets, args.design, args.limits, args.out, args.runs, args.boundary,
+                                      total):
         print(f"wrote {path}")
-    print(f"sized in {len(rounds)} rounds with {total} ngspice runs: {sizing.describe(rounds[-1].best)}")
-    for figure, corner, vin, model, measured, error, first, first_error, unit in sizing.comparison(
-            rounds[-1], targets, sizing.load(args.design)):
+    print(f"sized in {len(found)} rounds with {total} ngspice runs: {found[-1].best.describe()}")
+    for figure, corner, vin, model, measured, error, first, first_error, unit in outputs.comparison(
+            found[-1], targets, load(args.design)):
         line = f"{figure:26} {corner:14} {vin:>7} model {model or '-':>10} ngspice {measured or '-':>10} {unit}"
         print(line + (f"  {error} %" if error else "") + (f"  first-order {first} ({first_error} %)" if first_error
                                                             else ""))
-        for miss in sizing.model_misses(figure, corner, vin, model, measured, error):
+        for miss in outputs.model_misses(figure, corner, vin, model, measured, error):
             print(f"miss: {miss}")
         if figure == "swing_frac_extracted" and measured and float(measured) < targets.row_swing_frac:
             print(f"miss: the extracted swing at {corner} is {float(measured):.3f} VDD, under the swing row's "
@@ -160,9 +162,10 @@ def main(argv=None):
     step.add_argument("--limits", default="signoff/ring3.limits.toml")
     step.add_argument("--out", default="runs/sizing.csv")
     step.add_argument("--runs", default="runs", help="folder of the final device tables and start-up prediction")
-    step.add_argument("--boundary", default="tests/cases/startup_boundary.csv")
+    step.add_argument("--boundary", help="file of the final round's start-up boundaries, for a cell that has them")
     step.add_argument("--work", default="build/sizing")
-    step.add_argument("--extracted", default="build/extracted/ring3.spice")
+    step.add_argument("--extracted", help="extracted netlist of the last layout (build/extracted/CELL.spice when "
+                                          "left out)")
     step.add_argument("--crossings", default="signoff/ring3_crossings.toml",
                       help="a file of crossed corners, characterised and measured with every candidate, at which "
                            "the sizing holds the swing row plus 0.02 VDD")
@@ -248,7 +251,7 @@ def main(argv=None):
                                            args.crossings, args.crossings_limits, args.startup, args.boundary,
                                            args.sizing, args.out, args.plot):
                 print(f"wrote {path}")
-    except (DesignError, devices.DeviceError, startup.StartupError, study.StudyError, sizing.SizingError,
+    except (DesignError, devices.DeviceError, startup.StartupError, study.StudyError, SizingError,
             adc.AdcError, xschem.XschemError, record.RecordError, veriloga.ModelError, modelcheck.CheckError,
             datasheet.DatasheetError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -3,9 +3,29 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# Every topology that the tool draws: its cell, its template, its device sections with their polarity, and what
+# drives each section's gate, by which its devices are told apart in an extracted netlist.
+TOPOLOGIES = {
+    "two-device": {"cell": "ring3", "template": "templates/ring3.spice.j2",
+                   "devices": {"nmos": "nmos", "pmos": "pmos"},
+                   "gates": {"nmos": "input", "pmos": "phase"}},
+    "current-starved": {"cell": "csring3", "template": "templates/csring3.spice.j2",
+                        "devices": {"nmos": "nmos", "pmos": "pmos", "nstarve": "nmos", "pstarve": "pmos"},
+                        "gates": {"nmos": "phase", "pmos": "phase", "nstarve": "input", "pstarve": "other"}},
+}
+
 
 class DesignError(Exception):
     pass
+
+
+def topology_of(design, path="the design"):
+    name = design.get("topology")
+    if name is None:
+        raise DesignError(f"{path} names no topology; the tool knows {', '.join(TOPOLOGIES)}")
+    if name not in TOPOLOGIES:
+        raise DesignError(f"{path}: topology {name!r} is not one the tool knows ({', '.join(TOPOLOGIES)})")
+    return TOPOLOGIES[name]
 
 
 def load(path):
@@ -16,7 +36,7 @@ def load(path):
         design = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from None
-    for device in ("nmos", "pmos"):
+    for device in topology_of(design, path)["devices"]:
         entry = design.get(device, {})
         missing = [key for key in ("device", "w_um", "l_um") if key not in entry]
         if missing:

@@ -15,10 +15,9 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from sesringsizer.rules import diffusion
 from sesringsizer import tables
-from sesringsizer.design import ROOT, DesignError, load
+from sesringsizer.design import ROOT, DesignError, load, topology_of
 
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
-KINDS = ("nmos", "pmos")
 TRANSFER_STEP_V = 0.005
 OUTPUT_STEP_V = 0.01
 SATURATION_MARGIN_V = 0.1
@@ -107,17 +106,18 @@ def lock_corners(limits_file):
     return corners
 
 
-def transfer_window(kind, span, vdd):
-    """Gate-drive window of the K' and Vth fit: the input span for the NMOS, a span as wide ending at VDD for the PMOS."""
+def transfer_window(gate, span, vdd):
+    """Gate-drive window of the K' and Vth fit: the input span for a device whose gate is on the input, and a span
+    as wide ending at VDD for one whose gate swings to a rail (a phase or a bias node)."""
     low, high = min(span), max(span)
-    if kind == "nmos":
+    if gate == "input":
         return low, high
     return vdd - (high - low), vdd
 
 
-def bias_of_use(kind, span, vdd):
-    """Gate drive at which lambda is taken: mid input for the NMOS, a gate at ground for the PMOS."""
-    return (min(span) + max(span)) / 2 if kind == "nmos" else vdd
+def bias_of_use(gate, span, vdd):
+    """Gate drive at which lambda is taken: mid input for a device on the input, a gate at the rail for the rest."""
+    return (min(span) + max(span)) / 2 if gate == "input" else vdd
 
 
 def square_law(vov, vds, kprime, aspect, lam=0.0):
@@ -172,11 +172,12 @@ def fit_lambda(vds, current, vov, vdd):
     return slope / intercept
 
 
-def fit_device(kind, entry, corner, span, transfer, output):
+def fit_device(gate, entry, corner, span, transfer, output):
     aspect = entry["w_um"] / entry["l_um"]
     vds = corner.vdd / 2
-    beta, vth, error = fit_transfer(transfer.bias, transfer.current, vds, aspect, transfer_window(kind, span, corner.vdd))
-    lam = fit_lambda(output.bias, output.current, bias_of_use(kind, span, corner.vdd) - vth, corner.vdd)
+    window = transfer_window(gate, span, corner.vdd)
+    beta, vth, error = fit_transfer(transfer.bias, transfer.current, vds, aspect, window)
+    lam = fit_lambda(output.bias, output.current, bias_of_use(gate, span, corner.vdd) - vth, corner.vdd)
     return {"corner": corner.name, "device": entry["device"], "w_um": entry["w_um"], "l_um": entry["l_um"],
             "kprime_ua_per_v2": beta / (1 + lam * vds) * 1e6, "vth_v": vth, "lambda_per_v": lam,
             "fit_error_pct": error * 100}
@@ -288,49 +289,60 @@ def find_ngspice(variables=None):
     return path
 
 
+def table_name(section, device):
+    """Name of a device's tables: the device for the nmos and pmos sections, with the section for any other."""
+    return short_name(device) if section in ("nmos", "pmos") else f"{short_name(device)}_{section}"
+
+
 def characterise(design_file, corners, work, jobs=None, variables=None):
-    """Fitted rows and gm/ID tables for both devices at every corner, as (rows, gmid); nothing is written outside work."""
+    """Fitted rows and gm/ID tables for every device section of the design at every corner, as (rows, gmid);
+    every row also names its section. Nothing is written outside work."""
     try:
         design = load(design_file)
     except DesignError as error:
         raise DeviceError(str(error)) from None
+    topology = topology_of(design)
+    sections, gates = topology["devices"], topology["gates"]
     library = kit_library(variables)
-    sections = kit_corners(library)
+    kit_sections = kit_corners(library)
     for corner in corners:
-        if corner.process not in sections:
+        if corner.process not in kit_sections:
             raise DeviceError(f"corner {corner.name}: {corner.process} is not a corner of the kit library {library}")
     known = kit_devices(library)
-    for kind in KINDS:
-        if design[kind]["device"] not in known:
-            raise DeviceError(f"[{kind}] device {design[kind]['device']} is not in the kit library {library}")
+    for section in sections:
+        if design[section]["device"] not in known:
+            raise DeviceError(f"[{section}] device {design[section]['device']} is not in the kit library {library}")
     find_ngspice(variables)
 
     span = (design["span"]["vin_lo"], design["span"]["vin_hi"])
     runs = []
     for corner in corners:
-        for kind in KINDS:
-            drive = bias_of_use(kind, span, corner.vdd)
+        for section, kind in sections.items():
+            drive = bias_of_use(gates[section], span, corner.vdd)
             for sweep in ("transfer", "output"):
-                folder = Path(work) / f"{corner.name}_{short_name(design[kind]['device'])}_{sweep}"
-                runs.append((corner, kind, sweep, folder, deck(kind, design[kind], corner, library, sweep, drive)))
+                folder = Path(work) / f"{corner.name}_{table_name(section, design[section]['device'])}_{sweep}"
+                runs.append((corner, section, sweep, folder,
+                             deck(kind, design[section], corner, library, sweep, drive)))
 
     workers = max(1, min(len(runs), jobs or os.cpu_count() or 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         outputs = list(pool.map(lambda run: simulate(run[3], run[4]), runs))
 
     sweeps = {}
-    for (corner, kind, sweep, _, _), path in zip(runs, outputs):
-        sweeps[corner.name, kind, sweep] = read_sweep(path, design[kind]["device"], sweep == "transfer")
+    for (corner, section, sweep, _, _), path in zip(runs, outputs):
+        sweeps[corner.name, section, sweep] = read_sweep(path, design[section]["device"], sweep == "transfer")
     rows, gmid = [], {}
     for corner in corners:
-        for kind in KINDS:
-            entry = design[kind]
+        for section in sections:
+            entry = design[section]
             try:
-                rows.append(fit_device(kind, entry, corner, span, sweeps[corner.name, kind, "transfer"],
-                                       sweeps[corner.name, kind, "output"]))
+                row = fit_device(gates[section], entry, corner, span, sweeps[corner.name, section, "transfer"],
+                                 sweeps[corner.name, section, "output"])
             except DeviceError as error:
                 raise DeviceError(f"{entry['device']} at {corner.name}: {error}") from None
-            gmid[short_name(entry["device"]), corner.name] = gmid_table(entry, sweeps[corner.name, kind, "transfer"])
+            rows.append(row | {"section": section})
+            gmid[table_name(section, entry["device"]), corner.name] = gmid_table(
+                entry, sweeps[corner.name, section, "transfer"])
     return rows, gmid
 
 

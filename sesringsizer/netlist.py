@@ -3,7 +3,7 @@ from pathlib import Path
 import jinja2
 
 from sesringsizer.rules import diffusion
-from sesringsizer.design import ROOT, load
+from sesringsizer.design import ROOT, load, topology_of
 
 STAGES = 3
 
@@ -15,12 +15,14 @@ def shown(design_file):
         return Path(design_file).name
 
 
-def render(design_file, template="templates/ring3.spice.j2"):
+def render(design_file, template=None):
     return render_design(load(design_file), shown(design_file), template)
 
 
-def render_design(design, source, template="templates/ring3.spice.j2"):
-    devices = {kind: design[kind] | diffusion(design[kind]["w_um"]) for kind in ("nmos", "pmos")}
+def render_design(design, source, template=None):
+    topology = topology_of(design)
+    template = template or topology["template"]
+    devices = {kind: design[kind] | diffusion(design[kind]["w_um"]) for kind in topology["devices"]}
     stages = [{"index": n, "phase": f"PH{n}", "previous": f"PH{(n - 1) % STAGES}"} for n in range(STAGES)]
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)

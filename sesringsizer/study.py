@@ -53,18 +53,18 @@ def at_ratio(design, ratio):
     return sized
 
 
-def bench_lines(title, corner, vin, ring_supply, pdk_root):
-    """Opening lines of a ring3 transient: the kit at the corner, the ring on its own supply and the three
+def bench_lines(title, corner, vin, ring_supply, pdk_root, cell="ring3"):
+    """Opening lines of a ring transient: the kit at the corner, the ring on its own supply and the three
     flip-flop loads on the corner's digital supply."""
     lines = [f"* {title}",
              f".lib {Path(pdk_root) / devices.KIT_LIBRARY} {corner.process}",
              f".include {Path(pdk_root) / STANDARD_CELLS}",
-             ".include ring3.spice",
+             f".include {cell}.spice",
              f".temp {corner.temp:g}",
              f"vring vddr 0 {ring_supply}",
              f"vdig vdig 0 {corner.vdd:g}",
              f"vctl vin 0 {vin:g}",
-             "xdut vin ph0 ph1 ph2 vddr 0 ring3"]
+             f"xdut vin ph0 ph1 ph2 vddr 0 {cell}"]
     return lines + [f"xff{n} 0 ph{n} 0 0 vdig vdig q{n} {FLIP_FLOP}" for n in range(3)]
 
 

@@ -53,7 +53,7 @@ def table(path):
 
 def test_nmos_fit_recovers_square_law():
     transfer, output = synthetic(NMOS, 190e-6, 0.48, 0.15, 0.9)
-    row = devices.fit_device("nmos", NMOS, TT, SPAN, transfer, output)
+    row = devices.fit_device("input", NMOS, TT, SPAN, transfer, output)
     assert row["kprime_ua_per_v2"] == pytest.approx(190, rel=0.01)
     assert row["vth_v"] == pytest.approx(0.48, abs=0.002)
     assert row["lambda_per_v"] == pytest.approx(0.15, rel=0.02)
@@ -62,7 +62,7 @@ def test_nmos_fit_recovers_square_law():
 def test_pmos_fit_recovers_square_law_across_triode():
     # VSD = 0.6 V leaves the PMOS in triode above VSG = 1.01 V, inside its window
     transfer, output = synthetic(PMOS, 54e-6, 0.41, 0.2, 1.2)
-    row = devices.fit_device("pmos", PMOS, TT, SPAN, transfer, output)
+    row = devices.fit_device("phase", PMOS, TT, SPAN, transfer, output)
     assert row["kprime_ua_per_v2"] == pytest.approx(54, rel=0.01)
     assert row["vth_v"] == pytest.approx(0.41, abs=0.002)
     assert row["lambda_per_v"] == pytest.approx(0.2, rel=0.02)
@@ -114,10 +114,11 @@ def test_lambda_just_inside_and_past_the_point_count():
 # window and corner picks, in both orders
 
 def test_window_does_not_depend_on_the_order_of_the_span():
-    assert devices.transfer_window("nmos", (0.75, 1.05), 1.2) == devices.transfer_window("nmos", (1.05, 0.75), 1.2)
-    assert devices.transfer_window("nmos", (1.05, 0.75), 1.2) == (0.75, 1.05)
-    assert devices.transfer_window("pmos", (1.05, 0.75), 1.2) == pytest.approx((0.9, 1.2))
-    assert devices.transfer_window("pmos", (0.75, 1.05), 1.2) == pytest.approx((0.9, 1.2))
+    assert devices.transfer_window("input", (0.75, 1.05), 1.2) == devices.transfer_window("input", (1.05, 0.75), 1.2)
+    assert devices.transfer_window("input", (1.05, 0.75), 1.2) == (0.75, 1.05)
+    assert devices.transfer_window("phase", (1.05, 0.75), 1.2) == pytest.approx((0.9, 1.2))
+    assert devices.transfer_window("phase", (0.75, 1.05), 1.2) == pytest.approx((0.9, 1.2))
+    assert devices.transfer_window("other", (0.75, 1.05), 1.2) == pytest.approx((0.9, 1.2))
 
 
 def test_weakest_corner_in_both_orders():

@@ -55,3 +55,37 @@ def test_bad_design_fails(case, tmp_path):
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0 and "error:" in done.stderr
     assert not any(tmp_path.iterdir())
+
+
+# the current-starved rival
+
+RIVAL = ROOT / "designs/csring3.toml"
+
+
+def test_rival_devices_and_connections():
+    text = netlist.render(RIVAL)
+    assert re.search(r"(?m)^\.subckt csring3 VIN PH0 PH1 PH2 VDDR VSS$", text)
+    found = devices(text)
+    assert sorted(found) == sorted(["XNB", "XPB"] + [f"{name}{n}" for n in range(3)
+                                                       for name in ("XNS", "XN", "XP", "XPS")])
+    assert found["XNB"][1:5] == ["VBP", "VIN", "VSS", "VSS"]
+    assert found["XPB"][1:5] == ["VBP", "VBP", "VDDR", "VDDR"]
+    for n in range(3):
+        previous = f"PH{(n - 1) % 3}"
+        assert found[f"XNS{n}"][1:5] == [f"NS{n}", "VIN", "VSS", "VSS"]
+        assert found[f"XN{n}"][1:5] == [f"PH{n}", previous, f"NS{n}", "VSS"]
+        assert found[f"XP{n}"][1:5] == [f"PH{n}", previous, f"PS{n}", "VDDR"]
+        assert found[f"XPS{n}"][1:5] == [f"PS{n}", "VBP", "VDDR", "VDDR"]
+        # the bias branch is a copy of the starving devices, so the mirror is 1:1
+        assert found[f"XNS{n}"][5:] == found["XNB"][5:] and found[f"XPS{n}"][5:] == found["XPB"][5:]
+    assert not re.search(r"(?mi)^x.*\sm\s*=", text)
+
+
+def test_committed_rival_netlist_is_current():
+    assert (ROOT / "cells/csring3.spice").read_text() == netlist.render(RIVAL)
+    assert (ROOT / "benches/csring3_span.inc").read_text() == netlist.span(RIVAL)
+
+
+def test_design_of_an_unknown_topology_fails():
+    with pytest.raises(DesignError, match="is not one the tool knows"):
+        netlist.render(CASES / "design_unknown_topology.toml")

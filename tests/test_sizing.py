@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sesringsizer import devices, sizing, startup, study, tables
+from sesringsizer import devices, outputs, readers, rounds, runs, search, startup, study, tables, twodevice
 from sesringsizer.design import ROOT, load
+from sesringsizer.sizes import SizingError
 
 DESIGN = ROOT / "designs/ring3.toml"
 LIMITS = ROOT / "signoff/ring3.limits.toml"
@@ -19,9 +20,9 @@ EXTRACTED = CASES / "sizing_extracted.spice"
 GMID = CASES / "sizing_gmid.csv"
 
 HAND = startup.Fit(kn=200e-6, vtn=0.5, ln=0.0, kp=50e-6, vtp=0.4, lp=0.0)
-PROCESS = sizing.Process("hand", 1.2, HAND, gate_ff_per_um2=1.0, nmos_drain_ff_per_um=0.5,
+PROCESS = twodevice.Process("hand", 1.2, HAND, gate_ff_per_um2=1.0, nmos_drain_ff_per_um=0.5,
                          pmos_drain_ff_per_um=0.4, d_pin_ff=2.0)
-RING = sizing.Sizing(wn=1.26, ln=0.5, wp=6.0, lp=0.5, vin_lo=0.75, vin_hi=1.05)
+RING = twodevice.Sizing(wn=1.26, ln=0.5, wp=6.0, lp=0.5, vin_lo=0.75, vin_hi=1.05)
 VIN = 0.9
 WIRE_FF = 3.3
 
@@ -55,7 +56,7 @@ def test_first_order_model_against_a_hand_calculation():
     fall = c * (high - trip) / i_n + overdrive / (3 * rising)
     f = 1 / (3 * (fall + rise))
 
-    found = sizing.first_order(RING, PROCESS, VIN, WIRE_FF)
+    found = twodevice.first_order(RING, PROCESS, VIN, WIRE_FF)
     assert found.node_ff == pytest.approx(node_ff, rel=1e-6)
     assert found.fall_ps == pytest.approx(fall * 1e12, rel=1e-6)
     assert found.rise_ps == pytest.approx(rise * 1e12, rel=1e-6)
@@ -94,7 +95,7 @@ def test_swing_loss_against_a_hand_calculation():
         low = 0.5 * low + 0.5 * (at_rise + kick - s * (past - rise))
     assert vin - fit.vtn < low and low > 0.001
 
-    found = sizing.estimate(RING, process, vin, WIRE_FF)
+    found = twodevice.estimate(RING, process, vin, WIRE_FF)
     assert found.kick_v == pytest.approx(kick, rel=1e-3)
     assert found.low_v == pytest.approx(low, rel=1e-3)
     assert found.high_v == pytest.approx(high, rel=1e-4)
@@ -104,58 +105,63 @@ def test_swing_loss_against_a_hand_calculation():
 
 def test_swing_loss_shortens_the_rise():
     process = replace(PROCESS, gate_curve=((0.0, 0.4), (1.2, 1.0)))
-    found = sizing.estimate(RING, process, VIN, WIRE_FF)
-    first = sizing.first_order(RING, process, VIN, WIRE_FF)
+    found = twodevice.estimate(RING, process, VIN, WIRE_FF)
+    first = twodevice.first_order(RING, process, VIN, WIRE_FF)
     assert found.low_v > 0.01 and first.low_v == 0.0
     assert found.swing_frac < first.swing_frac
 
 
 def test_delay_model_misses_either_side_of_its_aim():
-    assert sizing.model_misses("f_mhz", "tt", "0.7", "109.9", "100", "+9.9") == []
-    assert "outside 10 %" in sizing.model_misses("f_mhz", "ss", "0.7", "89.9", "100", "-10.1")[0]
-    assert sizing.model_misses("swing_frac", "ff", "0.7", "0.849", "0.8", "+6.1") == []
-    assert "+0.051 VDD" in sizing.model_misses("swing_frac", "tt", "0.7", "0.851", "0.8", "+6.4")[0]
-    assert "-0.051 VDD" in sizing.model_misses("swing_frac", "tt", "0.7", "0.749", "0.8", "-6.4")[0]
-    assert "cannot switch" in sizing.model_misses("f_mhz", "tt", "0.7", "", "100", "")[0]
-    assert sizing.model_misses("swing_frac", "fast_hot_1v26", "0.7", "0.9", "0.6", "+50") == []
+    assert outputs.model_misses("f_mhz", "tt", "0.7", "109.9", "100", "+9.9") == []
+    assert "outside 10 %" in outputs.model_misses("f_mhz", "ss", "0.7", "89.9", "100", "-10.1")[0]
+    assert outputs.model_misses("swing_frac", "ff", "0.7", "0.849", "0.8", "+6.1") == []
+    assert "+0.051 VDD" in outputs.model_misses("swing_frac", "tt", "0.7", "0.851", "0.8", "+6.4")[0]
+    assert "-0.051 VDD" in outputs.model_misses("swing_frac", "tt", "0.7", "0.749", "0.8", "-6.4")[0]
+    assert "cannot switch" in outputs.model_misses("f_mhz", "tt", "0.7", "", "100", "")[0]
+    assert outputs.model_misses("swing_frac", "fast_hot_1v26", "0.7", "0.9", "0.6", "+50") == []
 
 
 def test_twice_the_node_capacitance_halves_the_frequency():
-    single = sizing.estimate(RING, PROCESS, VIN, WIRE_FF)
-    double = sizing.estimate(RING, PROCESS, VIN, WIRE_FF + single.node_ff)
+    single = twodevice.estimate(RING, PROCESS, VIN, WIRE_FF)
+    double = twodevice.estimate(RING, PROCESS, VIN, WIRE_FF + single.node_ff)
     assert double.node_ff == pytest.approx(2 * single.node_ff, rel=1e-12)
     assert double.f_mhz == pytest.approx(single.f_mhz / 2, rel=1e-6)
 
 
 def test_node_capacitance_holds_the_wiring():
-    bare = sizing.node_capacitance(RING, PROCESS, 0.0)
-    assert sizing.node_capacitance(RING, PROCESS, WIRE_FF) == pytest.approx(bare + WIRE_FF, rel=1e-12)
+    bare = twodevice.node_capacitance(RING, PROCESS, 0.0)
+    assert twodevice.node_capacitance(RING, PROCESS, WIRE_FF) == pytest.approx(bare + WIRE_FF, rel=1e-12)
     assert bare == pytest.approx(2.0 + 3.0 + 0.63 + 2.4, rel=1e-12)
 
 
 def test_rise_and_fall_are_not_swapped():
-    found = sizing.estimate(RING, PROCESS, VIN, WIRE_FF)
+    found = twodevice.estimate(RING, PROCESS, VIN, WIRE_FF)
     assert found.rise_ps < found.fall_ps
     swapped = replace(PROCESS, fit=replace(HAND, kn=HAND.kp, kp=HAND.kn))
-    assert sizing.estimate(RING, swapped, VIN, WIRE_FF).f_mhz != pytest.approx(found.f_mhz, rel=0.01)
+    assert twodevice.estimate(RING, swapped, VIN, WIRE_FF).f_mhz != pytest.approx(found.f_mhz, rel=0.01)
 
 
 def test_ring_with_a_weak_pmos_cannot_switch():
     weak = replace(PROCESS, fit=replace(HAND, kp=1e-6))
-    assert sizing.estimate(RING, weak, VIN, WIRE_FF) is None
+    assert twodevice.estimate(RING, weak, VIN, WIRE_FF) is None
 
 
 # margins either side of each limit
 
 MET = {name: {"f0_mhz": 700.0, "kvco_mhz_per_v": 600.0, "lin_err_pct": 2.0, "idd_ma": 0.8,
-              "swing_frac": np.array([0.8, 0.8, 0.8]), "pushing": 0.3} for name in sizing.PROCESS_ORDER}
+              "swing_frac": np.array([0.8, 0.8, 0.8]), "pushing": 0.3} for name in search.PROCESS_ORDER}
 MET_FLOOR = RING.ratio / 1.5
+MARGIN_NAMES = search.margin_names(readers.read_targets(LIMITS), ("floor",))
 MARGIN_CASES = [("f0", "tt", "f0_mhz", 625.1, 624.9),
                 ("kvco", "tt", "kvco_mhz_per_v", 500.1, 499.9),
                 ("linearity", "tt", "lin_err_pct", 3.99, 4.01),
                 ("current", "tt", "idd_ma", 1.199, 1.201)]
-MARGIN_CASES += [(f"swing:{name}", name, "swing_frac", 0.651, 0.649) for name in sizing.PROCESS_ORDER]
-MARGIN_CASES += [(f"pushing:{name}", name, "pushing", 0.599, 0.601) for name in sizing.PROCESS_ORDER]
+MARGIN_CASES += [(f"swing:{name}", name, "swing_frac", 0.651, 0.649) for name in search.PROCESS_ORDER]
+MARGIN_CASES += [(f"pushing:{name}", name, "pushing", 0.599, 0.601) for name in search.PROCESS_ORDER]
+
+
+def floor_margin(floor):
+    return [RING.ratio / floor - 1]
 
 
 def found_with(corner, key, value):
@@ -165,91 +171,92 @@ def found_with(corner, key, value):
 
 
 def test_targets_of_the_limits_file():
-    targets = sizing.read_targets(LIMITS)
-    assert astuple(targets) == pytest.approx((625, 500, 0.65, 0.3, 0.6, 4.0, 1.2, 0.6, 0.62), rel=1e-12)
+    targets = readers.read_targets(LIMITS)
+    assert astuple(targets)[:9] == pytest.approx((625, 500, 0.65, 0.3, 0.6, 4.0, 1.2, 0.6, 0.62), rel=1e-12)
+    assert targets.f0_most_mhz is None and targets.kvco_most_mhz_per_v is None
 
 
 def test_met_case_meets_every_margin():
-    values = sizing.margins(MET, sizing.read_targets(LIMITS), RING, MET_FLOOR)
-    assert len(values) == len(sizing.MARGIN_NAMES)
+    values = search.margins(MET, readers.read_targets(LIMITS), RING, floor_margin(MET_FLOOR))
+    assert len(values) == len(MARGIN_NAMES)
     assert (values >= 0).all()
 
 
 @pytest.mark.parametrize("name, corner, key, inside, past", MARGIN_CASES)
 def test_margin_either_side_of_its_limit(name, corner, key, inside, past):
-    targets = sizing.read_targets(LIMITS)
-    k = sizing.MARGIN_NAMES.index(name)
-    assert sizing.margins(found_with(corner, key, inside), targets, RING, MET_FLOOR)[k] >= 0
-    assert sizing.margins(found_with(corner, key, past), targets, RING, MET_FLOOR)[k] < 0
+    targets = readers.read_targets(LIMITS)
+    k = MARGIN_NAMES.index(name)
+    assert search.margins(found_with(corner, key, inside), targets, RING, floor_margin(MET_FLOOR))[k] >= 0
+    assert search.margins(found_with(corner, key, past), targets, RING, floor_margin(MET_FLOOR))[k] < 0
 
 
 def test_floor_margin_either_side():
-    targets = sizing.read_targets(LIMITS)
-    k = sizing.MARGIN_NAMES.index("floor")
-    assert sizing.margins(MET, targets, RING, RING.ratio / 1.001)[k] >= 0
-    assert sizing.margins(MET, targets, RING, RING.ratio / 0.999)[k] < 0
+    targets = readers.read_targets(LIMITS)
+    k = MARGIN_NAMES.index("floor")
+    assert search.margins(MET, targets, RING, floor_margin(RING.ratio / 1.001))[k] >= 0
+    assert search.margins(MET, targets, RING, floor_margin(RING.ratio / 0.999))[k] < 0
 
 
 def test_crossed_corners_of_the_crossings_file():
     corners = devices.lock_corners(LIMITS)
-    crossed = sizing.crossed_corners(ROOT / "signoff/ring3_crossings.toml", corners)
+    crossed = rounds.crossed_corners(ROOT / "signoff/ring3_crossings.toml", corners)
     assert [corner.name for corner in crossed] == ["slow_cold_1v14", "slow_cold_1v26", "fast_hot_1v14",
                                                    "fast_hot_1v26", "tt_1v14", "tt_1v26"]
-    assert sizing.crossed_corners(None, corners) == []
+    assert rounds.crossed_corners(None, corners) == []
 
 
 def test_crossed_corner_of_no_kit_process_fails(tmp_path, monkeypatch):
     wrong = tmp_path / "crossings.toml"
     wrong.write_text('[[corner]]\nname = "odd"\nprocess = "nokit"\nvdd = 1.2\ntemp = 27\n')
-    monkeypatch.setattr(sizing, "sizing_round", lambda *args, **kwargs: pytest.fail("a round ran"))
-    with pytest.raises(sizing.SizingError, match="no Liberty file of process nokit"):
-        sizing.size(DESIGN, LIMITS, tmp_path / "work", crossings_file=wrong, log=lambda line: None)
+    monkeypatch.setattr(rounds, "sizing_round", lambda *args, **kwargs: pytest.fail("a round ran"))
+    with pytest.raises(SizingError, match="no Liberty file of process nokit"):
+        rounds.size(DESIGN, LIMITS, tmp_path / "work", crossings_file=wrong, log=lambda line: None)
 
 
 def test_crossed_swing_margin_either_side():
-    targets = sizing.read_targets(LIMITS)
+    targets = readers.read_targets(LIMITS)
     names = ["fast_hot_1v26", "tt_1v14"]
     for held, missed in ((names[0], names[1]), (names[1], names[0])):
         found = copy.deepcopy(MET)
         found["crossings"] = {held: np.array([0.8, 0.621]), missed: np.array([0.619, 0.8])}
-        values = sizing.margins(found, targets, RING, MET_FLOOR, names)
-        assert len(values) == len(sizing.margin_names(names))
-        assert values[sizing.margin_names(names).index(f"swing:{held}")] >= 0
-        assert values[sizing.margin_names(names).index(f"swing:{missed}")] < 0
-        assert sizing.least_margin(values, names).startswith(f"swing:{missed}")
+        values = search.margins(found, targets, RING, floor_margin(MET_FLOOR), names)
+        assert len(values) == len(search.margin_names(targets, ("floor",), names))
+        assert values[search.margin_names(targets, ("floor",), names).index(f"swing:{held}")] >= 0
+        assert values[search.margin_names(targets, ("floor",), names).index(f"swing:{missed}")] < 0
+        assert search.least_margin(values, targets, ("floor",), names).startswith(f"swing:{missed}")
 
 
 def test_span_margin_either_side():
-    targets = sizing.read_targets(LIMITS)
-    k = sizing.MARGIN_NAMES.index("span")
-    assert sizing.margins(MET, targets, replace(RING, vin_hi=1.051), MET_FLOOR)[k] >= 0
-    assert sizing.margins(MET, targets, replace(RING, vin_hi=1.049), MET_FLOOR)[k] < 0
+    targets = readers.read_targets(LIMITS)
+    k = MARGIN_NAMES.index("span")
+    assert search.margins(MET, targets, replace(RING, vin_hi=1.051), floor_margin(MET_FLOOR))[k] >= 0
+    assert search.margins(MET, targets, replace(RING, vin_hi=1.049), floor_margin(MET_FLOOR))[k] < 0
 
 
 def test_ring_that_cannot_switch_misses_every_margin():
-    values = sizing.margins(None, sizing.read_targets(LIMITS), RING, MET_FLOOR)
-    assert len(values) == len(sizing.MARGIN_NAMES)
+    values = search.margins(None, readers.read_targets(LIMITS), RING, floor_margin(MET_FLOOR))
+    assert len(values) == len(MARGIN_NAMES)
     assert (values < 0).all()
 
 
 # worst pick
 
 def test_worst_in_either_order():
-    assert sizing.worst({("tt", 1.2): 2.9, ("ff", 1.14): 3.5})[0] == ("ff", 1.14)
-    assert sizing.worst({("ff", 1.14): 3.5, ("tt", 1.2): 2.9})[0] == ("ff", 1.14)
-    assert sizing.worst({("tt", 1.2): 3.5, ("ff", 1.14): 3.5})[0] == ("ff", 1.14)
+    assert readers.worst({("tt", 1.2): 2.9, ("ff", 1.14): 3.5})[0] == ("ff", 1.14)
+    assert readers.worst({("ff", 1.14): 3.5, ("tt", 1.2): 2.9})[0] == ("ff", 1.14)
+    assert readers.worst({("tt", 1.2): 3.5, ("ff", 1.14): 3.5})[0] == ("ff", 1.14)
 
 
 def test_floor_at_the_studied_vin_hi():
     fits = {"tt": HAND, "ff": replace(HAND, kn=250e-6)}
     for boundaries in ({("tt", 1.2): 2.0, ("ff", 1.14): 2.5}, {("ff", 1.14): 2.5, ("tt", 1.2): 2.0}):
-        floor_of = sizing.floor_function(boundaries, fits, RING.vin_hi)
+        floor_of = twodevice.floor_function(boundaries, fits, RING.vin_hi)
         assert floor_of(RING) == pytest.approx(1.3 * 2.5, rel=1e-12)
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(sizing.SizingError, match="no values"):
-        sizing.worst({})
+    with pytest.raises(SizingError, match="no values"):
+        readers.worst({})
 
 
 # liberty pin capacitance
@@ -258,16 +265,16 @@ def test_liberty_file_of_each_corner():
     picks = {"tt": (27, "sky130_fd_sc_hd__tt_025C_1v80.lib"), "ss": (85, "sky130_fd_sc_hd__ss_100C_1v40.lib"),
              "ff": (-40, "sky130_fd_sc_hd__ff_n40C_1v56.lib")}
     for name, (temp, expected) in picks.items():
-        assert sizing.liberty_file(kit(), devices.Corner(name, name, temp, 1.2)).name == expected
+        assert readers.liberty_file(kit(), devices.Corner(name, name, temp, 1.2)).name == expected
 
 
 def test_kit_d_pin_capacitance():
-    path = sizing.liberty_file(kit(), devices.Corner("tt", "tt", 27, 1.2))
-    assert sizing.pin_capacitance(path) == pytest.approx(0.0016780000 * 1000, rel=1e-12)
+    path = readers.liberty_file(kit(), devices.Corner("tt", "tt", 27, 1.2))
+    assert readers.pin_capacitance(path) == pytest.approx(0.0016780000 * 1000, rel=1e-12)
 
 
 def test_pin_capacitance_skips_nested_groups():
-    assert sizing.pin_capacitance(LIBERTY) == pytest.approx(2.0, rel=1e-12)
+    assert readers.pin_capacitance(LIBERTY) == pytest.approx(2.0, rel=1e-12)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -282,55 +289,60 @@ def test_broken_liberty_fails(tmp_path, old, new, message):
     assert old in text
     broken = tmp_path / "broken.lib"
     broken.write_text(text.replace(old, new))
-    with pytest.raises(sizing.SizingError, match=message):
-        sizing.pin_capacitance(broken)
+    with pytest.raises(SizingError, match=message):
+        readers.pin_capacitance(broken)
 
 
 def test_missing_liberty_fails(tmp_path):
-    with pytest.raises(sizing.SizingError, match="no Liberty file at"):
-        sizing.pin_capacitance(tmp_path / "absent.lib")
-    with pytest.raises(sizing.SizingError, match="no Liberty file of process nokit"):
-        sizing.liberty_file(kit(), devices.Corner("nokit", "nokit", 27, 1.2))
+    with pytest.raises(SizingError, match="no Liberty file at"):
+        readers.pin_capacitance(tmp_path / "absent.lib")
+    with pytest.raises(SizingError, match="no Liberty file of process nokit"):
+        readers.liberty_file(kit(), devices.Corner("nokit", "nokit", 27, 1.2))
 
 
 # phase wiring
 
 def test_extracted_wiring_by_hand():
-    wiring, sizes = sizing.extracted_wiring(EXTRACTED)
+    wiring, sizes = readers.extracted_wiring(EXTRACTED)
     assert wiring == pytest.approx({"PH0": 0.1 + 0.2, "PH1": 0.1, "PH2": 0.4}, rel=1e-9)
-    assert sizes == {"sky130_fd_pr__pfet_01v8_lvt": (6.0, 0.5), "sky130_fd_pr__nfet_01v8_lvt": (1.26, 0.5)}
+    assert sizes == {("sky130_fd_pr__pfet_01v8_lvt", "phase"): (6.0, 0.5),
+                     ("sky130_fd_pr__nfet_01v8_lvt", "input"): (1.26, 0.5)}
 
 
 def test_node_phase():
-    assert sizing.node_phase("PH1__label3xt2") == "PH1"
-    assert sizing.node_phase("ph2") == "PH2"
-    assert sizing.node_phase("PH10") is None
-    assert sizing.node_phase("VDDR__x") is None
+    assert readers.node_phase("PH1__label3xt2") == "PH1"
+    assert readers.node_phase("ph2") == "PH2"
+    assert readers.node_phase("PH10") is None
+    assert readers.node_phase("VDDR__x") is None
 
 
 def test_broken_extracted_netlist_fails(tmp_path):
     garbled = tmp_path / "garbled.spice"
     garbled.write_text(EXTRACTED.read_text().replace("2e-16", "2e-16x"))
-    with pytest.raises(sizing.SizingError, match="capacitor Cw1 has no numeric value"):
-        sizing.extracted_wiring(garbled)
-    with pytest.raises(sizing.SizingError, match="no extracted netlist"):
-        sizing.extracted_wiring(tmp_path / "absent.spice")
+    with pytest.raises(SizingError, match="capacitor Cw1 has no numeric value"):
+        readers.extracted_wiring(garbled)
+    with pytest.raises(SizingError, match="no extracted netlist"):
+        readers.extracted_wiring(tmp_path / "absent.spice")
     bare = tmp_path / "bare.spice"
     bare.write_text("\n".join(line for line in EXTRACTED.read_text().splitlines() if not line.startswith("C")))
-    with pytest.raises(sizing.SizingError, match="holds no capacitance"):
-        sizing.extracted_wiring(bare)
+    with pytest.raises(SizingError, match="holds no capacitance"):
+        readers.extracted_wiring(bare)
 
 
 def test_wiring_before_any_extraction():
-    wire_ff, note = sizing.wiring_estimate(load(DESIGN), None)
-    assert wire_ff == sizing.DEFAULT_WIRE_FF
+    wire_ff, note = wiring_of(load(DESIGN), None)
+    assert wire_ff == runs.DEFAULT_WIRE_FF
     assert "no extracted netlist" in note
 
 
 def test_wiring_at_the_extracted_sizes():
-    wire_ff, note = sizing.wiring_estimate(load(CASES / "design_reference.toml"), EXTRACTED)
+    wire_ff, note = wiring_of(load(CASES / "design_reference.toml"), EXTRACTED)
     assert wire_ff == pytest.approx((0.3 + 0.1 + 0.4) / 3, rel=1e-9)
     assert "here by 1.000" in note
+
+
+def wiring_of(design, extracted):
+    return runs.wiring_estimate(design, extracted, twodevice.Sizing.of_design(design))
 
 
 def with_pmos_width(width):
@@ -341,19 +353,19 @@ def with_pmos_width(width):
 
 def test_wider_pmos_gives_more_wiring():
     wide, narrow = with_pmos_width(8.0), with_pmos_width(3.0)
-    assert sizing.wiring_estimate(wide, EXTRACTED)[0] > sizing.wiring_estimate(narrow, EXTRACTED)[0]
-    assert sizing.wiring_estimate(narrow, EXTRACTED)[0] < sizing.wiring_estimate(wide, EXTRACTED)[0]
+    assert wiring_of(wide, EXTRACTED)[0] > wiring_of(narrow, EXTRACTED)[0]
+    assert wiring_of(narrow, EXTRACTED)[0] < wiring_of(wide, EXTRACTED)[0]
 
 
 # limits and gm/ID inputs
 
 def test_missing_or_garbled_limits_fail(tmp_path):
-    with pytest.raises(sizing.SizingError, match="no limits file"):
-        sizing.read_targets(tmp_path / "absent.toml")
+    with pytest.raises(SizingError, match="no limits file"):
+        readers.read_targets(tmp_path / "absent.toml")
     garbled = tmp_path / "garbled.toml"
     garbled.write_text(LIMITS.read_text().replace('name = "f0"', 'name = "f0'))
-    with pytest.raises(sizing.SizingError, match="cannot be read as a limits file"):
-        sizing.read_targets(garbled)
+    with pytest.raises(SizingError, match="cannot be read as a limits file"):
+        readers.read_targets(garbled)
 
 
 def test_limits_without_an_f0_row_fail(tmp_path):
@@ -361,22 +373,22 @@ def test_limits_without_an_f0_row_fail(tmp_path):
     assert sum('name = "f0"\n' in block for block in blocks) == 1
     limits = tmp_path / "limits.toml"
     limits.write_text("[[spec]]".join(block for block in blocks if 'name = "f0"\n' not in block))
-    with pytest.raises(sizing.SizingError, match="no \\[\\[spec\\]\\] row named f0"):
-        sizing.read_targets(limits)
+    with pytest.raises(SizingError, match="no \\[\\[spec\\]\\] row named f0"):
+        readers.read_targets(limits)
 
 
 def test_read_gmid_case():
-    table = sizing.read_gmid(GMID)
+    table = readers.read_gmid(GMID)
     assert table["cdb_ff"] == pytest.approx([1.2, 1.1])
 
 
 def test_missing_or_garbled_gmid_fail(tmp_path):
-    with pytest.raises(sizing.SizingError, match="no gm/ID table"):
-        sizing.read_gmid(tmp_path / "absent.csv")
+    with pytest.raises(SizingError, match="no gm/ID table"):
+        readers.read_gmid(tmp_path / "absent.csv")
     garbled = tmp_path / "gmid.csv"
     garbled.write_text(GMID.read_text().replace("6.5,1.2", "6.5,fast"))
-    with pytest.raises(sizing.SizingError, match="not a number"):
-        sizing.read_gmid(garbled)
+    with pytest.raises(SizingError, match="not a number"):
+        readers.read_gmid(garbled)
 
 
 # command line
@@ -405,37 +417,37 @@ def rounds_that_settle_at(monkeypatch, settling):
     def one_round(setting, number, candidate, extraction, extracted, log=print):
         calls.append(number)
         best = candidate if number >= settling else replace(candidate, wn=round(candidate.wn + 0.01, 6))
-        found = sizing.Round(number, candidate, best=best)
-        found.extracted_margins = np.zeros(len(sizing.MARGIN_NAMES))
+        found = rounds.Round(number, candidate, best=best)
+        found.extracted_margins = np.zeros(len(MARGIN_NAMES))
         return found, extraction, extracted
 
-    monkeypatch.setattr(sizing, "sizing_round", one_round)
+    monkeypatch.setattr(rounds, "sizing_round", one_round)
     return calls
 
 
 def test_size_stops_at_the_round_limit(tmp_path, monkeypatch):
-    calls = rounds_that_settle_at(monkeypatch, sizing.SIZING_ROUNDS + 1)
-    rounds, _, converged = sizing.size(DESIGN, LIMITS, tmp_path / "work", log=lambda line: None)
+    calls = rounds_that_settle_at(monkeypatch, rounds.SIZING_ROUNDS + 1)
+    found, _, converged = rounds.size(DESIGN, LIMITS, tmp_path / "work", log=lambda line: None)
     assert not converged
-    assert calls == list(range(1, sizing.SIZING_ROUNDS + 1)) and len(rounds) == sizing.SIZING_ROUNDS
+    assert calls == list(range(1, rounds.SIZING_ROUNDS + 1)) and len(found) == rounds.SIZING_ROUNDS
 
 
 def test_size_settles_in_its_last_round(tmp_path, monkeypatch):
-    calls = rounds_that_settle_at(monkeypatch, sizing.SIZING_ROUNDS)
-    rounds, _, converged = sizing.size(DESIGN, LIMITS, tmp_path / "work", log=lambda line: None)
-    assert converged and len(calls) == sizing.SIZING_ROUNDS
+    calls = rounds_that_settle_at(monkeypatch, rounds.SIZING_ROUNDS)
+    _, _, converged = rounds.size(DESIGN, LIMITS, tmp_path / "work", log=lambda line: None)
+    assert converged and len(calls) == rounds.SIZING_ROUNDS
 
 
 def test_size_at_the_round_limit_writes_nothing(tmp_path, monkeypatch, capsys):
     from sesringsizer.__main__ import main
-    rounds_that_settle_at(monkeypatch, sizing.SIZING_ROUNDS + 1)
+    rounds_that_settle_at(monkeypatch, rounds.SIZING_ROUNDS + 1)
     design = tmp_path / "ring3.toml"
     design.write_text(DESIGN.read_text())
     out = tmp_path / "sizing.csv"
     assert main(["size", "--design", str(design), "--out", str(out), "--runs", str(tmp_path / "runs"),
                  "--boundary", str(tmp_path / "boundary.csv"), "--work", str(tmp_path / "work"),
                  "--crossings", str(ROOT / "signoff/ring3_crossings.toml")]) == 1
-    assert f"after {sizing.SIZING_ROUNDS} rounds" in capsys.readouterr().err
+    assert f"after {rounds.SIZING_ROUNDS} rounds" in capsys.readouterr().err
     assert design.read_text() == DESIGN.read_text()
     assert not out.exists() and not (tmp_path / "runs").exists() and not (tmp_path / "boundary.csv").exists()
 
@@ -475,16 +487,16 @@ def test_pmos_below_startup_halves_the_lowest_boundary(tmp_path, name):
 # the committed sizing
 
 def sizing_table():
-    rows = tables.read(ROOT / "runs/sizing.csv", sizing.COLUMNS, "sizing table", sizing.SizingError)
-    return [dict(zip(sizing.COLUMNS, fields)) for _, fields in rows]
+    rows = tables.read(ROOT / "runs/sizing.csv", outputs.COLUMNS, "sizing table", SizingError)
+    return [dict(zip(outputs.COLUMNS, fields)) for _, fields in rows]
 
 
 def test_committed_design_is_sized_within_the_bounds():
     design = load(DESIGN)
     assert DESIGN.read_text().startswith("# written by python -m sesringsizer size")
     assert design["status"] == "sized"
-    assert design["nmos"]["w_um"] >= sizing.NMOS_LEAST_WIDTH - 1e-9
-    assert design["pmos"]["w_um"] >= sizing.PMOS_LEAST_WIDTH and design["pmos"]["l_um"] >= sizing.PMOS_LEAST_LENGTH
+    assert design["nmos"]["w_um"] >= twodevice.NMOS_LEAST_WIDTH - 1e-9
+    assert design["pmos"]["w_um"] >= twodevice.PMOS_LEAST_WIDTH and design["pmos"]["l_um"] >= twodevice.PMOS_LEAST_LENGTH
     assert design["span"]["vin_hi"] - design["span"]["vin_lo"] >= 0.3 - 1e-9
 
 
@@ -493,7 +505,7 @@ def test_committed_design_clears_its_floor():
     boundaries = [float(row["ngspice"]) for row in rows if row["figure"].startswith("boundary_ratio_")]
     assert len(boundaries) == 6
     floor = next(float(row["model"]) for row in rows if row["figure"] == "floor_ratio")
-    assert floor == pytest.approx(sizing.FLOOR * max(boundaries), rel=1e-4)
+    assert floor == pytest.approx(twodevice.FLOOR * max(boundaries), rel=1e-4)
     assert study.ratio_of(design) >= floor
     assert next(float(row["model"]) for row in rows if row["figure"] == "ratio") == pytest.approx(
         study.ratio_of(design), rel=1e-4)
@@ -501,20 +513,20 @@ def test_committed_design_clears_its_floor():
 
 def test_delay_model_misses_are_listed():
     # a miss of the model's aim is allowed only as a row of signoff/pending that names its corner and input
-    rows = [row for row in sizing_table() if row["corner"] in sizing.PROCESS_ORDER]
+    rows = [row for row in sizing_table() if row["corner"] in search.PROCESS_ORDER]
     inputs = {row["vin_v"] for row in rows if row["figure"] == "f_mhz"}
     assert len([row for row in rows if row["figure"] == "f_mhz"]) == 11 and len(inputs) == 5
 
     # at mid input the model holds its aim at every corner, with no miss allowed
-    centre = sizing.sizing_from(load(DESIGN)).centre
+    centre = twodevice.Sizing.of_design(load(DESIGN)).centre
     middle = [row for row in rows if row["figure"] == "f_mhz" and abs(float(row["vin_v"]) - centre) < 1e-6]
     assert sorted(row["corner"] for row in middle) == ["ff", "ss", "tt"]
     for row in middle:
-        assert abs(float(row["error_pct"])) <= sizing.MODEL_AIM_PCT
+        assert abs(float(row["error_pct"])) <= outputs.MODEL_AIM_PCT
 
     listed = "\n".join(line for line in (ROOT / "signoff/pending").read_text().splitlines()
                        if line.startswith("plan:model:aim"))
     for row in rows:
-        if sizing.model_misses(row["figure"], row["corner"], row["vin_v"], row["model"], row["ngspice"],
+        if outputs.model_misses(row["figure"], row["corner"], row["vin_v"], row["model"], row["ngspice"],
                                row["error_pct"]):
             assert f"{row['figure']} {row['corner']} {float(row['vin_v']):.3f} V" in listed

@@ -2,21 +2,22 @@ from dataclasses import replace
 
 import pytest
 
-from sesringsizer import sizing
+from sesringsizer import outputs, readers, search, twodevice
+from sesringsizer.sizes import SizingError
 from test_sizing import HAND, LIMITS, PROCESS, RING, WIRE_FF
 
 
 # pushing of the model
 
 def test_pushing_from_the_model_at_either_supply_step():
-    step = sizing.PUSH_STEP_V
-    lower, upper = (sizing.estimate(RING, PROCESS, RING.centre, WIRE_FF, PROCESS.vdd + offset)
+    step = search.PUSH_STEP_V
+    lower, upper = (twodevice.estimate(RING, PROCESS, RING.centre, WIRE_FF, PROCESS.vdd + offset)
                     for offset in (-step, step))
-    first, last = (sizing.estimate(RING, PROCESS, vin, WIRE_FF) for vin in (RING.vin_lo, RING.vin_hi))
+    first, last = (twodevice.estimate(RING, PROCESS, vin, WIRE_FF) for vin in (RING.vin_lo, RING.vin_hi))
     kvco = (last.f_mhz - first.f_mhz) / (RING.vin_hi - RING.vin_lo)
     expected = abs(upper.f_mhz - lower.f_mhz) / (2 * step) / kvco
 
-    found = sizing.figures(RING, {"tt": PROCESS}, WIRE_FF, sizing.Correction())["tt"]
+    found = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF, search.Correction())["tt"]
     assert found["pushing"] > 0
     assert found["pushing"] == pytest.approx(expected, rel=1e-9)
 
@@ -37,9 +38,9 @@ def limits_with(folder, swing, start):
 
 @pytest.mark.parametrize("swing, start", [(0.62, 0.58), (0.58, 0.62)])
 def test_swing_target_is_the_greater_of_the_swing_and_startup_rows(tmp_path, swing, start):
-    targets = sizing.read_targets(limits_with(tmp_path, swing, start))
+    targets = readers.read_targets(limits_with(tmp_path, swing, start))
     assert targets.row_swing_frac == pytest.approx(0.62, rel=1e-12)
-    assert targets.swing_frac == pytest.approx(0.62 + sizing.SWING_MARGIN, rel=1e-12)
+    assert targets.swing_frac == pytest.approx(0.62 + readers.SWING_MARGIN, rel=1e-12)
 
 
 # model against ngspice
@@ -47,7 +48,7 @@ def test_swing_target_is_the_greater_of_the_swing_and_startup_rows(tmp_path, swi
 @pytest.mark.parametrize("model, measured, shown", [(110.0, 100.0, "+10.0"), (90.0, 100.0, "-10.0"),
                                                     (0.3, 0.4, "-25.0"), (100.0, 0.0, "")])
 def test_error_in_percent_of_ngspice(model, measured, shown):
-    assert sizing.error_pct(model, measured) == shown
+    assert outputs.error_pct(model, measured) == shown
 
 
 # bounds handed to the search
@@ -61,17 +62,17 @@ def no_search(monkeypatch):
     def capture(objective, bounds, **options):
         raise Captured(bounds)
 
-    monkeypatch.setattr(sizing, "differential_evolution", capture)
+    monkeypatch.setattr(search, "differential_evolution", capture)
 
 
 def processes_at(thresholds):
     return {name: replace(PROCESS, name=name, fit=replace(HAND, vtn=vtn))
-            for name, vtn in zip(sizing.PROCESS_ORDER, thresholds)}
+            for name, vtn in zip(search.PROCESS_ORDER, thresholds)}
 
 
 def search_at(thresholds):
-    sizing.search(processes_at(thresholds), sizing.read_targets(LIMITS), WIRE_FF, sizing.Correction(),
-                  lambda candidate: 1.0)
+    context = twodevice.Context(processes_at(thresholds), {}, {}, {}, lambda candidate: 1.0)
+    search.search(twodevice, context, readers.read_targets(LIMITS), WIRE_FF, search.Correction())
 
 
 def bounds_at(thresholds):
@@ -100,5 +101,22 @@ def test_centre_starts_above_the_highest_threshold(no_search, thresholds):
 
 @pytest.mark.parametrize("thresholds", [(0.6005, 0.45, 0.5), (0.45, 0.5, 0.6005)])
 def test_threshold_just_past_the_centre_bound_fails(no_search, thresholds):
-    with pytest.raises(sizing.SizingError, match="cannot start 0.15 V above Vth,N and end by 1.05 V"):
+    with pytest.raises(SizingError, match="cannot start 0.15 V above Vth,N and end by 1.05 V"):
         search_at(thresholds)
+
+
+# extraction correction
+
+def test_extraction_at_mid_input_or_by_position():
+    assert search.Correction(extraction=0.9).extraction_at(0.0) == 0.9
+    bent = search.Correction(extraction=((0.0, 0.5, 1.0), (0.8, 0.75, 0.7)))
+    assert bent.extraction_at(0.25) == pytest.approx(0.775, rel=1e-12)
+    assert bent.extraction_at(1.0) == pytest.approx(0.7, rel=1e-12)
+    flat = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF, search.Correction(extraction=0.8))["tt"]
+    plain = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF, search.Correction())["tt"]
+    by_position = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF,
+                                 search.Correction(extraction=((0.0, 1.0), (0.8, 0.6))))["tt"]
+    assert flat["f_mhz"] == pytest.approx(0.8 * plain["f_mhz"], rel=1e-12)
+    assert by_position["f_mhz"][0] == pytest.approx(0.8 * plain["f_mhz"][0], rel=1e-12)
+    assert by_position["f_mhz"][-1] == pytest.approx(0.6 * plain["f_mhz"][-1], rel=1e-12)
+    assert not twodevice.EXTRACTION_BY_POSITION and twodevice.GLOBAL_FIRST_SEARCH

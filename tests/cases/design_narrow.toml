@@ -1,4 +1,5 @@
 name = "ring3"
+topology = "two-device"
 
 [nmos]
 device = "sky130_fd_pr__nfet_01v8_lvt"

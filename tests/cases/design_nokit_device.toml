@@ -1,5 +1,6 @@
 # The NMOS names a device that the kit does not hold.
 name = "ring3"
+topology = "two-device"
 
 [nmos]
 device = "sky130_fd_pr__nfet_nokit"

@@ -1,5 +1,6 @@
 # The plan's reference sizing, kept for the review cross-check of the device fits.
 name = "ring3"
+topology = "two-device"
 status = "reference"
 
 [nmos]

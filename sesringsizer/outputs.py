@@ -1,0 +1,127 @@
+from pathlib import Path
+
+from sesringsizer import adc, devices, tables
+from sesringsizer.design import load, topology_of
+from sesringsizer.rounds import cell_model
+from sesringsizer.devices import shown
+from sesringsizer.runs import write_design
+from sesringsizer.search import CROSSING_POINTS, PROCESS_ORDER, Correction, figures, points_of
+
+CELLS = 3
+COLUMNS = ("figure", "corner", "vin_v", "model", "ngspice", "error_pct", "first_order", "first_order_error_pct",
+           "unit")
+
+# the delay model's aim against ngspice at every input, in percent of frequency and in VDD of swing
+MODEL_AIM_PCT = 10
+MODEL_SWING_AIM = 0.05
+
+
+def error_pct(model, measured):
+    return "" if not measured else f"{(model / measured - 1) * 100:+.1f}"
+
+
+def model_misses(figure, corner, vin, model, measured, error):
+    """The delay model's misses of its aim on one row of a sizing table at a corner of the limits file."""
+    if figure not in ("f_mhz", "swing_frac") or corner not in PROCESS_ORDER or not vin or not measured:
+        return []
+    if not model:
+        return [f"the delay model cannot switch the ring at {corner}, {vin} V"]
+    if figure == "f_mhz" and abs(float(error)) > MODEL_AIM_PCT:
+        return [f"the delay model is {error} % from ngspice at {corner}, {vin} V, outside {MODEL_AIM_PCT:g} %"]
+    if figure == "swing_frac" and abs(float(model) - float(measured)) > MODEL_SWING_AIM:
+        return [f"the delay model's swing is {float(model) - float(measured):+.3f} VDD from ngspice at {corner}, "
+                f"{vin} V, outside {MODEL_SWING_AIM:g} VDD"]
+    return []
+
+
+def comparison(final, targets, design):
+    """Rows of the sizing table for the final round: the uncorrected model, and where the cell has one the
+    first-order model, beside ngspice."""
+    cell = cell_model(design)
+    first_order = getattr(cell, "first_order", None)
+    context, best, rows = final.context, final.best, []
+
+    def row(figure, corner, vin, model, measured, unit, first=None):
+        def shown_value(value):
+            return "" if value is None else f"{value:.6g}"
+
+        def error(value):
+            return error_pct(value, measured) if value is not None and measured is not None else ""
+
+        rows.append([figure, corner, "" if vin is None else f"{vin:.4f}", shown_value(model), shown_value(measured),
+                     error(model), shown_value(first), error(first), unit])
+
+    def both(process, u, vdd=None):
+        vin = best.at(u)
+        return (cell.estimate(best, process, vin, 0.0, vdd),
+                first_order(best, process, vin, 0.0, vdd) if first_order else None)
+
+    for name, process in context.processes.items():
+        found = [both(process, u) for u in points_of(name)]
+        for k, (model, first) in enumerate(found):
+            row("f_mhz", name, best.at(points_of(name)[k]), model.f_mhz if model else None,
+                final.schematic[name]["f_mhz"][k], "MHz", first.f_mhz if first else None)
+        for k, (model, first) in enumerate(found):
+            row("swing_frac", name, best.at(points_of(name)[k]), model.swing_frac if model else None,
+                final.schematic[name]["swing_frac"][k], "VDD", first.swing_frac if first else None)
+        model = figures(cell, best, {name: process}, 0.0, Correction())
+        row("pushing", name, best.centre, model[name]["pushing"] if model else None, final.schematic[name]["pushing"],
+            "x KVCO")
+    for name, process in sorted(context.crossed.items()):
+        for k, u in enumerate(CROSSING_POINTS):
+            model, first = both(process, u)
+            row("swing_frac", name, best.at(u), model.swing_frac if model else None,
+                final.schematic["crossings"][name][k], "VDD", first.swing_frac if first else None)
+    tt = context.processes["tt"]
+    middle = cell.estimate(best, tt, best.centre, 0.0)
+    row("idd_ma", "tt", best.centre, middle.idd_ma, final.schematic["tt"]["idd_ma"], "mA")
+    wired = cell.estimate(best, tt, best.centre, final.wire_ff)
+    row("f_mhz_extracted", "tt", best.centre, wired.f_mhz, final.extracted["tt"]["f0_mhz"], "MHz")
+    row("kvco_mhz_per_v_extracted", "tt", None, None, final.extracted["tt"]["kvco_mhz_per_v"], "MHz/V")
+    row("lin_err_pct_extracted", "tt", None, None, final.extracted["tt"]["lin_err_pct"], "%")
+    row("idd_ma_extracted", "tt", best.centre, middle.idd_ma, final.extracted["tt"]["idd_ma"], "mA")
+    for name in PROCESS_ORDER:
+        row("swing_frac_extracted", name, None, None, final.extracted[name]["swing_frac"].min(), "VDD")
+        row("pushing_extracted", name, best.centre, None, final.extracted[name]["pushing"], "x KVCO")
+    for name in sorted(context.crossed):
+        row("swing_frac_extracted", name, None, None, final.extracted["crossings"][name].min(), "VDD")
+    cell.comparison_rows(context, best, row)
+    row("wire_ff", "", None, final.wire_ff, None, "fF")
+    row("node_ff", "tt", None, wired.node_ff, None, "fF")
+
+    # N and resolution from the extracted tuning curve at tt
+    f0 = final.extracted["tt"]["f0_mhz"]
+    f_tune = final.extracted["tt"]["f_mhz"][-1] - final.extracted["tt"]["f_mhz"][0]
+    f_eff = design.get("adc", {}).get("feff_mhz", CELLS * targets.f0_mhz)
+    cells = adc.cells_for(f_eff, f0)
+    row("f_eff_mhz", "tt", None, f_eff, None, "MHz")
+    row("cells", "tt", None, cells, None, "N")
+    row("resolution_bits", "tt", None, adc.resolution_bits(f_tune, cells, adc.sample_rate(design)), None, "bits")
+    return rows
+
+
+def write_outputs(rounds, targets, design_file, limits_file, out, runs_folder, boundary_file, total_runs):
+    """The sized design, its sizing table, the final round's device tables and what the cell model adds."""
+    final = rounds[-1]
+    design = load(design_file)
+    cell = cell_model(design)
+    sized = final.best.into(design)
+    inputs = f"{shown(design_file)}, {shown(limits_file)}"
+    if targets.reference:
+        inputs += f", {targets.reference}"
+    header = [f"written by python -m sesringsizer size from {inputs}, the kit's sky130_fd_sc_hd Liberty and "
+              f"build/extracted/{topology_of(design)['cell']}.spice",
+              f"{len(rounds)} rounds, {total_runs} ngspice runs; figures in {shown(out)}"]
+    written = [write_design(design_file, sized, "sized", header)]
+    rows = comparison(final, targets, sized)
+    rows.append(["ngspice_runs", "", "", str(total_runs), "", "", "", "", "runs"])
+    rows.append(["rounds", "", "", str(len(rounds)), "", "", "", "", "rounds"])
+    written.append(tables.write(out, f"python -m sesringsizer size from {shown(design_file)} and {shown(limits_file)}",
+                                COLUMNS, rows))
+    source = f"{shown(design_file)} and {shown(limits_file)}"
+    # the crossed corners' tables stay in the round's folder, the runs folder holds the corners of the limits file
+    device_rows = [entry for entry in final.rows if entry["corner"] in PROCESS_ORDER]
+    gmid = {key: table for key, table in final.gmid.items() if key[1] in PROCESS_ORDER}
+    written += devices.write(device_rows, gmid, runs_folder, source)
+    written += cell.write_extra(final.context, design_file, limits_file, runs_folder, boundary_file, source)
+    return written

@@ -1,0 +1,17 @@
+# A design of a topology that the tool does not know.
+name = "ring3"
+topology = "three-device"
+
+[nmos]
+device = "sky130_fd_pr__nfet_01v8_lvt"
+w_um = 1.26
+l_um = 0.5
+
+[pmos]
+device = "sky130_fd_pr__pfet_01v8_lvt"
+w_um = 6.0
+l_um = 0.5
+
+[span]
+vin_lo = 0.75
+vin_hi = 1.05

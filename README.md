@@ -11,7 +11,7 @@ sesringsizer sizes ring-oscillator VCOs for open-loop VCO ADCs and proves the re
 
 The block is built from source in three steps. The design file designs/ring3.toml holds the sizing, written by the sizing step `python -m sesringsizer size` from the specification, the device fits, the start-up study, the flip-flop's D pin in the kit's Liberty and the wiring of the last extracted layout (doc/sizing.md). `python -m sesringsizer characterise` fits K', Vth and lambda of both devices at the design's lengths and at every corner of the limits file, and writes runs/devices.csv and the gm/ID tables runs/gmid_DEVICE_CORNER.csv (doc/devices.md). `python -m sesringsizer predict` turns the fits into the least W/L ratio at which the ring starts by itself (runs/startup.csv), and `python -m sesringsizer study` finds that ratio in ngspice at every corner (tests/cases/startup_boundary.csv); doc/startup.md compares the two. `python -m sesringsizer netlist` renders templates/ring3.spice.j2 into cells/ring3.spice, with drain and source areas taken from the layout rules, and writes the input span to benches/ring3_span.inc. layout/ring3.py draws the block with laygo2 into build/gds/ring3.gds.
 
-The specification is the locked signoff/ring3.limits.toml. The lock also holds signoff/csring3.limits.toml for the current-starved rival, which is not built yet (plan:block:csring3 in signoff/pending). The configuration signoff/ring3.toml names the schematic, the layout, the "rc" parasitics, the benches startup, tune, push, aggressor, mc and jitter, whose post scripts (benches/*.py) measure the waveforms through sesringsizer.measure (doc/benches.md), and the planted faults under tests/faults. Every figure not met yet and every part of the plan not built yet has a row in signoff/pending.
+The specification is the locked signoff/ring3.limits.toml. The lock also holds signoff/csring3.limits.toml for the current-starved rival csring3, three inverters between an NMOS starving device on VIN and a PMOS starving device mirrored from a VIN-driven bias branch, with the same ports as ring3. The same sizing step sizes it to ring3's extracted f0 and KVCO (designs/csring3.toml, templates/csring3.spice.j2, cells/csring3.spice, layout/csring3.py, doc/sizing.md). signoff/csring3.toml names its cell and limits for `signoff extract`, and its benches, faults and sign-off are not built yet (plan:block:csring3 in signoff/pending). The configuration signoff/ring3.toml names the schematic, the layout, the "rc" parasitics, the benches startup, tune, push, aggressor, mc and jitter, whose post scripts (benches/*.py) measure the waveforms through sesringsizer.measure (doc/benches.md), and the planted faults under tests/faults. Every figure not met yet and every part of the plan not built yet has a row in signoff/pending.
 
 ## Views
 
@@ -32,12 +32,12 @@ The machine needs ngspice, Magic, netgen, KLayout, xschem, OpenVAF and the sky13
 |---|---|
 | make characterise | runs/devices.csv and runs/gmid_*.csv from the design file and the limits file |
 | make predict | runs/startup.csv from runs/devices.csv and the design file |
-| make size | designs/ring3.toml, runs/sizing.csv, the final device tables, runs/startup.csv and tests/cases/startup_boundary.csv |
+| make size | designs/ring3.toml, runs/sizing.csv, the final device tables, runs/startup.csv and tests/cases/startup_boundary.csv; with DESIGN=designs/csring3.toml, designs/csring3.toml, runs/sizing_csring3.csv and the device tables in runs/csring3/ |
 | make study | tests/cases/startup_boundary.csv, the ngspice self-start boundary at every corner |
 | make study-check | a fresh study in build/study, compared with the committed boundary file |
 | make boundary-test | the start-up prediction against the committed boundary (the command of two faults) |
-| make netlist | cells/ring3.spice and benches/ring3_span.inc from the design file |
-| make layout | build/gds/ring3.gds |
+| make netlist | cells/ring3.spice and benches/ring3_span.inc from the design file (cells/csring3.spice and benches/csring3_span.inc with DESIGN=designs/csring3.toml) |
+| make layout | build/gds/ring3.gds (build/gds/csring3.gds with DESIGN=designs/csring3.toml) |
 | make pytest | the Python tests alone |
 | make check-layout | the guard ring and VDDR strap check of build/gds/ring3.gds (doc/layout.md) |
 | make crossings | startup, tune and push at slow-cold, fast-hot and tt at 1.14 V and 1.26 V, outside CI (doc/crossings.md) |

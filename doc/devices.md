@@ -23,7 +23,7 @@ Each device at each corner gets two DC sweeps in batch ngspice 45 through spicel
 | transfer | VGS from 0 to VDD | VDS = VDD/2 | 5 mV |
 | output | VDS from 0 to VDD | NMOS at mid input, PMOS at VSG = VDD | 10 mV |
 
-Vth and the product K' (1 + lambda VDD/2) are fitted to the transfer sweep by least squares in relative error, inside a window set by the bias of use. The NMOS window is the input span (0.695 V to 0.995 V for the sized design). The PMOS window is as wide as the span and ends at VSG = VDD (0.90 V to 1.20 V), because the start-up condition loads the PMOS with its gate near ground. At VSD = 0.6 V the PMOS enters triode at about VSG = 0.94 V at the sized design's length, inside its window, and the triode branch of the law covers that part.
+Vth and the product K' (1 + lambda VDD/2) are fitted to the transfer sweep by least squares in relative error, inside a window set by the bias of use. The NMOS window is the input span (0.695 V to 0.995 V for the sized design). The PMOS window is as wide as the span and ends at VSG = VDD (0.90 V to 1.20 V), because the start-up condition loads the PMOS with its gate near ground. At VSD = 0.6 V the PMOS enters triode at about VSG = 0.94 V at the sized design's length, inside its window, and the triode branch of the law covers that part. The window follows what drives a device's gate, as the design loader's topology table gives it: a device on VIN takes the input span, and one whose gate swings to a rail or sits on a bias node takes the window that ends at VDD. For csring3 that is the span for the starving NMOS and the top window for the switches of the inverters and for the starving PMOS, whose tables are written beside ring3's under the device name and section (gmid_nfet_01v8_lvt_nstarve_tt.csv).
 
 lambda is slope over intercept of the straight line through the output sweep from VDS = VGS - Vth + 0.1 V up to VDD, and K' is the fitted product divided by 1 + lambda VDD/2. Both fits need at least five points inside their windows.
 

@@ -1,4 +1,4 @@
-# ring3 layout
+# Layout of ring3 and csring3
 
 The ring3 layout is drawn by a laygo2 generator (layout/ring3.py) on a laygo2 technology written for sky130A (layout/sky130a.py). It holds the three delay cells of the ring, each an NMOS transconductor under a PMOS load, the n-well with its tap row, the VDDR strap and a p+ guard ring. Every device size is read from the design file when the generator runs, so a changed design file gives a redrawn block. The figures below are for the reference sizing of designs/ring3.toml (WN = 1.26 um, LN = 0.5 um, WP = 6 um, LP = 0.5 um).
 
@@ -98,4 +98,66 @@ The same three checks passed on layouts drawn from copies of the design file wit
 | 0.42 um | 0.15 um | 0.6 um | 0.35 um |
 | 2 um | 0.8 um | 4.5 um | 0.5 um |
 
-The other signoff groups (lock, lef, spec, rebuilt, goals and faults) were not run, nor were the kit's antenna and density rules. The layout check layout/check.py is not yet in the repository and was not run.
+The other signoff groups (lock, lef, spec, rebuilt, goals and faults) were not run, nor were the kit's antenna and density rules. These runs came before the layout check above, which was not run on the layouts of this table.
+
+## csring3
+
+The current-starved rival csring3 is drawn by layout/csring3.py on the same technology (layout/sky130a.py) and with the same guard ring, n-well and VDDR strap scheme as ring3. Every size is read from the nmos, pmos, nstarve and pstarve sections of the design file. The figures below are for designs/csring3.toml (nmos 0.42 um by 0.15 um, pmos 1.68 um by 0.35 um, nstarve 1 um by 0.5 um, pstarve 4 um by 0.5 um).
+
+### Floorplan
+
+Each cell of the ring is one column of four one-finger devices, and the bias branch takes a fourth column on the right. The columns are 1.56 um apart at these sizes. The rows are, from the bottom:
+
+| row | contents |
+|---|---|
+| VIN | gate contacts of XNS0 to XNS2 and XNB, joined by one met1 line |
+| starving NMOS | XNS0 to XNS2 and XNB, sources to the bottom side of the guard ring on li1 |
+| inverter NMOS | XN0 to XN2, mirrored so that the gate contact lies above the diffusion, joined to the starving NMOS below by met1 (NS0 to NS2) |
+| gate contacts | the XNn contact and, one row higher, the XPn contact, joined on poly, npc and met1 |
+| inverter PMOS | XP0 to XP2 |
+| VBP | gate contacts of XPS0 to XPS2 and XPB, joined by one met1 line, with PS0 to PS2 crossing under it on li1 |
+| starving PMOS | XPS0 to XPS2 and XPB |
+| tap | n+ tap row |
+
+A met1 strap joins the drain of XNn to the drain of XPn on the left track of the column. Each phase then crosses to the gate contacts of the next cell on a met2 row of its own. PH1 runs on the row of the NMOS gate contacts and PH2, the ring feedback to cell 0, on the row of the PMOS gate contacts. PH0 runs one row higher and climbs to the gate of cell 1 on met1 over the PMOS gate. The phase wiring therefore stays between the two inverter rows and does not depend on the widths of the starving devices.
+
+In the bias column the VBP line ends on a met1 strap from the drain of XPB down to the drain of XNB. The inverter rows of that column are empty.
+
+The inverters sit on the track pitch of ring3, taken from their own longer gate (0.39 um here). The starving devices take the pitch of the longer starving gate for their source and drain tracks. The column pitch is the larger of four inverter tracks and the diffusion spacing of two neighbouring starving devices, rounded up to whole tracks, so starving gates longer than 0.72 um widen the columns. nsdm, psdm and lvtn are drawn as one shape over each stack of rows, because the gaps between stacked devices are narrower than their spacing rules.
+
+Both PMOS rows and the tap row sit in one continuous n-well. VDDR is a met2 strap of its own over the top of the starving PMOS row and the tap row, with one via on the source of XPS0 to XPS2 and XPB and eight vias on the tap row. A closed p+ guard ring of tap, li1 and met1 surrounds the block and is tied to VSS.
+
+| port | label layer | place |
+|---|---|---|
+| VIN | met1 (68/5) | VIN line along the starving NMOS gate contacts |
+| PH0, PH1, PH2 | met1 (68/5) | drain strap of cell 0, 1 and 2 between the inverter rows |
+| VDDR | met2 (69/5) | VDDR strap |
+| VSS | met1 (68/5) | bottom side of the guard ring |
+
+`python layout/csring3.py --design designs/csring3.toml --out build/gds/csring3.gds` printed a bounding box of 8.18 um by 12.99 um, which is the 106.26 um2 that signoff reports as csring3.area_um2. The guard ring measures 7.93 um by 12.74 um over its outer edges and leaves 7.25 um by 12.06 um inside.
+
+phase_wiring_um of layout/csring3.py gives 5.92 um, 5.52 um and 6.30 um for PH0, PH1 and PH2. It counts the drain metal over both inverter drains, the strap between them, the met2 row, the gate climb and the met1 between the two gate contacts of the next cell.
+
+### Sign-off
+
+`signoff extract signoff/csring3.toml` matched the layout to cells/csring3.spice, and `signoff run signoff/csring3.toml --only drc`, `--only lvs` and `--only pex` passed: no drc violation, 14 devices and 6 ports matched in the configured port order, and 21.16 fF of wiring. The extracted netlist holds 1.85 fF on PH0, 1.83 fF on PH1 and 2.01 fF on PH2, counted over every capacitor on the net.
+
+The same extract, drc and lvs passed on layouts drawn from design files under build/ with other sizes, each against a netlist written by `python -m sesringsizer netlist` from the same file.
+
+| nmos | pmos | nstarve | pstarve |
+|---|---|---|---|
+| 0.42 / 0.15 | 1.68 / 0.35 | 0.42 / 0.15 | 0.42 / 0.35 |
+| 0.84 / 0.15 | 0.84 / 0.35 | 0.42 / 0.15 | 0.42 / 0.35 |
+| 0.84 / 0.15 | 1.68 / 0.35 | 4 / 2 | 8 / 2 |
+| 0.42 / 0.15 | 0.84 / 0.35 | 4 / 2 | 0.42 / 0.35 |
+| 0.84 / 0.15 | 0.84 / 0.35 | 0.42 / 0.15 | 8 / 2 |
+| 0.84 / 0.15 | 1.68 / 0.35 | 4 / 0.15 | 8 / 0.35 |
+| 0.42 / 0.15 | 0.84 / 0.35 | 0.42 / 2 | 0.42 / 2 |
+| 0.84 / 0.15 | 0.84 / 0.35 | 1.37 / 0.73 | 5.29 / 1.21 |
+| 0.42 / 0.15 | 1.68 / 0.35 | 0.43 / 0.39 | 0.43 / 0.39 |
+| 0.42 / 0.15 | 1.68 / 0.35 | 2.13 / 0.41 | 3.07 / 0.51 |
+| 0.84 / 0.15 | 0.84 / 0.35 | 1 / 0.5 | 4 / 0.5 |
+
+Sizes are W / L in um. The largest row gives a block of 15.86 um by 20.19 um.
+
+layout/check.py is not run on csring3. It requires one side of every PMOS on VDDR, which the inverter PMOS of a current-starved cell does not have, and it stops at XP0. tests/test_layout_csring3.py builds the design file and four of the sizes above, checks the top cell, the port labels on their metals, the drawn gate sizes, the closed guard ring around every diffusion and a VDDR met2 strap whose net holds no other port, and fails a missing, a garbled and an undersized design file. Its cases that widen nstarve or pstarve expect a longer phase wiring and fail, because the floorplan keeps the phases clear of the starving devices.

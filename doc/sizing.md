@@ -1,8 +1,25 @@
 # Sizing
 
-The sizing step (`python -m sesringsizer size`, `make size`, sesringsizer/sizing.py) chooses WN, LN, WP, LP and the span centre of ring3 for the least ring current at mid input and tt that meets every binding row of the specification at tt, ss and ff with the margins below, and holds the swing at the crossed corners of signoff/ring3_crossings.toml, the ends of the operating range. It starts from the design file, rewrites it with status "sized" and a first line that names its generator and inputs, and writes runs/sizing.csv, the final device tables (runs/devices.csv, runs/gmid_*.csv), the start-up prediction (runs/startup.csv) and the start-up boundary file (tests/cases/startup_boundary.csv) of the sizing it settles on.
+The sizing step (`python -m sesringsizer size`, `make size`) chooses the sizes and the span centre of a ring for the least ring current at mid input and tt that meets every binding row of the specification at tt, ss and ff with the margins below, and holds the swing at the crossed corners of signoff/ring3_crossings.toml, the ends of the operating range. It starts from the design file, rewrites it with status "sized" and a first line that names its generator and inputs, and writes a sizing table and the final device tables of the sizing it settles on. The design file's topology names the cell model: two-device for ring3 (WN, LN, WP, LP) and current-starved for csring3 (the starving devices' WNS, LNS, WPS, LPS). For ring3 the step writes runs/sizing.csv, the device tables in runs/ (runs/devices.csv, runs/gmid_*.csv), the start-up prediction (runs/startup.csv) and the start-up boundary file (tests/cases/startup_boundary.csv). For csring3 (`make size DESIGN=designs/csring3.toml`) it writes runs/sizing_csring3.csv and the device tables in runs/csring3/.
+
+The step is split so that each topology is one module and the rest serves both. Every module imports only those above it in this table.
+
+| module | contents |
+|---|---|
+| sesringsizer/sizes.py | the searched sizes of a cell with their rounding and design-file sections, the model's estimate, the step's error |
+| sesringsizer/readers.py | the specification's rows with the margins below, the reference ring's figures, the D pin in the kit's Liberty, the wiring of an extracted netlist, the gm/ID tables |
+| sesringsizer/twodevice.py | the cell model of ring3: delay model, first-order model, corner data, start-up floor |
+| sesringsizer/starved.py | the cell model of csring3: delay model, bias branch, corner data |
+| sesringsizer/search.py | corrected model figures, margins, differential evolution, corrections from measured runs |
+| sesringsizer/runs.py | wiring estimate, schematic and extracted runs of a candidate, design files, extraction through `signoff extract` |
+| sesringsizer/rounds.py | the rounds of the step and the cell model of each topology |
+| sesringsizer/outputs.py | the sizing table, the sized design file and the device tables |
+
+A cell model gives its sizes and their bounds, its corner data from a round's device tables (prepare), its estimate of frequency, current and swing at an input, supply and wiring, any margins of its own (the ratio floor of ring3), and rows of its own in the sizing table. A topology that has no cell model fails with a message that lists the ones the step has, and the design loader refuses a topology that it does not know.
 
 ## Margins and bounds
+
+These hold for both rings, except the W/L ratio, which is ring3's own. csring3's f0 and KVCO are also held within 5 % of ring3's (csring3 below).
 
 | quantity | held to | from |
 |---|---|---|
@@ -16,9 +33,9 @@ The sizing step (`python -m sesringsizer size`, `make size`, sesringsizer/sizing
 | current at tt, mid input | the current row | specification row current |
 | W/L ratio | at least 1.3 times the worst self-start boundary of tt, ss and ff at 1.2 V and at 1.14 V | design review R2 |
 
-The search keeps WN of at least three minimum widths (1.26 um), WP of at least 2 um, LP of at least 0.35 um and every length of at least 0.15 um. The span ends at 1.05 V at most, as in the reference sizing, so that the stage driving VIN keeps 90 mV under the lowest supply, and it starts at least 0.15 V above the highest Vth,N of the three corners, because the square law describes the NMOS in strong inversion only.
+For ring3 the search keeps WN of at least three minimum widths (1.26 um), WP of at least 2 um, LP of at least 0.35 um and every length of at least 0.15 um. The span ends at 1.05 V at most, as in the reference sizing, so that the stage driving VIN keeps 90 mV under the lowest supply, and it starts at least 0.15 V above the highest Vth,N of the three corners, because the square law describes the NMOS in strong inversion only.
 
-## Delay model
+## Delay model of ring3
 
 Each phase node carries the D pin of sky130_fd_sc_hd__dfxtp_1, the gate of the next PMOS, the drains of both devices of its cell and its wiring:
 
@@ -46,7 +63,7 @@ with t_on that time. The rise of the next phase moves its PMOS from saturation i
 
 at the phase voltage V that it has reached after t_rise. Cox W L is taken as 1.5 times the rise of Cgg over the gate sweep of the PMOS table. The low level is where the phase stands after t_past with this lift. It sets the high level of the next phase, whose PMOS gate falls only to it, and the charge of the next rise, so the low level is solved as the fixed point of the edges it sets, by secant steps from 0.1 mV to within 10 uV in at most 60 steps. A ring whose fixed point is not found in those steps is taken as one that cannot switch.
 
-The first-order model that the step used before the swing loss was added (sesringsizer.sizing.first_order: the low level at 0 V, the high level with the PMOS gate at 0 V and the mean gate capacitance on every edge) is kept beside the delay model, and runs/sizing.csv prints both against the schematic runs.
+The first-order model that the step used before the swing loss was added (sesringsizer.twodevice.first_order: the low level at 0 V, the high level with the PMOS gate at 0 V and the mean gate capacitance on every edge) is kept beside the delay model, and runs/sizing.csv prints both against the schematic runs.
 
 A hand calculation in tests/test_sizing.py holds the swing loss at one cell: a constant node capacitance of 11.33 fF, an NMOS held in saturation at 0.66 V of input (Vth,N = 0.6 V), and a channel capacitance of 2.7 fF. The test iterates the equations above on their own to their fixed point, and the model agrees with it within 0.1 % on the low level, the lift and the frequency. A lift or a turn-on share twice or half as large moves the low level by at least 4 %.
 
@@ -77,6 +94,8 @@ The delay model aims to be within 10 % of the schematic frequency and 0.05 VDD o
 | 3 | the best of round 2 | the same | 625.1 MHz |
 
 The first search met the crossed corners' swing by moving the span to its upper bound, where the NMOS is strong enough at vin_lo to pull a phase further down, and lengthened the NMOS to hold f0 and the current. The second round's study raised the floor to 5.88 at that vin_hi, and its search brought the span back down by 55 mV, to where fast_hot_1v26 keeps 0.620 VDD at vin_lo, the swing row plus 0.02 VDD. The third round's search proposed a sizing that would save less than 2 % of the current, so the round ended on its candidate.
+
+After the step was split into the modules above, it was run twice more on 2026-12-22 (sesringsizer at the split, before its commit). From the same start as above (the first run's sizing in a copy of the design file under build/replay, with no extracted netlist) it settled again in three rounds and 596 ngspice runs (218, 218 and 160) on the same sizing, and its sizing table, device tables, start-up prediction and boundary file equal the committed ones line for line below their first lines, which name the inputs. From the committed sizing (`make size`) it settled in one round of 160 runs on the same sizing, with the same figures.
 
 The sized design is WN = 1.26 um, LN = 1.33 um, WP = 2.0 um, LP = 0.35 um and a span of 0.695 V to 0.995 V, at r = 6.032 against a floor of 4.632. WN, WP and LP sit at their least values, as in the first run. The binding margins are f0 after extraction (625.1 MHz against 625 MHz) and the swing at fast_hot_1v26 at vin_lo (0.620 VDD on the schematic and 0.621 VDD extracted, against 0.62 VDD).
 
@@ -149,6 +168,61 @@ Reference sizing: `signoff run signoff/ring3.toml --only spec` (and `--only lvs`
 | area (bounding box) | 77.8 um2 | 80.0 um2 | 87.6 um2 |
 
 The sized design holds the swing row with 0.02 VDD to spare at every corner of the operating range, where the first sizing fell to 0.592 VDD at fast_hot_1v26, for 1 % less current than the first sizing and 40 % of the reference's. The longer NMOS raises its gate area from 1.26 um2 to 1.68 um2 and the block area by 9 %, and the f0 spread falls from 0.0120 to 0.0081. The slow-cold deviation falls from 4.98 % to 2.79 % at 1.14 V. The jitter bench moves by about 1 % from run to run (plan:bench:jitter-seed), so the first and present sizings are not told apart by it.
+
+## csring3
+
+csring3 is the current-starved rival of the ultrasonic paper (section V.A, its current-starved VCO figures) at three stages, with ring3's ports, devices and flip-flop loads. Each cell is an inverter (the switches XNn and XPn, on the previous phase) between a starving NMOS XNSn with its gate on VIN and a starving PMOS XPSn with its gate on the bias node VBP. The bias branch is an NMOS XNB on VIN feeding the diode-connected PMOS XPB, and both are copies of the starving devices, so the mirror is 1:1. The sizing step searches the starving devices' widths and lengths (WNS, LNS, WPS, LPS), the switches' widths (WN, WP, at the least lengths of 0.15 um and 0.35 um) and the span centre, within these bounds:
+
+| quantity | least | greatest |
+|---|---|---|
+| WNS | 0.42 um | 4 um |
+| LNS | 0.15 um | 2 um |
+| WPS | 0.42 um | 8 um |
+| LPS | 0.35 um | 2 um |
+| WN | 0.42 um | 4 um |
+| WP | 0.42 um | 8 um |
+| span centre | 0.55 V, or 0.15 V above the highest Vth,N plus half the span | 0.90 V |
+
+The design file names the record of ring3's last whole sign-off run in its [match] section (runs/signoff_ring3.csv). The step reads ring3's extracted f0 and KVCO at tt from it, refuses a record whose run did not end SIGNOFF PASS or lacks either figure, and holds csring3's f0 and KVCO after extraction within 5 % of them either side, or above the f0 and KVCO margins of the table above where those are higher. csring3 has no ratio floor and no constraint of its own.
+
+csring3 cannot hold ring3's KVCO and the linearity row (5 %) together. Every extracted candidate of the runs below that matched ring3's f0 and KVCO deviated by 5.4 % or more, and those under 5 % reached 1804 MHz/V at most, against the 1996 MHz/V that the match needs. The match comes first, because the comparison is made at the same f0 and KVCO, so the search does not hold the deviation, and the linearity row is left unmet, listed in signoff/pending with the figure of the sized design.
+
+### Delay model of csring3
+
+Each phase node carries the D pin of sky130_fd_sc_hd__dfxtp_1, the gates of the next inverter's two switches and the drains of this inverter's two switches, at the capacitance per um of width of the switches' gm/ID tables (mean Cgg over the gate sweep, median Cdb), and the wiring of the last extraction scaled by the phase wiring length (layout/csring3.py, phase_wiring_um).
+
+The starving NMOS carries I_N = 0.5 K'N (W/L)NS (VIN - Vth,N)^2 (1 + lambdaN VDD/2). The bias NMOS carries the same law with its drain at VDD - VSG, and the diode's VSG is where the diode carries it. The starving PMOS copies the diode at VSD = VDD/2, I_P = 0.5 K'P (W/L)PS (VSG - |Vth,P|)^2 (1 + lambdaP VDD/2). Each edge moves the phase node on its starved current. It starts when the previous phase has turned the switch on, which is taken at the gate drive at which the switch carries the starved current with its source at the starving device's saturation voltage:
+
+    V_on,N = (VIN - Vth,N) + Vth,SN + sqrt(2 I_N / (K'SN (W/L)SN))
+
+and the same for the PMOS switch below VDDR. The previous phase moves at its own edge's rate meanwhile, so
+
+    t_fall = C (VDD/2) / I_N + C (V_on,N - VDD/2) / I_P
+    t_rise = C (VDD/2) / I_P + C (V_on,P - VDD/2) / I_N
+
+and f = 1 / (N (t_fall + t_rise)), that is 1 / (2 N t_d) for the mean stage delay t_d. Switches that turn on at VDD/2 leave each edge at C (VDD/2) / I. The supply current is the bias branch plus a node's charge C VDD for each of the N cells in every period. The phases swing from rail to rail, because a phase goes on moving for N - 1 stage delays after it crosses VDD/2, so the model's swing is 1 and the schematic runs give the swing correction. The fits of the starving NMOS are taken over the input span, and those of the switches and the starving PMOS over the window that ends at VDD (doc/devices.md).
+
+The model's error grows with the distance from the candidate that the corrections were measured on, so for csring3 every search stays in the trust region, the first search of the first round too. Eleven runs of the step were made on 2026-12-22. The first ten were stopped, and what each changed is in the table. Extracted figures are at tt, as f0, KVCO, deviation and current.
+
+| run | searched with | stopped in | extracted candidates |
+|---|---|---|---|
+| 1 | deviation at most 4 %, first search over the whole bounds | round 3 | 619 MHz, 1737 MHz/V, 4.87 %, 71.2 uA; 621 MHz, 2062 MHz/V, 5.40 %, 75.0 uA |
+| 2 | at most 5 %, first search over the whole bounds | round 1 | none. The first search proposed switches of 0.69 um and 0.99 um, the PMOS switch an eighth as strong (K' W/L) as its starving PMOS, where ngspice ran at 1091 MHz at tt and mid input against at most 656 MHz from the corrected model, and the pushing ratio at ss of the later proposals was 0.83 to 1.03 |
+| 3 | as 2, with V_on under VDD at vin_hi held as a margin | round 1 | none. No proposal met it (least margins -0.24 and -0.21), because this first-order V_on passes VDD in rings that run (1.49 V at 0.95 V in at the first start, where ngspice gave 943 MHz) |
+| 4 | as 2, with each switch held at least as strong (K' W/L) as its starving device | round 1 | none. The first proposal (WNS 3.87, LNS 0.99, WPS 6.48, LPS 0.87, WN 2.13, WP 3.45 um) gave 1021 MHz, 10.4 % and 98.5 uA on the schematic |
+| 5 | as 2, every search in the trust region | round 1 | none, stopped to take the extraction factor at every input |
+| 6 | as 5, the extraction factor at every tt input | round 3 | 621 MHz, 1519 MHz/V, 4.97 %, 38.3 uA; 645 MHz, 2022 MHz/V, 5.46 %, 50.3 uA |
+| 7 | as 6, LNS of at least 0.5 um, from WNS 1.45, LNS 0.5, WPS 7.9, LPS 0.35, WN 1.2, WP 1.2 um | round 3 | 643 MHz, 1804 MHz/V, 4.81 %, 56.4 uA; 621 MHz, 1809 MHz/V, 5.10 %, 53.5 uA |
+| 8 | as 7, from the best of run 7's second round, with an aim of 6 % that the step took as the lesser of it and the row, so 5 % | round 1 | none. The KVCO margin stayed between -0.01 and -0.13 over five searches |
+| 9 | as 6, from the best of run 6's second round, with the same 5 % | round 4 | 632 MHz, 1763 MHz/V, 5.10 %, 58.6 uA; 653 MHz, 1834 MHz/V, 6.62 %, 66.3 uA; 663 MHz, 2058 MHz/V, 5.72 %, 64.0 uA |
+| 10 | as 9, the deviation not held | round 3 | 674 MHz, 1868 MHz/V, 5.83 %, 58.8 uA; 659 MHz, 1982 MHz/V, 5.87 %, 50.5 uA. The third round's searches could not put the span's centre under 0.84 V, which is Vth,N at ff (0.54 V for its 0.32 um NMOS) plus 0.15 V plus half the span |
+| 11 | as 10, the span starting 0.10 V above the highest Vth,N, from the best of run 10's second round (WNS 1.08 um, LNS 0.32 um, WPS 7.8 um, LPS 0.35 um, WN 1.07 um, WP 1.19 um, 0.675 V to 0.975 V) | settled | below |
+
+Runs 1 to 6 started from WNS 1 um, LNS 0.5 um, WPS 4 um, LPS 0.5 um, WN 0.42 um, WP 1.68 um and 0.65 V to 0.95 V, at which the schematic runs gave 656 MHz, 2329 MHz/V, 4.60 % and 32.0 uA at tt. In runs 7 and 8 the span had to start at least 0.15 V above the highest Vth,N (0.52 V at ff for a 0.51 um NMOS), too high for the KVCO. Runs 6 and 9 moved between the KVCO and the deviation from round to round. Runs 9 and 10 start from the best of run 6's second round (WNS 1.2 um, LNS 0.35 um, WPS 7.91 um, LPS 0.35 um, WN 1.22 um, WP 1.17 um, 0.66 V to 0.96 V), the one extracted candidate of runs 6 to 9 that matched ring3's f0 and KVCO. designs/csring3.toml held the starting sizing of each run.
+
+For csring3 the extraction factor of the next round is taken at each of the five tt inputs and read against the position in the span at every corner, where ring3 takes one factor at mid input. The extraction slows the top of csring3's span more than its bottom: in the second round of the run that aimed at 4 %, the extracted frequency over the schematic one was 0.80 at vin_lo and 0.75 at vin_hi, and the deviation rose from 4.78 % to 5.40 %.
+
+tests/test_starved.py holds the model to a hand calculation at one point (0.85 V in, starving NMOS W/L 2, diode W/L 8, switches W/L 2.8 and 4.8, a 6.89 fF node): 32 uA on both edges, turn-on at 1.27809 V and 1.26640 V, a fall of 275.19 ps, a rise of 272.67 ps, 608.43 MHz and 47.09 uA, all within 1e-6. A second case adds lambda on both starving devices and solves the bias branch by bisection, and a third puts the switches' turn-on at VDD/2, where the frequency is I / (N C VDD) and half the current is the bias branch. Twice the node capacitance halves the frequency, and a stronger NMOS switch shortens only the fall and a stronger PMOS switch only the rise.
 
 ## Faults
 
