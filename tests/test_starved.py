@@ -252,9 +252,9 @@ def test_match_margin_either_side(name, key, inside, past):
 
 
 def test_linearity_aim_of_each_cell():
-    # the rival's search does not hold the deviation, the two-device ring's holds the lesser 4 % aim
+    # the rival's search holds the linearity row (5 %), the two-device ring's the lesser 4 % aim
     rival = rounds.targets_of(load(DESIGN), LIMITS)
-    assert rival.linearity_pct is None and "linearity" not in search.margin_names(rival)
+    assert rival.linearity_pct == pytest.approx(5.0) and "linearity" in search.margin_names(rival)
     assert rounds.targets_of(load(ROOT / "designs/ring3.toml"), ROOT / "signoff/ring3.limits.toml").linearity_pct == \
         pytest.approx(4.0)
     assert readers.read_targets(LIMITS, MATCH, 4.5).linearity_pct == pytest.approx(4.5)
@@ -309,13 +309,14 @@ def test_size_of_the_rival_with_a_nokit_pdk_fails(tmp_path, monkeypatch, capsys)
     assert "no kit library" in capsys.readouterr().err
 
 
-# the committed sizing
+# the committed sizing, which the step has not written yet (plan:size:csring3 in signoff/pending)
 
 def sizing_rows():
     rows = tables.read(ROOT / "runs/sizing_csring3.csv", outputs.COLUMNS, "sizing table", SizingError)
     return {(fields[0], fields[1]): dict(zip(outputs.COLUMNS, fields)) for _, fields in rows}
 
 
+@pytest.mark.xfail(strict=True)
 def test_committed_rival_is_sized_within_the_bounds():
     design = load(DESIGN)
     assert DESIGN.read_text().startswith("# written by python -m sesringsizer size")
@@ -328,6 +329,7 @@ def test_committed_rival_is_sized_within_the_bounds():
     assert sizing.centre <= starved.BOUNDS["centre"][1] + 1e-9
 
 
+@pytest.mark.xfail(strict=True)
 def test_committed_rival_matches_the_reference_ring():
     rows = sizing_rows()
     f0, kvco, _ = readers.read_reference(RECORD)
@@ -337,12 +339,12 @@ def test_committed_rival_matches_the_reference_ring():
     assert abs(extracted_kvco / kvco - 1) <= readers.MATCH_FRACTION
 
 
-# the deviation is not held by the rival's search, and the sized design misses the row (signoff/pending)
 @pytest.mark.xfail(strict=True)
 def test_committed_rival_holds_the_linearity_row():
     assert float(sizing_rows()["lin_err_pct_extracted", "tt"]["ngspice"]) <= 5.0
 
 
+@pytest.mark.xfail(strict=True)
 def test_linearity_miss_of_the_rival_is_listed_with_its_figure():
     figure = float(sizing_rows()["lin_err_pct_extracted", "tt"]["ngspice"])
     listed = [line for line in (ROOT / "signoff/pending").read_text().splitlines()
@@ -359,3 +361,13 @@ def test_rival_span_starts_a_tenth_of_a_volt_above_the_highest_threshold(thresho
     assert bounds[-1] == pytest.approx((0.54 + 0.10 + 0.15, 0.90), rel=1e-12)
     assert [edge for pair in bounds[:-1] for edge in pair] == pytest.approx(
         [edge for name in starved.Sizing.SEARCHED for edge in starved.BOUNDS[name]], rel=1e-12)
+
+
+def test_committed_rival_candidate_is_within_the_bounds():
+    design = load(DESIGN)
+    assert design["status"] == "candidate"
+    sizing = starved.Sizing.of_design(design)
+    for name, value in zip(starved.Sizing.SEARCHED, sizing.searched()):
+        low, high = starved.BOUNDS[name]
+        assert low - 1e-9 <= value <= high + 1e-9, name
+    assert design["span"]["vin_hi"] - design["span"]["vin_lo"] >= 0.3 - 1e-9

@@ -102,7 +102,7 @@ The other signoff groups (lock, lef, spec, rebuilt, goals and faults) were not r
 
 ## csring3
 
-The current-starved rival csring3 is drawn by layout/csring3.py on the same technology (layout/sky130a.py) and with the same guard ring, n-well and VDDR strap scheme as ring3. Every size is read from the nmos, pmos, nstarve and pstarve sections of the design file. The figures below are for designs/csring3.toml (nmos 0.42 um by 0.15 um, pmos 1.68 um by 0.35 um, nstarve 1 um by 0.5 um, pstarve 4 um by 0.5 um).
+The current-starved rival csring3 is drawn by layout/csring3.py on the same technology (layout/sky130a.py) and with the same guard ring, n-well and VDDR strap scheme as ring3. Every size is read from the nmos, pmos, nstarve and pstarve sections of the design file. The figures below are for the starting sizes of the first csring3 sizing run (nmos 0.42 um by 0.15 um, pmos 1.68 um by 0.35 um, nstarve 1 um by 0.5 um, pstarve 4 um by 0.5 um). The candidate that designs/csring3.toml now holds is 8.18 um by 17.39 um (doc/sizing.md).
 
 ### Floorplan
 
@@ -134,13 +134,13 @@ Both PMOS rows and the tap row sit in one continuous n-well. VDDR is a met2 stra
 | VDDR | met2 (69/5) | VDDR strap |
 | VSS | met1 (68/5) | bottom side of the guard ring |
 
-`python layout/csring3.py --design designs/csring3.toml --out build/gds/csring3.gds` printed a bounding box of 8.18 um by 12.99 um, which is the 106.26 um2 that signoff reports as csring3.area_um2. The guard ring measures 7.93 um by 12.74 um over its outer edges and leaves 7.25 um by 12.06 um inside.
+At those sizes `python layout/csring3.py --design designs/csring3.toml --out build/gds/csring3.gds` printed a bounding box of 8.18 um by 12.99 um, which is the 106.26 um2 that signoff reports as csring3.area_um2. The guard ring measures 7.93 um by 12.74 um over its outer edges and leaves 7.25 um by 12.06 um inside.
 
 phase_wiring_um of layout/csring3.py gives 5.92 um, 5.52 um and 6.30 um for PH0, PH1 and PH2. It counts the drain metal over both inverter drains, the strap between them, the met2 row, the gate climb and the met1 between the two gate contacts of the next cell.
 
 ### Sign-off
 
-`signoff extract signoff/csring3.toml` matched the layout to cells/csring3.spice, and `signoff run signoff/csring3.toml --only drc`, `--only lvs` and `--only pex` passed: no drc violation, 14 devices and 6 ports matched in the configured port order, and 21.16 fF of wiring. The extracted netlist holds 1.85 fF on PH0, 1.83 fF on PH1 and 2.01 fF on PH2, counted over every capacitor on the net.
+At the same sizes `signoff extract signoff/csring3.toml` matched the layout to cells/csring3.spice, and `signoff run signoff/csring3.toml --only drc`, `--only lvs` and `--only pex` passed: no drc violation, 14 devices and 6 ports matched in the configured port order, and 21.16 fF of wiring. The extracted netlist holds 1.85 fF on PH0, 1.83 fF on PH1 and 2.01 fF on PH2, counted over every capacitor on the net.
 
 The same extract, drc and lvs passed on layouts drawn from design files under build/ with other sizes, each against a netlist written by `python -m sesringsizer netlist` from the same file.
 
@@ -157,7 +157,9 @@ The same extract, drc and lvs passed on layouts drawn from design files under bu
 | 0.42 / 0.15 | 1.68 / 0.35 | 0.43 / 0.39 | 0.43 / 0.39 |
 | 0.42 / 0.15 | 1.68 / 0.35 | 2.13 / 0.41 | 3.07 / 0.51 |
 | 0.84 / 0.15 | 0.84 / 0.35 | 1 / 0.5 | 4 / 0.5 |
+| 4 / 0.15 | 8 / 0.35 | 0.42 / 0.15 | 0.42 / 0.35 |
+| 2.13 / 0.15 | 4.37 / 0.35 | 1.5 / 0.8 | 3.3 / 0.6 |
 
-Sizes are W / L in um. The largest row gives a block of 15.86 um by 20.19 um.
+Sizes are W / L in um. The largest of these gives a block of 15.86 um by 20.19 um. With every device at the greatest width of the sizing step's bounds (nmos 4 / 0.15, pmos 8 / 0.35, nstarve 4 / 2, pstarve 8 / 2 um) lvs passed and drc failed LU.3 in six places, a p-diffusion more than 15 um from an n-tap (plan:layout:csring3-latchup in signoff/pending).
 
 layout/check.py is not run on csring3. It requires one side of every PMOS on VDDR, which the inverter PMOS of a current-starved cell does not have, and it stops at XP0. tests/test_layout_csring3.py builds the design file and four of the sizes above, checks the top cell, the port labels on their metals, the drawn gate sizes, the closed guard ring around every diffusion and a VDDR met2 strap whose net holds no other port, and fails a missing, a garbled and an undersized design file. Its cases that widen nstarve or pstarve expect a longer phase wiring and fail, because the floorplan keeps the phases clear of the starving devices.

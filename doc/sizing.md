@@ -185,7 +185,7 @@ csring3 is the current-starved rival of the ultrasonic paper (section V.A, its c
 
 The design file names the record of ring3's last whole sign-off run in its [match] section (runs/signoff_ring3.csv). The step reads ring3's extracted f0 and KVCO at tt from it, refuses a record whose run did not end SIGNOFF PASS or lacks either figure, and holds csring3's f0 and KVCO after extraction within 5 % of them either side, or above the f0 and KVCO margins of the table above where those are higher. csring3 has no ratio floor and no constraint of its own.
 
-csring3 cannot hold ring3's KVCO and the linearity row (5 %) together. Every extracted candidate of the runs below that matched ring3's f0 and KVCO deviated by 5.4 % or more, and those under 5 % reached 1804 MHz/V at most, against the 1996 MHz/V that the match needs. The match comes first, because the comparison is made at the same f0 and KVCO, so the search does not hold the deviation, and the linearity row is left unmet, listed in signoff/pending with the figure of the sized design.
+The search holds csring3's deviation to the linearity row (5 %) itself, without ring3's 4 % aim. No extracted candidate of the runs below met the row at ring3's f0 and KVCO: the two that matched both deviated by 5.40 % and 5.46 %, and those under 5 % reached 1804 MHz/V at most, against the 1996 MHz/V that the match needs (plan:size:csring3-linearity in signoff/pending).
 
 ### Delay model of csring3
 
@@ -202,7 +202,7 @@ and the same for the PMOS switch below VDDR. The previous phase moves at its own
 
 and f = 1 / (N (t_fall + t_rise)), that is 1 / (2 N t_d) for the mean stage delay t_d. Switches that turn on at VDD/2 leave each edge at C (VDD/2) / I. The supply current is the bias branch plus a node's charge C VDD for each of the N cells in every period. The phases swing from rail to rail, because a phase goes on moving for N - 1 stage delays after it crosses VDD/2, so the model's swing is 1 and the schematic runs give the swing correction. The fits of the starving NMOS are taken over the input span, and those of the switches and the starving PMOS over the window that ends at VDD (doc/devices.md).
 
-The model's error grows with the distance from the candidate that the corrections were measured on, so for csring3 every search stays in the trust region, the first search of the first round too. Eleven runs of the step were made on 2026-12-22. The first ten were stopped, and what each changed is in the table. Extracted figures are at tt, as f0, KVCO, deviation and current.
+The model's error grows with the distance from the candidate that the corrections were measured on, so for csring3 every search stays in the trust region, the first search of the first round too. Eleven runs of the step were made on 2026-12-22, and none settled. Each was stopped, and what each changed is in the table. Extracted figures are at tt, as f0, KVCO, deviation and current.
 
 | run | searched with | stopped in | extracted candidates |
 |---|---|---|---|
@@ -216,13 +216,43 @@ The model's error grows with the distance from the candidate that the correction
 | 8 | as 7, from the best of run 7's second round, with an aim of 6 % that the step took as the lesser of it and the row, so 5 % | round 1 | none. The KVCO margin stayed between -0.01 and -0.13 over five searches |
 | 9 | as 6, from the best of run 6's second round, with the same 5 % | round 4 | 632 MHz, 1763 MHz/V, 5.10 %, 58.6 uA; 653 MHz, 1834 MHz/V, 6.62 %, 66.3 uA; 663 MHz, 2058 MHz/V, 5.72 %, 64.0 uA |
 | 10 | as 9, the deviation not held | round 3 | 674 MHz, 1868 MHz/V, 5.83 %, 58.8 uA; 659 MHz, 1982 MHz/V, 5.87 %, 50.5 uA. The third round's searches could not put the span's centre under 0.84 V, which is Vth,N at ff (0.54 V for its 0.32 um NMOS) plus 0.15 V plus half the span |
-| 11 | as 10, the span starting 0.10 V above the highest Vth,N, from the best of run 10's second round (WNS 1.08 um, LNS 0.32 um, WPS 7.8 um, LPS 0.35 um, WN 1.07 um, WP 1.19 um, 0.675 V to 0.975 V) | settled | below |
+| 11 | as 10, the span starting 0.10 V above the highest Vth,N, from the best of run 10's second round (WNS 1.08 um, LNS 0.32 um, WPS 7.8 um, LPS 0.35 um, WN 1.07 um, WP 1.19 um, 0.675 V to 0.975 V) | round 4 | 600 MHz, 1844 MHz/V, 5.69 %, 32.5 uA; 605 MHz, 1902 MHz/V, 10.2 %, 32.5 uA; 660 MHz, 1858 MHz/V, 12.8 %, 37.4 uA |
 
 Runs 1 to 6 started from WNS 1 um, LNS 0.5 um, WPS 4 um, LPS 0.5 um, WN 0.42 um, WP 1.68 um and 0.65 V to 0.95 V, at which the schematic runs gave 656 MHz, 2329 MHz/V, 4.60 % and 32.0 uA at tt. In runs 7 and 8 the span had to start at least 0.15 V above the highest Vth,N (0.52 V at ff for a 0.51 um NMOS), too high for the KVCO. Runs 6 and 9 moved between the KVCO and the deviation from round to round. Runs 9 and 10 start from the best of run 6's second round (WNS 1.2 um, LNS 0.35 um, WPS 7.91 um, LPS 0.35 um, WN 1.22 um, WP 1.17 um, 0.66 V to 0.96 V), the one extracted candidate of runs 6 to 9 that matched ring3's f0 and KVCO. designs/csring3.toml held the starting sizing of each run.
 
 For csring3 the extraction factor of the next round is taken at each of the five tt inputs and read against the position in the span at every corner, where ring3 takes one factor at mid input. The extraction slows the top of csring3's span more than its bottom: in the second round of the run that aimed at 4 %, the extracted frequency over the schematic one was 0.80 at vin_lo and 0.75 at vin_hi, and the deviation rose from 4.78 % to 5.40 %.
 
 tests/test_starved.py holds the model to a hand calculation at one point (0.85 V in, starving NMOS W/L 2, diode W/L 8, switches W/L 2.8 and 4.8, a 6.89 fF node): 32 uA on both edges, turn-on at 1.27809 V and 1.26640 V, a fall of 275.19 ps, a rise of 272.67 ps, 608.43 MHz and 47.09 uA, all within 1e-6. A second case adds lambda on both starving devices and solves the bias branch by bisection, and a third puts the switches' turn-on at VDD/2, where the frequency is I / (N C VDD) and half the current is the bias branch. Twice the node capacitance halves the frequency, and a stronger NMOS switch shortens only the fall and a stronger PMOS switch only the rise.
+
+### State of the csring3 sizing
+
+The step has not settled for csring3. Runs 1, 6 and 9 moved between the KVCO and the deviation from round to round, runs 7, 8 and 10 could not lower the span far enough for the KVCO, and run 11, with the deviation free, let it rise to 12.8 %. designs/csring3.toml holds the best extracted candidate, the best of run 6's second round, with status "candidate", written by sesringsizer.runs.write_design, and cells/csring3.spice is rendered from it. runs/sizing_csring3.csv and the device tables in runs/csring3/ are not written, because the step writes them only when it settles. The committed settings of the cell model (the row's 5 %, every search in the trust region, the extraction factor at every input and the span 0.10 V above Vth,N) were not run together.
+
+| figure at tt, after extraction (run 6, round 2) | csring3 candidate | ring3 (runs/signoff_ring3.csv) |
+|---|---|---|
+| sizes | WNS 1.2 / LNS 0.35 um, WPS 7.91 / LPS 0.35 um, WN 1.22 / 0.15 um, WP 1.17 / 0.35 um | WN 1.26 / LN 1.33 um, WP 2.0 / LP 0.35 um |
+| span | 0.66 V to 0.96 V | 0.695 V to 0.995 V |
+| f0 | 645 MHz | 625.1 MHz |
+| KVCO | 2022 MHz/V | 2101 MHz/V |
+| deviation | 5.46 % | 1.73 % |
+| current at mid input | 50.3 uA | 41.8 uA |
+| least swing over the span | 0.923 VDD | 0.798 VDD |
+| pushing ratio at mid input | 0.288 | 0.068 |
+| area (bounding box) | 142.25 um2 | 87.6 um2 |
+
+The candidate's layout (8.18 um by 17.39 um) passed signoff's lvs and drc (`signoff run signoff/csring3.toml --only drc,lvs`, 2026-12-22), which gave its area. The other csring3 figures are the sizing step's extracted runs (its 30 ns transients at five inputs and mid input at VDD plus and minus 60 mV), not the sign-off benches, which do not run csring3 yet. ring3's are from its whole sign-off run. The candidate also held the swing at ss and ff (0.926 and 0.910 VDD) and at the crossed corners (0.836 VDD at least). At ss its deviation was 7.03 %, which the linearity row does not judge.
+
+At the first starting sizing the uncorrected delay model was under ngspice at every input at tt:
+
+| input | ngspice (run 1, schematic) | delay model | error |
+|---|---|---|---|
+| 0.650 V | 251 MHz | 184.9 MHz | -26 % |
+| 0.725 V | 457 MHz | 334.9 MHz | -27 % |
+| 0.800 V | 656 MHz | 497.6 MHz | -24 % |
+| 0.875 V | 820 MHz | 667.2 MHz | -19 % |
+| 0.950 V | 943 MHz | 840.4 MHz | -11 % |
+
+The model's values were computed with the same characterisation at tt and no wiring, outside the step, because the step writes its sizing table only when it settles. The error stands as plan:model:aim-csring3, and the model at ss and ff beside ngspice waits for a settled sizing.
 
 ## Faults
 
