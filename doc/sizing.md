@@ -95,7 +95,7 @@ The delay model aims to be within 10 % of the schematic frequency and 0.05 VDD o
 
 The first search met the crossed corners' swing by moving the span to its upper bound, where the NMOS is strong enough at vin_lo to pull a phase further down, and lengthened the NMOS to hold f0 and the current. The second round's study raised the floor to 5.88 at that vin_hi, and its search brought the span back down by 55 mV, to where fast_hot_1v26 keeps 0.620 VDD at vin_lo, the swing row plus 0.02 VDD. The third round's search proposed a sizing that would save less than 2 % of the current, so the round ended on its candidate.
 
-After the step was split into the modules above, it was run twice more on 2026-12-22 (sesringsizer at the split, before its commit). From the same start as above (the first run's sizing in a copy of the design file under build/replay, with no extracted netlist) it settled again in three rounds and 596 ngspice runs (218, 218 and 160) on the same sizing, and its sizing table, device tables, start-up prediction and boundary file equal the committed ones line for line below their first lines, which name the inputs. From the committed sizing (`make size`) it settled in one round of 160 runs on the same sizing, with the same figures.
+After the step was split into the modules above, it was run again on 2026-12-22. From the same start as above (the first run's sizing in a copy of the design file under build/replay, with no extracted netlist) it settled again in three rounds and 596 ngspice runs (218, 218 and 160) on the same sizing, and its sizing table, device tables, start-up prediction and boundary file equal the committed ones line for line below their first lines, which name the inputs. That run used the split before its commit, without the cell models' later settings (the fit window by what drives a gate, the overdrive bound, the linearity aim and the extraction factor by position), whose values for ring3 are those the step had before. From the committed sizing, `make size` settled in one round of 160 runs on the same sizing with the same figures, both on that form of the split and on commit 0283fcb.
 
 The sized design is WN = 1.26 um, LN = 1.33 um, WP = 2.0 um, LP = 0.35 um and a span of 0.695 V to 0.995 V, at r = 6.032 against a floor of 4.632. WN, WP and LP sit at their least values, as in the first run. The binding margins are f0 after extraction (625.1 MHz against 625 MHz) and the swing at fast_hot_1v26 at vin_lo (0.620 VDD on the schematic and 0.621 VDD extracted, against 0.62 VDD).
 
@@ -261,3 +261,5 @@ pmos_below_startup_swing and pmos_below_startup_start (tests/faults) set WP to h
 ## Not run
 
 The sizing step does not run in CI, because it takes several hundred ngspice runs; CI holds its outputs through the device, start-up and sizing tests and the whole sign-off. The two-finger PMOS and the gate contacted at both ends were not drawn, because the search keeps the least PMOS (2 um). The crossed corners are held at both span ends only, where the least swing lies in every run above, and not at the inputs between.
+
+The three-round run of ring3 from the first start was not repeated on commit 0283fcb, only the one-round run from the committed sizing. For csring3 no sizing has settled, so there is no sizing table, no model at ss and ff beside ngspice and no sized design, and the committed settings of its cell model were not run together. The bias branch is a 1:1 copy of the starving devices, and a smaller bias branch, which would save current, was not searched.
