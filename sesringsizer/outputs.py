@@ -1,9 +1,7 @@
-from pathlib import Path
-
 from sesringsizer import adc, devices, tables
 from sesringsizer.design import load, topology_of
-from sesringsizer.rounds import cell_model
 from sesringsizer.devices import shown
+from sesringsizer.rounds import cell_model
 from sesringsizer.runs import write_design
 from sesringsizer.search import CROSSING_POINTS, PROCESS_ORDER, Correction, figures, points_of
 

@@ -1,5 +1,5 @@
 import copy
-from dataclasses import dataclass, fields, replace
+from dataclasses import dataclass, replace
 
 SIZE_GRID_UM = 0.01
 CENTRE_GRID_V = 0.005
@@ -70,7 +70,3 @@ class Estimate:
     rise_ps: float
     node_ff: float
     kick_v: float = 0.0
-
-
-def field_names(sizes_class):
-    return [item.name for item in fields(sizes_class)]

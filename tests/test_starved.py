@@ -316,17 +316,21 @@ def sizing_rows():
     return {(fields[0], fields[1]): dict(zip(outputs.COLUMNS, fields)) for _, fields in rows}
 
 
-@pytest.mark.xfail(strict=True)
-def test_committed_rival_is_sized_within_the_bounds():
-    design = load(DESIGN)
-    assert DESIGN.read_text().startswith("# written by python -m sesringsizer size")
-    assert design["status"] == "sized"
+def assert_within_bounds(design):
     sizing = starved.Sizing.of_design(design)
     for name, value in zip(starved.Sizing.SEARCHED, sizing.searched()):
         low, high = starved.BOUNDS[name]
         assert low - 1e-9 <= value <= high + 1e-9, name
     assert design["span"]["vin_hi"] - design["span"]["vin_lo"] >= 0.3 - 1e-9
     assert sizing.centre <= starved.BOUNDS["centre"][1] + 1e-9
+
+
+@pytest.mark.xfail(strict=True)
+def test_committed_rival_is_sized_within_the_bounds():
+    design = load(DESIGN)
+    assert DESIGN.read_text().startswith("# written by python -m sesringsizer size")
+    assert design["status"] == "sized"
+    assert_within_bounds(design)
 
 
 @pytest.mark.xfail(strict=True)
@@ -366,8 +370,4 @@ def test_rival_span_starts_a_tenth_of_a_volt_above_the_highest_threshold(thresho
 def test_committed_rival_candidate_is_within_the_bounds():
     design = load(DESIGN)
     assert design["status"] == "candidate"
-    sizing = starved.Sizing.of_design(design)
-    for name, value in zip(starved.Sizing.SEARCHED, sizing.searched()):
-        low, high = starved.BOUNDS[name]
-        assert low - 1e-9 <= value <= high + 1e-9, name
-    assert design["span"]["vin_hi"] - design["span"]["vin_lo"] >= 0.3 - 1e-9
+    assert_within_bounds(design)
