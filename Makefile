@@ -19,7 +19,7 @@ export PATH := $(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
 .PHONY: all characterise predict size study study-check boundary-test netlist layout lef check-layout signoff test pytest \
-	sweep crossings views xschem-views veriloga datasheet xschem-check model-check record record-check update-views \
+	sweep crossings rival-linearity views xschem-views veriloga datasheet xschem-check model-check record record-check update-views \
 	clean
 
 # each step reads the files of the one before, so the chain runs in order even under -j
@@ -113,6 +113,11 @@ pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 test: study-check pytest check-layout signoff xschem-check model-check record-check
+
+# about ten minutes on four cores, outside CI
+rival-linearity: | $(PYTHON)
+	$(PYTHON) -m sesringsizer linearity --design designs/csring3.toml --out runs/linearity_csring3.csv \
+		--work build/linearity
 
 crossings: netlist layout
 	$(COMMIT) > build/signoff/ring3_crossings.commit

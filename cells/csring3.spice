@@ -1,4 +1,4 @@
-* csring3: three current-starved inverters in a loop, the PMOS starving devices mirrored from a VIN-driven bias branch
+* csring3: three current-starved inverters in a loop, the PMOS starving devices mirrored from a VIN-driven bias branch of its own sizes
 * written by python -m sesringsizer netlist from designs/csring3.toml and templates/csring3.spice.j2
 
 .subckt csring3 VIN PH0 PH1 PH2 VDDR VSS

@@ -1,7 +1,7 @@
 Design review
 =============
 
-A design review of the ring3 plan found the faults below before the first block was built, a second review of the plan added three cases for the later blocks and benches, and a third review of the sized ring3 drew single changes of the code that no test caught. Each finding is kept here with its fix and with the test or sign-off run that covers it. Where the covering part is not built yet, the finding names that part, and signoff/pending holds a row for it.
+A design review of the ring3 plan found the faults below before the first block was built, a second review of the plan added three cases for the later blocks and benches, and a third review of the sized ring3 drew single changes of the code that no test caught. A fourth mutation draw did the same with a new seed. Each finding is kept here with its fix and with the test or sign-off run that covers it. Where the covering part is not built yet, the finding names that part, and signoff/pending holds a row for it.
 
 First review
 ------------
@@ -126,3 +126,37 @@ The third review ran CI on a clean clone of the sized ring3 and a random mutatio
    * - i
      - devices.fit_transfer, the start of the square-law fit doubled
      - No test. Both starts reach the same least-squares fit on the committed device sweeps and on a fresh characterisation (K' within 8e-8 relative, Vth within 3e-8 V, the rows of runs/devices.csv identical), so the change alters only the number of function calls.
+
+Fourth mutation draw
+--------------------
+
+A mutation draw with a new seed (24 single changes over sesringsizer/, layout/check.py and benches/\*.py) left the changes below undetected by pytest. Each row gives the test that now fails on the change, or the reason that no test was written. Each test was run on a copy of the tree with its change applied and failed there, and passed on a copy without the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - case
+     - surviving change
+     - killed by
+   * - a
+     - search.Correction.frequency_at, the factor 1.0 of a corner without a correction made 2.0
+     - The default is removed. A corner without frequency factors or swing offsets fails, and the uncorrected model is Correction(uncorrected=True), whose factor is 1 and offset 0 at every corner. tests/test_sizing_search.py, test_correction_without_a_corner_fails_there, test_uncorrected_model_at_every_corner and test_figures_without_a_correction_at_ss_fail. The uncorrected factor made 2.0 fails the second, and the drawn change on the former Correction fails the first, because no error is raised.
+   * - b
+     - startup.consistent, Vph,0 at least the drive less the slack made strictly greater
+     - tests/test_startup.py, test_cell_0_saturated_from_its_edge (Vph,0 exactly at the edge, with and without the slack, and the next float below it)
+   * - c
+     - starved.BOUNDS, the upper bound of LNS 2 um made 4 um
+     - tests/test_sizing_search.py, test_rival_bounds_of_the_search (every bound that search.bounds_of gives csring3, against the sizes of the bounds table in doc/sizing.md typed out and a centre from 0.55 V, or from 0.10 V above the highest Vth,N plus half the span, to 0.90 V, with the thresholds in both orders) and test_rival_start_just_past_the_length_bound_is_clipped (a start at LNS 2.01 um is clipped inside 2 um by search.vector_of, and its trust region ends at 2 um)
+   * - d
+     - search.correction_from, the current factor taken at vin_hi instead of mid input
+     - tests/test_sizing_search.py, test_current_correction_is_taken_at_mid_input (a model whose current at vin_hi is about twice that at mid input)
+   * - e
+     - veriloga.segments, the line below the span started from the last tuning point instead of the first
+     - tests/test_veriloga.py, test_frequency_outside_the_span_continues_from_the_nearest_end (the rendered tt pieces evaluated in Python at 0.6 V and 0.95 V, outside the span of 0.7 V to 0.9 V)
+   * - f
+     - measure.whole_periods, the test that the last crossing lies after the first made strict
+     - tests/test_measure.py, test_crossings_at_one_repeated_instant_are_no_whole_period. Where time strictly rises the crossings strictly rise and the change alters nothing, but measure.read admits a repeated time stamp. Three crossings at one instant then gave an infinite frequency and a supply current that is not a number.
+   * - g
+     - layout/check.py, a word of the argparse description
+     - No test. The description is printed only by --help, and no check or result depends on it.

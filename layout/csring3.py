@@ -16,7 +16,9 @@ COLUMNS = STAGES + 1
 BIAS = STAGES
 SIDES = {"A": -1, "G": 0, "B": 1}
 PITCH = sky130a.TRACK_PITCH
-SECTIONS = ("nmos", "pmos", "nstarve", "pstarve")
+SECTIONS = ("nmos", "pmos", "nstarve", "pstarve", "nbias", "pbias")
+# the bias devices take the length of the starving devices, so they share their tracks
+STARVING = ("nstarve", "pstarve", "nbias", "pbias")
 
 # met2 row of each phase, counted from the NMOS gate contact row
 PHASE_ROWS = {0: 2, 1: 0, 2: 1}
@@ -56,9 +58,11 @@ def x_of(tracks, column, side="G", starving=False):
 
 
 def floorplan(size):
-    """Rows of the block, counted in TRACK_PITCH from the bottom guard ring, and the diffusion edges in nm."""
+    """Rows of the block, counted in TRACK_PITCH from the bottom guard ring, and the diffusion edges in nm.
+    A starving row is as tall as the wider of its cell device and its bias device."""
     (wn, ln), (wp, lp) = size["nmos"], size["pmos"]
     (wns, lns), (wps, lps) = size["nstarve"], size["pstarve"]
+    wnb, wpb = size["nbias"][0], size["pbias"][0]
     plan = {"ring_bottom": 0}
     endcaps = 2 * sky130a.POLY_ENDCAP + sky130a.POLY_SPACE
     poly_gap = sky130a.POLY_ENDCAP + sky130a.POLY_SPACE + sky130a.POLY_LICON_END + sky130a.LICON // 2
@@ -66,7 +70,9 @@ def floorplan(size):
     # starving NMOS gate row over the guard ring, clear of its li1
     plan["vin"] = rows(sky130a.LI_TRACK // 2 + sky130a.LI_SPACE + sky130a.LICON // 2 + sky130a.LI_TRACK)
     plan["starve_n_bottom"] = plan["vin"] * PITCH + sky130a.diff_bottom("nmos", lns)
-    plan["starve_n_top"] = plan["starve_n_bottom"] + wns
+    plan["nstarve_top"] = plan["starve_n_bottom"] + wns
+    plan["nbias_top"] = plan["starve_n_bottom"] + wnb
+    plan["starve_n_top"] = plan["starve_n_bottom"] + max(wns, wnb)
 
     # The inverter NMOS is mirrored, so that its gate contact faces the PMOS one a row above
     # and its diffusion sits an end cap gap over the starving NMOS.
@@ -83,11 +89,12 @@ def floorplan(size):
     plan["vbp"] = max(rows(plan["pmos_top"] + poly_gap),
                       rows(max(highest, plan["pmos_top"]) + sky130a.M1_SPACE + sky130a.M1_TRACK // 2))
     plan["starve_p_bottom"] = plan["vbp"] * PITCH + sky130a.diff_bottom("pmos", lps)
-    plan["starve_p_top"] = plan["starve_p_bottom"] + wps
+    plan["starve_p_top"] = plan["starve_p_bottom"] + max(wps, wpb)
 
-    # VDDR vias on the starving PMOS sources, their pads clear of the VBP line below
+    # VDDR vias on the starving PMOS sources, low enough for the narrower one and clear of the VBP line below
     vbp_clear = rows(sky130a.M1_TRACK // 2 + sky130a.M1_SPACE + sky130a.VIA_PAD_LONG // 2)
-    plan["supply"] = max((plan["starve_p_top"] - sky130a.VIA_PAD_LONG // 2) // PITCH, plan["vbp"] + vbp_clear)
+    narrower_top = plan["starve_p_bottom"] + min(wps, wpb)
+    plan["supply"] = max((narrower_top - sky130a.VIA_PAD_LONG // 2) // PITCH, plan["vbp"] + vbp_clear)
     pads_apart = rows(sky130a.VIA_PAD_LONG + sky130a.M1_SPACE)
     plan["ntap"] = max(rows(plan["starve_p_top"] + sky130a.DIFF_SPACE + sky130a.TAP_WIDTH // 2),
                        plan["supply"] + pads_apart)
@@ -123,7 +130,7 @@ def build(design):
 
     def device(kind, section, name, column, row, mirrored=False):
         w, l = size[section]
-        step = offset if section in ("nstarve", "pstarve") else half
+        step = offset if section in STARVING else half
         inst = templates[kind].generate(name=name, params={"w": w, "l": l, "half": step},
                                         transform="MX" if mirrored else "R0")
         inst.xy = [x_of(tracks, column) - 2 * step, row * PITCH]
@@ -144,8 +151,8 @@ def build(design):
         device("nmos", "nmos", f"XN{k}", k, plan["gate_n"], mirrored=True)
         device("pmos", "pmos", f"XP{k}", k, plan["gate_p"])
         device("pmos", "pstarve", f"XPS{k}", k, plan["vbp"])
-    device("nmos", "nstarve", "XNB", BIAS, plan["vin"])
-    device("pmos", "pstarve", "XPB", BIAS, plan["vbp"])
+    device("nmos", "nbias", "XNB", BIAS, plan["vin"])
+    device("pmos", "pbias", "XPB", BIAS, plan["vbp"])
 
     # Implant and threshold layers are filled over the rows, because the gaps between stacked
     # devices and between narrow columns are under the implant and lvtn spacing.
@@ -186,7 +193,7 @@ def build(design):
     # series links: starving NMOS to inverter NMOS on met1, inverter PMOS to starving PMOS on li1 under VBP
     for k in range(STAGES):
         inner, outer = sorted([x_of(tracks, k, "B"), x_of(tracks, k, "B", starving=True)])
-        dsn.append(rect("met1", inner - sky130a.M1_TRACK // 2, plan["starve_n_top"],
+        dsn.append(rect("met1", inner - sky130a.M1_TRACK // 2, plan["nstarve_top"],
                         outer + sky130a.M1_TRACK // 2, plan["nmos_bottom"]))
         dsn.append(rect("li1", inner - sky130a.LI_TRACK // 2, plan["pmos_top"],
                         outer + sky130a.LI_TRACK // 2, plan["starve_p_bottom"]))
@@ -196,7 +203,7 @@ def build(design):
     vbp_y = plan["vbp"] * PITCH
     dsn.append(rect("met1", x_of(tracks, 0) - sky130a.MCON_PAD_LONG // 2, vbp_y - sky130a.M1_TRACK // 2,
                     bias_drain + sky130a.M1_TRACK // 2, vbp_y + sky130a.M1_TRACK // 2))
-    vertical("met1", bias_drain, plan["starve_n_top"], plan["starve_p_bottom"])
+    vertical("met1", bias_drain, plan["nbias_top"], plan["starve_p_bottom"])
 
     # drain straps, inverter NMOS drain to inverter PMOS drain
     for k in range(STAGES):

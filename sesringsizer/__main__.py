@@ -1,8 +1,8 @@
 import argparse
 import sys
 
-from sesringsizer import (adc, datasheet, devices, modelcheck, netlist, outputs, record, rounds, startup, study,
-                          veriloga, xschem)
+from sesringsizer import (adc, datasheet, devices, linearity, modelcheck, netlist, outputs, record, rounds, startup,
+                          study, veriloga, xschem)
 from sesringsizer.design import DesignError, load
 from sesringsizer.sizes import SizingError
 
@@ -67,8 +67,7 @@ def size(args):
                                             jobs=args.jobs, crossings_file=args.crossings)
     total = devices.runs.value
     if not converged:
-        raise SizingError(f"the sizing still changed after {len(found)} rounds ({total} ngspice runs); "
-                          "nothing was written")
+        unsettled(found, targets, args, total)
     for path in outputs.write_outputs(found, targets, args.design, args.limits, args.out, args.runs, args.boundary,
                                       total):
         print(f"wrote {path}")
@@ -83,6 +82,19 @@ def size(args):
         if figure == "swing_frac_extracted" and measured and float(measured) < targets.row_swing_frac:
             print(f"miss: the extracted swing at {corner} is {float(measured):.3f} VDD, under the swing row's "
                   f"{targets.row_swing_frac:g} VDD")
+
+
+def unsettled(found, targets, args, total):
+    chosen = rounds.best_round(found)
+    misses = outputs.unmet(chosen, targets)
+    for path in outputs.write_outputs(found, targets, args.design, args.limits, args.out, args.runs, args.boundary,
+                                      total, chosen):
+        print(f"wrote {path}")
+    print(f"best extracted candidate, of round {chosen.number}: {chosen.best.describe()}")
+    for miss in misses:
+        print(f"unmet: {miss}")
+    raise SizingError(f"the sizing did not settle after {len(found)} rounds ({total} ngspice runs); the best "
+                      f"candidate of round {chosen.number} was written as a candidate")
 
 
 def xschem_check(args):
@@ -170,6 +182,14 @@ def main(argv=None):
                       help="a file of crossed corners, characterised and measured with every candidate, at which "
                            "the sizing holds the swing row plus 0.02 VDD")
     step.add_argument("--jobs", type=int, help="parallel ngspice runs (the core count when left out)")
+    step = steps.add_parser("linearity", help="the current-starved model's least deviation against KVCO over f0 at "
+                                              "tt, one point of it and the design's width levers run in ngspice")
+    step.add_argument("--design", default="designs/csring3.toml")
+    step.add_argument("--limits", default="signoff/csring3.limits.toml")
+    step.add_argument("--record", default="runs/signoff_ring3.csv", help="the reference ring's sign-off record")
+    step.add_argument("--out", default="runs/linearity_csring3.csv")
+    step.add_argument("--work", default="build/linearity")
+    step.add_argument("--jobs", type=int, help="parallel ngspice runs (the core count when left out)")
     step = steps.add_parser("xschem", help="write the block's xschem symbol and testbench from its design file and "
                                            "the limits file's tt corner")
     step.add_argument("--design", default="designs/ring3.toml")
@@ -231,6 +251,9 @@ def main(argv=None):
             boundary_study(args)
         elif args.step == "size":
             size(args)
+        elif args.step == "linearity":
+            table = linearity.study(args.design, args.limits, args.record, args.work, args.jobs)
+            print(f"wrote {linearity.write(table, args.out, args.design, args.record)}")
         elif args.step == "xschem":
             for path in xschem.write(args.design, args.limits, args.out):
                 print(f"wrote {path}")

@@ -22,7 +22,8 @@ def render(design_file, template=None):
 def render_design(design, source, template=None):
     topology = topology_of(design)
     template = template or topology["template"]
-    devices = {kind: design[kind] | diffusion(design[kind]["w_um"]) for kind in topology["devices"]}
+    devices = {kind: design[kind] | diffusion(design[kind]["w_um"])
+               for kind in [*topology["devices"], *topology.get("copies", {})]}
     stages = [{"index": n, "phase": f"PH{n}", "previous": f"PH{(n - 1) % STAGES}"} for n in range(STAGES)]
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)

@@ -3,7 +3,8 @@ from sesringsizer.design import load, topology_of
 from sesringsizer.devices import shown
 from sesringsizer.rounds import cell_model
 from sesringsizer.runs import write_design
-from sesringsizer.search import CROSSING_POINTS, PROCESS_ORDER, Correction, figures, points_of
+from sesringsizer.search import CROSSING_POINTS, PROCESS_ORDER, Correction, figures, margin_names, points_of
+from sesringsizer.sizes import SizingError
 
 CELLS = 3
 COLUMNS = ("figure", "corner", "vin_v", "model", "ngspice", "error_pct", "first_order", "first_order_error_pct",
@@ -62,7 +63,7 @@ def comparison(final, targets, design):
         for k, (model, first) in enumerate(found):
             row("swing_frac", name, best.at(points_of(name)[k]), model.swing_frac if model else None,
                 final.schematic[name]["swing_frac"][k], "VDD", first.swing_frac if first else None)
-        model = figures(cell, best, {name: process}, 0.0, Correction())
+        model = figures(cell, best, {name: process}, 0.0, Correction(uncorrected=True))
         row("pushing", name, best.centre, model[name]["pushing"] if model else None, final.schematic[name]["pushing"],
             "x KVCO")
     for name, process in sorted(context.crossed.items()):
@@ -98,9 +99,12 @@ def comparison(final, targets, design):
     return rows
 
 
-def write_outputs(rounds, targets, design_file, limits_file, out, runs_folder, boundary_file, total_runs):
-    """The sized design, its sizing table, the final round's device tables and what the cell model adds."""
-    final = rounds[-1]
+def write_outputs(rounds, targets, design_file, limits_file, out, runs_folder, boundary_file, total_runs,
+                  chosen=None):
+    """The sized design, its sizing table, the final round's device tables and what the cell model adds. With
+    chosen, a round of a sizing that has not settled, its best is written with status candidate beside that
+    round's tables."""
+    final = rounds[-1] if chosen is None else chosen
     design = load(design_file)
     cell = cell_model(design)
     sized = final.best.into(design)
@@ -110,16 +114,72 @@ def write_outputs(rounds, targets, design_file, limits_file, out, runs_folder, b
     header = [f"written by python -m sesringsizer size from {inputs}, the kit's sky130_fd_sc_hd Liberty and "
               f"build/extracted/{topology_of(design)['cell']}.spice",
               f"{len(rounds)} rounds, {total_runs} ngspice runs; figures in {shown(out)}"]
-    written = [write_design(design_file, sized, "sized", header)]
+    status, characterised = "sized", design_file
+    if chosen is not None:
+        header.insert(1, f"the sizing did not settle in {len(rounds)} rounds, so this is the best extracted "
+                         f"candidate, that of round {chosen.number}")
+        if chosen.candidate_file is None:
+            raise SizingError(f"round {chosen.number} names no design file of the candidate it characterised")
+        # the round's device tables and start-up study are of the candidate it characterised, not of its best
+        status, characterised = "candidate", chosen.candidate_file
+    written = [write_design(design_file, sized, status, header)]
     rows = comparison(final, targets, sized)
     rows.append(["ngspice_runs", "", "", str(total_runs), "", "", "", "", "runs"])
     rows.append(["rounds", "", "", str(len(rounds)), "", "", "", "", "rounds"])
     written.append(tables.write(out, f"python -m sesringsizer size from {shown(design_file)} and {shown(limits_file)}",
                                 COLUMNS, rows))
-    source = f"{shown(design_file)} and {shown(limits_file)}"
+    source = f"{shown(characterised)} and {shown(limits_file)}"
     # the crossed corners' tables stay in the round's folder, the runs folder holds the corners of the limits file
     device_rows = [entry for entry in final.rows if entry["corner"] in PROCESS_ORDER]
     gmid = {key: table for key, table in final.gmid.items() if key[1] in PROCESS_ORDER}
     written += devices.write(device_rows, gmid, runs_folder, source)
-    written += cell.write_extra(final.context, design_file, limits_file, runs_folder, boundary_file, source)
+    written += cell.write_extra(final.context, characterised, limits_file, runs_folder, boundary_file, source)
     return written
+
+
+def held_figure(name, final, targets):
+    """The extracted figure, or the sizing's own, that a margin of the round is computed from, and its bound."""
+    extracted, best = final.extracted, final.best
+
+    def shown_value(value, digits, unit):
+        return "not measured" if value is None else f"{value:.{digits}f} {unit}"
+
+    at_tt = {"f0": ("f0", "f0_mhz", "MHz", 1, "least", targets.f0_mhz),
+             "kvco": ("kvco", "kvco_mhz_per_v", "MHz/V", 1, "least", targets.kvco_mhz_per_v),
+             "linearity": ("linearity", "lin_err_pct", "%", 2, "most", targets.linearity_pct),
+             "current": ("current", "idd_ma", "mA", 4, "most", targets.current_ma),
+             "f0_most": ("f0", "f0_mhz", "MHz", 1, "most", targets.f0_most_mhz),
+             "kvco_most": ("kvco", "kvco_mhz_per_v", "MHz/V", 1, "most", targets.kvco_most_mhz_per_v)}
+    row, _, corner = name.partition(":")
+    if name in at_tt:
+        label, key, unit, digits, sense, bound = at_tt[name]
+        if bound is None:
+            raise SizingError(f"the targets hold no bound for the margin {name}")
+        return (f"{label} {shown_value(extracted['tt'][key], digits, unit)} at tt after extraction, held to at "
+                f"{sense} {bound:g} {unit}")
+    if name == "span":
+        return (f"span {best.vin_hi - best.vin_lo:.3f} V ({best.vin_lo:.3f} V to {best.vin_hi:.3f} V), held to at "
+                f"least {targets.span_v:g} V")
+    if name == "floor":
+        return (f"W/L ratio {best.ratio:.3f}, held to at least the start-up floor "
+                f"{final.context.floor_of(best):.3f}")
+    if row == "swing" and corner in PROCESS_ORDER:
+        return (f"swing {extracted[corner]['swing_frac'].min():.3f} VDD at {corner} after extraction, least over the "
+                f"span, held to at least {targets.swing_frac:g} VDD")
+    if row == "swing" and corner in final.context.crossed:
+        return (f"swing {extracted['crossings'][corner].min():.3f} VDD at {corner} after extraction, least of the "
+                f"span ends, held to at least {targets.crossing_swing_frac:g} VDD")
+    if row == "pushing" and corner in PROCESS_ORDER:
+        return (f"pushing {shown_value(extracted[corner]['pushing'], 3, 'x KVCO')} at {corner} after extraction, held "
+                f"to at most {targets.pushing:g} x KVCO")
+    raise SizingError(f"the margin {name} has no figure to print")
+
+
+def unmet(final, targets):
+    """A line for every margin that the round's extracted candidate misses, with its figure and bound."""
+    names = margin_names(targets, final.context.extra_names, sorted(final.context.crossed))
+    if len(names) != len(final.extracted_margins):
+        raise SizingError(f"round {final.number} holds {len(final.extracted_margins)} extracted margins, not the "
+                          f"{len(names)} of its objective")
+    lines = [held_figure(name, final, targets) for name in names]
+    return [line for line, value in zip(lines, final.extracted_margins) if value < 0]

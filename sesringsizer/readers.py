@@ -202,13 +202,15 @@ def gate_class(node):
 
 
 def extracted_wiring(path):
-    """Capacitance of each phase's wiring to every other net in fF, and the first size found of each device
-    model by what drives its gate, as {(model, gate class): (w, l)}."""
+    """Capacitance of each phase's wiring to every other net in fF, and the size of each device model by what
+    drives its gate, as {(model, gate class): (w, l)}. Where one class holds devices of several sizes (a bias
+    device beside the cells' starving devices) the size most of them have is taken, the first found among equal
+    counts."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"no extracted netlist at {path}")
     wiring = dict.fromkeys(PHASES, 0.0)
-    sizes = {}
+    counts = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         fields = line.split()
         if not fields or line.startswith("*"):
@@ -227,11 +229,14 @@ def extracted_wiring(path):
             values = dict(f.split("=", 1) for f in fields if "=" in f)
             if model and "w" in values and "l" in values and len(fields) > 2:
                 try:
-                    sizes.setdefault((model, gate_class(fields[2])), (float(values["w"]), float(values["l"])))
+                    size = (float(values["w"]), float(values["l"]))
                 except ValueError:
                     raise SizingError(f"{path} line {number}: {fields[0]} has a size that is not a number") from None
+                found = counts.setdefault((model, gate_class(fields[2])), {})
+                found[size] = found.get(size, 0) + 1
     if not any(wiring.values()):
         raise SizingError(f"{path} holds no capacitance on {', '.join(PHASES)}")
+    sizes = {key: max(found, key=found.get) for key, found in counts.items()}
     return wiring, sizes
 
 

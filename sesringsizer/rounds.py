@@ -31,6 +31,7 @@ def cell_model(design):
 class Round:
     number: int
     candidate: object
+    candidate_file: Path = None
     best: object = None
     wire_ff: float = None
     wire_note: str = ""
@@ -112,6 +113,18 @@ def size(design_file, limits_file, work, extracted=None, jobs=None, variables=No
     return rounds, targets, False
 
 
+def best_round(found):
+    """The round whose extracted candidate has the greatest least margin, the earliest among equals."""
+    if not found:
+        raise SizingError("no sizing round to pick a candidate from")
+    for current in found:
+        if current.extracted_margins is None or not len(current.extracted_margins):
+            raise SizingError(f"round {current.number} holds no extracted margins")
+        if np.isnan(current.extracted_margins).any():
+            raise SizingError(f"round {current.number} holds an extracted margin that is not a number")
+    return max(found, key=lambda current: current.extracted_margins.min())
+
+
 def sizing_round(setting, number, candidate, extraction, extracted, log=print):
     """One round at a candidate: characterise it and prepare its model, search from it with schematic
     corrections, then draw, extract and measure the best; returns the round, the next extraction factor and the
@@ -125,6 +138,7 @@ def sizing_round(setting, number, candidate, extraction, extracted, log=print):
     candidate_design = candidate.into(design)
     candidate_file = write_design(folder / "design.toml", candidate_design, "candidate",
                                   [f"candidate of sizing round {number}"])
+    current.candidate_file = candidate_file
 
     # device tables at the candidate's sizes and bias, the crossed corners characterised at their own
     current.rows, current.gmid = devices.characterise(candidate_file, corners + crossed, folder / "characterise",

@@ -34,16 +34,22 @@ SEARCH_CUSHION = 0.01
 class Correction:
     """Schematic over model: frequency factors and swing offsets against the position in the span, current
     factor and pushing offsets. extraction is extracted over corrected model at tt, a number taken at mid input,
-    or (positions, factors) against the position in the span for a cell whose extraction bends its tuning curve."""
+    or (positions, factors) against the position in the span for a cell whose extraction bends its tuning curve.
+    A corner without factors or offsets fails, unless uncorrected, which leaves the model as it is at every
+    corner."""
     frequency: dict = field(default_factory=dict)
     swing: dict = field(default_factory=dict)
     pushing: dict = field(default_factory=dict)
     current: float = 1.0
     extraction: object = 1.0
+    uncorrected: bool = False
 
     def frequency_at(self, corner, u):
-        points, factors = self.frequency.get(corner, ((0.0, 1.0), (1.0, 1.0)))
-        return float(np.interp(u, points, factors))
+        if self.uncorrected:
+            return 1.0
+        if corner not in self.frequency:
+            raise SizingError(f"the correction holds no frequency factors at {corner}")
+        return float(np.interp(u, *self.frequency[corner]))
 
     def extraction_at(self, u):
         if isinstance(self.extraction, tuple):
@@ -51,8 +57,11 @@ class Correction:
         return self.extraction
 
     def swing_at(self, corner, u):
-        points, offsets = self.swing.get(corner, ((0.0, 1.0), (0.0, 0.0)))
-        return float(np.interp(u, points, offsets))
+        if self.uncorrected:
+            return 0.0
+        if corner not in self.swing:
+            raise SizingError(f"the correction holds no swing offsets at {corner}")
+        return float(np.interp(u, *self.swing[corner]))
 
 
 def points_of(corner):
@@ -234,7 +243,7 @@ def correction_from(cell, sizing, measured, processes, extraction=1.0, crossed=N
         # a ring that stopped keeps a small factor, so that the search moves away from it
         correction.frequency[name] = (points, tuple(max(f / item.f_mhz, 0.01) for f, item in zip(sim["f_mhz"], found)))
         correction.swing[name] = (points, tuple(s - item.swing_frac for s, item in zip(sim["swing_frac"], found)))
-        model = figures(cell, sizing, {name: process}, 0.0, Correction())[name]
+        model = figures(cell, sizing, {name: process}, 0.0, Correction(uncorrected=True))[name]
         if sim["pushing"] is not None:
             correction.pushing[name] = sim["pushing"] - model["pushing"]
         if name == "tt":

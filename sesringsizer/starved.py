@@ -32,9 +32,10 @@ EXTRACTION_BY_POSITION = True
 LINEARITY_AIM_PCT = math.inf
 
 # Bounds of the search, in um and V, with the span centre bounded as for the two-device ring because the same
-# stage drives VIN. The switches keep the least lengths of their devices and are sized by width only.
+# stage drives VIN. The switches keep the least lengths of their devices and are sized by width only, and the
+# bias branch has the starving lengths, so that its widths set the mirror ratio.
 BOUNDS = {"wns": (0.42, 4.0), "lns": (0.15, 2.0), "wps": (0.42, 8.0), "lps": (0.35, 2.0), "wn": (0.42, 4.0),
-          "wp": (0.42, 8.0), "centre": (0.55, 0.90)}
+          "wp": (0.42, 8.0), "wnb": (0.42, 4.0), "wpb": (0.42, 8.0), "centre": (0.55, 0.90)}
 
 
 @dataclass(frozen=True)
@@ -45,12 +46,21 @@ class Sizing(Sizes):
     lps: float
     wn: float
     wp: float
+    wnb: float
+    wpb: float
     vin_lo: float
     vin_hi: float
 
     SEARCHED = {"wns": ("nstarve", "w_um"), "lns": ("nstarve", "l_um"), "wps": ("pstarve", "w_um"),
-                "lps": ("pstarve", "l_um"), "wn": ("nmos", "w_um"), "wp": ("pmos", "w_um")}
-    LABELS = {"wns": "WNS", "lns": "LNS", "wps": "WPS", "lps": "LPS", "wn": "WN", "wp": "WP"}
+                "lps": ("pstarve", "l_um"), "wn": ("nmos", "w_um"), "wp": ("pmos", "w_um"), "wnb": ("nbias", "w_um"),
+                "wpb": ("pbias", "w_um")}
+    LABELS = {"wns": "WNS", "lns": "LNS", "wps": "WPS", "lps": "LPS", "wn": "WN", "wp": "WP", "wnb": "WNB",
+              "wpb": "WPB"}
+
+    def into(self, design):
+        sized = super().into(design)
+        sized["nbias"]["l_um"], sized["pbias"]["l_um"] = self.lns, self.lps
+        return sized
 
 
 @dataclass(frozen=True)
@@ -78,6 +88,13 @@ def square_law(vov, vds, kprime, aspect, lam):
     return 0.5 * kprime * aspect * max(vov, 0.0) ** 2 * (1 + lam * vds)
 
 
+def drain_current(vov, vds, kprime, aspect, lam):
+    """Square law in saturation and in triode, where VDS is under the overdrive."""
+    if vov <= 0 or vds >= vov:
+        return square_law(vov, vds, kprime, aspect, lam)
+    return kprime * aspect * (vov - vds / 2) * vds * (1 + lam * vds)
+
+
 def node_capacitance(sizing, process, wire_ff):
     """Phase node in fF: the flip-flop's D pin, the next inverter's gates, this inverter's drains and the wiring."""
     widths = (sizing.wn, sizing.wp)
@@ -87,12 +104,13 @@ def node_capacitance(sizing, process, wire_ff):
 
 def bias(sizing, fit, vin, vdd):
     """VSG of the diode PMOS and the bias branch current in A, where the VIN-driven NMOS, its drain at VDD - VSG,
-    carries what the diode carries at VSD = VSG."""
-    aspect_n, aspect_p = sizing.wns / sizing.lns, sizing.wps / sizing.lps
+    carries what the diode carries at VSD = VSG. A small diode beside a strong NMOS takes so much VSG that the
+    NMOS leaves saturation."""
+    aspect_n, aspect_p = sizing.wnb / sizing.lns, sizing.wpb / sizing.lps
 
     def excess(vsg):
-        return square_law(vsg - fit.vtp, vsg, fit.kp, aspect_p, fit.lp) - square_law(vin - fit.vtn, vdd - vsg, fit.kn,
-                                                                                      aspect_n, fit.ln)
+        return square_law(vsg - fit.vtp, vsg, fit.kp, aspect_p, fit.lp) - drain_current(vin - fit.vtn, vdd - vsg,
+                                                                                         fit.kn, aspect_n, fit.ln)
 
     if vin <= fit.vtn or excess(vdd) <= 0:
         return None

@@ -9,12 +9,13 @@ import pytest
 
 from layout.check import Connectivity
 from layout.csring3 import phase_wiring_um
-from sesringsizer.design import load
+from sesringsizer.design import TOPOLOGIES, load
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "csring3.toml"
 PORTS = {"VIN": (68, 5), "PH0": (68, 5), "PH1": (68, 5), "PH2": (68, 5), "VDDR": (69, 5), "VSS": (68, 5)}
 DEVICES = 14
+COPIES = TOPOLOGIES["current-starved"]["copies"]
 
 # corners of the sizing step's bounds, with the longer starving gate on either side
 BOUNDS = {
@@ -25,16 +26,28 @@ BOUNDS = {
     "pstarve_longer": {"nmos": (0.84, 0.15), "pmos": (0.84, 0.35), "nstarve": (0.42, 0.15), "pstarve": (8.0, 2.0)},
 }
 
+# bias devices at either end of their widths, beside starving devices of other widths
+BIAS = {
+    "bias_narrow": {"nbias": (0.42, None), "pbias": (0.42, None)},
+    "bias_wide": {"nstarve": (0.42, None), "nbias": (8.0, None), "pstarve": (0.42, None), "pbias": (8.0, None)},
+}
+CASES = BOUNDS | BIAS
+
 
 def patched(text, sizes):
-    """The design text with the w_um and l_um of some sections replaced."""
+    """The design text with the w_um and l_um of some sections replaced, a length of None kept. A bias section
+    that is not named takes the size of its starving section."""
+    sizes = {bias: sizes[cell] for bias, cell in COPIES.items() if cell in sizes and bias not in sizes} | sizes
     lines, section = [], None
     for line in text.splitlines(keepends=True):
         if line.startswith("["):
             section = line.strip("[]\n")
-        if section in sizes and line.startswith(("w_um", "l_um")):
+        if section in sizes:
             w, l = sizes[section]
-            line = f"w_um = {w}\n" if line.startswith("w_um") else f"l_um = {l}\n"
+            if line.startswith("w_um"):
+                line = f"w_um = {w}\n"
+            elif line.startswith("l_um") and l is not None:
+                line = f"l_um = {l}\n"
         lines.append(line)
     return "".join(lines)
 
@@ -59,9 +72,9 @@ def folder():
         yield Path(name)
 
 
-@pytest.fixture(scope="module", params=list(BOUNDS))
+@pytest.fixture(scope="module", params=list(CASES))
 def drawn(request, folder):
-    layout, gds = draw(folder, request.param, BOUNDS[request.param])
+    layout, gds = draw(folder, request.param, CASES[request.param])
     return request.param, layout, gds
 
 
@@ -82,18 +95,37 @@ def test_top_cell_and_port_labels(drawn):
 
 
 def test_devices_drawn_at_design_sizes(drawn):
-    name, layout, _ = drawn
-    design = load(DESIGN)
-    for section, (w, l) in BOUNDS[name].items():
-        design[section]["w_um"], design[section]["l_um"] = w, l
+    name, layout, gds = drawn
+    design = load(gds.with_suffix(".toml"))
+    for section, (w, l) in CASES[name].items():
+        assert design[section]["w_um"] == w and l in (None, design[section]["l_um"]), section
     gates = region(layout, 66) & region(layout, 65)
     drawn_sizes = sorted((round(box.height() * layout.dbu, 3), round(box.width() * layout.dbu, 3))
                          for box in (polygon.bbox() for polygon in gates.each()))
-    counts = {"nmos": 3, "pmos": 3, "nstarve": 4, "pstarve": 4}
+    counts = {"nmos": 3, "pmos": 3, "nstarve": 3, "pstarve": 3, "nbias": 1, "pbias": 1}
     expected = sorted((design[section]["w_um"], design[section]["l_um"])
                       for section, count in counts.items() for _ in range(count))
     assert len(drawn_sizes) == DEVICES
     assert drawn_sizes == expected
+
+
+def starving_row(layout, implant, pick):
+    """Gate widths in um, left to right, of the row of gates in an implant whose diffusions start lowest or
+    highest."""
+    gates = region(layout, 66) & region(layout, 65) & region(layout, *implant)
+    boxes = [polygon.bbox() for polygon in gates.each()]
+    bottom = pick(box.bottom for box in boxes)
+    return [round(box.height() * layout.dbu, 3) for box in sorted(boxes, key=lambda box: box.left)
+            if box.bottom == bottom]
+
+
+def test_bias_column_at_its_own_sizes(drawn):
+    _, layout, gds = drawn
+    design = load(gds.with_suffix(".toml"))
+    # the bias column is the last one on the right
+    for implant, pick, cell, bias in (((93, 44), min, "nstarve", "nbias"), ((94, 20), max, "pstarve", "pbias")):
+        widths = starving_row(layout, implant, pick)
+        assert widths == [design[cell]["w_um"]] * 3 + [design[bias]["w_um"]], f"{cell} and {bias}: {widths}"
 
 
 def test_guard_ring_closed_around_every_device(drawn):
@@ -135,6 +167,13 @@ def test_phase_wiring_positive():
     lengths = phase_wiring_um(load(DESIGN))
     assert len(lengths) == 3
     assert all(length > 0 for length in lengths)
+
+
+def test_phase_wiring_apart_from_bias_sizes():
+    design = load(DESIGN)
+    other = copy.deepcopy(design)
+    other["nbias"]["w_um"], other["pbias"]["w_um"] = 8.0, 0.42
+    assert phase_wiring_um(other) == phase_wiring_um(design)
 
 
 # The floorplan keeps the phase nets between the inverter rows, clear of the starving devices, so the two

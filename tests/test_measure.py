@@ -89,6 +89,15 @@ def test_whole_periods_after_settling(period_ns, expected_mhz):
     assert measure.frequency(wave.time, wave.ph0, VDD) / 1e6 == pytest.approx(expected_mhz, rel=1e-6)
 
 
+def test_crossings_at_one_repeated_instant_are_no_whole_period():
+    # read admits a time stamp that repeats, and three crossings at one instant span no time
+    time = np.array([0.0, 5e-9, 5e-9, 5e-9, 5e-9, 5e-9, 5e-9, 5e-9, 6e-9])
+    ph0 = np.array([0.0, 0.0, VDD, 0.0, VDD, 0.0, VDD, 0.0, 0.0])
+    assert measure.edges(time, ph0, VDD).tolist() == [5e-9, 5e-9, 5e-9]
+    assert len(measure.whole_periods(time, ph0, VDD)) == 0
+    assert measure.frequency(time, ph0, VDD) == 0
+
+
 def test_current_sign_and_window():
     early = np.where(TIME < 4e-9, -1e-3, -0.25e-3)
     assert measure.supply_current(TIME, early, trapezoid(700e6), VDD) * 1e3 == pytest.approx(0.25, rel=1e-9)

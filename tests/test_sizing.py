@@ -410,46 +410,302 @@ def test_size_with_a_nokit_pdk_fails(tmp_path, monkeypatch, capsys):
     assert "no kit library" in capsys.readouterr().err
 
 
-def rounds_that_settle_at(monkeypatch, settling):
-    """size() with every round replaced by one that moves the candidate until round settling, then keeps it."""
+# rounds to the limit
+
+CROSSED = "fast_hot_1v26"
+HAND_PROCESSES = {name: replace(PROCESS, name=name) for name in search.PROCESS_ORDER}
+COMMITTED_DEVICES = devices.read_devices(ROOT / "runs/devices.csv")
+
+
+def extracted_met():
+    """Extracted figures of a candidate that meet every margin, the crossed corner's swing among them."""
+    found = copy.deepcopy(MET)
+    for name in search.PROCESS_ORDER:
+        found[name]["f_mhz"] = np.linspace(560.0, 840.0, len(search.points_of(name)))
+    found["crossings"] = {CROSSED: np.array([0.8, 0.8])}
+    return found
+
+
+def round_context(crossed=(), floor=3.0):
+    boundaries = {(name, vdd): 2.9 for name in search.PROCESS_ORDER for vdd in (1.2, 1.14)}
+    nominal = {name: (2.9, [], study.Outcome(3.05, 0.5, 1.1, True)) for name in search.PROCESS_ORDER}
+    return twodevice.Context(HAND_PROCESSES, {name: PROCESS for name in crossed}, boundaries, nominal,
+                             lambda sizing: floor)
+
+
+def held_round(best, found, targets, context):
+    held = rounds.Round(2, best, best=best, extracted=found, context=context)
+    held.extracted_margins = search.measured_margins(found, targets, best, context.extra(best), sorted(context.crossed))
+    return held
+
+
+def stub_round(setting, number, candidate, best, found):
+    """A whole round as sizing_round leaves it, with hand corners and the committed device fits at the candidate's
+    sizes."""
+    design = candidate.into(setting.design)
+    current = rounds.Round(number, candidate, best=best, wire_ff=WIRE_FF, extracted=found, context=round_context())
+    current.candidate_file = runs.write_design(setting.work / f"round{number}/design.toml", design, "candidate",
+                                               [f"candidate of sizing round {number}"])
+    kinds = {design[kind]["device"]: kind for kind in ("nmos", "pmos")}
+    current.rows = [{**row, "w_um": design[kinds[row["device"]]]["w_um"], "l_um": design[kinds[row["device"]]]["l_um"]}
+                    for row in COMMITTED_DEVICES]
+    current.gmid = {(devices.short_name(device), name): readers.read_gmid(GMID) for device in kinds
+                    for name in search.PROCESS_ORDER}
+    current.schematic = {name: {"f_mhz": np.linspace(560.0, 840.0, len(search.points_of(name))),
+                                "swing_frac": np.full(len(search.points_of(name)), 0.8), "pushing": 0.3,
+                                "idd_ma": 0.8} for name in search.PROCESS_ORDER}
+    current.schematic["crossings"] = {}
+    current.extracted_margins = search.measured_margins(found, setting.targets, best, current.context.extra(best))
+    return current
+
+
+def rounds_with(monkeypatch, changes=None, settling=rounds.SIZING_ROUNDS + 1):
+    """size() with every round replaced by one that moves the candidate until round settling, then keeps it;
+    changes holds (corner, figure, value) of the extracted candidate by round."""
     calls = []
 
     def one_round(setting, number, candidate, extraction, extracted, log=print):
         calls.append(number)
         best = candidate if number >= settling else replace(candidate, wn=round(candidate.wn + 0.01, 6))
-        found = rounds.Round(number, candidate, best=best)
-        found.extracted_margins = np.zeros(len(MARGIN_NAMES))
-        return found, extraction, extracted
+        found = extracted_met()
+        for corner, key, value in (changes or {}).get(number, ()):
+            found[corner][key] = value
+        return stub_round(setting, number, candidate, best, found), extraction, extracted
 
     monkeypatch.setattr(rounds, "sizing_round", one_round)
     return calls
 
 
+# round 2 misses the linearity by 0.1 and the swing at ss, every other round misses f0 by 0.12
+LIMIT_CHANGES = {number: [("tt", "f0_mhz", 550.0)] for number in range(1, rounds.SIZING_ROUNDS + 1)}
+LIMIT_CHANGES[2] = [("tt", "lin_err_pct", 4.4), ("ss", "swing_frac", np.array([0.8, 0.64, 0.8]))]
+LIMIT_UNMET = ["unmet: linearity 4.40 % at tt after extraction, held to at most 4 %",
+               "unmet: swing 0.640 VDD at ss after extraction, least over the span, held to at least 0.65 VDD"]
+
+
+def size_command(tmp_path):
+    design = tmp_path / "ring3.toml"
+    design.write_text(DESIGN.read_text())
+    return design, ["size", "--design", str(design), "--out", str(tmp_path / "sizing.csv"), "--runs",
+                    str(tmp_path / "runs"), "--boundary", str(tmp_path / "boundary.csv"), "--work",
+                    str(tmp_path / "work"), "--crossings", str(ROOT / "signoff/ring3_crossings.toml")]
+
+
 def test_size_stops_at_the_round_limit(tmp_path, monkeypatch):
-    calls = rounds_that_settle_at(monkeypatch, rounds.SIZING_ROUNDS + 1)
+    calls = rounds_with(monkeypatch, LIMIT_CHANGES)
     found, _, converged = rounds.size(DESIGN, LIMITS, tmp_path / "work", log=lambda line: None)
     assert not converged
     assert calls == list(range(1, rounds.SIZING_ROUNDS + 1)) and len(found) == rounds.SIZING_ROUNDS
+    assert rounds.best_round(found) is found[1]
 
 
 def test_size_settles_in_its_last_round(tmp_path, monkeypatch):
-    calls = rounds_that_settle_at(monkeypatch, rounds.SIZING_ROUNDS)
+    calls = rounds_with(monkeypatch, settling=rounds.SIZING_ROUNDS)
     _, _, converged = rounds.size(DESIGN, LIMITS, tmp_path / "work", log=lambda line: None)
     assert converged and len(calls) == rounds.SIZING_ROUNDS
 
 
-def test_size_at_the_round_limit_writes_nothing(tmp_path, monkeypatch, capsys):
+def test_size_at_the_round_limit_writes_its_best_candidate(tmp_path, monkeypatch, capsys):
     from sesringsizer.__main__ import main
-    rounds_that_settle_at(monkeypatch, rounds.SIZING_ROUNDS + 1)
+    rounds_with(monkeypatch, LIMIT_CHANGES)
+    design, command = size_command(tmp_path)
+    assert main(command) == 1
+    printed = capsys.readouterr()
+    assert (f"did not settle after {rounds.SIZING_ROUNDS} rounds" in printed.err
+            and "the best candidate of round 2 was written as a candidate" in printed.err)
+    assert [line for line in printed.out.splitlines() if line.startswith("unmet:")] == LIMIT_UNMET
+
+    # the best of round 2 with status candidate, its round's table and the device tables of its candidate
+    start = twodevice.Sizing.of_design(load(DESIGN))
+    written = load(design)
+    header = [line[2:] for line in design.read_text().splitlines() if line.startswith("# ")]
+    assert written["status"] == "candidate" and written["nmos"]["w_um"] == pytest.approx(start.wn + 0.02)
+    assert "did not settle in 6 rounds" in header[1] and "round 2" in header[1]
+    assert header[2].startswith(f"{rounds.SIZING_ROUNDS} rounds, ") and "ngspice runs" in header[2]
+    table = {(fields[0], fields[1]): fields for _, fields in tables.read(tmp_path / "sizing.csv", outputs.COLUMNS,
+                                                                        "sizing table", SizingError)}
+    assert float(table["lin_err_pct_extracted", "tt"][4]) == pytest.approx(4.4)
+    assert float(table["f_mhz_extracted", "tt"][4]) == pytest.approx(700.0)
+    assert table["rounds", ""][3] == str(rounds.SIZING_ROUNDS)
+    fitted = devices.read_devices(tmp_path / "runs/devices.csv")
+    assert {row["corner"] for row in fitted} == set(search.PROCESS_ORDER)
+    assert [row["w_um"] for row in fitted if "nfet" in row["device"]] == pytest.approx([start.wn + 0.01] * 3)
+    assert len(list((tmp_path / "runs").glob("gmid_*.csv"))) == 6
+    assert (tmp_path / "runs/startup.csv").is_file() and study.read(tmp_path / "boundary.csv")["tt"] == (2.9, True)
+
+
+def test_size_settled_in_its_last_round_writes_a_sized_design(tmp_path, monkeypatch, capsys):
+    from sesringsizer.__main__ import main
+    rounds_with(monkeypatch, settling=rounds.SIZING_ROUNDS)
+    design, command = size_command(tmp_path)
+    assert main(command) == 0
+    printed = capsys.readouterr()
+    assert f"sized in {rounds.SIZING_ROUNDS} rounds" in printed.out and "unmet:" not in printed.out
+    assert load(design)["status"] == "sized" and "did not settle" not in design.read_text()
+    assert (tmp_path / "sizing.csv").is_file() and (tmp_path / "runs/devices.csv").is_file()
+
+
+def test_candidate_without_its_characterised_design_fails_before_writing(tmp_path):
+    targets = readers.read_targets(LIMITS)
+    held = held_round(twodevice.Sizing.of_design(load(DESIGN)), extracted_met(), targets, round_context())
     design = tmp_path / "ring3.toml"
     design.write_text(DESIGN.read_text())
-    out = tmp_path / "sizing.csv"
-    assert main(["size", "--design", str(design), "--out", str(out), "--runs", str(tmp_path / "runs"),
-                 "--boundary", str(tmp_path / "boundary.csv"), "--work", str(tmp_path / "work"),
-                 "--crossings", str(ROOT / "signoff/ring3_crossings.toml")]) == 1
-    assert f"after {rounds.SIZING_ROUNDS} rounds" in capsys.readouterr().err
-    assert design.read_text() == DESIGN.read_text()
-    assert not out.exists() and not (tmp_path / "runs").exists() and not (tmp_path / "boundary.csv").exists()
+    with pytest.raises(SizingError, match="round 2 names no design file"):
+        outputs.write_outputs([held], targets, design, LIMITS, tmp_path / "sizing.csv", tmp_path / "runs",
+                              tmp_path / "boundary.csv", 0, held)
+    assert design.read_text() == DESIGN.read_text() and not (tmp_path / "sizing.csv").exists()
+
+
+# best candidate of the rounds
+
+def rounds_of(*margins):
+    found = [rounds.Round(number, RING, best=RING) for number in range(1, len(margins) + 1)]
+    for current, values in zip(found, margins):
+        current.extracted_margins = None if values is None else np.array(values, dtype=float)
+    return found
+
+
+@pytest.mark.parametrize("first, second, picked", [([0.3, -0.05, 0.2], [-0.1, 0.5, 0.5], 1),
+                                                   ([-0.1, 0.5, 0.5], [0.3, -0.05, 0.2], 2),
+                                                   ([-0.2, 1.0, 1.0], [-0.1, -0.1, -0.1], 2),
+                                                   ([-0.1, -0.1, -0.1], [-0.2, 1.0, 1.0], 1),
+                                                   ([0.1, -0.05, 0.0], [-0.05, 0.3, 0.3], 1),
+                                                   ([-0.05, 0.3, 0.3], [0.1, -0.05, 0.0], 1)])
+def test_best_round_has_the_greatest_least_margin(first, second, picked):
+    assert rounds.best_round(rounds_of(first, second)).number == picked
+
+
+@pytest.mark.parametrize("first, second, picked", [(-0.05, -0.1, 1), (-0.1, -0.05, 2), (-0.05, -0.05, 1)])
+def test_size_at_the_limit_picks_the_greatest_least_margin(tmp_path, monkeypatch, first, second, picked):
+    monkeypatch.setattr(rounds, "SIZING_ROUNDS", 2)
+    rounds_with(monkeypatch, {1: [("tt", "f0_mhz", 625.0 * (1 + first))], 2: [("tt", "f0_mhz", 625.0 * (1 + second))]})
+    found, _, converged = rounds.size(DESIGN, LIMITS, tmp_path / "work", log=lambda line: None)
+    assert not converged and len(found) == 2
+    assert rounds.best_round(found) is found[picked - 1]
+
+
+@pytest.mark.parametrize("margins, message", [((), "no sizing round"), (([0.1, 0.2], None), "round 2 holds no"),
+                                              (([0.1, np.nan],), "not a number")])
+def test_best_round_of_missing_margins_fails(margins, message):
+    with pytest.raises(SizingError, match=message):
+        rounds.best_round(rounds_of(*margins))
+
+
+# unmet rows after the round limit
+
+MATCHED = readers.read_targets(LIMITS, (600.0, 480.0, "a reference run"))
+HELD_CASES = [
+    ("tt", "f0_mhz", 625.1, 624.9, "f0 624.9 MHz at tt after extraction, held to at least 625 MHz"),
+    ("tt", "kvco_mhz_per_v", 500.1, 499.9, "kvco 499.9 MHz/V at tt after extraction, held to at least 500 MHz/V"),
+    ("tt", "lin_err_pct", 3.99, 4.01, "linearity 4.01 % at tt after extraction, held to at most 4 %"),
+    ("tt", "idd_ma", 1.1999, 1.2011, "current 1.2011 mA at tt after extraction, held to at most 1.2 mA"),
+    ("ss", "swing_frac", np.array([0.8, 0.651, 0.8]), np.array([0.8, 0.649, 0.8]),
+     "swing 0.649 VDD at ss after extraction, least over the span, held to at least 0.65 VDD"),
+    ("ff", "pushing", 0.599, 0.601, "pushing 0.601 x KVCO at ff after extraction, held to at most 0.6 x KVCO"),
+    ("tt", "pushing", 0.3, None, "pushing not measured at tt after extraction, held to at most 0.6 x KVCO"),
+]
+
+
+def unmet_lines(targets, found, best=RING, floor=3.0):
+    return outputs.unmet(held_round(best, found, targets, round_context([CROSSED], floor)), targets)
+
+
+def found_at(corner, key, value):
+    found = extracted_met()
+    found[corner][key] = value
+    return found
+
+
+def test_met_round_has_no_unmet_rows():
+    assert unmet_lines(readers.read_targets(LIMITS), extracted_met()) == []
+
+
+@pytest.mark.parametrize("corner, key, inside, past, line", HELD_CASES)
+def test_unmet_row_either_side_of_its_limit(corner, key, inside, past, line):
+    targets = readers.read_targets(LIMITS)
+    assert unmet_lines(targets, found_at(corner, key, inside)) == []
+    assert unmet_lines(targets, found_at(corner, key, past)) == [line]
+
+
+def test_unmet_crossed_swing_either_side():
+    targets = readers.read_targets(LIMITS)
+    for value, lines in ((0.621, []), (0.619, [f"swing 0.619 VDD at {CROSSED} after extraction, least of the span "
+                                                "ends, held to at least 0.62 VDD"])):
+        found = extracted_met()
+        found["crossings"][CROSSED] = np.array([0.8, value])
+        assert unmet_lines(targets, found) == lines
+
+
+def test_unmet_span_either_side():
+    targets = readers.read_targets(LIMITS)
+    assert unmet_lines(targets, extracted_met(), replace(RING, vin_hi=RING.vin_lo + 0.301)) == []
+    assert unmet_lines(targets, extracted_met(), replace(RING, vin_hi=RING.vin_lo + 0.299)) == [
+        "span 0.299 V (0.750 V to 1.049 V), held to at least 0.3 V"]
+
+
+def test_unmet_floor_either_side():
+    targets = readers.read_targets(LIMITS)
+    assert unmet_lines(targets, extracted_met(), floor=RING.ratio / 1.001) == []
+    assert unmet_lines(targets, extracted_met(), floor=RING.ratio / 0.999) == [
+        f"W/L ratio {RING.ratio:.3f}, held to at least the start-up floor {RING.ratio / 0.999:.3f}"]
+
+
+@pytest.mark.parametrize("key, inside, past, line", [
+    ("f0_mhz", 629.9, 630.1, "f0 630.1 MHz at tt after extraction, held to at most 630 MHz"),
+    ("kvco_mhz_per_v", 503.9, 504.1, "kvco 504.1 MHz/V at tt after extraction, held to at most 504 MHz/V")])
+def test_unmet_match_either_side(key, inside, past, line):
+    found = extracted_met()
+    found["tt"].update(f0_mhz=627.0, kvco_mhz_per_v=502.0)
+    assert unmet_lines(MATCHED, found) == []
+    found["tt"][key] = inside
+    assert unmet_lines(MATCHED, found) == []
+    found["tt"][key] = past
+    assert unmet_lines(MATCHED, found) == [line]
+
+
+def test_unmeasured_kvco_is_unmet_with_its_deviation():
+    found = found_at("tt", "kvco_mhz_per_v", None)
+    found["tt"].update(f0_mhz=627.0, lin_err_pct=None)
+    assert unmet_lines(MATCHED, found) == [
+        "kvco not measured at tt after extraction, held to at least 500 MHz/V",
+        "linearity not measured at tt after extraction, held to at most 4 %",
+        "kvco not measured at tt after extraction, held to at most 504 MHz/V"]
+
+
+def test_every_margin_name_has_a_printed_figure():
+    context = round_context([CROSSED])
+    held = held_round(RING, extracted_met(), MATCHED, context)
+    names = search.margin_names(MATCHED, context.extra_names, [CROSSED])
+    assert {"floor", "span", f"swing:{CROSSED}", "f0_most", "kvco_most"} <= set(names)
+    for name in names:
+        assert "held to at" in outputs.held_figure(name, held, MATCHED)
+
+
+@pytest.mark.parametrize("name", ["odd", "swing:nokit", "pushing:fast_hot_1v26", "f0_least"])
+def test_margin_without_a_figure_fails(name):
+    targets = readers.read_targets(LIMITS)
+    held = held_round(RING, extracted_met(), targets, round_context([CROSSED]))
+    with pytest.raises(SizingError, match=f"the margin {name} has no figure"):
+        outputs.held_figure(name, held, targets)
+
+
+def test_unknown_margin_of_a_cell_fails_even_when_met():
+    targets = readers.read_targets(LIMITS)
+    context = round_context()
+    held = held_round(RING, extracted_met(), targets, context)
+    held.context = replace(context)
+    held.context.extra_names = ("floor", "odd")
+    held.extracted_margins = np.append(held.extracted_margins, 0.5)
+    with pytest.raises(SizingError, match="the margin odd has no figure"):
+        outputs.unmet(held, targets)
+
+
+def test_unmet_rows_of_a_round_with_too_few_margins_fail():
+    targets = readers.read_targets(LIMITS)
+    held = held_round(RING, extracted_met(), targets, round_context())
+    held.extracted_margins = held.extracted_margins[:-1]
+    with pytest.raises(SizingError, match="extracted margins, not the"):
+        outputs.unmet(held, targets)
 
 
 # design faults against the committed design

@@ -2,7 +2,8 @@ from dataclasses import replace
 
 import pytest
 
-from sesringsizer import outputs, readers, search, twodevice
+from sesringsizer import outputs, readers, search, starved, twodevice
+from sesringsizer.design import ROOT
 from sesringsizer.sizes import SizingError
 from test_sizing import HAND, LIMITS, PROCESS, RING, WIRE_FF
 
@@ -17,7 +18,7 @@ def test_pushing_from_the_model_at_either_supply_step():
     kvco = (last.f_mhz - first.f_mhz) / (RING.vin_hi - RING.vin_lo)
     expected = abs(upper.f_mhz - lower.f_mhz) / (2 * step) / kvco
 
-    found = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF, search.Correction())["tt"]
+    found = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF, search.Correction(uncorrected=True))["tt"]
     assert found["pushing"] > 0
     assert found["pushing"] == pytest.approx(expected, rel=1e-9)
 
@@ -72,7 +73,7 @@ def processes_at(thresholds):
 
 def search_at(thresholds):
     context = twodevice.Context(processes_at(thresholds), {}, {}, {}, lambda candidate: 1.0)
-    search.search(twodevice, context, readers.read_targets(LIMITS), WIRE_FF, search.Correction())
+    search.search(twodevice, context, readers.read_targets(LIMITS), WIRE_FF, search.Correction(uncorrected=True))
 
 
 def bounds_at(thresholds):
@@ -105,6 +106,81 @@ def test_threshold_just_past_the_centre_bound_fails(no_search, thresholds):
         search_at(thresholds)
 
 
+# bounds of csring3, as in doc/sizing.md
+
+RIVAL_BOUNDS = {"wns": (0.42, 4.0), "lns": (0.15, 2.0), "wps": (0.42, 8.0), "lps": (0.35, 2.0), "wn": (0.42, 4.0),
+                "wp": (0.42, 8.0), "wnb": (0.42, 4.0), "wpb": (0.42, 8.0), "centre": (0.55, 0.90)}
+RIVAL_TARGETS = readers.read_targets(ROOT / "signoff/csring3.limits.toml", (600.0, 2000.0, "a reference run"), None)
+
+
+def rival_bounds_at(thresholds, start=None, local=False):
+    processes = {name: starved.Process(name, 1.2, replace(HAND, vtn=vtn), HAND, (0.15, 0.35), (1.0, 0.5), (0.5, 0.25),
+                                       1.7) for name, vtn in zip(search.PROCESS_ORDER, thresholds)}
+    return search.bounds_of(starved, starved.Context(processes, {}), RIVAL_TARGETS, start, local)
+
+
+@pytest.mark.parametrize("thresholds, least_centre", [((0.2, 0.1, 0.15), 0.55), ((0.52, 0.51, 0.54), 0.79),
+                                                      ((0.54, 0.52, 0.51), 0.79)])
+def test_rival_bounds_of_the_search(thresholds, least_centre):
+    # 0.10 V above the highest Vth,N plus half the 0.3 V span, where that is above 0.55 V
+    keys = [*starved.Sizing.SEARCHED, "centre"]
+    assert set(keys) == set(RIVAL_BOUNDS)
+    expected = {**RIVAL_BOUNDS, "centre": (least_centre, 0.90)}
+    found = rival_bounds_at(thresholds)
+    assert [edge for pair in found for edge in pair] == pytest.approx(
+        [edge for key in keys for edge in expected[key]], rel=1e-12)
+
+
+def test_rival_start_just_past_the_length_bound_is_clipped():
+    index = list(starved.Sizing.SEARCHED).index("lns")
+    sizes = [2.01 if k == index else 1.0 for k in range(len(starved.Sizing.SEARCHED))]
+    start = starved.Sizing.of_vector(sizes + [0.75], 0.3)
+    vector = search.vector_of(start, rival_bounds_at((0.2, 0.1, 0.15)))
+    assert 2.0 - 1e-6 < vector[index] < 2.0
+    assert rival_bounds_at((0.2, 0.1, 0.15), start, local=True)[index] == pytest.approx((2.01 * 0.85, 2.0), rel=1e-12)
+
+
+# corrections by corner
+
+TT_ONLY = search.Correction(frequency={"tt": ((0.0, 1.0), (0.9, 1.1))}, swing={"tt": ((0.0, 1.0), (-0.02, 0.02))})
+
+
+def test_correction_without_a_corner_fails_there():
+    assert TT_ONLY.frequency_at("tt", 0.25) == pytest.approx(0.95, rel=1e-12)
+    assert TT_ONLY.swing_at("tt", 0.25) == pytest.approx(-0.01, rel=1e-12)
+    for correction in (TT_ONLY, search.Correction()):
+        with pytest.raises(SizingError, match="no frequency factors at ss"):
+            correction.frequency_at("ss", 0.5)
+        with pytest.raises(SizingError, match="no swing offsets at ss"):
+            correction.swing_at("ss", 0.5)
+
+
+def test_uncorrected_model_at_every_corner():
+    plain = search.Correction(uncorrected=True)
+    for corner in (*search.PROCESS_ORDER, "fast_hot_1v26"):
+        for u in (0.0, 0.3, 1.0):
+            assert plain.frequency_at(corner, u) == 1.0
+            assert plain.swing_at(corner, u) == 0.0
+
+
+def test_figures_without_a_correction_at_ss_fail():
+    processes = {"tt": PROCESS, "ss": replace(PROCESS, name="ss")}
+    assert search.figures(twodevice, RING, processes, WIRE_FF, search.Correction(uncorrected=True)) is not None
+    with pytest.raises(SizingError, match="at ss"):
+        search.figures(twodevice, RING, processes, WIRE_FF, TT_ONLY)
+
+
+def test_current_correction_is_taken_at_mid_input():
+    model = {u: twodevice.estimate(RING, PROCESS, RING.at(u), 0.0) for u in search.TT_POINTS}
+    assert model[1.0].idd_ma > 1.5 * model[0.5].idd_ma
+    measured = {"tt": {"f_mhz": [1.1 * model[u].f_mhz for u in search.TT_POINTS],
+                       "swing_frac": [model[u].swing_frac for u in search.TT_POINTS], "pushing": None,
+                       "idd_ma": 2 * model[0.5].idd_ma}}
+    correction = search.correction_from(twodevice, RING, measured, {"tt": PROCESS})
+    assert correction.current == pytest.approx(2.0, rel=1e-12)
+    assert correction.frequency_at("tt", 1.0) == pytest.approx(1.1, rel=1e-12)
+
+
 # extraction correction
 
 def test_extraction_at_mid_input_or_by_position():
@@ -112,10 +188,11 @@ def test_extraction_at_mid_input_or_by_position():
     bent = search.Correction(extraction=((0.0, 0.5, 1.0), (0.8, 0.75, 0.7)))
     assert bent.extraction_at(0.25) == pytest.approx(0.775, rel=1e-12)
     assert bent.extraction_at(1.0) == pytest.approx(0.7, rel=1e-12)
-    flat = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF, search.Correction(extraction=0.8))["tt"]
-    plain = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF, search.Correction())["tt"]
+    flat = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF,
+                          search.Correction(uncorrected=True, extraction=0.8))["tt"]
+    plain = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF, search.Correction(uncorrected=True))["tt"]
     by_position = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF,
-                                 search.Correction(extraction=((0.0, 1.0), (0.8, 0.6))))["tt"]
+                                 search.Correction(uncorrected=True, extraction=((0.0, 1.0), (0.8, 0.6))))["tt"]
     assert flat["f_mhz"] == pytest.approx(0.8 * plain["f_mhz"], rel=1e-12)
     assert by_position["f_mhz"][0] == pytest.approx(0.8 * plain["f_mhz"][0], rel=1e-12)
     assert by_position["f_mhz"][-1] == pytest.approx(0.6 * plain["f_mhz"][-1], rel=1e-12)

@@ -102,6 +102,14 @@ def test_solutions_inside_the_band_satisfy_both_equations():
         assert startup.residuals(v0, v1, (low + high) / 2, fit, 1.05, 1.2) == pytest.approx((0, 0), abs=1e-12)
 
 
+@pytest.mark.parametrize("slack", [0.0, 1e-9])
+def test_cell_0_saturated_from_its_edge(slack):
+    # at an input of 1 V the drive is 0.5 V, and Vph,1 = 0 holds every other region
+    edge = (1.0 - HAND.vtn) - slack
+    assert startup.consistent(edge, 0.0, HAND, 1.0, 1.2, slack)
+    assert not startup.consistent(np.nextafter(edge, 0.0), 0.0, HAND, 1.0, 1.2, slack)
+
+
 def test_empty_band_fails():
     with pytest.raises(startup.StartupError, match="empty"):
         startup.band(HAND, 0.45, 1.2)

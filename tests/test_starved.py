@@ -17,7 +17,7 @@ HAND = startup.Fit(kn=200e-6, vtn=0.45, ln=0.0, kp=50e-6, vtp=0.4, lp=0.0)
 SWITCH = startup.Fit(kn=100e-6, vtn=0.4, ln=0.0, kp=50e-6, vtp=0.35, lp=0.0)
 PROCESS = starved.Process("hand", 1.2, HAND, SWITCH, switch_lengths=(0.15, 0.35), gate_ff_per_um=(1.0, 0.5),
                           drain_ff_per_um=(0.5, 0.25), d_pin_ff=1.7)
-RING = starved.Sizing(wns=1.0, lns=0.5, wps=4.0, lps=0.5, wn=0.42, wp=1.68, vin_lo=0.7, vin_hi=1.0)
+RING = starved.Sizing(wns=1.0, lns=0.5, wps=4.0, lps=0.5, wn=0.42, wp=1.68, wnb=1.0, wpb=4.0, vin_lo=0.7, vin_hi=1.0)
 WIRE_FF = 3.3
 
 
@@ -42,6 +42,43 @@ def test_model_against_a_hand_calculation():
     assert found.idd_ma == pytest.approx(0.0470914, rel=1e-6)
     assert found.swing_frac == 1.0
     assert starved.bias(RING, HAND, 0.85, 1.2) == pytest.approx((0.8, 32e-6), rel=1e-9)
+
+
+def test_bias_branch_of_its_own_sizes_against_a_hand_calculation():
+    # A bias NMOS of W/L 1 carries 16 uA at 0.85 V, half the starving NMOS's 32 uA. The diode (W/L 8) carries it
+    # at VSG = 0.4 V + sqrt(0.08) V = 0.682843 V, which leaves the bias NMOS 0.517 V of drain, in saturation, and
+    # the cells' starving PMOS of the same W/L copy the 16 uA. The NMOS switch turns on at 1.27809 V as before and
+    # the PMOS switch at 0.282843 + 0.35 + sqrt(32 uA / 240 uA/V2) = 0.997991 V below VDDR. On 6.89 fF the fall
+    # takes 6.89 fF x (0.6 V / 32 uA + 0.678091 V / 16 uA) = 421.191 ps and the rise 6.89 fF x (0.6 V / 16 uA
+    # + 0.397991 V / 32 uA) = 344.067 ps, so the ring runs at 435.583 MHz on 16 uA of bias and 10.804 uA of
+    # switching current.
+    found = starved.estimate(replace(RING, wnb=0.5), PROCESS, 0.85, WIRE_FF)
+    assert starved.bias(replace(RING, wnb=0.5), HAND, 0.85, 1.2) == pytest.approx((0.6828427, 16e-6), rel=1e-6)
+    assert found.fall_ps == pytest.approx(421.19063, rel=1e-6)
+    assert found.rise_ps == pytest.approx(344.06746, rel=1e-6)
+    assert found.f_mhz == pytest.approx(435.58290, rel=1e-6)
+    assert found.idd_ma == pytest.approx(0.0268042, rel=1e-6)
+
+    # a diode four times as wide gives the same branch current at a lower VSG, and a quarter of it to the cells
+    wide = starved.estimate(replace(RING, wnb=0.5, wpb=16.0), PROCESS, 0.85, WIRE_FF)
+    assert wide.rise_ps > found.rise_ps and wide.idd_ma < found.idd_ma
+
+
+def test_bias_nmos_in_triode_below_a_small_diode():
+    # A diode of W/L 0.84 would need a VSG of 1.63 V for the 32 uA of a saturated bias NMOS, above the rail, so
+    # the NMOS sits in triode with its drain at VDD - VSG, solved here by bisection.
+    ring = replace(RING, wpb=0.42)
+    vin, vdd, vov = 0.85, 1.2, 0.4
+    low, high = HAND.vtp, vdd
+    for _ in range(200):
+        vsg = (low + high) / 2
+        diode = 0.5 * HAND.kp * 0.84 * (vsg - HAND.vtp) ** 2
+        drain = vdd - vsg
+        branch = HAND.kn * 2.0 * (vov - drain / 2) * drain
+        low, high = (vsg, high) if diode < branch else (low, vsg)
+    assert vdd - vsg < vov
+    assert starved.bias(ring, HAND, vin, vdd) == pytest.approx((vsg, diode), rel=1e-9)
+    assert starved.drain_current(vov, vov, 1.0, 1.0, 0.0) == starved.square_law(vov, vov, 1.0, 1.0, 0.0)
 
 
 def test_switches_at_half_the_rail_give_the_plain_starved_delay():
@@ -114,9 +151,40 @@ def test_sizing_of_the_design_file():
     design = sizing.into(load(DESIGN))
     assert starved.Sizing.of_design(design) == sizing
     assert sizing.searched() == [design["nstarve"]["w_um"], design["nstarve"]["l_um"], design["pstarve"]["w_um"],
-                                 design["pstarve"]["l_um"], design["nmos"]["w_um"], design["pmos"]["w_um"]]
+                                 design["pstarve"]["l_um"], design["nmos"]["w_um"], design["pmos"]["w_um"],
+                                 design["nbias"]["w_um"], design["pbias"]["w_um"]]
     for section in ("nmos", "pmos"):
         assert design[section]["l_um"] == load(DESIGN)[section]["l_um"]
+
+
+def test_bias_branch_takes_the_starving_lengths():
+    longer = replace(starved.Sizing.of_design(load(DESIGN)), lns=0.8, lps=1.1, wnb=0.6, wpb=5.0)
+    design = longer.into(load(DESIGN))
+    assert (design["nbias"]["w_um"], design["nbias"]["l_um"]) == (0.6, 0.8)
+    assert (design["pbias"]["w_um"], design["pbias"]["l_um"]) == (5.0, 1.1)
+
+
+@pytest.mark.parametrize("section, old, new, message", [
+    ("nbias", "l_um = 0.35", "l_um = 0.5", r"\[nbias\] must be the device of \[nstarve\] at its length"),
+    ("pbias", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt", r"\[pbias\] must be the device"),
+    ("nbias", "w_um = 1.2", "w_um = 0.41", r"\[nbias\] is under the smallest size")])
+def test_bias_section_off_its_starving_device_fails(tmp_path, section, old, new, message):
+    text = DESIGN.read_text()
+    start = text.index(f"[{section}]")
+    end = text.index("[", start + 1)
+    edited = tmp_path / "csring3.toml"
+    edited.write_text(text[:start] + text[start:end].replace(old, new, 1) + text[end:])
+    with pytest.raises(DesignError, match=message):
+        load(edited)
+
+
+def test_design_without_a_bias_section_fails(tmp_path):
+    text = DESIGN.read_text()
+    start = text.index("[pbias]")
+    edited = tmp_path / "csring3.toml"
+    edited.write_text(text[:start] + text[text.index("[", start + 1):])
+    with pytest.raises(DesignError, match=r"\[pbias\] lacks device, w_um, l_um"):
+        load(edited)
 
 
 # extracted sizes and design files
@@ -131,6 +199,32 @@ def test_extracted_sizes_by_what_drives_the_gate():
                      ("sky130_fd_pr__nfet_01v8_lvt", "input"): (1.0, 0.5),
                      ("sky130_fd_pr__nfet_01v8_lvt", "phase"): (0.42, 0.15),
                      ("sky130_fd_pr__pfet_01v8_lvt", "phase"): (1.68, 0.35)}
+
+
+def extracted_with_bias(tmp_path, cells, bias_first):
+    # the fixture's one cell repeated, its bias devices made unlike the starving ones and listed first or last
+    lines = EXTRACTED.read_text().splitlines()
+    bias = [line.replace("w=4 ", "w=8 ") if line.startswith("X0 ") else line.replace("w=1 ", "w=0.6 ")
+            for line in lines if line.startswith(("X0 ", "X1 "))]
+    cell = [line for line in lines if line.startswith(("X2 ", "X3 ", "X4 ", "X5 "))]
+    devices = [line.replace(" ", f"c{k} ", 1) for k in range(cells) for line in cell]
+    devices = bias + devices if bias_first else devices + bias
+    head = [line for line in lines if not line.startswith(("X", "C", ".ends"))]
+    tail = [line for line in lines if line.startswith(("C", ".ends"))]
+    path = tmp_path / "extracted.spice"
+    path.write_text("\n".join(head + devices + tail) + "\n")
+    return readers.extracted_wiring(path)[1]
+
+
+@pytest.mark.parametrize("bias_first", [True, False])
+def test_extracted_sizes_are_those_most_devices_have(tmp_path, bias_first):
+    assert extracted_with_bias(tmp_path, 3, bias_first) == readers.extracted_wiring(EXTRACTED)[1]
+
+
+def test_extracted_size_among_equal_counts_is_the_first_found(tmp_path):
+    sizes = extracted_with_bias(tmp_path, 1, True)
+    assert sizes["sky130_fd_pr__nfet_01v8_lvt", "input"] == (0.6, 0.5)
+    assert sizes["sky130_fd_pr__pfet_01v8_lvt", "other"] == (8.0, 0.5)
 
 
 def test_wiring_of_the_rival_at_the_extracted_sizes():

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 
@@ -75,6 +76,26 @@ def test_corner_parameter_selects_its_own_curve(tmp_path):
     text = veriloga.render(TUNING, PUSH)
     assert text.count("(corner == ") == 3
     assert "corner: 0 tt, 1 ss, 2 ff" in text
+
+
+def rendered_frequency(text, corner, vin):
+    number = r"([-+.\de]+)"
+    piece = re.compile(rf"if \(vin (<|>=) {number}\) begin\s+x = vin - {number};\s+"
+                       rf"f_nom = {number} \+ x \* \({number} \+ x \* \({number} \+ x \* {number}\)\);")
+    block = text.split(f"(corner == {corner})")[1].split("(corner == ")[0]
+    for test, bound, start, *coefficients in piece.findall(block):
+        if (vin < float(bound)) == (test == "<"):
+            x = vin - float(start)
+            return sum(float(value) * x**k for k, value in enumerate(coefficients))
+    raise AssertionError(f"no piece of corner {corner} holds {vin} V")
+
+
+def test_frequency_outside_the_span_continues_from_the_nearest_end():
+    # tt runs from 300 MHz at 0.7 V to 700 MHz at 0.9 V on 2000 MHz/V
+    text = veriloga.render(TUNING, PUSH)
+    assert rendered_frequency(text, 0, 0.8) == pytest.approx(500e6, rel=1e-9)
+    assert rendered_frequency(text, 0, 0.6) == pytest.approx(100e6, rel=1e-6)
+    assert rendered_frequency(text, 0, 0.95) == pytest.approx(800e6, rel=1e-6)
 
 
 def test_generated_twice_is_identical(tmp_path):

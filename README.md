@@ -41,6 +41,7 @@ The machine needs ngspice, Magic, netgen, KLayout, xschem, OpenVAF and the sky13
 | make pytest | the Python tests alone |
 | make check-layout | the guard ring and VDDR strap check of build/gds/ring3.gds (doc/layout.md) |
 | make crossings | startup, tune and push at slow-cold, fast-hot and tt at 1.14 V and 1.26 V, outside CI (doc/crossings.md) |
+| make rival-linearity | runs/linearity_csring3.csv, the csring3 model's least deviation from a straight tuning line against KVCO over f0 at tt, its point at ring3's ratio run in ngspice, and the design with its width levers in the model and in ngspice, outside CI (doc/sizing.md) |
 | make sweep | the tune bench with 31 points instead of the 7 run in CI |
 | make lef | build/lef/ring3.lef, the LEF abstract of build/gds/ring3.gds, of which lef/ring3.lef is a copy |
 | make xschem-views | build/views/xschem/, the symbol and testbench from the design file and the tt corner of the limits file |

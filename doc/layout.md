@@ -102,7 +102,7 @@ The other signoff groups (lock, lef, spec, rebuilt, goals and faults) were not r
 
 ## csring3
 
-The current-starved rival csring3 is drawn by layout/csring3.py on the same technology (layout/sky130a.py) and with the same guard ring, n-well and VDDR strap scheme as ring3. Every size is read from the nmos, pmos, nstarve and pstarve sections of the design file. The figures below are for the starting sizes of the first csring3 sizing run (nmos 0.42 um by 0.15 um, pmos 1.68 um by 0.35 um, nstarve 1 um by 0.5 um, pstarve 4 um by 0.5 um). The candidate that designs/csring3.toml now holds is 8.18 um by 17.39 um (doc/sizing.md).
+The current-starved rival csring3 is drawn by layout/csring3.py on the same technology (layout/sky130a.py) and with the same guard ring, n-well and VDDR strap scheme as ring3. Every size is read from the nmos, pmos, nstarve, pstarve, nbias and pbias sections of the design file. The figures below are for the starting sizes of the first csring3 sizing run (nmos 0.42 um by 0.15 um, pmos 1.68 um by 0.35 um, nstarve 1 um by 0.5 um, pstarve 4 um by 0.5 um). The candidate that designs/csring3.toml now holds is 8.18 um by 17.39 um (doc/sizing.md).
 
 ### Floorplan
 
@@ -122,6 +122,8 @@ Each cell of the ring is one column of four one-finger devices, and the bias bra
 A met1 strap joins the drain of XNn to the drain of XPn on the left track of the column. Each phase then crosses to the gate contacts of the next cell on a met2 row of its own. PH1 runs on the row of the NMOS gate contacts and PH2, the ring feedback to cell 0, on the row of the PMOS gate contacts. PH0 runs one row higher and climbs to the gate of cell 1 on met1 over the PMOS gate. The phase wiring therefore stays between the two inverter rows and does not depend on the widths of the starving devices.
 
 In the bias column the VBP line ends on a met1 strap from the drain of XPB down to the drain of XNB. The inverter rows of that column are empty.
+
+XNB and XPB are drawn at the widths of the nbias and pbias sections, at the lengths of nstarve and pstarve, which the design loader requires them to share. Each starving row is as tall as the wider of its cell devices and its bias device, and the VDDR vias sit as low on the starving PMOS sources as the narrower of XPSn and XPB needs. A wider bias device raises the rows above it without changing the shapes of the phase nets, so phase_wiring_um does not depend on the bias sizes.
 
 The inverters sit on the track pitch of ring3, taken from their own longer gate (0.39 um here). The starving devices take the pitch of the longer starving gate for their source and drain tracks. The column pitch is the larger of four inverter tracks and the diffusion spacing of two neighbouring starving devices, rounded up to whole tracks, so starving gates longer than 0.72 um widen the columns. nsdm, psdm and lvtn are drawn as one shape over each stack of rows, because the gaps between stacked devices are narrower than their spacing rules.
 
@@ -160,6 +162,20 @@ The same extract, drc and lvs passed on layouts drawn from design files under bu
 | 4 / 0.15 | 8 / 0.35 | 0.42 / 0.15 | 0.42 / 0.35 |
 | 2.13 / 0.15 | 4.37 / 0.35 | 1.5 / 0.8 | 3.3 / 0.6 |
 
-Sizes are W / L in um. The largest of these gives a block of 15.86 um by 20.19 um. With every device at the greatest width of the sizing step's bounds (nmos 4 / 0.15, pmos 8 / 0.35, nstarve 4 / 2, pstarve 8 / 2 um) lvs passed and drc failed LU.3 in six places, a p-diffusion more than 15 um from an n-tap (plan:layout:csring3-latchup in signoff/pending).
+Sizes are W / L in um. The bias devices of these runs were drawn at the starving sizes. The largest of these gives a block of 15.86 um by 20.19 um. With every device at the greatest width of the sizing step's bounds (nmos 4 / 0.15, pmos 8 / 0.35, nstarve 4 / 2, pstarve 8 / 2 um) lvs passed and drc failed LU.3 in six places, a p-diffusion more than 15 um from an n-tap (plan:layout:csring3-latchup in signoff/pending).
 
-layout/check.py is not run on csring3. It requires one side of every PMOS on VDDR, which the inverter PMOS of a current-starved cell does not have, and it stops at XP0. tests/test_layout_csring3.py builds the design file and four of the sizes above, checks the top cell, the port labels on their metals, the drawn gate sizes, the closed guard ring around every diffusion and a VDDR met2 strap whose net holds no other port, and fails a missing, a garbled and an undersized design file. Its cases that widen nstarve or pstarve expect a longer phase wiring and fail, because the floorplan keeps the phases clear of the starving devices.
+On 2026-12-23 the bias sizes below (W / L in um) were written into copies of designs/csring3.toml under build/csring3_bias/NAME/design.toml, with the other sections as committed (nmos 1.22 / 0.15, pmos 1.17 / 0.35, nstarve 1.2 / 0.35, pstarve 7.91 / 0.35) unless the table gives them. For each copy `python -m sesringsizer netlist --design D --out build/csring3_bias/NAME/csring3.spice --span-out build/csring3_bias/NAME/span.inc` wrote the netlist and `python layout/csring3.py --design D --out build/csring3_bias/NAME/csring3.gds` drew the layout. `signoff run build/csring3_bias/NAME/signoff.toml --only drc,lvs` then judged them, with a copy of signoff/csring3.toml whose schematic and layout name those two files.
+
+| name | nmos | pmos | nstarve | nbias | pstarve | pbias | block (um) | drc | lvs |
+|---|---|---|---|---|---|---|---|---|---|
+| a | 1.22 / 0.15 | 1.17 / 0.35 | 1.2 / 0.35 | 1.2 / 0.35 | 7.91 / 0.35 | 7.91 / 0.35 | 8.18 by 17.39 | pass | pass |
+| b | 1.22 / 0.15 | 1.17 / 0.35 | 1.2 / 0.35 | 0.6 / 0.35 | 4 / 0.35 | 8 / 0.35 | 8.18 by 17.39 | pass | pass |
+| c | 1.22 / 0.15 | 1.17 / 0.35 | 1.2 / 0.35 | 0.42 / 0.35 | 7.91 / 0.35 | 0.42 / 0.35 | 8.18 by 17.39 | pass | pass |
+| d | 1.22 / 0.15 | 1.17 / 0.35 | 0.42 / 0.35 | 4 / 0.35 | 0.42 / 0.35 | 8 / 0.35 | 8.18 by 20.19 | pass | pass |
+| e | 4 / 0.15 | 8 / 0.35 | 4 / 2 | 4 / 2 | 8 / 2 | 8 / 2 | 15.86 by 29.79 | fail, LU.3 in six places | pass |
+| f | 1.22 / 0.15 | 1.17 / 0.35 | 1.2 / 0.35 | 8 / 0.35 | 7.91 / 0.35 | 0.42 / 0.35 | 8.18 by 24.19 | pass | pass |
+| g | 1.22 / 0.15 | 1.17 / 0.35 | 4 / 0.35 | 0.42 / 0.35 | 8 / 0.35 | 0.42 / 0.35 | 8.18 by 20.19 | pass | pass |
+
+Every run but e ended SIGNOFF PARTIAL with drc and lvs passed, and e ended SIGNOFF FAIL on drc. strmcmp found the layouts of a and e equal to those that the generator drew from the same files before the bias devices had sizes of their own. The layout of b from that earlier generator failed lvs against the netlist of b, with XNB and XPB at the starving widths. The pex, lef and other signoff groups were not run on these layouts.
+
+layout/check.py is not run on csring3. It requires one side of every PMOS on VDDR, which the inverter PMOS of a current-starved cell does not have, and it stops at XP0. tests/test_layout_csring3.py builds the design file, four of the sizes above and two bias cases (nbias and pbias at 0.42 um, and at 8 um beside starving devices of 0.42 um). It checks the top cell, the port labels on their metals, the drawn gate sizes, XNB and XPB at the bias widths beside the starving widths, the closed guard ring around every diffusion and a VDDR met2 strap whose net holds no other port. It also checks that phase_wiring_um is the same for other bias widths, and fails a missing, a garbled and an undersized design file. Its cases that widen nstarve or pstarve expect a longer phase wiring and fail, because the floorplan keeps the phases clear of the starving devices.

@@ -73,13 +73,13 @@ The search is scipy's differential evolution (fixed seed, 60 generations of 40 c
 
 Each candidate that the search proposes is corrected by 41 schematic runs with drain areas: five inputs at tt and three at ss and ff, mid input at VDD plus and minus 60 mV at tt, ss and ff, and both span ends at each of the six crossed corners, each a 30 ns transient with a 200 uA, 20 ps kick and three flip-flop loads. The ratio of ngspice to the model (frequency), their difference (swing and pushing) and the current ratio at tt become the corrections of the next search, taken against the position in the span, and the swing at each crossed corner is corrected at both span ends in the same way. A search round ends when the search proposes the measured candidate again, or when the measured candidate meets every margin with its wiring added and the new proposal would save less than 2 % of its current. At most six searches run in a round.
 
-A sizing round first runs the characterisation at tt, ss, ff and the six crossed corners, each at its own temperature and supply (36 runs), and the start-up study at 1.2 V and at 1.14 V (66 runs) at the candidate's lengths and span, then searches, then draws the best candidate, extracts it with `signoff extract` and runs the same 41 runs on the extracted netlist. The ratio of the extracted f0 at tt to the corrected model with wiring becomes the extraction factor of the next round. The floor moves with a candidate's vin_hi in proportion to the tool's equation (4), anchored on the study of the round. The sizing is taken when a round ends on the candidate that it characterised and studied, and every margin, the crossed corners' swing among them, holds on the extracted netlist. At most six rounds run, and the step fails without writing anything when the sizing still changes after them.
+A sizing round first runs the characterisation at tt, ss, ff and the six crossed corners, each at its own temperature and supply (36 runs), and the start-up study at 1.2 V and at 1.14 V (66 runs) at the candidate's lengths and span, then searches, then draws the best candidate, extracts it with `signoff extract` and runs the same 41 runs on the extracted netlist. The ratio of the extracted f0 at tt to the corrected model with wiring becomes the extraction factor of the next round. The floor moves with a candidate's vin_hi in proportion to the tool's equation (4), anchored on the study of the round. The sizing is taken when a round ends on the candidate that it characterised and studied, and every margin, the crossed corners' swing among them, holds on the extracted netlist. At most six rounds run. When the sizing still changes after the sixth, the step picks the round whose extracted candidate has the greatest least margin, the earliest among equal ones. It writes that candidate to the design file with status "candidate" and a header that names its round, and writes that round's sizing table and device tables. The device tables, the start-up prediction and the boundary file are those of the candidate that the round characterised, which can differ from its best. The step then prints an unmet line for every margin that the candidate misses, with its extracted figure and its bound, and exits with an error.
 
 The crossed corners differ from the corners of the specification in temperature or supply, so each is characterised at its own. An earlier form of the step modelled each crossed corner with the fits of the specification corner of the same process and the first-order model, plus a measured swing offset. It did not converge in six rounds (1512 ngspice runs, `make size` of 2026-12-22), because the first-order model has no swing loss and the offset changed with every candidate.
 
 ## Outputs
 
-runs/sizing.csv holds one row a figure of the final round: the uncorrected delay model and the first-order model, both with no wiring, beside the schematic runs (frequency and swing at every input and corner, the swing at both span ends of every crossed corner, pushing, current), the model with wiring beside the extracted netlist at tt mid input, the extracted figures at every corner and crossed corner, the start-up boundaries at 1.2 V and 1.14 V with the tool's equation (4) beside them, the floor, the ratio, the wiring and node capacitance, and N with the resolution. N is the fewest odd number of cells, at least three, for which N x f_osc reaches the effective frequency of the design file's [adc] feff_mhz, 1875 MHz by default (three times the f0 margin). The resolution is log2(f_tune / f_s x N) with f_tune the extracted tuning range at tt and f_s from [adc] fs_mhz, 100 MHz by default.
+runs/sizing.csv holds one row a figure of the final round: the uncorrected delay model and the first-order model, both with no wiring, beside the schematic runs (frequency and swing at every input and corner, the swing at both span ends of every crossed corner, pushing, current), the model with wiring beside the extracted netlist at tt mid input, the extracted figures at every corner and crossed corner, the start-up boundaries at 1.2 V and 1.14 V with the tool's equation (4) beside them, the floor, the ratio, the wiring and node capacitance, and N with the resolution. N is the fewest odd number of cells, at least three, for which N x f_osc reaches the effective frequency of the design file's [adc] feff_mhz, 1875 MHz by default (three times the f0 margin). The resolution is log2(f_tune / f_s x N) with f_tune the extracted tuning range at tt and f_s from [adc] fs_mhz, 100 MHz by default. When the step stops at the round limit, the rows are those of the round whose candidate it writes.
 
 The delay model aims to be within 10 % of the schematic frequency and 0.05 VDD of the schematic swing at every input of the span at tt, ss and ff. The step prints a miss line for every point outside that aim, and every such point stands as a plan:model:aim row in signoff/pending, which tests/test_sizing.py holds against runs/sizing.csv.
 
@@ -171,7 +171,7 @@ The sized design holds the swing row with 0.02 VDD to spare at every corner of t
 
 ## csring3
 
-csring3 is the current-starved rival of the ultrasonic paper (section V.A, its current-starved VCO figures) at three stages, with ring3's ports, devices and flip-flop loads. Each cell is an inverter (the switches XNn and XPn, on the previous phase) between a starving NMOS XNSn with its gate on VIN and a starving PMOS XPSn with its gate on the bias node VBP. The bias branch is an NMOS XNB on VIN feeding the diode-connected PMOS XPB, and both are copies of the starving devices, so the mirror is 1:1. The sizing step searches the starving devices' widths and lengths (WNS, LNS, WPS, LPS), the switches' widths (WN, WP, at the least lengths of 0.15 um and 0.35 um) and the span centre, within these bounds:
+csring3 is the current-starved rival of the ultrasonic paper (section V.A, its current-starved VCO figures) at three stages, with ring3's ports, devices and flip-flop loads. Each cell is an inverter (the switches XNn and XPn, on the previous phase) between a starving NMOS XNSn with its gate on VIN and a starving PMOS XPSn with its gate on the bias node VBP. The bias branch is an NMOS XNB on VIN feeding the diode-connected PMOS XPB. Its devices have the starving devices' lengths and widths of their own (the design file's [nbias] and [pbias]), so their widths set the mirror ratio. The sizing step searches the starving devices' widths and lengths (WNS, LNS, WPS, LPS), the switches' widths (WN, WP, at the least lengths of 0.15 um and 0.35 um), the bias branch's widths (WNB, WPB) and the span centre, within these bounds:
 
 | quantity | least | greatest |
 |---|---|---|
@@ -181,7 +181,9 @@ csring3 is the current-starved rival of the ultrasonic paper (section V.A, its c
 | LPS | 0.35 um | 2 um |
 | WN | 0.42 um | 4 um |
 | WP | 0.42 um | 8 um |
-| span centre | 0.55 V, or 0.15 V above the highest Vth,N plus half the span | 0.90 V |
+| WNB | 0.42 um | 4 um |
+| WPB | 0.42 um | 8 um |
+| span centre | 0.55 V, or 0.10 V above the highest Vth,N plus half the span | 0.90 V |
 
 The design file names the record of ring3's last whole sign-off run in its [match] section (runs/signoff_ring3.csv). The step reads ring3's extracted f0 and KVCO at tt from it, refuses a record whose run did not end SIGNOFF PASS or lacks either figure, and holds csring3's f0 and KVCO after extraction within 5 % of them either side, or above the f0 and KVCO margins of the table above where those are higher. csring3 has no ratio floor and no constraint of its own.
 
@@ -191,7 +193,7 @@ The search holds csring3's deviation to the linearity row (5 %) itself, without 
 
 Each phase node carries the D pin of sky130_fd_sc_hd__dfxtp_1, the gates of the next inverter's two switches and the drains of this inverter's two switches, at the capacitance per um of width of the switches' gm/ID tables (mean Cgg over the gate sweep, median Cdb), and the wiring of the last extraction scaled by the phase wiring length (layout/csring3.py, phase_wiring_um).
 
-The starving NMOS carries I_N = 0.5 K'N (W/L)NS (VIN - Vth,N)^2 (1 + lambdaN VDD/2). The bias NMOS carries the same law with its drain at VDD - VSG, and the diode's VSG is where the diode carries it. The starving PMOS copies the diode at VSD = VDD/2, I_P = 0.5 K'P (W/L)PS (VSG - |Vth,P|)^2 (1 + lambdaP VDD/2). Each edge moves the phase node on its starved current. It starts when the previous phase has turned the switch on, which is taken at the gate drive at which the switch carries the starved current with its source at the starving device's saturation voltage:
+The starving NMOS carries I_N = 0.5 K'N (W/L)NS (VIN - Vth,N)^2 (1 + lambdaN VDD/2). The bias NMOS, at its own W/L and with the starving NMOS's fit, carries the same law with its drain at VDD - VSG, or the triode law where that drain is under its overdrive, and the diode's VSG is where the diode, at its own W/L, carries it. The starving PMOS copies the diode's VSG at VSD = VDD/2, I_P = 0.5 K'P (W/L)PS (VSG - |Vth,P|)^2 (1 + lambdaP VDD/2), so the mirror gives the cells (W/L)PS / (W/L)PB of the bias current where lambda is small. Each edge moves the phase node on its starved current. It starts when the previous phase has turned the switch on, which is taken at the gate drive at which the switch carries the starved current with its source at the starving device's saturation voltage:
 
     V_on,N = (VIN - Vth,N) + Vth,SN + sqrt(2 I_N / (K'SN (W/L)SN))
 
@@ -222,7 +224,40 @@ Runs 1 to 6 started from WNS 1 um, LNS 0.5 um, WPS 4 um, LPS 0.5 um, WN 0.42 um,
 
 For csring3 the extraction factor of the next round is taken at each of the five tt inputs and read against the position in the span at every corner, where ring3 takes one factor at mid input. The extraction slows the top of csring3's span more than its bottom: in the second round of the run that aimed at 4 %, the extracted frequency over the schematic one was 0.80 at vin_lo and 0.75 at vin_hi, and the deviation rose from 4.78 % to 5.40 %.
 
-tests/test_starved.py holds the model to a hand calculation at one point (0.85 V in, starving NMOS W/L 2, diode W/L 8, switches W/L 2.8 and 4.8, a 6.89 fF node): 32 uA on both edges, turn-on at 1.27809 V and 1.26640 V, a fall of 275.19 ps, a rise of 272.67 ps, 608.43 MHz and 47.09 uA, all within 1e-6. A second case adds lambda on both starving devices and solves the bias branch by bisection, and a third puts the switches' turn-on at VDD/2, where the frequency is I / (N C VDD) and half the current is the bias branch. Twice the node capacitance halves the frequency, and a stronger NMOS switch shortens only the fall and a stronger PMOS switch only the rise.
+tests/test_starved.py holds the model to a hand calculation at one point (0.85 V in, starving NMOS W/L 2, diode W/L 8, switches W/L 2.8 and 4.8, a 6.89 fF node): 32 uA on both edges, turn-on at 1.27809 V and 1.26640 V, a fall of 275.19 ps, a rise of 272.67 ps, 608.43 MHz and 47.09 uA, all within 1e-6. A second case halves the bias NMOS (W/L 1): its 16 uA sets the diode at 0.682843 V, the rise runs on 16 uA, and the fall takes 421.19 ps, the rise 344.07 ps, 435.58 MHz and 26.80 uA, within 1e-6. A third case puts a diode of W/L 0.84 beside a bias NMOS of W/L 2, whose drain then sits under its overdrive, and holds the bias branch to a bisection on the triode law. Another adds lambda on both starving devices and solves the bias branch by bisection, and another puts the switches' turn-on at VDD/2, where the frequency is I / (N C VDD) and half the current is the bias branch. Twice the node capacitance halves the frequency, and a stronger NMOS switch shortens only the fall and a stronger PMOS switch only the rise.
+
+### Linearity at ring3's ratio
+
+ring3's extracted KVCO over f0 is 2101 / 625.1 = 3.36 /V, and csring3 must match both figures within 5 %, so it must tune about 2.9 to 1 over its 300 mV span. `make rival-linearity` (runs/linearity_csring3.csv, run on 2026-12-23 on the candidate of run 6 with the bias branch at the starving sizes) characterises the design at tt and searches the uncorrected delay model, without wiring, for the least deviation among the sizings within the bounds above whose KVCO over f0 lies within 1 % of a given ratio (differential evolution with a fixed seed, 80 generations of 90 sizings, the rounded sizes judged).
+
+| KVCO over f0 | least model deviation |
+|---|---|
+| 2.50 /V | 5.08 % |
+| 2.75 /V | 2.56 % |
+| 3.00 /V | 1.26 % |
+| 3.25 /V | 0.18 % |
+| 3.50 /V | 0.18 % |
+| 3.75 /V | 0.19 % |
+| 4.00 /V | 0.25 % |
+| 4.50 /V | 0.31 % |
+| 5.00 /V | 0.83 % |
+
+In the model the expansion of the square-law starved current and the compression of the switches' turn-on balance between about 3.2 /V and 4 /V, and ring3's 3.36 /V lies at the bottom of that trough. The model's best sizing there (WNS 3.23 / LNS 0.58 um, WPS 2.87 / LPS 0.68 um, WN 0.74 um, WP 2.43 um, WNB 0.47 um, WPB 3.91 um, 0.725 V to 1.025 V) deviates by 0.22 % at 3.39 /V. Under 3 /V the span reaches its upper bound and the curve bends over.
+
+The same study runs that sizing in ngspice as the hand check of the curve at one point (schematic, tt, the sizing step's 30 ns kicked runs at its five inputs). It tunes at 2.99 /V with 1.87 % of deviation, 465 MHz at mid input and 24.4 uA, so at its own optimum the model's ratio is 13 % high and its deviation 1.65 points low. At the committed candidate the gap is wider, 4.41 /V and 1.28 % in the model against 3.26 /V and 4.96 % in ngspice. Both ngspice points stay under the row, so the analysis gives no sign that the row is out of reach. What it shows is that the model lacks the compression that ngspice has at strong starved currents.
+
+The study also runs the candidate with one section's width scaled, in the model and in ngspice:
+
+| variant of the candidate | model | ngspice | ngspice f0 and current |
+|---|---|---|---|
+| as it is | 4.41 /V, 1.28 % | 3.26 /V, 4.96 % | 903 MHz, 51.9 uA |
+| diode PMOS (WPB) twice as wide | 4.54 /V, 1.50 % | 3.26 /V, 2.34 % | 754 MHz, 47.7 uA |
+| diode PMOS half as wide | 4.26 /V, 1.15 % | 3.09 /V, 6.53 % | 1004 MHz, 54.4 uA |
+| bias NMOS (WNB) half as wide | 4.54 /V, 1.50 % | 3.21 /V, 2.58 % | 754 MHz, 31.8 uA |
+| NMOS switch 2.5 times as wide | 4.47 /V, 1.44 % | 3.71 /V, 3.76 % | 593 MHz, 53.5 uA |
+| PMOS switch 2.5 times as wide | 4.51 /V, 1.46 % | 3.93 /V, 2.71 % | 640 MHz, 55.0 uA |
+
+A weaker mirror, by a wider diode or a narrower bias NMOS, halves the deviation in ngspice at nearly the same ratio, and the narrower bias NMOS also saves 20 uA of bias current. In the model the same changes raise the deviation by 0.2 points. Wider switches raise the ratio and lower the deviation in ngspice and change neither much in the model. The step's corrections are factors against the position in the span, measured at one candidate, so they carry the shape of the tuning curve at that candidate, while the search moves the sizes by the model's sensitivities, which have the wrong sign for the mirror. This explains the runs above, which moved between the KVCO and the deviation: each search spent on current the deviation margin that the last correction showed, and the next measurement took it back. The cause of the missing compression was not measured. One candidate is that the model takes the switches' thresholds from fits with the source on the rail, while in the ring each switch's source sits on its starving device's drain.
 
 ### State of the csring3 sizing
 
