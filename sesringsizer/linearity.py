@@ -15,7 +15,7 @@ from sesringsizer.runs import run_one, write_design
 from sesringsizer.search import TT_POINTS, Correction, bounds_of, figures
 from sesringsizer.sizes import SizingError
 
-COLUMNS = ("row", "ratio_per_v", "model_ratio_per_v", "model_lin_err_pct", "ngspice_ratio_per_v",
+COLUMNS = ("row", "ratio_per_v", "model_ratio_per_v", "model_lin_err_pct", "model_f0_mhz", "ngspice_ratio_per_v",
            "ngspice_lin_err_pct", "ngspice_f0_mhz", "ngspice_idd_ma", "sizing")
 
 # KVCO over f0 at which the model's least deviation is sought, in 1/V
@@ -35,15 +35,15 @@ LEVERS = (("diode PMOS twice as wide", {"pbias": 2.0}), ("diode PMOS half as wid
 
 
 def tuning(sizing, process):
-    """The uncorrected model's KVCO over f0 in 1/V and its deviation in percent at tt, or None where the ring
-    cannot switch or does not tune."""
+    """The uncorrected model's KVCO over f0 in 1/V, its deviation in percent and f0 in MHz at tt, or None where
+    the ring cannot switch or does not tune."""
     found = figures(starved, sizing, {"tt": process}, 0.0, Correction(uncorrected=True))
     if found is None:
         return None
     tt = found["tt"]
     if not tt["kvco_mhz_per_v"] or tt["kvco_mhz_per_v"] <= 0 or tt["lin_err_pct"] is None:
         return None
-    return tt["kvco_mhz_per_v"] / tt["f0_mhz"], tt["lin_err_pct"]
+    return tt["kvco_mhz_per_v"] / tt["f0_mhz"], tt["lin_err_pct"], tt["f0_mhz"]
 
 
 def at_ratio(found, ratio):

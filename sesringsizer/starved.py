@@ -124,9 +124,18 @@ def turn_on(overdrive, threshold, current, kprime, aspect):
     return overdrive + threshold + math.sqrt(2 * current / (kprime * aspect))
 
 
+def on_resistance(overdrive, threshold, kprime, aspect, vdd):
+    """Triode resistance of a switch whose gate has reached the far rail and whose source sits at the starving
+    device's saturation voltage, or None where it cannot turn on there."""
+    drive = vdd - threshold - overdrive
+    if drive <= 0:
+        return None
+    return 1 / (kprime * aspect * drive)
+
+
 def turn_on_voltages(sizing, process, vin, vdd):
     """Starved currents in A and the gate drives at which the NMOS and PMOS switches carry them, as
-    (falling, rising, on_n, on_p, bias current), or None below threshold."""
+    (falling, rising, on_n, on_p, bias current, vsg), or None below threshold."""
     fit, switch = process.fit, process.switch
     biased = bias(sizing, fit, vin, vdd)
     if biased is None:
@@ -136,7 +145,7 @@ def turn_on_voltages(sizing, process, vin, vdd):
     rising = square_law(vsg - fit.vtp, vdd / 2, fit.kp, sizing.wps / sizing.lps, fit.lp)
     on_n = turn_on(vin - fit.vtn, switch.vtn, falling, switch.kn, sizing.wn / process.switch_lengths[0])
     on_p = turn_on(vsg - fit.vtp, switch.vtp, rising, switch.kp, sizing.wp / process.switch_lengths[1])
-    return falling, rising, on_n, on_p, bias_current
+    return falling, rising, on_n, on_p, bias_current, vsg
 
 
 def estimate(sizing, process, vin, wire_ff, vdd=None):
@@ -145,18 +154,24 @@ def estimate(sizing, process, vin, wire_ff, vdd=None):
     rise, both at a drop of VDD/2) and starts when the previous phase has turned this inverter's switch on, that is
     at the gate drive at which the switch carries the starved current. The previous phase moves at its own edge's
     rate meanwhile, so a fall takes C (VDD/2) / I_N after the input crosses VDD/2 plus C (V_on,N - VDD/2) / I_P,
-    and the rise the same with the devices exchanged. The frequency is 1 / (N (fall + rise)), 1 / (2 N t_d) for a
-    mean stage delay t_d. The supply carries the bias branch and a node's charge C VDD for each cell in every
+    and the rise the same with the devices exchanged. Each edge then ends on the switch in triode, whose
+    resistance with the node gives one time constant more. The frequency is 1 / (N (fall + rise)), 1 / (2 N t_d)
+    for a mean stage delay t_d. The supply carries the bias branch and a node's charge C VDD for each cell in every
     period. The phases swing from rail to rail, because a phase goes on moving for N - 1 stage delays after it
     has crossed VDD/2."""
     vdd = process.vdd if vdd is None else vdd
     found = turn_on_voltages(sizing, process, vin, vdd)
     if found is None:
         return None
-    falling, rising, on_n, on_p, bias_current = found
+    falling, rising, on_n, on_p, bias_current, vsg = found
+    fit, switch = process.fit, process.switch
+    resistance_n = on_resistance(vin - fit.vtn, switch.vtn, switch.kn, sizing.wn / process.switch_lengths[0], vdd)
+    resistance_p = on_resistance(vsg - fit.vtp, switch.vtp, switch.kp, sizing.wp / process.switch_lengths[1], vdd)
+    if resistance_n is None or resistance_p is None:
+        return None
     capacitance = node_capacitance(sizing, process, wire_ff) * 1e-15
-    fall = capacitance * (vdd / 2 / falling + (on_n - vdd / 2) / rising)
-    rise = capacitance * (vdd / 2 / rising + (on_p - vdd / 2) / falling)
+    fall = capacitance * (vdd / 2 / falling + (on_n - vdd / 2) / rising + resistance_n)
+    rise = capacitance * (vdd / 2 / rising + (on_p - vdd / 2) / falling + resistance_p)
     if fall <= 0 or rise <= 0:
         return None
     frequency = 1 / (CELLS * (fall + rise))

@@ -20,9 +20,10 @@ RING = starved.Sizing(wns=1.0, lns=0.5, wps=4.0, lps=0.5, wn=0.42, wp=1.68, wnb=
 def test_tuning_is_the_best_fit_of_the_model_at_tt():
     f = [starved.estimate(RING, PROCESS, RING.at(u), 0.0).f_mhz for u in search.TT_POINTS]
     kvco, lin_err = measure.best_fit([RING.at(u) for u in search.TT_POINTS], f)
-    ratio, deviation = linearity.tuning(RING, PROCESS)
+    ratio, deviation, f0 = linearity.tuning(RING, PROCESS)
     assert ratio == pytest.approx(kvco / f[2], rel=1e-12)
     assert deviation == pytest.approx(lin_err, rel=1e-12)
+    assert f0 == pytest.approx(f[2], rel=1e-12)
 
 
 def test_tuning_of_a_ring_that_cannot_switch_is_none():
@@ -32,7 +33,7 @@ def test_tuning_of_a_ring_that_cannot_switch_is_none():
 @pytest.mark.parametrize("found, inside", [(3.0 * 1.0099, True), (3.0 * 0.9901, True), (3.0 * 1.0101, False),
                                            (3.0 * 0.9899, False)])
 def test_ratio_either_side_of_its_tolerance(found, inside):
-    assert linearity.at_ratio((found, 1.0), 3.0) is inside
+    assert linearity.at_ratio((found, 1.0, 500.0), 3.0) is inside
 
 
 def test_no_tuning_is_at_no_ratio():
@@ -46,10 +47,10 @@ def short_search(monkeypatch):
 
 
 def test_least_deviation_lies_at_its_ratio(short_search):
-    ratio = linearity.tuning(RING, PROCESS)[0]
-    best, (found_ratio, deviation) = linearity.least_deviation(PROCESS, ratio, TARGETS)
-    assert abs(found_ratio / ratio - 1) <= linearity.RATIO_TOLERANCE
-    assert linearity.tuning(best, PROCESS) == (found_ratio, deviation)
+    ratio = 3.5
+    best, found = linearity.least_deviation(PROCESS, ratio, TARGETS)
+    assert abs(found[0] / ratio - 1) <= linearity.RATIO_TOLERANCE
+    assert linearity.tuning(best, PROCESS) == found
     assert best == best.rounded()
 
 

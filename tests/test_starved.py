@@ -31,37 +31,50 @@ def test_model_against_a_hand_calculation():
     # 4.8) turns on at 0.4 + 0.35 + sqrt(64 uA / 240 uA/V2) = 1.26640 V below VDDR. The node is the D pin
     # (1.7 fF), the next switches' gates (0.42 um x 1.0 fF/um + 1.68 um x 0.5 fF/um), these switches' drains
     # (0.42 um x 0.5 fF/um + 1.68 um x 0.25 fF/um) and 3.3 fF of wiring, 6.89 fF in all. With both edges at 32 uA
-    # the fall takes 6.89 fF x 1.27809 V / 32 uA = 275.189 ps, the rise 272.671 ps, and the ring runs at
-    # 1 / (3 x 547.860 ps) = 608.428 MHz. The supply carries 32 uA of bias and 3 x 6.89 fF x 1.2 V x f = 15.091 uA.
+    # the starved part of the fall takes 6.89 fF x 1.27809 V / 32 uA = 275.189 ps and of the rise 272.671 ps. The
+    # switches in triode with their gates at the rail and their sources at the starving devices' overdrive have
+    # 1 / (280 uA/V2 x 0.4 V) = 8928.57 ohm and 1 / (240 uA/V2 x 0.45 V) = 9259.26 ohm, so the edges take
+    # 61.518 ps and 63.796 ps more, 336.707 ps and 336.468 ps in all, and the ring runs at
+    # 1 / (3 x 673.175 ps) = 495.166 MHz. The supply carries 32 uA of bias and 3 x 6.89 fF x 1.2 V x f = 12.282 uA.
     found = starved.estimate(RING, PROCESS, 0.85, WIRE_FF)
     assert found.node_ff == pytest.approx(6.89, rel=1e-12)
     assert found.trip_v == pytest.approx(1.2780914, rel=1e-6)
-    assert found.fall_ps == pytest.approx(275.18906, rel=1e-6)
-    assert found.rise_ps == pytest.approx(272.67127, rel=1e-6)
-    assert found.f_mhz == pytest.approx(608.42757, rel=1e-6)
-    assert found.idd_ma == pytest.approx(0.0470914, rel=1e-6)
+    assert found.fall_ps == pytest.approx(336.70692, rel=1e-6)
+    assert found.rise_ps == pytest.approx(336.46757, rel=1e-6)
+    assert found.f_mhz == pytest.approx(495.16632, rel=1e-6)
+    assert found.idd_ma == pytest.approx(0.0442821, rel=1e-6)
     assert found.swing_frac == 1.0
     assert starved.bias(RING, HAND, 0.85, 1.2) == pytest.approx((0.8, 32e-6), rel=1e-9)
+    assert starved.on_resistance(0.4, 0.4, 100e-6, 2.8, 1.2) == pytest.approx(8928.571, rel=1e-6)
 
 
 def test_bias_branch_of_its_own_sizes_against_a_hand_calculation():
     # A bias NMOS of W/L 1 carries 16 uA at 0.85 V, half the starving NMOS's 32 uA. The diode (W/L 8) carries it
     # at VSG = 0.4 V + sqrt(0.08) V = 0.682843 V, which leaves the bias NMOS 0.517 V of drain, in saturation, and
     # the cells' starving PMOS of the same W/L copy the 16 uA. The NMOS switch turns on at 1.27809 V as before and
-    # the PMOS switch at 0.282843 + 0.35 + sqrt(32 uA / 240 uA/V2) = 0.997991 V below VDDR. On 6.89 fF the fall
-    # takes 6.89 fF x (0.6 V / 32 uA + 0.678091 V / 16 uA) = 421.191 ps and the rise 6.89 fF x (0.6 V / 16 uA
-    # + 0.397991 V / 32 uA) = 344.067 ps, so the ring runs at 435.583 MHz on 16 uA of bias and 10.804 uA of
-    # switching current.
+    # the PMOS switch at 0.282843 + 0.35 + sqrt(32 uA / 240 uA/V2) = 0.997991 V below VDDR, where its triode
+    # resistance is 1 / (240 uA/V2 x 0.567157 V) = 7346.58 ohm. On 6.89 fF the fall takes 6.89 fF x (0.6 V / 32 uA
+    # + 0.678091 V / 16 uA + 8928.57 ohm) = 482.708 ps and the rise 6.89 fF x (0.6 V / 16 uA + 0.397991 V / 32 uA
+    # + 7346.58 ohm) = 394.685 ps, so the ring runs at 379.913 MHz on 16 uA of bias and 9.423 uA of switching
+    # current.
     found = starved.estimate(replace(RING, wnb=0.5), PROCESS, 0.85, WIRE_FF)
     assert starved.bias(replace(RING, wnb=0.5), HAND, 0.85, 1.2) == pytest.approx((0.6828427, 16e-6), rel=1e-6)
-    assert found.fall_ps == pytest.approx(421.19063, rel=1e-6)
-    assert found.rise_ps == pytest.approx(344.06746, rel=1e-6)
-    assert found.f_mhz == pytest.approx(435.58290, rel=1e-6)
-    assert found.idd_ma == pytest.approx(0.0268042, rel=1e-6)
+    assert found.fall_ps == pytest.approx(482.70849, rel=1e-6)
+    assert found.rise_ps == pytest.approx(394.68539, rel=1e-6)
+    assert found.f_mhz == pytest.approx(379.91299, rel=1e-6)
+    assert found.idd_ma == pytest.approx(0.02542336, rel=1e-6)
 
     # a diode four times as wide gives the same branch current at a lower VSG, and a quarter of it to the cells
     wide = starved.estimate(replace(RING, wnb=0.5, wpb=16.0), PROCESS, 0.85, WIRE_FF)
     assert wide.rise_ps > found.rise_ps and wide.idd_ma < found.idd_ma
+
+
+def test_switch_that_cannot_turn_on_above_its_source_cannot_switch():
+    # the NMOS switch's source at the starving device's 0.4 V of overdrive leaves no drive under a 0.8 V threshold
+    assert starved.on_resistance(0.4, 0.8, 100e-6, 2.8, 1.2) is None
+    assert starved.on_resistance(0.4, 0.8 - 1e-6, 100e-6, 2.8, 1.2) == pytest.approx(1 / (280e-6 * 1e-6), rel=1e-6)
+    blocked = replace(PROCESS, switch=replace(SWITCH, vtn=0.8))
+    assert starved.estimate(RING, blocked, 0.85, WIRE_FF) is None
 
 
 def test_bias_nmos_in_triode_below_a_small_diode():
@@ -108,9 +121,11 @@ def test_channel_length_modulation_against_a_hand_calculation():
     rising = 0.5 * fit.kp * p_aspect * (vsg - fit.vtp) ** 2 * (1 + fit.lp * vdd / 2)
     on_n = vin - fit.vtn + SWITCH.vtn + (2 * falling / (SWITCH.kn * 2.8)) ** 0.5
     on_p = vsg - fit.vtp + SWITCH.vtp + (2 * rising / (SWITCH.kp * 4.8)) ** 0.5
+    resistance_n = 1 / (SWITCH.kn * 2.8 * (vdd - SWITCH.vtn - (vin - fit.vtn)))
+    resistance_p = 1 / (SWITCH.kp * 4.8 * (vdd - SWITCH.vtp - (vsg - fit.vtp)))
     c = 6.89e-15
-    fall = c * (vdd / 2 / falling + (on_n - vdd / 2) / rising)
-    rise = c * (vdd / 2 / rising + (on_p - vdd / 2) / falling)
+    fall = c * (vdd / 2 / falling + (on_n - vdd / 2) / rising + resistance_n)
+    rise = c * (vdd / 2 / rising + (on_p - vdd / 2) / falling + resistance_p)
     f = 1 / (3 * (fall + rise))
 
     found = starved.estimate(RING, replace(PROCESS, fit=fit), vin, WIRE_FF)

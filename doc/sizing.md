@@ -197,12 +197,16 @@ The starving NMOS carries I_N = 0.5 K'N (W/L)NS (VIN - Vth,N)^2 (1 + lambdaN VDD
 
     V_on,N = (VIN - Vth,N) + Vth,SN + sqrt(2 I_N / (K'SN (W/L)SN))
 
-and the same for the PMOS switch below VDDR. The previous phase moves at its own edge's rate meanwhile, so
+and the same for the PMOS switch below VDDR. The previous phase moves at its own edge's rate meanwhile. Each edge ends on its switch in triode, with the gate at the far rail and the source at the starving device's saturation voltage, whose resistance
 
-    t_fall = C (VDD/2) / I_N + C (V_on,N - VDD/2) / I_P
-    t_rise = C (VDD/2) / I_P + C (V_on,P - VDD/2) / I_N
+    R_N = 1 / (K'SN (W/L)SN (VDD - Vth,SN - (VIN - Vth,N)))
 
-and f = 1 / (N (t_fall + t_rise)), that is 1 / (2 N t_d) for the mean stage delay t_d. Switches that turn on at VDD/2 leave each edge at C (VDD/2) / I. The supply current is the bias branch plus a node's charge C VDD for each of the N cells in every period. The phases swing from rail to rail, because a phase goes on moving for N - 1 stage delays after it crosses VDD/2, so the model's swing is 1 and the schematic runs give the swing correction. The fits of the starving NMOS are taken over the input span, and those of the switches and the starving PMOS over the window that ends at VDD (doc/devices.md).
+with the node adds one time constant (and R_P the same for the PMOS switch with the diode's overdrive), so
+
+    t_fall = C (VDD/2) / I_N + C (V_on,N - VDD/2) / I_P + C R_N
+    t_rise = C (VDD/2) / I_P + C (V_on,P - VDD/2) / I_N + C R_P
+
+and f = 1 / (N (t_fall + t_rise)), that is 1 / (2 N t_d) for the mean stage delay t_d. A switch that has no drive left over its source cannot switch the ring. Switches that turn on at VDD/2 and have no resistance leave each edge at C (VDD/2) / I. The time constant is the part of the delay that does not shrink with the starved current, so it compresses the tuning curve towards the top of the span, and it was added after the study below showed that compression in ngspice and not in the model. The supply current is the bias branch plus a node's charge C VDD for each of the N cells in every period. The phases swing from rail to rail, because a phase goes on moving for N - 1 stage delays after it crosses VDD/2, so the model's swing is 1 and the schematic runs give the swing correction. The fits of the starving NMOS are taken over the input span, and those of the switches and the starving PMOS over the window that ends at VDD (doc/devices.md).
 
 The model's error grows with the distance from the candidate that the corrections were measured on, so for csring3 every search stays in the trust region, the first search of the first round too. Eleven runs of the step were made on 2026-12-22, and none settled. Each was stopped, and what each changed is in the table. Extracted figures are at tt, as f0, KVCO, deviation and current.
 
@@ -224,40 +228,40 @@ Runs 1 to 6 started from WNS 1 um, LNS 0.5 um, WPS 4 um, LPS 0.5 um, WN 0.42 um,
 
 For csring3 the extraction factor of the next round is taken at each of the five tt inputs and read against the position in the span at every corner, where ring3 takes one factor at mid input. The extraction slows the top of csring3's span more than its bottom: in the second round of the run that aimed at 4 %, the extracted frequency over the schematic one was 0.80 at vin_lo and 0.75 at vin_hi, and the deviation rose from 4.78 % to 5.40 %.
 
-tests/test_starved.py holds the model to a hand calculation at one point (0.85 V in, starving NMOS W/L 2, diode W/L 8, switches W/L 2.8 and 4.8, a 6.89 fF node): 32 uA on both edges, turn-on at 1.27809 V and 1.26640 V, a fall of 275.19 ps, a rise of 272.67 ps, 608.43 MHz and 47.09 uA, all within 1e-6. A second case halves the bias NMOS (W/L 1): its 16 uA sets the diode at 0.682843 V, the rise runs on 16 uA, and the fall takes 421.19 ps, the rise 344.07 ps, 435.58 MHz and 26.80 uA, within 1e-6. A third case puts a diode of W/L 0.84 beside a bias NMOS of W/L 2, whose drain then sits under its overdrive, and holds the bias branch to a bisection on the triode law. Another adds lambda on both starving devices and solves the bias branch by bisection, and another puts the switches' turn-on at VDD/2, where the frequency is I / (N C VDD) and half the current is the bias branch. Twice the node capacitance halves the frequency, and a stronger NMOS switch shortens only the fall and a stronger PMOS switch only the rise.
+tests/test_starved.py holds the model to a hand calculation at one point (0.85 V in, starving NMOS W/L 2, diode W/L 8, switches W/L 2.8 and 4.8, a 6.89 fF node): 32 uA on both edges, turn-on at 1.27809 V and 1.26640 V, switch resistances of 8928.57 ohm and 9259.26 ohm, a fall of 336.71 ps, a rise of 336.47 ps, 495.17 MHz and 44.28 uA, all within 1e-6. A second case halves the bias NMOS (W/L 1): its 16 uA sets the diode at 0.682843 V, the rise runs on 16 uA, and the fall takes 482.71 ps, the rise 394.69 ps, 379.91 MHz and 25.42 uA, within 1e-6. A switch whose threshold takes the whole drive above its source cannot switch the ring. A third case puts a diode of W/L 0.84 beside a bias NMOS of W/L 2, whose drain then sits under its overdrive, and holds the bias branch to a bisection on the triode law. Another adds lambda on both starving devices and solves the bias branch by bisection, and another puts the switches' turn-on at VDD/2, where the frequency is I / (N C VDD) and half the current is the bias branch. Twice the node capacitance halves the frequency, and a stronger NMOS switch shortens only the fall and a stronger PMOS switch only the rise.
 
 ### Linearity at ring3's ratio
 
-ring3's extracted KVCO over f0 is 2101 / 625.1 = 3.36 /V, and csring3 must match both figures within 5 %, so it must tune about 2.9 to 1 over its 300 mV span. `make rival-linearity` (runs/linearity_csring3.csv, run on 2026-12-23 on the candidate of run 6 with the bias branch at the starving sizes) characterises the design at tt and searches the uncorrected delay model, without wiring, for the least deviation among the sizings within the bounds above whose KVCO over f0 lies within 1 % of a given ratio (differential evolution with a fixed seed, 80 generations of 90 sizings, the rounded sizes judged).
+ring3's extracted KVCO over f0 is 2101 / 625.1 = 3.36 /V, and csring3 must match both figures within 5 %, so it must tune about 2.9 to 1 over its 300 mV span. `make rival-linearity` (`python -m sesringsizer linearity`, sesringsizer/linearity.py) characterises the design at tt and searches the uncorrected delay model, without wiring, for the least deviation among the sizings within the bounds above whose KVCO over f0 lies within 1 % of a given ratio (differential evolution with a fixed seed, 80 generations of 90 sizings, the rounded sizes judged). It then runs the model's best sizing at ring3's ratio in ngspice as the check of the curve at one point (schematic, tt, the sizing step's 30 ns kicked runs at its five inputs), and runs the design with one section's width scaled at a time, in the model and in ngspice. The study was run twice on 2026-12-23 on the candidate of run 6 with its bias branch at the starving sizes, first with the delay model of commit 323a4f2, which had no switch resistance (runs/linearity_csring3.csv at that commit), and then with the committed model (runs/linearity_csring3.csv).
 
-| KVCO over f0 | least model deviation |
-|---|---|
-| 2.50 /V | 5.08 % |
-| 2.75 /V | 2.56 % |
-| 3.00 /V | 1.26 % |
-| 3.25 /V | 0.18 % |
-| 3.50 /V | 0.18 % |
-| 3.75 /V | 0.19 % |
-| 4.00 /V | 0.25 % |
-| 4.50 /V | 0.31 % |
-| 5.00 /V | 0.83 % |
+| KVCO over f0 | least deviation, model without switch resistance | least deviation, committed model |
+|---|---|---|
+| 2.50 /V | 5.08 % | 1.90 % |
+| 2.75 /V | 2.56 % | 0.71 % |
+| 3.00 /V | 1.26 % | 0.38 % |
+| 3.25 /V | 0.18 % | 0.23 % |
+| 3.50 /V | 0.18 % | 0.04 % |
+| 3.75 /V | 0.19 % | 0.18 % |
+| 4.00 /V | 0.25 % | 0.11 % |
+| 4.50 /V | 0.31 % | 0.48 % |
+| 5.00 /V | 0.83 % | 0.89 % |
 
-In the model the expansion of the square-law starved current and the compression of the switches' turn-on balance between about 3.2 /V and 4 /V, and ring3's 3.36 /V lies at the bottom of that trough. The model's best sizing there (WNS 3.23 / LNS 0.58 um, WPS 2.87 / LPS 0.68 um, WN 0.74 um, WP 2.43 um, WNB 0.47 um, WPB 3.91 um, 0.725 V to 1.025 V) deviates by 0.22 % at 3.39 /V. Under 3 /V the span reaches its upper bound and the curve bends over.
+In both forms of the model the expansion of the square-law starved current and the compression of the switches balance somewhere between about 3 /V and 4 /V, and ring3's 3.36 /V lies in that trough. In the first form the best sizing at ring3's ratio (WNS 3.23 / LNS 0.58 um, WPS 2.87 / LPS 0.68 um, WN 0.74 um, WP 2.43 um, WNB 0.47 um, WPB 3.91 um, 0.725 V to 1.025 V) deviated by 0.22 % at 3.39 /V, and ngspice ran it at 2.99 /V with 1.87 % of deviation, 465 MHz at mid input and 24.4 uA. At the candidate itself that model gave 4.41 /V and 1.28 %, against 3.26 /V and 4.96 % in ngspice, and its response to the width levers had the wrong sign:
 
-The same study runs that sizing in ngspice as the hand check of the curve at one point (schematic, tt, the sizing step's 30 ns kicked runs at its five inputs). It tunes at 2.99 /V with 1.87 % of deviation, 465 MHz at mid input and 24.4 uA, so at its own optimum the model's ratio is 13 % high and its deviation 1.65 points low. At the committed candidate the gap is wider, 4.41 /V and 1.28 % in the model against 3.26 /V and 4.96 % in ngspice. Both ngspice points stay under the row, so the analysis gives no sign that the row is out of reach. What it shows is that the model lacks the compression that ngspice has at strong starved currents.
+| variant of the candidate | model without switch resistance | committed model | ngspice | ngspice f0 and current |
+|---|---|---|---|---|
+| as it is | 4.41 /V, 1.28 % | 3.43 /V, 3.98 % | 3.26 /V, 4.96 % | 903 MHz, 51.9 uA |
+| diode PMOS (WPB) twice as wide | 4.54 /V, 1.50 % | 3.82 /V, 2.23 % | 3.26 /V, 2.34 % | 754 MHz, 47.7 uA |
+| diode PMOS half as wide | 4.26 /V, 1.15 % | 3.05 /V, 5.98 % | 3.09 /V, 6.53 % | 1004 MHz, 54.4 uA |
+| bias NMOS (WNB) half as wide | 4.54 /V, 1.50 % | 3.82 /V, 2.23 % | 3.21 /V, 2.58 % | 754 MHz, 31.8 uA |
+| NMOS switch 2.5 times as wide | 4.47 /V, 1.44 % | 3.58 /V, 3.15 % | 3.71 /V, 3.76 % | 593 MHz, 53.5 uA |
+| PMOS switch 2.5 times as wide | 4.51 /V, 1.46 % | 3.81 /V, 2.42 % | 3.93 /V, 2.71 % | 640 MHz, 55.0 uA |
 
-The study also runs the candidate with one section's width scaled, in the model and in ngspice:
+In ngspice a weaker mirror, by a wider diode or a narrower bias NMOS, halves the deviation at nearly the same ratio, and the narrower bias NMOS also saves 20 uA of bias current. Wider switches raise the ratio and lower the deviation. The model without switch resistance moved the other way on the mirror and hardly at all on the switches. The step's corrections are factors against the position in the span, measured at one candidate, so they carry the shape of the tuning curve at that candidate, while the search moves the sizes by the model's sensitivities. With the wrong sign on the mirror, each search spent on current the deviation margin that the last correction showed, and the next measurement took it back, which is how runs 1 to 11 moved between the KVCO and the deviation.
 
-| variant of the candidate | model | ngspice | ngspice f0 and current |
-|---|---|---|---|
-| as it is | 4.41 /V, 1.28 % | 3.26 /V, 4.96 % | 903 MHz, 51.9 uA |
-| diode PMOS (WPB) twice as wide | 4.54 /V, 1.50 % | 3.26 /V, 2.34 % | 754 MHz, 47.7 uA |
-| diode PMOS half as wide | 4.26 /V, 1.15 % | 3.09 /V, 6.53 % | 1004 MHz, 54.4 uA |
-| bias NMOS (WNB) half as wide | 4.54 /V, 1.50 % | 3.21 /V, 2.58 % | 754 MHz, 31.8 uA |
-| NMOS switch 2.5 times as wide | 4.47 /V, 1.44 % | 3.71 /V, 3.76 % | 593 MHz, 53.5 uA |
-| PMOS switch 2.5 times as wide | 4.51 /V, 1.46 % | 3.93 /V, 2.71 % | 640 MHz, 55.0 uA |
+A transient of the candidate at tt showed where the compression comes from. At 0.96 V in, a stage delay was 132 ps while PH0 took 68 ps to fall from 1.1 V to 0.6 V and 90 ps to rise from 0.1 V to 0.6 V, and at 0.66 V in it was 436 ps against 405 ps and 355 ps, so about 50 ps of each stage delay does not shrink with the starved current. The PMOS switch of the candidate (1.17 um by 0.35 um) has about 9 kohm in triode at full drive, which with a node of about 5 fF is a time constant of that size. The committed model adds that time constant to each edge (the delay model above). It follows ngspice on every lever of the table within 0.62 /V and 1 point of deviation, and it is within 0.2 /V and 1 point at the candidate.
 
-A weaker mirror, by a wider diode or a narrower bias NMOS, halves the deviation in ngspice at nearly the same ratio, and the narrower bias NMOS also saves 20 uA of bias current. In the model the same changes raise the deviation by 0.2 points. Wider switches raise the ratio and lower the deviation in ngspice and change neither much in the model. The step's corrections are factors against the position in the span, measured at one candidate, so they carry the shape of the tuning curve at that candidate, while the search moves the sizes by the model's sensitivities, which have the wrong sign for the mirror. This explains the runs above, which moved between the KVCO and the deviation: each search spent on current the deviation margin that the last correction showed, and the next measurement took it back. The cause of the missing compression was not measured. One candidate is that the model takes the switches' thresholds from fits with the source on the rail, while in the ring each switch's source sits on its starving device's drain.
+At its own best sizing for ring3's ratio (WNS 0.9 / LNS 1.23 um, WPS 4.12 / LPS 0.7 um, WN 2.05 um, WP 1.9 um, WNB 3.62 um, WPB 3.6 um, 0.715 V to 1.015 V) the committed model deviates by 0.08 % at 3.37 /V, and ngspice runs that sizing at 2.07 /V with 3.34 % of deviation, 528 MHz at mid input and 61.6 uA. Far from the candidate the model's ratio is 63 % high, so the least deviation of the model's curve is no bound on the ring's. Neither study found a point of the curve above the row. The ngspice points near ring3's ratio are the candidate's levers, of which the weaker mirror holds 2.3 % to 2.6 % at 3.2 /V to 3.3 /V on the schematic, and the extraction added 0.55 to 0.91 points of deviation to the best of every round of runs 12 and 13 below. The row is therefore not shown out of reach, and the recorded attempts below use the mirror and the switches.
 
 ### State of the csring3 sizing
 
