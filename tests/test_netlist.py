@@ -6,7 +6,7 @@ import pytest
 
 from sesringsizer.rules import SD_LENGTH
 from sesringsizer import netlist
-from sesringsizer.design import ROOT, DesignError
+from sesringsizer.design import ROOT, DesignError, load
 
 DESIGN = ROOT / "designs/ring3.toml"
 CASES = ROOT / "tests/cases"
@@ -76,8 +76,11 @@ def test_rival_devices_and_connections():
         assert found[f"XN{n}"][1:5] == [f"PH{n}", previous, f"NS{n}", "VSS"]
         assert found[f"XP{n}"][1:5] == [f"PH{n}", previous, f"PS{n}", "VDDR"]
         assert found[f"XPS{n}"][1:5] == [f"PS{n}", "VBP", "VDDR", "VDDR"]
-        # the bias branch is a copy of the starving devices, so the mirror is 1:1
-        assert found[f"XNS{n}"][5:] == found["XNB"][5:] and found[f"XPS{n}"][5:] == found["XPB"][5:]
+    # the bias branch at its own widths and the starving lengths
+    design = load(RIVAL)
+    for name, section, starving in (("XNB", "nbias", "nstarve"), ("XPB", "pbias", "pstarve")):
+        assert found[name][5] == design[section]["device"]
+        assert f"w={design[section]['w_um']}" in found[name] and f"l={design[starving]['l_um']}" in found[name]
     assert not re.search(r"(?mi)^x.*\sm\s*=", text)
 
 

@@ -1,4 +1,5 @@
 import copy
+import re
 from dataclasses import replace
 
 import numpy as np
@@ -179,16 +180,16 @@ def test_bias_branch_takes_the_starving_lengths():
     assert (design["pbias"]["w_um"], design["pbias"]["l_um"]) == (5.0, 1.1)
 
 
-@pytest.mark.parametrize("section, old, new, message", [
-    ("nbias", "l_um = 0.35", "l_um = 0.5", r"\[nbias\] must be the device of \[nstarve\] at its length"),
-    ("pbias", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt", r"\[pbias\] must be the device"),
-    ("nbias", "w_um = 1.2", "w_um = 0.41", r"\[nbias\] is under the smallest size")])
-def test_bias_section_off_its_starving_device_fails(tmp_path, section, old, new, message):
+@pytest.mark.parametrize("section, key, value, message", [
+    ("nbias", "l_um", "0.77", r"\[nbias\] must be the device of \[nstarve\] at its length"),
+    ("pbias", "device", '"sky130_fd_pr__pfet_01v8_hvt"', r"\[pbias\] must be the device"),
+    ("nbias", "w_um", "0.41", r"\[nbias\] is under the smallest size")])
+def test_bias_section_off_its_starving_device_fails(tmp_path, section, key, value, message):
     text = DESIGN.read_text()
     start = text.index(f"[{section}]")
     end = text.index("[", start + 1)
     edited = tmp_path / "csring3.toml"
-    edited.write_text(text[:start] + text[start:end].replace(old, new, 1) + text[end:])
+    edited.write_text(text[:start] + re.sub(rf"(?m)^{key} = .*$", f"{key} = {value}", text[start:end]) + text[end:])
     with pytest.raises(DesignError, match=message):
         load(edited)
 

@@ -187,7 +187,7 @@ csring3 is the current-starved rival of the ultrasonic paper (section V.A, its c
 
 The design file names the record of ring3's last whole sign-off run in its [match] section (runs/signoff_ring3.csv). The step reads ring3's extracted f0 and KVCO at tt from it, refuses a record whose run did not end SIGNOFF PASS or lacks either figure, and holds csring3's f0 and KVCO after extraction within 5 % of them either side, or above the f0 and KVCO margins of the table above where those are higher. csring3 has no ratio floor and no constraint of its own.
 
-The search holds csring3's deviation to the linearity row (5 %) itself, without ring3's 4 % aim. No extracted candidate of the runs below met the row at ring3's f0 and KVCO: the two that matched both deviated by 5.40 % and 5.46 %, and those under 5 % reached 1804 MHz/V at most, against the 1996 MHz/V that the match needs (plan:size:csring3-linearity in signoff/pending).
+The search holds csring3's deviation to the linearity row (5 %) itself, without ring3's 4 % aim. No extracted candidate of the runs below met the row while also holding f0 and KVCO within 5 % of ring3's. Before the bias branch's widths were searched, the two that matched both deviated by 5.40 % and 5.46 %, and those under 5 % reached 1804 MHz/V at most, against the 1996 MHz/V that the match needs. With those widths searched, candidates met the row at 2.26 % to 4.40 % and missed the match by 0.4 % of f0 at the nearest (plan:size:csring3-linearity in signoff/pending).
 
 ### Delay model of csring3
 
@@ -208,7 +208,7 @@ with the node adds one time constant (and R_P the same for the PMOS switch with 
 
 and f = 1 / (N (t_fall + t_rise)), that is 1 / (2 N t_d) for the mean stage delay t_d. A switch that has no drive left over its source cannot switch the ring. Switches that turn on at VDD/2 and have no resistance leave each edge at C (VDD/2) / I. The time constant is the part of the delay that does not shrink with the starved current, so it compresses the tuning curve towards the top of the span, and it was added after the study below showed that compression in ngspice and not in the model. The supply current is the bias branch plus a node's charge C VDD for each of the N cells in every period. The phases swing from rail to rail, because a phase goes on moving for N - 1 stage delays after it crosses VDD/2, so the model's swing is 1 and the schematic runs give the swing correction. The fits of the starving NMOS are taken over the input span, and those of the switches and the starving PMOS over the window that ends at VDD (doc/devices.md).
 
-The model's error grows with the distance from the candidate that the corrections were measured on, so for csring3 every search stays in the trust region, the first search of the first round too. Eleven runs of the step were made on 2026-12-22, and none settled. Each was stopped, and what each changed is in the table. Extracted figures are at tt, as f0, KVCO, deviation and current.
+The model's error grows with the distance from the candidate that the corrections were measured on, so for csring3 every search stays in the trust region, the first search of the first round too. Eleven runs of the step were made on 2026-12-22 and six more on 2026-12-23, and none settled. Each was stopped, and what each changed is in the table. Extracted figures are at tt, as f0, KVCO, deviation and current.
 
 | run | searched with | stopped in | extracted candidates |
 |---|---|---|---|
@@ -223,6 +223,12 @@ The model's error grows with the distance from the candidate that the correction
 | 9 | as 6, from the best of run 6's second round, with the same 5 % | round 4 | 632 MHz, 1763 MHz/V, 5.10 %, 58.6 uA; 653 MHz, 1834 MHz/V, 6.62 %, 66.3 uA; 663 MHz, 2058 MHz/V, 5.72 %, 64.0 uA |
 | 10 | as 9, the deviation not held | round 3 | 674 MHz, 1868 MHz/V, 5.83 %, 58.8 uA; 659 MHz, 1982 MHz/V, 5.87 %, 50.5 uA. The third round's searches could not put the span's centre under 0.84 V, which is Vth,N at ff (0.54 V for its 0.32 um NMOS) plus 0.15 V plus half the span |
 | 11 | as 10, the span starting 0.10 V above the highest Vth,N, from the best of run 10's second round (WNS 1.08 um, LNS 0.32 um, WPS 7.8 um, LPS 0.35 um, WN 1.07 um, WP 1.19 um, 0.675 V to 0.975 V) | round 4 | 600 MHz, 1844 MHz/V, 5.69 %, 32.5 uA; 605 MHz, 1902 MHz/V, 10.2 %, 32.5 uA; 660 MHz, 1858 MHz/V, 12.8 %, 37.4 uA |
+| 12 | the committed settings of 2026-12-22 together (the row's 5 %, every search in the trust region, the extraction factor at every tt input, the span 0.10 V above the highest Vth,N, the bias branch at the starving sizes), from the candidate of run 6 | round 4 | 696 MHz, 2295 MHz/V, 6.34 %, 71.7 uA; 631 MHz, 2258 MHz/V, 5.52 %, 65.4 uA; 595 MHz, 2275 MHz/V, 5.21 %, 58.2 uA |
+| 13 | as 12 with the bias widths WNB and WPB searched, from a start with a weaker mirror (WNS 1.7 um, WPS 8 um, WP 2 um, WNB 0.85 um, WPB 7.91 um, the rest as run 6's candidate), at which the schematic runs gave 778 MHz, 3.40 /V, 2.50 % and 43.6 uA at tt | round 2 | 732 MHz, 2106 MHz/V, 5.39 %, 30.9 uA. The six schematic candidates of round 2 deviated by 4.68 % to 5.61 % while the searches narrowed the PMOS switch to 0.82 um |
+| 14 | as 13, with the deviation held at 4 % | round 1 | none. Its first two searches proposed the sizes of run 13, because the aim did not bind yet |
+| 15 | as 13, with the mirror gain (W/L)PS / (W/L)PB x (W/L)NB / (W/L)NS held at 0.5 at most and each switch at least a quarter as strong (K' W/L at tt) as its starving device, from run 13's start with WNB 0.84 um and WP 2.2 um | round 1 | none. Its four schematic candidates deviated by 2.34 % to 4.32 %, as in run 13, because neither margin bound |
+| 16 | as 13, with the switch resistance in the delay model | round 4 | 706 MHz, 2166 MHz/V, 4.23 %, 31.6 uA; 670 MHz, 2066 MHz/V, 3.58 %, 35.5 uA; 659 MHz, 2090 MHz/V, 4.40 %, 31.9 uA |
+| 17 | as 16, with the deviation held at 4 % | round 4 | 714 MHz, 2207 MHz/V, 4.09 %, 34.6 uA; 639 MHz, 1821 MHz/V, 2.26 %, 27.7 uA; 670 MHz, 2173 MHz/V, 3.38 %, 31.5 uA |
 
 Runs 1 to 6 started from WNS 1 um, LNS 0.5 um, WPS 4 um, LPS 0.5 um, WN 0.42 um, WP 1.68 um and 0.65 V to 0.95 V, at which the schematic runs gave 656 MHz, 2329 MHz/V, 4.60 % and 32.0 uA at tt. In runs 7 and 8 the span had to start at least 0.15 V above the highest Vth,N (0.52 V at ff for a 0.51 um NMOS), too high for the KVCO. Runs 6 and 9 moved between the KVCO and the deviation from round to round. Runs 9 and 10 start from the best of run 6's second round (WNS 1.2 um, LNS 0.35 um, WPS 7.91 um, LPS 0.35 um, WN 1.22 um, WP 1.17 um, 0.66 V to 0.96 V), the one extracted candidate of runs 6 to 9 that matched ring3's f0 and KVCO. designs/csring3.toml held the starting sizing of each run.
 
@@ -259,29 +265,32 @@ In both forms of the model the expansion of the square-law starved current and t
 
 In ngspice a weaker mirror, by a wider diode or a narrower bias NMOS, halves the deviation at nearly the same ratio, and the narrower bias NMOS also saves 20 uA of bias current. Wider switches raise the ratio and lower the deviation. The model without switch resistance moved the other way on the mirror and hardly at all on the switches. The step's corrections are factors against the position in the span, measured at one candidate, so they carry the shape of the tuning curve at that candidate, while the search moves the sizes by the model's sensitivities. With the wrong sign on the mirror, each search spent on current the deviation margin that the last correction showed, and the next measurement took it back, which is how runs 1 to 11 moved between the KVCO and the deviation.
 
-A transient of the candidate at tt showed where the compression comes from. At 0.96 V in, a stage delay was 132 ps while PH0 took 68 ps to fall from 1.1 V to 0.6 V and 90 ps to rise from 0.1 V to 0.6 V, and at 0.66 V in it was 436 ps against 405 ps and 355 ps, so about 50 ps of each stage delay does not shrink with the starved current. The PMOS switch of the candidate (1.17 um by 0.35 um) has about 9 kohm in triode at full drive, which with a node of about 5 fF is a time constant of that size. The committed model adds that time constant to each edge (the delay model above). It follows ngspice on every lever of the table within 0.62 /V and 1 point of deviation, and it is within 0.2 /V and 1 point at the candidate.
+A transient of the candidate at tt showed where the compression comes from. It was run on 2026-12-23 with a deck kept outside the project, the sizing step's ring deck at 0.66 V and 0.96 V with ngspice measures of the edges of PH0. At 0.96 V in, a stage delay was 132 ps while PH0 took 68 ps to fall from 1.1 V to 0.6 V and 90 ps to rise from 0.1 V to 0.6 V, and at 0.66 V in it was 436 ps against 405 ps and 355 ps, so about 50 ps of each stage delay does not shrink with the starved current. The PMOS switch of the candidate (1.17 um by 0.35 um) has about 9 kohm in triode at full drive, which with a node of about 5 fF is a time constant of that size. The committed model adds that time constant to each edge (the delay model above). It follows ngspice on every lever of the table within 0.62 /V and 1 point of deviation, and it is within 0.2 /V and 1 point at the candidate.
 
 At its own best sizing for ring3's ratio (WNS 0.9 / LNS 1.23 um, WPS 4.12 / LPS 0.7 um, WN 2.05 um, WP 1.9 um, WNB 3.62 um, WPB 3.6 um, 0.715 V to 1.015 V) the committed model deviates by 0.08 % at 3.37 /V, and ngspice runs that sizing at 2.07 /V with 3.34 % of deviation, 528 MHz at mid input and 61.6 uA. Far from the candidate the model's ratio is 63 % high, so the least deviation of the model's curve is no bound on the ring's. Neither study found a point of the curve above the row. The ngspice points near ring3's ratio are the candidate's levers, of which the weaker mirror holds 2.3 % to 2.6 % at 3.2 /V to 3.3 /V on the schematic, and the extraction added 0.55 to 0.91 points of deviation to the best of every round of runs 12 and 13 below. The row is therefore not shown out of reach, and the recorded attempts below use the mirror and the switches.
 
 ### State of the csring3 sizing
 
-The step has not settled for csring3. Runs 1, 6 and 9 moved between the KVCO and the deviation from round to round, runs 7, 8 and 10 could not lower the span far enough for the KVCO, and run 11, with the deviation free, let it rise to 12.8 %. designs/csring3.toml holds the best extracted candidate, the best of run 6's second round, with status "candidate", written by sesringsizer.runs.write_design, and cells/csring3.spice is rendered from it. runs/sizing_csring3.csv and the device tables in runs/csring3/ are not written, because the step writes them only when it settles. The committed settings of the cell model (the row's 5 %, every search in the trust region, the extraction factor at every input and the span 0.10 V above Vth,N) were not run together.
+The step has not settled for csring3. With the committed settings of 2026-12-22 together and the bias branch at the starving sizes (run 12) it came down from 6.34 % to 5.21 % of deviation in three rounds, at 58 uA to 72 uA. The three attempts that use the analysis above searched the bias branch's widths (runs 13, 16 and 17), and two of them also had the switch resistance in the model (runs 16 and 17). Their extracted candidates of the second and third rounds met the linearity row, at 2.26 % to 4.40 %, and drew 28 uA to 36 uA, but none of them also held f0 and KVCO within 5 % of ring3's. The nearest, run 16's third round, ran 0.4 % above the greatest f0 that the match allows. Runs 16 and 17 were stopped early in their fourth rounds, and none of the runs reached the round limit, so none ended by itself.
 
-| figure at tt, after extraction (run 6, round 2) | csring3 candidate | ring3 (runs/signoff_ring3.csv) |
+designs/csring3.toml holds that candidate with status "candidate", chosen by the step's own rule at the round limit, the greatest least margin of its extracted candidates over runs 6 and 12 to 17. It was written by sesringsizer.runs.write_design, and cells/csring3.spice is rendered from it. runs/sizing_csring3.csv and the device tables in runs/csring3/ are not written, because the step writes them only when it settles or reaches its round limit.
+
+| figure after extraction (run 16, round 3) | csring3 candidate | ring3 (runs/signoff_ring3.csv) |
 |---|---|---|
-| sizes | WNS 1.2 / LNS 0.35 um, WPS 7.91 / LPS 0.35 um, WN 1.22 / 0.15 um, WP 1.17 / 0.35 um | WN 1.26 / LN 1.33 um, WP 2.0 / LP 0.35 um |
-| span | 0.66 V to 0.96 V | 0.695 V to 0.995 V |
-| f0 | 645 MHz | 625.1 MHz |
-| KVCO | 2022 MHz/V | 2101 MHz/V |
-| deviation | 5.46 % | 1.73 % |
-| current at mid input | 50.3 uA | 41.8 uA |
-| least swing over the span | 0.923 VDD | 0.798 VDD |
-| pushing ratio at mid input | 0.288 | 0.068 |
-| area (bounding box) | 142.25 um2 | 87.6 um2 |
+| sizes | WNS 2.19 / LNS 0.3 um, WPS 5.97 / LPS 0.48 um, WN 1.05 / 0.15 um, WP 1.6 / 0.35 um, WNB 0.42 / 0.3 um, WPB 2.95 / 0.48 um | WN 1.26 / LN 1.33 um, WP 2.0 / LP 0.35 um |
+| span | 0.655 V to 0.955 V | 0.695 V to 0.995 V |
+| f0 at tt | 658.8 MHz (at most 656.4 MHz for the match) | 625.1 MHz |
+| KVCO at tt | 2090 MHz/V | 2101 MHz/V |
+| deviation at tt | 4.40 % | 1.73 % |
+| current at mid input, tt | 31.9 uA | 41.8 uA |
+| least swing over the span, tt / ss / ff | 0.797 / 0.800 / 0.789 VDD | 0.798 / 0.790 / 0.809 VDD |
+| least swing at the crossed corners | 0.627 VDD at the span ends | 0.621 VDD over the span (runs/crossings_ring3.csv) |
+| pushing ratio at mid input, tt / ss / ff | 0.383 / 0.402 / 0.358 | 0.068 / 0.073 / 0.065 |
+| area (bounding box) | 135.71 um2 | 87.6 um2 |
 
-The candidate's layout (8.18 um by 17.39 um) passed signoff's lvs and drc (`signoff run signoff/csring3.toml --only drc,lvs`, 2026-12-22), which gave its area. The other csring3 figures are the sizing step's extracted runs (its 30 ns transients at five inputs and mid input at VDD plus and minus 60 mV), not the sign-off benches, which do not run csring3 yet. ring3's are from its whole sign-off run. The candidate also held the swing at ss and ff (0.926 and 0.910 VDD) and at the crossed corners (0.836 VDD at least). At ss its deviation was 7.03 %, which the linearity row does not judge.
+The csring3 figures are those of the sizing step's extracted runs of that round (its 30 ns transients at five inputs at tt, three at ss and ff, mid input at VDD plus and minus 60 mV and both span ends at the crossed corners), measured by sesringsizer.runs.measured_figures, not those of the sign-off benches, which do not run csring3 yet. The area is that of its layout, which passed signoff's drc and lvs (`signoff run signoff/csring3.toml --only drc,lvs`, 2026-12-23). At ss and ff the candidate deviates by 4.03 % and 6.81 %, which the linearity row does not judge. It draws 24 % less current than ring3 at nearly the same f0 and KVCO on the sizing step's runs, with a pushing ratio more than five times as large.
 
-At the first starting sizing the uncorrected delay model was under ngspice at every input at tt:
+At the first starting sizing of 2026-12-22 the delay model without the switch resistance was under ngspice at every input at tt:
 
 | input | ngspice (run 1, schematic) | delay model | error |
 |---|---|---|---|
@@ -291,7 +300,7 @@ At the first starting sizing the uncorrected delay model was under ngspice at ev
 | 0.875 V | 820 MHz | 667.2 MHz | -19 % |
 | 0.950 V | 943 MHz | 840.4 MHz | -11 % |
 
-The model's values were computed with the same characterisation at tt and no wiring, outside the step, because the step writes its sizing table only when it settles. The error stands as plan:model:aim-csring3, and the model at ss and ff beside ngspice waits for a settled sizing.
+The model's values were computed with the same characterisation at tt and no wiring, outside the step. The switch resistance slows the model further, and at the candidate of run 6 the committed model gives 718 MHz at mid input against 903 MHz in ngspice (runs/linearity_csring3.csv), 20 % under. The error stands as plan:model:aim-csring3, and the model at ss and ff beside ngspice waits for a sizing table.
 
 ## Faults
 
@@ -301,4 +310,4 @@ pmos_below_startup_swing and pmos_below_startup_start (tests/faults) set WP to h
 
 The sizing step does not run in CI, because it takes several hundred ngspice runs; CI holds its outputs through the device, start-up and sizing tests and the whole sign-off. The two-finger PMOS and the gate contacted at both ends were not drawn, because the search keeps the least PMOS (2 um). The crossed corners are held at both span ends only, where the least swing lies in every run above, and not at the inputs between.
 
-The three-round run of ring3 from the first start was not repeated on commit 0283fcb, only the one-round run from the committed sizing. For csring3 no sizing has settled, so there is no sizing table, no model at ss and ff beside ngspice and no sized design, and the committed settings of its cell model were not run together. The bias branch is a 1:1 copy of the starving devices, and a smaller bias branch, which would save current, was not searched.
+The three-round run of ring3 from the first start was not repeated on commit 0283fcb, only the one-round run from the committed sizing. For csring3 no sizing has settled, so there is no sizing table, no model at ss and ff beside ngspice and no sized design. Its runs of 2026-12-23 were stopped before the round limit, so the step's writing of its best candidate at the limit has been run only by the tests, with rounds that stand in for the real ones. The ring3 sizing was not run again after these changes. The shared search changed only in refusing a corner without a correction, and the wiring reader in taking the most common size of a device class, which for ring3's single size in each class is the size it took before.
