@@ -1,9 +1,18 @@
 import argparse
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 
+# run as a script, so the repository root is not yet on the path
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sesringsizer.design import DesignError, load as load_design, topology_of
+from sesringsizer.netlist import render_design
+
+DESIGN = ROOT / "designs" / "ring3.toml"
 PORTS = ("VIN", "PH0", "PH1", "PH2", "VDDR", "VSS")
 DRAWN = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20),
          "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20)}
@@ -112,21 +121,75 @@ def check_guard(net_map):
             raise LayoutError("the p+ guard ring is not connected to VSS")
 
 
-def check_supply(net_map):
+def expected_pmos(design_file):
+    """The cell of a design file and the count of its PMOS by the port on the gate (None for a net of no port) and
+    the number of diffusions on VDDR, from the cell netlist that the design file renders."""
+    try:
+        design = load_design(design_file)
+    except DesignError as error:
+        raise LayoutError(str(error)) from None
+    topology = topology_of(design)
+    polarity = topology["devices"] | {copy: topology["devices"][source]
+                                      for copy, source in topology.get("copies", {}).items()}
+    models = {design[section]["device"] for section, kind in polarity.items() if kind == "pmos"}
+    pmos = Counter()
+    for line in render_design(design, design_file).splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "Xx" and fields[5] in models:
+            drain, gate, source = fields[1:4]
+            pmos[gate if gate in PORTS else None, (drain, source).count("VDDR")] += 1
+    return topology["cell"], pmos
+
+
+def gate_name(port):
+    return port or "a net of no port"
+
+
+def on_supply_name(count):
+    return {0: "no diffusion", 1: "one diffusion"}.get(count, f"{count} diffusions")
+
+
+def check_pmos(net_map, cell, expected):
+    """Each PMOS is matched by the port on its gate to the PMOS of the cell netlist and must have as many
+    diffusions on VDDR as they have. Each pair of gate port and diffusion count must hold as many PMOS as there."""
     region = net_map.region
-    if net_map.strap_of("VDDR").is_empty():
-        raise LayoutError("VDDR has no met2 strap")
     vddr = net_map.port("VDDR")
+    ports = {name: net_map.port(name) for name in PORTS}
     pdiff = region["diff"] & region["psdm"] & region["nwell"]
     gates = pdiff & region["poly"]
     terminals = pdiff - region["poly"]
     if gates.is_empty():
         raise LayoutError("the layout holds no PMOS")
-    for gate in gates.each():
+    found = Counter()
+    for gate in sorted(gates.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left)):
+        where = describe(gate, net_map.dbu)
+        net = net_map.net_at("poly", *xy(inside_point(gate)))
+        port = next((name for name, port_net in ports.items() if port_net == net), None)
+        allowed = {count for (name, count) in expected if name == port}
+        if not allowed:
+            raise LayoutError(f"the PMOS at {where} has its gate on {gate_name(port)}, which no PMOS of {cell} has")
         sides = terminals.interacting(db.Region(gate))
-        on_supply = [side for side in sides.each() if net_map.net_at("terminals", *xy(inside_point(side))) == vddr]
-        if len(on_supply) != 1:
-            raise LayoutError(f"VDDR does not reach the source of the PMOS at {describe(gate, net_map.dbu)}")
+        count = sum(net_map.net_at("terminals", *xy(inside_point(side))) == vddr for side in sides.each())
+        if count not in allowed:
+            if count < min(allowed):
+                raise LayoutError(f"VDDR does not reach the source of the PMOS at {where}")
+            if max(allowed) == 0:
+                raise LayoutError(f"VDDR reaches the PMOS at {where}, which {cell} keeps off VDDR")
+            raise LayoutError(f"the PMOS at {where} has {count} diffusions on VDDR, not "
+                              f"{' or '.join(str(number) for number in sorted(allowed))}")
+        found[port, count] += 1
+    for port, count in sorted(expected.keys() | found.keys(), key=str):
+        if found[port, count] != expected[port, count]:
+            raise LayoutError(f"the layout holds {found[port, count]} PMOS with the gate on {gate_name(port)} and "
+                              f"{on_supply_name(count)} on VDDR, not the {expected[port, count]} of {cell}")
+
+
+def check_supply(net_map, cell, expected):
+    region = net_map.region
+    if net_map.strap_of("VDDR").is_empty():
+        raise LayoutError("VDDR has no met2 strap")
+    vddr = net_map.port("VDDR")
+    check_pmos(net_map, cell, expected)
     taps = (region["tap"] & region["nsdm"]).merged()
     if taps.is_empty():
         raise LayoutError("the layout holds no n-tap")
@@ -147,18 +210,24 @@ def describe(polygon, dbu):
     return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um"
 
 
-def check(path):
-    net_map = Connectivity(*load(path))
+def check(path, design_file=DESIGN):
+    layout, top = load(path)
+    cell, expected = expected_pmos(design_file)
+    if top.name != cell:
+        raise LayoutError(f"the top cell of {path} is {top.name}, not the {cell} of {design_file}")
+    net_map = Connectivity(layout, top)
     check_guard(net_map)
-    check_supply(net_map)
+    check_supply(net_map, cell, expected)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="check the guard ring and the VDDR strap of a ring3 layout")
+    parser = argparse.ArgumentParser(description="check the guard ring, the VDDR strap and the PMOS on VDDR of a "
+                                                 "layout against the topology of its design file")
     parser.add_argument("gds", nargs="?", default="build/gds/ring3.gds")
+    parser.add_argument("--design", default="designs/ring3.toml")
     args = parser.parse_args(argv)
     try:
-        check(args.gds)
+        check(args.gds, args.design)
     except LayoutError as error:
         print(f"layout check: {error}", file=sys.stderr)
         return 1

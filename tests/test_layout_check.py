@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as kdb
@@ -9,8 +10,20 @@ import pytest
 from layout import check
 
 ROOT = Path(__file__).resolve().parent.parent
+CSRING3 = ROOT / "designs" / "csring3.toml"
 LAYERS = {"tap": (65, 44), "psdm": (94, 20), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-          "via": (68, 44), "met2": (69, 20)}
+          "via": (68, 44), "met2": (69, 20), "nwell": (64, 20), "diff": (65, 20), "poly": (66, 20)}
+
+
+@pytest.fixture(scope="module")
+def built_csring3():
+    # under build/, since no GDS is written outside it
+    (ROOT / "build").mkdir(exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=ROOT / "build") as name:
+        gds = Path(name) / "csring3.gds"
+        subprocess.run([sys.executable, "layout/csring3.py", "--design", str(CSRING3), "--out", str(gds)], cwd=ROOT,
+                       check=True, capture_output=True)
+        yield gds
 
 
 def edited(source, target, edit):
@@ -69,6 +82,25 @@ def short_strap(layout, top):
     top.shapes(layout.layer(*LAYERS["via"])).insert(kdb.Box(x - 75, ring.top - 240, x + 75, ring.top - 90))
 
 
+def pmos(layout, top):
+    """The gate and the diffusion of every PMOS, lowest row first and from the left."""
+    pdiff = region(layout, top, "diff") & region(layout, top, "psdm") & region(layout, top, "nwell")
+    gates = sorted((gate.bbox() for gate in (pdiff & region(layout, top, "poly")).each()),
+                   key=lambda box: (box.bottom, box.left))
+    return [(gate, pdiff.interacting(kdb.Region(gate)).bbox()) for gate in gates]
+
+
+def bridge(layout, top, diffusion):
+    # li1 across the middle of a PMOS from one diffusion to the other
+    middle = diffusion.center().y
+    top.shapes(layout.layer(*LAYERS["li1"])).insert(kdb.Box(diffusion.left, middle - 100, diffusion.right,
+                                                             middle + 100))
+
+
+def short_first_pmos(layout, top):
+    bridge(layout, top, pmos(layout, top)[0][1])
+
+
 def relabel_vss(layout, top):
     # VSS moved onto the VIN line, so the ring keeps its shapes but not the port
     labels = top.shapes(layout.layer(68, 5))
@@ -95,6 +127,7 @@ def test_built_layout_passes(built):
     (remove_strap, "VDDR has no met2 strap"),
     (remove_source_via, "VDDR does not reach the source of the PMOS"),
     (short_strap, "VDDR shares a net with VSS"),
+    (short_first_pmos, "the PMOS at (1.435, 3.535) um has 2 diffusions on VDDR, not 1"),
     (relabel_vss, "the p+ guard ring is not connected to VSS"),
     (empty, "is empty"),
 ])
@@ -165,3 +198,117 @@ def test_diffusion_just_inside_the_hole_passes(built, tmp_path):
 def test_diffusion_on_the_guard_ring_fails(built, tmp_path, edit):
     with pytest.raises(check.LayoutError, match="does not surround every device"):
         check.check(edited(built, tmp_path / "on_ring.gds", edit))
+
+
+def test_expected_pmos_of_each_topology():
+    assert check.expected_pmos(ROOT / "designs" / "ring3.toml") == (
+        "ring3", {("PH0", 1): 1, ("PH1", 1): 1, ("PH2", 1): 1})
+    assert check.expected_pmos(CSRING3) == (
+        "csring3", {("PH0", 0): 1, ("PH1", 0): 1, ("PH2", 0): 1, (None, 1): 4})
+
+
+def cells_of_column_zero(layout, top):
+    """The gate and diffusion of XP0, the switch PMOS of cell 0, and of XPS0, its starving PMOS."""
+    devices = pmos(layout, top)
+    switch = devices[0]
+    starving = next(device for device in devices if device[0].bottom > switch[0].bottom)
+    return switch, starving
+
+
+def cut_link(layout, top):
+    # the li1 from the XP0 source up to the XPS0 drain cut between the two diffusions
+    (gate, switch), (_, starving) = cells_of_column_zero(layout, top)
+    gap = kdb.Region(kdb.Box(gate.right, switch.top + 50, max(switch.right, starving.right) + 100,
+                             starving.bottom - 50))
+    replace(layout, top, "li1", region(layout, top, "li1") - gap)
+
+
+def switch_on_vddr(layout, top):
+    # the XP0 source taken off XPS0 and up to the strap on met2
+    cut_link(layout, top)
+    (gate, switch), _ = cells_of_column_zero(layout, top)
+    strap = max(region(layout, top, "met2").merged().each(), key=lambda polygon: polygon.bbox().area()).bbox()
+    x, y = (gate.right + switch.right) // 2, switch.top - 300
+    top.shapes(layout.layer(*LAYERS["via"])).insert(kdb.Box(x - 75, y - 75, x + 75, y + 75))
+    top.shapes(layout.layer(*LAYERS["met2"])).insert(kdb.Box(x - 150, y - 150, x + 150, strap.bottom + 50))
+
+
+def starving_shorted(layout, top):
+    # XPS0 drain joined to its source, and taken off the XP0 source so that only XPS0 is wrong
+    cut_link(layout, top)
+    _, (_, starving) = cells_of_column_zero(layout, top)
+    bridge(layout, top, starving)
+
+
+def bias_gate_on_vddr(layout, top):
+    # XPB drain joined to its source, so that VBP, the gate of every starving PMOS, is on VDDR
+    bias = max((device for device in pmos(layout, top)), key=lambda device: (device[0].bottom, device[0].left))
+    bridge(layout, top, bias[1])
+
+
+def extra_switch(layout, top):
+    # a second p-diffusion across the XP0 gate poly just under its diffusion, inside its psdm and n-well
+    (gate, switch), _ = cells_of_column_zero(layout, top)
+    top.shapes(layout.layer(*LAYERS["diff"])).insert(kdb.Box(gate.left - 100, switch.bottom - 105, gate.right + 100,
+                                                             switch.bottom - 40))
+
+
+def missing_switch(layout, top):
+    (_, switch), _ = cells_of_column_zero(layout, top)
+    replace(layout, top, "diff", region(layout, top, "diff") - kdb.Region(switch))
+
+
+def test_built_csring3_passes(built_csring3):
+    check.check(built_csring3, CSRING3)
+    done = subprocess.run([sys.executable, "layout/check.py", str(built_csring3), "--design", str(CSRING3)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+
+@pytest.mark.parametrize("edit, message", [
+    (cut_guard, "the p+ guard ring is not one closed loop"),
+    (remove_strap, "VDDR has no met2 strap"),
+    (remove_source_via, "VDDR does not reach the source of the PMOS at (0.540, 8.720) um"),
+    (short_strap, "VDDR shares a net with VSS"),
+    (relabel_vss, "the p+ guard ring is not connected to VSS"),
+    (switch_on_vddr, "VDDR reaches the PMOS at (0.605, 5.935) um, which csring3 keeps off VDDR"),
+    (starving_shorted, "the PMOS at (0.540, 8.720) um has 2 diffusions on VDDR, not 1"),
+    (bias_gate_on_vddr, "the PMOS at (0.540, 8.720) um has its gate on VDDR, which no PMOS of csring3 has"),
+    (extra_switch, "the layout holds 2 PMOS with the gate on PH2 and no diffusion on VDDR, not the 1 of csring3"),
+    (missing_switch, "the layout holds 0 PMOS with the gate on PH2 and no diffusion on VDDR, not the 1 of csring3"),
+])
+def test_damaged_csring3_copies_fail_with_their_own_message(built_csring3, tmp_path, edit, message):
+    copy = edited(built_csring3, tmp_path / "damaged.gds", edit)
+    with pytest.raises(check.LayoutError, match=re.escape(message)):
+        check.check(copy, CSRING3)
+    done = subprocess.run([sys.executable, "layout/check.py", str(copy), "--design", str(CSRING3)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and message in done.stderr
+
+
+def test_cut_link_alone_passes(built_csring3, tmp_path):
+    # an open between a switch and its starving PMOS is for lvs, so the planted cases above fail on their own change
+    check.check(edited(built_csring3, tmp_path / "cut.gds", cut_link), CSRING3)
+
+
+def test_layout_of_another_cell_fails(built, built_csring3):
+    with pytest.raises(check.LayoutError, match="is ring3, not the csring3 of"):
+        check.check(built, CSRING3)
+    with pytest.raises(check.LayoutError, match="is csring3, not the ring3 of"):
+        check.check(built_csring3)
+
+
+def test_missing_garbled_and_unknown_design_files_fail(built_csring3, tmp_path):
+    with pytest.raises(check.LayoutError, match="no design file at"):
+        check.check(built_csring3, tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("topology = current-starved\n")
+    with pytest.raises(check.LayoutError, match="garbled.toml"):
+        check.check(built_csring3, garbled)
+    unknown = tmp_path / "unknown.toml"
+    unknown.write_text(CSRING3.read_text().replace('topology = "current-starved"', 'topology = "three-device"'))
+    with pytest.raises(check.LayoutError, match="topology 'three-device' is not one the tool knows"):
+        check.check(built_csring3, unknown)
+    done = subprocess.run([sys.executable, "layout/check.py", str(built_csring3), "--design", str(unknown)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "is not one the tool knows" in done.stderr

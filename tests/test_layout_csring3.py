@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from layout.check import Connectivity
+from layout.check import Connectivity, check
 from layout.csring3 import phase_wiring_um
 from sesringsizer.design import TOPOLOGIES, load
 
@@ -155,6 +155,11 @@ def test_vddr_strap_of_its_own(drawn):
     for port in PORTS:
         if port != "VDDR":
             assert nets.port(port) != vddr, f"VDDR shares a net with {port}"
+
+
+def test_layout_check_passes(drawn):
+    _, _, gds = drawn
+    check(gds, gds.with_suffix(".toml"))
 
 
 def wider(design, section, factor):
