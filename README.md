@@ -39,7 +39,7 @@ The machine needs ngspice, Magic, netgen, KLayout, xschem, OpenVAF and the sky13
 | make netlist | cells/ring3.spice and benches/ring3_span.inc from the design file (cells/csring3.spice and benches/csring3_span.inc with DESIGN=designs/csring3.toml) |
 | make layout | build/gds/ring3.gds (build/gds/csring3.gds with DESIGN=designs/csring3.toml) |
 | make pytest | the Python tests alone |
-| make check-layout | the guard ring and VDDR strap check of build/gds/ring3.gds (doc/layout.md) |
+| make check-layout | the layout check of build/gds/ring3.gds (build/gds/csring3.gds with DESIGN=designs/csring3.toml, doc/layout.md) |
 | make crossings | startup, tune and push at slow-cold, fast-hot and tt at 1.14 V and 1.26 V, outside CI (doc/crossings.md) |
 | make rival-linearity | runs/linearity_csring3.csv, the csring3 model's least deviation from a straight tuning line against KVCO over f0 at tt, its point at ring3's ratio run in ngspice, and the design with its width levers in the model and in ngspice, outside CI (doc/sizing.md) |
 | make sweep | the tune bench with 31 points instead of the 7 run in CI |

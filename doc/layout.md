@@ -48,19 +48,35 @@ laygo2 0.6.9 writes the GDS through its gds interface (gdspy 1.6.13) but writes 
 
 ## Layout check
 
-layout/check.py (`make check-layout`, run by `make test` before signoff) reads build/gds/ring3.gds with klayout.db and checks the structure that signoff's drc, lvs and pex do not judge. Connectivity comes from klayout.db's LayoutToNetlist over the drawn layers diff (less poly), tap, poly, licon, li1, mcon, met1, via and met2, and each port is found by its label on li1, met1 or met2.
+layout/check.py (`make check-layout`, run by `make test` before signoff) reads the GDS of the block that DESIGN draws (build/gds/ring3.gds or build/gds/csring3.gds) with klayout.db and checks the structure that signoff's drc, lvs and pex do not judge. Its design file (`--design`, designs/ring3.toml by default) names the topology, whose cell netlist sets the rule for the PMOS on VDDR. Connectivity comes from klayout.db's LayoutToNetlist over the drawn layers diff (less poly), tap, poly, licon, li1, mcon, met1, via and met2, and each port is found by its label on li1, met1 or met2.
+
+A PMOS is a gate of poly over p+ diffusion in the n-well. Each PMOS is matched by the port on its gate, or by having no port there, to the PMOS of the cell netlist that the design file renders from its topology's template. It must have as many diffusions on VDDR as they have, and the layout must hold as many of each kind as the netlist. A switch must therefore never touch VDDR, while a supply device has its source on VDDR and its drain elsewhere.
+
+| block | PMOS | gate | diffusions on VDDR |
+|---|---|---|---|
+| ring3 | XP0, XP1, XP2 (loads) | PH2, PH0, PH1 | 1 |
+| csring3 | XP0, XP1, XP2 (switches) | PH2, PH0, PH1 | 0 |
+| csring3 | XPS0, XPS1, XPS2 (starving), XPB (bias) | VBP, no port | 1 |
 
 | check | fails with |
 |---|---|
+| the top cell is the cell of the design file's topology | the top cell of FILE is CELL, not the CELL of DESIGN |
 | the p+ tap (tap inside psdm) merges into exactly one polygon with a hole | the p+ guard ring is not one closed loop |
 | every diffusion lies inside that hole | the p+ guard ring does not surround every device |
 | every piece of p+ tap is on the net of the VSS label | the p+ guard ring is not connected to VSS |
 | the net of the VDDR label holds met2 | VDDR has no met2 strap |
-| every PMOS gate (poly over p+ diffusion in the n-well) has exactly one of its two diffusions on that net | VDDR does not reach the source of the PMOS at (x, y) um |
-| every n+ tap is on that net | VDDR does not reach the n-tap at (x, y) um |
+| the layout holds a PMOS | the layout holds no PMOS |
+| the gate of every PMOS is on a port, or on no port, as the gate of a PMOS of the netlist is | the PMOS at (x, y) um has its gate on NET, which no PMOS of CELL has |
+| a PMOS that the netlist puts on VDDR has a diffusion on VDDR | VDDR does not reach the source of the PMOS at (x, y) um |
+| a PMOS that the netlist keeps off VDDR has no diffusion on VDDR | VDDR reaches the PMOS at (x, y) um, which CELL keeps off VDDR |
+| a PMOS that the netlist puts on VDDR has no more diffusions there than in the netlist | the PMOS at (x, y) um has 2 diffusions on VDDR, not 1 |
+| each kind of PMOS, by gate port and diffusions on VDDR, is as many as in the netlist | the layout holds N PMOS with the gate on NET and ... on VDDR, not the M of CELL |
+| every n+ tap is on the net of the VDDR label | VDDR does not reach the n-tap at (x, y) um |
 | no other port label is on that net | VDDR shares a net with PORT |
 
-A missing or unreadable file, a layout without exactly one top cell, an empty top cell and a port without a label fail as well. The check does not look at spacing, widths, device sizes, the ring's netlist or the parasitics, which signoff checks, nor at whether the guard ring is continuous on li1 and met1 as well as on tap. tests/test_layout_check.py passes the built layout and fails copies made in the test with a gap cut across the guard ring, the strap removed, one source via removed, the strap shorted to the top of the guard ring, VSS relabelled onto VIN, a stray diffusion outside the ring, a diffusion on the ring's band and one reaching 5 nm onto it from the hole (a diffusion that only touches the ring from inside the hole passes), an empty top cell, two top cells, a garbled file and a missing file.
+A missing or unreadable file, a layout without exactly one top cell, an empty top cell, a port without a label and a missing or unreadable design file or one of an unknown topology fail as well. The check does not look at spacing, widths, device sizes, the nets other than VDDR and the PMOS gates, or the parasitics, which signoff checks, nor at whether the guard ring is continuous on li1 and met1 as well as on tap. Note that a PMOS whose gate has lost its port is judged as one on a net of no port, so a csring3 switch cut from its phase is reported as a PMOS that VDDR does not reach.
+
+tests/test_layout_check.py passes the built ring3 and fails copies made in the test with a gap cut across the guard ring, the strap removed, one source via removed, the strap shorted to the top of the guard ring, both diffusions of XP0 on VDDR, VSS relabelled onto VIN, a stray diffusion outside the ring, a diffusion on the ring's band and one reaching 5 nm onto it from the hole (a diffusion that only touches the ring from inside the hole passes), an empty top cell, two top cells, a garbled file and a missing file. It passes the built csring3 and fails copies of it with the gap, the strap removed, the XPS0 source via removed, the strap shorted to the guard ring, VSS relabelled onto VIN, the XP0 source taken off XPS0 and up to the strap, XPS0 shorted from drain to source, XPB shorted so that VBP is on VDDR, a second p-diffusion across the XP0 gate and the XP0 diffusion removed. It fails each layout against the other's design file, and a missing, a garbled and an unknown-topology design file.
 
 ## Faults
 
@@ -72,6 +88,13 @@ Each fault is a patch under tests/faults whose first lines say that it is a deli
 | strap_missing | no met2 VDDR strap | `make check-layout`, with "VDDR has no met2 strap" |
 | feedback_open | no PH2 return to the PMOS gate of cell 0 | lvs |
 | spacing_cut | the VIN met1 line one row lower, 100 nm under the met1 of the NMOS gate contacts | drc |
+
+The faults of csring3 are patches to layout/csring3.py, rebuilt with `make layout DESIGN=designs/csring3.toml`.
+
+| fault | patch to layout/csring3.py | must fail |
+|---|---|---|
+| csring3_guard_missing | no guard ring | `make check-layout DESIGN=designs/csring3.toml`, with "the p+ guard ring is not one closed loop" |
+| csring3_strap_missing | no met2 VDDR strap | `make check-layout DESIGN=designs/csring3.toml`, with "VDDR has no met2 strap" |
 
 ## Sign-off
 
@@ -178,4 +201,4 @@ On 2026-12-23 the bias sizes below (W / L in um) were written into copies of des
 
 Every run but e ended SIGNOFF PARTIAL with drc and lvs passed, and e ended SIGNOFF FAIL on drc. strmcmp found the layouts of a and e equal to those that the generator drew from the same files before the bias devices had sizes of their own. The layout of b from that earlier generator failed lvs against the netlist of b, with XNB and XPB at the starving widths. The pex, lef and other signoff groups were not run on these layouts.
 
-layout/check.py is not run on csring3. It requires one side of every PMOS on VDDR, which the inverter PMOS of a current-starved cell does not have, and it stops at XP0. tests/test_layout_csring3.py builds the design file, four of the sizes above and two bias cases (nbias and pbias at 0.42 um, and at 8 um beside starving devices of 0.42 um). It checks the top cell, the port labels on their metals, the drawn gate sizes, XNB and XPB at the bias widths beside the starving widths, the closed guard ring around every diffusion and a VDDR met2 strap whose net holds no other port. It also checks that phase_wiring_um is the same for other bias widths, and fails a missing, a garbled and an undersized design file. Its cases that widen nstarve or pstarve expect a longer phase wiring and fail, because the floorplan keeps the phases clear of the starving devices.
+tests/test_layout_csring3.py builds the design file, four of the sizes above and two bias cases (nbias and pbias at 0.42 um, and at 8 um beside starving devices of 0.42 um). It checks the top cell, the port labels on their metals, the drawn gate sizes, XNB and XPB at the bias widths beside the starving widths, the closed guard ring around every diffusion and a VDDR met2 strap whose net holds no other port, and it runs layout/check.py on each layout against its own design file. It also checks that phase_wiring_um is the same for other bias widths, and fails a missing, a garbled and an undersized design file. Its cases that widen nstarve or pstarve expect a longer phase wiring and fail, because the floorplan keeps the phases clear of the starving devices.
