@@ -97,6 +97,11 @@ def bridge(layout, top, diffusion):
                                                              middle + 100))
 
 
+def place(gate, dbu):
+    # as the check gives a place
+    return f"({gate.left * dbu:.3f}, {gate.bottom * dbu:.3f}) um"
+
+
 def short_first_pmos(layout, top):
     bridge(layout, top, pmos(layout, top)[0][1])
 
@@ -127,11 +132,14 @@ def test_built_layout_passes(built):
     (remove_strap, "VDDR has no met2 strap"),
     (remove_source_via, "VDDR does not reach the source of the PMOS"),
     (short_strap, "VDDR shares a net with VSS"),
-    (short_first_pmos, "the PMOS at (1.435, 3.535) um has 2 diffusions on VDDR, not 1"),
+    (short_first_pmos, "the PMOS at {first} has 2 diffusions on VDDR, not 1"),
     (relabel_vss, "the p+ guard ring is not connected to VSS"),
     (empty, "is empty"),
 ])
 def test_damaged_copies_fail_with_their_own_message(built, tmp_path, edit, message):
+    layout = kdb.Layout()
+    layout.read(str(built))
+    message = message.format(first=place(pmos(layout, layout.top_cell())[0][0], layout.dbu))
     copy = edited(built, tmp_path / "damaged.gds", edit)
     with pytest.raises(check.LayoutError, match=re.escape(message)):
         check.check(copy)
@@ -207,7 +215,7 @@ def test_expected_pmos_of_each_topology():
         "csring3", {("PH0", 0): 1, ("PH1", 0): 1, ("PH2", 0): 1, (None, 1): 4})
 
 
-def cells_of_column_zero(layout, top):
+def first_column(layout, top):
     """The gate and diffusion of XP0, the switch PMOS of cell 0, and of XPS0, its starving PMOS."""
     devices = pmos(layout, top)
     switch = devices[0]
@@ -217,7 +225,7 @@ def cells_of_column_zero(layout, top):
 
 def cut_link(layout, top):
     # the li1 from the XP0 source up to the XPS0 drain cut between the two diffusions
-    (gate, switch), (_, starving) = cells_of_column_zero(layout, top)
+    (gate, switch), (_, starving) = first_column(layout, top)
     gap = kdb.Region(kdb.Box(gate.right, switch.top + 50, max(switch.right, starving.right) + 100,
                              starving.bottom - 50))
     replace(layout, top, "li1", region(layout, top, "li1") - gap)
@@ -226,7 +234,7 @@ def cut_link(layout, top):
 def switch_on_vddr(layout, top):
     # the XP0 source taken off XPS0 and up to the strap on met2
     cut_link(layout, top)
-    (gate, switch), _ = cells_of_column_zero(layout, top)
+    (gate, switch), _ = first_column(layout, top)
     strap = max(region(layout, top, "met2").merged().each(), key=lambda polygon: polygon.bbox().area()).bbox()
     x, y = (gate.right + switch.right) // 2, switch.top - 300
     top.shapes(layout.layer(*LAYERS["via"])).insert(kdb.Box(x - 75, y - 75, x + 75, y + 75))
@@ -236,25 +244,25 @@ def switch_on_vddr(layout, top):
 def starving_shorted(layout, top):
     # XPS0 drain joined to its source, and taken off the XP0 source so that only XPS0 is wrong
     cut_link(layout, top)
-    _, (_, starving) = cells_of_column_zero(layout, top)
+    _, (_, starving) = first_column(layout, top)
     bridge(layout, top, starving)
 
 
 def bias_gate_on_vddr(layout, top):
     # XPB drain joined to its source, so that VBP, the gate of every starving PMOS, is on VDDR
-    bias = max((device for device in pmos(layout, top)), key=lambda device: (device[0].bottom, device[0].left))
+    bias = max(pmos(layout, top), key=lambda device: (device[0].bottom, device[0].left))
     bridge(layout, top, bias[1])
 
 
 def extra_switch(layout, top):
     # a second p-diffusion across the XP0 gate poly just under its diffusion, inside its psdm and n-well
-    (gate, switch), _ = cells_of_column_zero(layout, top)
+    (gate, switch), _ = first_column(layout, top)
     top.shapes(layout.layer(*LAYERS["diff"])).insert(kdb.Box(gate.left - 100, switch.bottom - 105, gate.right + 100,
                                                              switch.bottom - 40))
 
 
 def missing_switch(layout, top):
-    (_, switch), _ = cells_of_column_zero(layout, top)
+    (_, switch), _ = first_column(layout, top)
     replace(layout, top, "diff", region(layout, top, "diff") - kdb.Region(switch))
 
 
@@ -268,16 +276,20 @@ def test_built_csring3_passes(built_csring3):
 @pytest.mark.parametrize("edit, message", [
     (cut_guard, "the p+ guard ring is not one closed loop"),
     (remove_strap, "VDDR has no met2 strap"),
-    (remove_source_via, "VDDR does not reach the source of the PMOS at (0.540, 8.720) um"),
+    (remove_source_via, "VDDR does not reach the source of the PMOS at {starving}"),
     (short_strap, "VDDR shares a net with VSS"),
     (relabel_vss, "the p+ guard ring is not connected to VSS"),
-    (switch_on_vddr, "VDDR reaches the PMOS at (0.605, 5.935) um, which csring3 keeps off VDDR"),
-    (starving_shorted, "the PMOS at (0.540, 8.720) um has 2 diffusions on VDDR, not 1"),
-    (bias_gate_on_vddr, "the PMOS at (0.540, 8.720) um has its gate on VDDR, which no PMOS of csring3 has"),
+    (switch_on_vddr, "VDDR reaches the PMOS at {switch}, which csring3 keeps off VDDR"),
+    (starving_shorted, "the PMOS at {starving} has 2 diffusions on VDDR, not 1"),
+    (bias_gate_on_vddr, "the PMOS at {starving} has its gate on VDDR, which no PMOS of csring3 has"),
     (extra_switch, "the layout holds 2 PMOS with the gate on PH2 and no diffusion on VDDR, not the 1 of csring3"),
     (missing_switch, "the layout holds 0 PMOS with the gate on PH2 and no diffusion on VDDR, not the 1 of csring3"),
 ])
 def test_damaged_csring3_copies_fail_with_their_own_message(built_csring3, tmp_path, edit, message):
+    layout = kdb.Layout()
+    layout.read(str(built_csring3))
+    (switch, _), (starving, _) = first_column(layout, layout.top_cell())
+    message = message.format(switch=place(switch, layout.dbu), starving=place(starving, layout.dbu))
     copy = edited(built_csring3, tmp_path / "damaged.gds", edit)
     with pytest.raises(check.LayoutError, match=re.escape(message)):
         check.check(copy, CSRING3)
