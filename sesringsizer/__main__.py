@@ -105,20 +105,26 @@ def xschem_check(args):
 
 
 def record_run(args):
-    for path in record.record(args.run, args.out):
+    if args.model_check and args.block != "ring3":
+        raise record.RecordError(f"{args.block} has no Verilog-A model, so only ring3's model check is recorded")
+    run = args.run or f"build/signoff/{args.block}"
+    paths, notes = record.record_block(args.block, run, args.out, args.crossings)
+    for path in paths:
         print(f"wrote {path}")
-    if args.crossings:
-        print(f"wrote {record.record_crossings(args.crossings, f'{args.out}/crossings_ring3.csv')}")
+    for note in notes:
+        print(f"note: {note}")
     if args.model_check:
         stamp = record.stamp_line(*record.read_stamp(f"{args.out}/signoff_ring3.csv"))
-        made = f"written by python -m sesringsizer model-check from {record.shown(args.run)}, copied by record"
+        made = f"written by python -m sesringsizer model-check from {record.shown(run)}, copied by record"
         path = record.write_csv(f"{args.out}/model_ring3.csv", [made, stamp], modelcheck.CHECK_COLUMNS,
                                 modelcheck.read(args.model_check))
         print(f"wrote {path}")
 
 
 def record_check(args):
-    problems = record.drift(record.read_values(args.record), record.run_values(args.run))
+    args.run = args.run or f"build/signoff/{args.block}"
+    args.record = args.record or f"runs/signoff_{args.block}.csv"
+    problems = record.drift(record.read_values(args.record), record.run_values(args.run, name=args.block))
     for problem in problems:
         print(f"error: {problem}", file=sys.stderr)
     if problems:
@@ -205,13 +211,15 @@ def main(argv=None):
     step.add_argument("--out", default="build/xschem")
     step.add_argument("--jobs", type=int, default=2, help="cores for the tune bench")
     step = steps.add_parser("record", help="copy the figures of a whole sign-off run that the views are made from")
-    step.add_argument("--run", default="build/signoff/ring3")
+    step.add_argument("--block", default="ring3", choices=record.BLOCKS)
+    step.add_argument("--run", help="the folder of the whole sign-off run (build/signoff/BLOCK when left out)")
     step.add_argument("--crossings", help="the folder of a sign-off run of the crossed corners")
     step.add_argument("--model-check", help="the model check's figures of the same run")
     step.add_argument("--out", default="runs")
     step = steps.add_parser("record-check", help="hold a fresh sign-off run to the recorded figures within 1 %%")
-    step.add_argument("--run", default="build/signoff/ring3")
-    step.add_argument("--record", default="runs/signoff_ring3.csv")
+    step.add_argument("--block", default="ring3", choices=record.BLOCKS)
+    step.add_argument("--run", help="the folder of the fresh sign-off run (build/signoff/BLOCK when left out)")
+    step.add_argument("--record", help="the recorded figures (runs/signoff_BLOCK.csv when left out)")
     step = steps.add_parser("veriloga", help="write the Verilog-A model from the recorded tune and push figures")
     step.add_argument("--tuning", default="runs/tuning_ring3.csv")
     step.add_argument("--push", default="runs/push_ring3.csv")

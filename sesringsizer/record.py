@@ -17,6 +17,9 @@ VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 RUN_LINE = re.compile(r"# run (\S+ \S+ UTC) at commit (\S+)(?: \(([^)]*)\))?, SIGNOFF (PASS|OPEN|PARTIAL)$")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
 DRIFT_TOLERANCE = 0.01
+BLOCKS = ("ring3", "csring3")
+# csring3 may be recorded before its crossed corners have been run, ring3 may not
+OPTIONAL_CROSSINGS = ("csring3",)
 
 
 class RecordError(Exception):
@@ -151,6 +154,8 @@ def read_rows(path, columns, numbers, error=None):
     if not rows or tuple(rows[0].keys()) != tuple(columns):
         raise error(f"{path} does not have the columns {','.join(columns)}")
     for number, row in enumerate(rows, start=2):
+        if None in row or None in row.values():
+            raise error(f"{path} row {number} does not have {len(columns)} fields")
         for key in numbers(row) if callable(numbers) else numbers:
             try:
                 row[key] = float(row[key])
@@ -231,6 +236,19 @@ def record(run, out, name="ring3", commit=None, root=ROOT):
     return [write_csv(out / f"signoff_{name}.csv", [made, stamp], VALUE_COLUMNS, values),
             write_csv(out / f"tuning_{name}.csv", [made, stamp], TUNING_COLUMNS, tuning),
             write_csv(out / f"push_{name}.csv", [made, stamp], PUSH_COLUMNS, push)]
+
+
+def record_block(block, run, out, crossings=None, commit=None, root=ROOT):
+    """The record files of a whole sign-off run of block and of its crossed-corner run, and a note for a crossed-corner
+    run that was left out."""
+    if block not in BLOCKS:
+        raise RecordError(f"{block} has no record, only {' and '.join(BLOCKS)} have")
+    paths, notes = record(run, out, block, commit, root), []
+    if crossings and block in OPTIONAL_CROSSINGS and not Path(crossings).exists():
+        notes.append(f"{shown(crossings)} does not exist, so the crossed corners of {block} are not recorded")
+    elif crossings:
+        paths.append(record_crossings(crossings, Path(out) / f"crossings_{block}.csv", commit, root))
+    return paths, notes
 
 
 def record_crossings(run, out, commit=None, root=ROOT):

@@ -162,3 +162,85 @@ def test_stamp_missing_fails(tmp_path):
     (tmp_path / "values.csv").write_text("# written by a test\n" + VALUES)
     with pytest.raises(record.RecordError, match="does not name its run"):
         record.read_stamp(tmp_path / "values.csv")
+
+
+def csring3_run(tmp_path):
+    run = sign_off_run(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    report["figures"] = {"csring3.wiring_fF": 9.87}
+    (run / "report.json").write_text(json.dumps(report))
+    return run
+
+
+def test_record_of_csring3_writes_its_own_files_with_the_same_first_lines(tmp_path):
+    paths, notes = record.record_block("csring3", csring3_run(tmp_path), tmp_path / "out", commit=("abc1234", ""),
+                                       root=tmp_path)
+    assert [path.name for path in paths] == ["signoff_csring3.csv", "tuning_csring3.csv", "push_csring3.csv"]
+    assert notes == []
+    for path in paths:
+        first, second = path.read_text().splitlines()[:2]
+        assert first == f"# written by python -m sesringsizer record from {tmp_path / 'run'}, a whole sign-off run"
+        assert second.startswith("# run ") and second.endswith(" at commit abc1234, SIGNOFF PASS")
+    assert record.read_values(paths[0])[-1] == {"row": "wiring", "where": "extracted csring3", "value": 9.87,
+                                                "unit": "fF", "netlist": "layout"}
+    assert "tt,1,0.8,600,0.83,0.04,1.15,0.15" in paths[1].read_text()
+    assert not (tmp_path / "out" / "signoff_ring3.csv").exists()
+
+
+def test_record_of_csring3_refuses_ring3_wiring(tmp_path):
+    with pytest.raises(record.RecordError, match="no figure csring3.wiring_fF"):
+        record.record_block("csring3", sign_off_run(tmp_path), tmp_path / "out", commit=("a", ""), root=tmp_path)
+
+
+def test_record_of_csring3_leaves_out_a_missing_crossed_corner_run_and_says_so(tmp_path):
+    paths, notes = record.record_block("csring3", csring3_run(tmp_path), tmp_path / "out", tmp_path / "crossings",
+                                       commit=("abc1234", ""), root=tmp_path)
+    assert len(paths) == 3 and not (tmp_path / "out" / "crossings_csring3.csv").exists()
+    assert notes == [f"{tmp_path / 'crossings'} does not exist, so the crossed corners of csring3 are not recorded"]
+
+
+def test_record_of_csring3_takes_a_crossed_corner_run_that_exists(tmp_path):
+    run = csring3_run(tmp_path)
+    (tmp_path / "crossings").mkdir()
+    crossings = sign_off_run(tmp_path / "crossings", verdict="PARTIAL", not_run=["lock"])
+    paths, notes = record.record_block("csring3", run, tmp_path / "out", crossings, commit=("abc1234", ""),
+                                       root=tmp_path / "crossings")
+    assert paths[-1] == tmp_path / "out" / "crossings_csring3.csv" and notes == []
+    assert record.read_stamp(paths[-1])[3] == "PARTIAL"
+
+
+def test_record_of_ring3_refuses_a_missing_crossed_corner_run(tmp_path):
+    with pytest.raises(record.RecordError, match="crossings/report.json is missing"):
+        record.record_block("ring3", sign_off_run(tmp_path), tmp_path / "out", tmp_path / "crossings",
+                            commit=("a", ""), root=tmp_path)
+
+
+def test_record_refuses_a_block_without_a_record(tmp_path):
+    with pytest.raises(record.RecordError, match="ring5 has no record"):
+        record.record_block("ring5", sign_off_run(tmp_path), tmp_path / "out", commit=("a", ""), root=tmp_path)
+    assert not (tmp_path / "out").exists()
+
+
+def test_record_command_refuses_a_model_check_of_csring3(tmp_path, capsys):
+    from sesringsizer.__main__ import main
+    assert main(["record", "--block", "csring3", "--run", str(csring3_run(tmp_path)), "--out", str(tmp_path / "out"),
+                 "--model-check", str(tmp_path / "model_check.csv")]) == 1
+    assert "csring3 has no Verilog-A model" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_record_check_of_csring3_reads_its_own_wiring(tmp_path, capsys):
+    from sesringsizer.__main__ import main
+    run = csring3_run(tmp_path)
+    (tmp_path / "signoff_csring3.csv").write_text(VALUES + "wiring,extracted csring3,9.87,fF,layout\n")
+    assert main(["record-check", "--block", "csring3", "--run", str(run), "--record",
+                 str(tmp_path / "signoff_csring3.csv")]) == 0
+    assert main(["record-check", "--run", str(run), "--record", str(tmp_path / "signoff_csring3.csv")]) == 1
+    assert "no figure ring3.wiring_fF" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line", ["f0,tt,625.109,MHz", "f0,tt,625.109,MHz,layout,extra"])
+def test_a_row_with_a_field_missing_or_extra_fails(tmp_path, line):
+    (tmp_path / "values.csv").write_text(VALUES.replace("f0,tt,625.109,MHz,layout", line))
+    with pytest.raises(record.RecordError, match="row 3 does not have 5 fields"):
+        record.read_values(tmp_path / "values.csv")
