@@ -1,8 +1,8 @@
 import argparse
 import sys
 
-from sesringsizer import (adc, datasheet, devices, linearity, modelcheck, netlist, outputs, record, rounds, startup,
-                          study, veriloga, xschem)
+from sesringsizer import (adc, datasheet, devices, linearity, modelcheck, netlist, outputs, record, rival, rounds,
+                          startup, study, veriloga, xschem)
 from sesringsizer.design import DesignError, load
 from sesringsizer.sizes import SizingError
 
@@ -245,6 +245,12 @@ def main(argv=None):
     step.add_argument("--sizing", default="runs/sizing.csv")
     step.add_argument("--out", default="doc/datasheet/ring3.md")
     step.add_argument("--plot", default="doc/datasheet/ring3_tuning.png")
+    step = steps.add_parser("rival", help="write the comparison of ring3 and csring3 from their records, the supply "
+                                          "study and the committed verdict")
+    step.add_argument("--records", default="runs", help="the folder of both rings' record files")
+    step.add_argument("--supply", default="runs/supply_rival.csv")
+    step.add_argument("--notes", default="doc/rival_notes.md")
+    step.add_argument("--out", default="doc/rival.md")
     args = parser.parse_args(argv)
 
     try:
@@ -277,6 +283,9 @@ def main(argv=None):
                 print(f"wrote {veriloga.compile_model(args.out, args.osdi)}")
         elif args.step == "model-check":
             model_check(args)
+        elif args.step == "rival":
+            path = rival.generate({ring: args.records for ring in rival.RINGS}, args.supply, args.notes, args.out)
+            print(f"wrote {path}")
         elif args.step == "datasheet":
             for path in datasheet.generate(args.design, args.limits, args.record, args.tuning, args.push, args.model,
                                            args.crossings, args.crossings_limits, args.startup, args.boundary,
@@ -284,7 +293,7 @@ def main(argv=None):
                 print(f"wrote {path}")
     except (DesignError, devices.DeviceError, startup.StartupError, study.StudyError, SizingError,
             adc.AdcError, xschem.XschemError, record.RecordError, veriloga.ModelError, modelcheck.CheckError,
-            datasheet.DatasheetError) as error:
+            datasheet.DatasheetError, rival.RivalError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
