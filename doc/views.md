@@ -31,6 +31,8 @@ Because the views are built from the record and not from the run in progress, th
     make record
     make update-views
 
+The current-starved rival csring3 is recorded in the same way by `python -m sesringsizer record --block csring3`, which reads its whole sign-off run in build/signoff/csring3 and writes runs/signoff_csring3.csv, tuning_csring3.csv and push_csring3.csv in the formats above, with the wiring capacitance of the report's csring3.wiring_fF. A crossed-corner run of csring3 in build/signoff/csring3_crossings is recorded in runs/crossings_csring3.csv when the folder exists. csring3 has no crossed-corner configuration yet, so a missing folder is reported in a note and left out, which is allowed for csring3 alone. csring3 has no Verilog-A model, and a model check given with csring3 is refused. `python -m sesringsizer record-check --block csring3` holds a fresh csring3 run to its record as record-check does for ring3.
+
 ## xschem symbol and testbench
 
 The symbol's pins follow the subcircuit ring3 of cells/ring3.spice.
@@ -101,6 +103,24 @@ tests/test_veriloga.py runs the model on a straight tuning line of test figures:
 `python -m sesringsizer datasheet` renders templates/datasheet.md.j2 with jinja2 and draws the tuning plot with matplotlib. It reads the design file, the limits file and the crossed-corner configuration with tomllib, and the run files with pandas: runs/signoff_ring3.csv, tuning_ring3.csv, push_ring3.csv, model_ring3.csv and crossings_ring3.csv, runs/startup.csv, tests/cases/startup_boundary.csv and runs/sizing.csv. It stops when the record files name different runs, or when the W/L ratio of runs/sizing.csv differs from the design file's by more than 0.1 %.
 
 The datasheet holds the ports, the sizing, the corners, one table of every row of the specification with its limit, the figures at tt, ss and ff and the margin of the worst gated figure, the stretch rows, the crossed corners, the start-up ratio against its boundary, N and the resolution, the wiring, the tuning plot and the model's greatest error at each corner. Where the specification sets a row at tt only, the ss and ff figures are taken from the tuning record and printed in parentheses as not gated. Figures are rounded to four significant digits, except the jitter, which is printed as recorded. The PNG is written with fixed size, resolution and metadata, and two runs give the same bytes, so both files are in the rebuilt check.
+
+## Comparison with csring3
+
+`python -m sesringsizer rival` writes doc/rival.md, which sets ring3 and csring3 side by side after extraction, from the records of both rings in runs/, the supply study in runs/supply_rival.csv and the verdict in doc/rival_notes.md. The verdict is written by hand and copied in unchanged, without the comment that opens the file. The template is templates/rival.md.j2. The report names the run of each ring's record (date, commit and verdict) and the generator line of the supply study.
+
+| figure | tt | ss and ff |
+|---|---|---|
+| f0, KVCO, deviation, current | the record's specification rows | the tune bench's fit (measure.best_fit) of the recorded tuning points, f0 and current at the middle point |
+| least swing | the least tuning point of the corner | the least tuning point of the corner |
+| f0 per current | f0 over the current at mid input | f0 over the current at mid input |
+| pushing ratio at vin_lo, mid input and vin_hi | the push record | the push record |
+| aggressor error | the record's row | the record's row |
+| f0 spread, period jitter | the record's rows | not measured |
+| area, wiring | the record's rows | the record's rows |
+
+A figure that the record holds twice must agree in both places within the record's drift tolerance of 1 %: f0, KVCO, deviation and current at tt, the least swing and the pushing ratio at mid input at every corner. The report is not written when a record file is missing, names another run than the other two, lacks a row, a corner or a tuning point, holds a row twice, in another unit or measured on another netlist than the extracted one, or when the two rings' f0 spreads are over different numbers of samples. The supply study must hold every ring at vin_lo, mid input and vin_hi of every supply, with the self-start boundary of ring3 at each supply, and every field must be of its kind.
+
+On the record of ring3's whole sign-off run of 2026-12-22 18:08 UTC at commit 5534b34 (SIGNOFF PASS), the fit of the tuning points at tt gives 2101.32 MHz/V and 1.73007 % against the tune bench's 2101.32 MHz/V and 1.73001 %. f0 per current there is 625.109 MHz over 41.823 uA, 14.95 MHz/uA, which tests/test_rival.py holds to a hand calculation.
 
 ## Results
 
