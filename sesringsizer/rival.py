@@ -41,6 +41,11 @@ class RivalError(Exception):
     pass
 
 
+def figure_text(value):
+    """Four significant digits, in fixed notation down to 0.0001 and in exponent form under it."""
+    return rounded(value) if value == 0 or abs(value) >= 1e-4 else f"{value:.3e}"
+
+
 # records
 
 def record_paths(folder, ring):
@@ -258,9 +263,9 @@ def supply_tables(supplies):
             for name in SUPPLY_INPUTS:
                 row = found[ring, name]
                 rows.append({"ring": ring, "input": name, "vin": f"{row['vin_v']:g}", "status": row["status"],
-                             "f": "" if row["f_mhz"] is None else rounded(row["f_mhz"]),
-                             "swing": rounded(row["swing_frac"]), "current": rounded(1000 * row["idd_ma"]),
-                             "power": rounded(row["power_uw"]), "ramp": row["free_start"]})
+                             "f": "" if row["f_mhz"] is None else figure_text(row["f_mhz"]),
+                             "swing": figure_text(row["swing_frac"]), "current": figure_text(1000 * row["idd_ma"]),
+                             "power": figure_text(row["power_uw"]), "ramp": row["free_start"]})
         ring3 = found["ring3", "mid"]
         tables_by_supply.append({"vdd": f"{vdd:.1f}" if round(vdd, 1) == vdd else f"{vdd:g}", "rows": rows,
                                  "boundary": f"{ring3['boundary_ratio']:.4f}", "confirmed": ring3["ramp_confirmed"],
@@ -286,13 +291,13 @@ def read_notes(path):
 def corner_rows(rings):
     rows = []
     for name, label, unit in CORNER_FIGURES:
-        cells = [rounded(ring["corners"][corner][name]) for corner in CORNERS for ring in rings]
+        cells = [figure_text(ring["corners"][corner][name]) for corner in CORNERS for ring in rings]
         rows.append({"label": label, "unit": unit, "cells": cells})
     return rows
 
 
 def single_rows(rings):
-    return [{"label": label, "unit": unit, "cells": [rounded(ring["single"][name]) for ring in rings]}
+    return [{"label": label, "unit": unit, "cells": [figure_text(ring["single"][name]) for ring in rings]}
             for name, label, unit in SINGLE_FIGURES]
 
 

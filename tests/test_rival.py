@@ -301,3 +301,19 @@ def test_the_command_writes_the_report_or_fails_without_csring3s_record(tmp_path
     (folder / "signoff_csring3.csv").unlink()
     assert main(arguments) == 1 and not out.exists()
     assert "signoff_csring3.csv is missing, so csring3 has no record to compare" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value, shown", [(0.0, "0"), (1e-4, "0.0001000"), (9.99e-5, "9.990e-05"),
+                                          (-2e-9, "-2.000e-09"), (625.109, "625.1")])
+def test_figures_are_fixed_down_to_a_ten_thousandth(value, shown):
+    assert rival.figure_text(value) == shown
+
+
+def test_the_supply_study_as_written_by_its_generator_is_read(tmp_path):
+    generator, run, supplies = rival.read_supply(FIXTURES / "supply_rival.csv")
+    assert generator.startswith("python -m sesringsizer rival-study from ") and run is None
+    assert sorted(supplies) == [0.9, 1.0, 1.2]
+    stopped = supplies[0.9]["ring3", "vin_hi"]
+    assert (stopped["status"], stopped["f_mhz"], stopped["free_start"]) == ("stopped", None, "no start")
+    text = report(tmp_path, supply=FIXTURES / "supply_rival.csv")
+    assert "| ring3 | vin_hi | 0.995 | stopped |  | 1.046e-08 | 60.09 | 54.08 | no start |" in text

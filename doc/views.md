@@ -120,7 +120,9 @@ The datasheet holds the ports, the sizing, the corners, one table of every row o
 
 A figure that the record holds twice must agree in both places within the record's drift tolerance of 1 %: f0, KVCO, deviation and current at tt, the least swing and the pushing ratio at mid input at every corner. The report is not written when a record file is missing, names another run than the other two, lacks a row, a corner or a tuning point, holds a row twice, in another unit or measured on another netlist than the extracted one, or when the two rings' f0 spreads are over different numbers of samples. The supply study must hold every ring at vin_lo, mid input and vin_hi of every supply, with the self-start boundary of ring3 at each supply, and every field must be of its kind.
 
-On the record of ring3's whole sign-off run of 2026-12-22 18:08 UTC at commit 5534b34 (SIGNOFF PASS), the fit of the tuning points at tt gives 2101.32 MHz/V and 1.73007 % against the tune bench's 2101.32 MHz/V and 1.73001 %. f0 per current there is 625.109 MHz over 41.823 uA, 14.95 MHz/uA, which tests/test_rival.py holds to a hand calculation.
+On the record of ring3's whole sign-off run of 2026-12-22 18:08 UTC at commit 5534b34 (SIGNOFF PASS), the fit of the tuning points at tt gives 2101.32 MHz/V and 1.73007 % against the tune bench's 2101.32 MHz/V and 1.73001 %. f0 per current there is 625.109 MHz over 41.823 uA, 14.95 MHz/uA, which tests/test_rival.py holds to a hand calculation. The whole sign-off run of CI of 2026-12-23 06:43 UTC at commit b743203 (SIGNOFF PASS) gave the same tuning points, and its tune bench printed a KVCO of 1655.43 MHz/V at ss and 2867.37 MHz/V at ff with 1.30741 % and 2.03526 % of deviation, where the fit of the recorded points gives 1655.43 and 2867.37 MHz/V and 1.30737 % and 2.03528 %.
+
+Figures are rounded to four significant digits, in fixed notation down to 0.0001 and in exponent form below it (the swing of a stopped ring).
 
 ## Results
 
