@@ -163,8 +163,9 @@ def read_ring(folder, ring):
               paths["push"], paths["signoff"])
         corners[corner] = figures
     for name, scale in (("f0", 1), ("kvco", 1), ("linearity", 1), ("current", 1000)):
-        agree(name, "tt", corners["tt"][name], scale * recorded(found, name, "tt", paths["signoff"]),
-              "the tuning points", paths["signoff"])
+        row = scale * recorded(found, name, "tt", paths["signoff"])
+        agree(name, "tt", corners["tt"][name], row, "the tuning points", paths["signoff"])
+        corners["tt"][name] = row
     for figures in corners.values():
         if figures["current"] <= 0:
             raise RivalError(f"{paths['tuning']} holds a current of {figures['current']:g} uA at mid input")

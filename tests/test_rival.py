@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from sesringsizer import rival
+from sesringsizer import record, rival
 from sesringsizer.__main__ import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,7 +81,8 @@ def test_f0_per_current_is_the_records_f0_over_its_current():
 
 
 def test_kvco_and_deviation_of_the_tuning_points_match_the_tune_bench_at_tt():
-    tt = rival.read_ring(FIXTURES, "ring3")["corners"]["tt"]
+    path = FIXTURES / "tuning_ring3.csv"
+    tt = rival.tuning_at(record.read_rows(path, record.TUNING_COLUMNS, record.TUNING_COLUMNS[1:]), "tt", path)
     assert tt["kvco"] == pytest.approx(2101.32, rel=1e-5)
     assert tt["linearity"] == pytest.approx(1.73001, rel=1e-4)
 
@@ -127,7 +128,7 @@ def test_a_row_just_over_one_percent_from_its_tuning_points_fails(tmp_path, fact
 def test_a_row_just_inside_one_percent_of_its_tuning_points_passes(tmp_path, factor):
     folder = records(tmp_path)
     edit(folder / "signoff_csring3.csv", "current,tt,0.0302,", f"current,tt,{0.0302 / factor:.6g},")
-    assert rival.read_ring(folder, "csring3")["corners"]["tt"]["current"] == pytest.approx(30.2)
+    assert rival.read_ring(folder, "csring3")["corners"]["tt"]["current"] == pytest.approx(30.2 / factor, rel=1e-5)
 
 
 def test_a_pushing_row_that_differs_from_the_push_record_fails(tmp_path):
