@@ -151,6 +151,10 @@ def read_ring(folder, ring):
     except record.RecordError as error:
         raise RivalError(str(error)) from None
     found = placed(values, paths["signoff"])
+    for kind, rows in (("tuning", tuning), ("push", push)):
+        unknown = sorted({row["corner"] for row in rows} - set(CORNERS))
+        if unknown:
+            raise RivalError(f"{paths[kind]} holds the corner {', '.join(unknown)}, not one of {', '.join(CORNERS)}")
 
     corners = {}
     for corner in CORNERS:

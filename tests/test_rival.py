@@ -190,6 +190,19 @@ def test_a_record_missing_a_corner_fails(tmp_path):
         rival.read_ring(folder, "csring3")
 
 
+@pytest.mark.parametrize("name, old, new, message", [
+    ("push", "tt,mid,", "tt,middle,", "holds the input 'middle' at tt twice or unknown"),
+    ("push", "tt,hi,", "tt,mid,", "holds the input 'mid' at tt twice or unknown"),
+    ("push", "ff,lo,", "sf,lo,", "push_csring3.csv holds the corner sf, not one of tt, ss, ff"),
+    ("tuning", "ff,0,", "fs,0,", "tuning_csring3.csv holds the corner fs, not one of tt, ss, ff"),
+])
+def test_a_record_with_an_unknown_or_repeated_place_fails(tmp_path, name, old, new, message):
+    folder = records(tmp_path)
+    edit(folder / f"{name}_csring3.csv", old, new)
+    with pytest.raises(rival.RivalError, match=message):
+        rival.read_ring(folder, "csring3")
+
+
 def test_a_tuning_point_left_out_or_misnumbered_fails(tmp_path):
     folder = records(tmp_path)
     edit(folder / "tuning_csring3.csv", "ss,5,0.905,640,0.81,0.0342,1.092,0.12\n", "")
