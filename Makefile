@@ -18,8 +18,8 @@ endif
 export PATH := $(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all characterise predict size study study-check boundary-test netlist layout lef check-layout signoff test pytest \
-	sweep crossings rival-linearity views xschem-views veriloga datasheet xschem-check model-check record record-check update-views \
+.PHONY: all characterise predict size study study-check boundary-test netlist benches layout lef check-layout signoff \
+	rival-signoff record-csring3 record-check-csring3 rival rival-study test pytest sweep crossings rival-linearity views xschem-views veriloga datasheet xschem-check model-check record record-check update-views \
 	clean
 
 # each step reads the files of the one before, so the chain runs in order even under -j
@@ -58,6 +58,15 @@ boundary-test: | $(PYTHON)
 netlist: | $(PYTHON)
 	$(PYTHON) -m sesringsizer netlist --design $(DESIGN) --out cells/$(BLOCK).spice --span-out benches/$(BLOCK)_span.inc
 
+# The committed decks are ring3's. Another block's are the same decks with ring3's name and span file
+# replaced by its own, because signoff supplies a cell only where a deck names it.
+benches:
+	mkdir -p build/benches/$(BLOCK)
+	cp benches/$(BLOCK)_span.inc build/benches/$(BLOCK)/
+	for deck in benches/*.sp; do \
+		sed -e 's/\<ring3_span\.inc\>/$(BLOCK)_span.inc/; s/\<ring3\>/$(BLOCK)/g' $$deck > build/benches/$(BLOCK)/$$(basename $$deck); \
+	done
+
 layout: | $(PYTHON)
 	$(PYTHON) layout/$(BLOCK).py --design $(DESIGN) --out build/gds/$(BLOCK).gds
 
@@ -65,7 +74,7 @@ lef: layout
 	$(PYTHON) layout/lef.py build/gds/ring3.gds --out build/lef/ring3.lef
 
 check-layout: layout
-	$(PYTHON) layout/check.py build/gds/ring3.gds
+	$(PYTHON) layout/check.py build/gds/$(BLOCK).gds --design $(DESIGN)
 
 # the views are built from committed files before the sign-off, whose rebuilt check holds the committed copies to them
 views: lef xschem-views veriloga datasheet
@@ -87,6 +96,12 @@ signoff: netlist layout views
 	$(COMMIT) > build/signoff/$(basename $(notdir $(CONFIG))).commit
 	signoff run $(CONFIG)
 
+# the rival's whole sign-off, on its own netlist, layout and benches
+rival-signoff:
+	$(MAKE) netlist check-layout benches DESIGN=designs/csring3.toml
+	$(COMMIT) > build/signoff/csring3.commit
+	signoff run signoff/csring3.toml
+
 xschem-check: netlist | $(PYTHON)
 	$(PYTHON) -m sesringsizer xschem-check --design $(DESIGN) --config $(CONFIG) --out build/xschem --jobs 2
 
@@ -102,6 +117,17 @@ record: | $(PYTHON)
 	$(PYTHON) -m sesringsizer record --run build/signoff/ring3 --crossings build/signoff/ring3_crossings \
 		--model-check build/views/model_check.csv --out runs
 
+# after make rival-signoff and make crossings
+record-csring3: | $(PYTHON)
+	$(PYTHON) -m sesringsizer record --block csring3 --run build/signoff/csring3 \
+		--crossings build/signoff/csring3_crossings --out runs
+
+record-check-csring3: | $(PYTHON)
+	$(PYTHON) -m sesringsizer record-check --block csring3 --run build/signoff/csring3 --record runs/signoff_csring3.csv
+
+rival: | $(PYTHON)
+	$(PYTHON) -m sesringsizer rival --records runs --supply runs/supply_rival.csv --notes doc/rival_notes.md --out doc/rival.md
+
 update-views: views
 	mkdir -p lef veriloga xschem doc/datasheet
 	cp build/lef/ring3.lef lef/ring3.lef
@@ -112,7 +138,7 @@ update-views: views
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-test: study-check pytest check-layout signoff xschem-check model-check record-check
+test: study-check pytest check-layout signoff xschem-check model-check record-check rival-signoff record-check-csring3
 
 # about ten minutes on four cores, outside CI
 rival-linearity: | $(PYTHON)
@@ -122,6 +148,9 @@ rival-linearity: | $(PYTHON)
 crossings: netlist layout
 	$(COMMIT) > build/signoff/ring3_crossings.commit
 	signoff run signoff/ring3_crossings.toml --only spec
+	$(MAKE) netlist layout benches DESIGN=designs/csring3.toml
+	$(COMMIT) > build/signoff/csring3_crossings.commit
+	signoff run signoff/csring3_crossings.toml --only spec
 
 sweep: netlist layout
 	signoff sim $(CONFIG) tune --at points=31

@@ -2,6 +2,8 @@
 
 Every bench is a plain ngspice deck under benches/ that signoff runs on the extracted ring3 at tt, ss and ff. The deck instantiates ring3 as xdut on the nets vin, ph0, ph1, ph2 and vddr, loads each phase with one sky130_fd_sc_hd__dfxtp_1 whose clock is held low and whose supply is its own source, and feeds the ring from {vdd}. Ports are probed by their outer net names (v(ph0)). The decks write their waveforms with wrdata into the run folder, and a post script in Python measures them through sesringsizer.measure and prints each figure as "name = number". The input span comes from benches/ring3_span.inc, which `python -m sesringsizer netlist` writes from the design file.
 
+The same decks serve csring3. signoff supplies a cell only to a deck that names it, so `make benches DESIGN=designs/csring3.toml` writes csring3's decks into build/benches/csring3/ from the committed ones, with the name ring3 and the span file benches/ring3_span.inc replaced by csring3 and benches/csring3_span.inc, and signoff/csring3.toml names those. ring3's sign-off runs the committed decks themselves. The tune bench of csring3 lists idd_ma as printed as it is (as_printed), because csring3 draws about 1/40 of the 1.2 mA limit, which signoff otherwise takes for a figure in the wrong unit.
+
 ## Measurements
 
 | figure | definition |
