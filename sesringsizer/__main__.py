@@ -143,6 +143,23 @@ def model_check(args):
         raise modelcheck.CheckError(f"the model misses the extracted ring in {len(problems)} places")
 
 
+def rival_study(args):
+    from sesringsizer import supply
+    files = {"ring3": args.ring3, "csring3": args.csring3}
+    supplies = tuple(dict.fromkeys(args.supply or supply.SUPPLIES))
+    points = supply.study_supplies(files, args.limits, args.extracted, args.work, supplies, jobs=args.jobs)
+    for point in points:
+        frequency = "stopped" if point.f_mhz is None else f"{point.f_mhz:8.2f} MHz"
+        boundary = "" if point.boundary_ratio is None else \
+            f"  boundary {point.boundary_ratio:.4f} against {point.own_ratio:.4f}"
+        print(f"{point.ring:7} {point.vdd:.2f} V {point.input:8} {point.vin_v:.4f} V  {frequency:>12}  swing "
+              f"{point.swing_frac:.3f} VDD  {point.idd_ma * 1e3:7.2f} uA  {point.free_start}{boundary}")
+    source = supply.source_line(files, args.limits, args.extracted, supplies)
+    print(f"wrote {supply.write(points, args.out, source)}")
+    for line in supply.summary(points):
+        print(line)
+
+
 def inputs(step):
     step.add_argument("--design", default="designs/ring3.toml")
     step.add_argument("--limits", default="signoff/ring3.limits.toml")
@@ -237,6 +254,18 @@ def main(argv=None):
     step.add_argument("--sizing", default="runs/sizing.csv")
     step.add_argument("--out", default="doc/datasheet/ring3.md")
     step.add_argument("--plot", default="doc/datasheet/ring3_tuning.png")
+    step = steps.add_parser("rival-study", help="both extracted rings at tt with the supply at 1.2, 1.0 and 0.9 V, "
+                                                "kicked and from a supply ramp, and ring3's self-start boundary at "
+                                                "each supply")
+    step.add_argument("--ring3", default="designs/ring3.toml", help="ring3's design file")
+    step.add_argument("--csring3", default="designs/csring3.toml", help="csring3's design file")
+    step.add_argument("--limits", default="signoff/ring3.limits.toml", help="the limits file whose tt corner is run")
+    step.add_argument("--extracted", default="build/extracted", help="folder of both extracted netlists")
+    step.add_argument("--supply", type=float, action="append", help="a ring supply in V, repeated (1.2, 1.0 and "
+                                                                    "0.9 when left out)")
+    step.add_argument("--out", default="runs/supply_rival.csv")
+    step.add_argument("--work", default="build/supply")
+    step.add_argument("--jobs", type=int, help="parallel ngspice runs (the cores this process may use when left out)")
     args = parser.parse_args(argv)
 
     try:
@@ -269,6 +298,8 @@ def main(argv=None):
                 print(f"wrote {veriloga.compile_model(args.out, args.osdi)}")
         elif args.step == "model-check":
             model_check(args)
+        elif args.step == "rival-study":
+            rival_study(args)
         elif args.step == "datasheet":
             for path in datasheet.generate(args.design, args.limits, args.record, args.tuning, args.push, args.model,
                                            args.crossings, args.crossings_limits, args.startup, args.boundary,
