@@ -140,6 +140,14 @@ pytest: | $(PYTHON)
 
 test: study-check pytest check-layout signoff xschem-check model-check record-check rival-signoff record-check-csring3
 
+# about ten minutes on two cores, outside CI
+rival-study: | $(PYTHON)
+	$(MAKE) netlist layout
+	$(MAKE) netlist layout DESIGN=designs/csring3.toml
+	signoff extract signoff/ring3.toml
+	signoff extract signoff/csring3.toml
+	$(PYTHON) -m sesringsizer rival-study --out runs/supply_rival.csv --work build/supply
+
 # about ten minutes on four cores, outside CI
 rival-linearity: | $(PYTHON)
 	$(PYTHON) -m sesringsizer linearity --design designs/csring3.toml --out runs/linearity_csring3.csv \
