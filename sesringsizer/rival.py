@@ -8,6 +8,7 @@ from sesringsizer import measure, record, study, tables
 from sesringsizer.datasheet import listed, rounded
 from sesringsizer.design import ROOT
 
+STUDY_RUN = re.compile(r"# run (\S+ \S+ UTC) at commit (\S+)(?: \(([^)]*)\))?$")
 TEMPLATE = "templates/rival.md.j2"
 RINGS = ("ring3", "csring3")
 CORNERS = record.CORNERS
@@ -240,7 +241,9 @@ def read_supply(path):
     lines = path.read_text().splitlines()
     if not lines[0].startswith("# written by "):
         raise RivalError(f"{path} does not name its generator in its first line")
-    run = record.RUN_LINE.match(lines[1]) if len(lines) > 1 else None
+    run = STUDY_RUN.match(lines[1]) if len(lines) > 1 else None
+    if not run:
+        raise RivalError(f"{path} does not name the date and commit of its run in its second line")
 
     supplies = {}
     for row in rows:
@@ -256,7 +259,7 @@ def read_supply(path):
                                                                    "starts_by_ratio")) for name in SUPPLY_INPUTS}
         if len(boundaries) != 1:
             raise RivalError(f"{path} gives ring3 more than one self-start boundary at {vdd:g} V")
-    return lines[0][len("# written by "):], run.groups() if run else None, supplies
+    return lines[0][len("# written by "):], run.groups(), supplies
 
 
 def supply_tables(supplies):

@@ -1,16 +1,9 @@
-"""The supply comparison of ring3 and its current-starved rival csring3: both extracted rings at tt and 27 C with
-the ring supply at 1.2, 1.0 and 0.9 V, kicked as the tune bench does and started from a supply ramp as the
-start-up bench does, at each ring's vin_lo, mid input and vin_hi; and, for ring3, the start-up study's self-start
-boundary ratio at each supply beside ring3's own ratio.
-
-The flip-flops that load the phases are on the ring's supply at every step, as in the tune and start-up benches:
-a phase that swings to 0.9 V needs a logic supply that reads it, the paper lowers the whole supply, and the
-flip-flops' own current is not in the ring's (i(vring) carries the ring alone)."""
-
 import os
 import re
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
+from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
@@ -272,6 +265,8 @@ def device_sizes(text):
 def deck(cell, corner, vin, vdd, pdk_root, ramp):
     """A ring transient at vdd: kicked from the rest point as the tune bench, or from a supply ramp with no kick
     as the start-up bench; the flip-flops on vdd in both."""
+    # The flip-flops share the lowered supply, as the paper lowers the whole supply and a phase that swings to
+    # 0.9 V needs logic on 0.9 V to read it. i(vring) carries the ring's current alone.
     supply = f"pwl(0 0 {RAMP_NS}n {vdd:g})" if ramp else f"{vdd:g}"
     lines = study.bench_lines(f"{cell} supply study at {corner.name}, {vin:.4f} V in, {vdd:g} V, "
                               f"{'supply ramp' if ramp else 'kicked'}", replace(corner, vdd=vdd), vin, supply,
@@ -425,8 +420,22 @@ def flag(value):
     return "" if value is None else str(bool(value)).lower()
 
 
-def write(points, out, source):
-    return tables.write(out, source, COLUMNS, [[
+def run_line(root, now=None):
+    """The date and the commit of a study run, in the form that the comparison report reads."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root, capture_output=True, text=True)
+        changes = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True)
+    except OSError as error:
+        raise SupplyError(f"git cannot be run, so the commit of the study is unknown: {error}") from None
+    if head.returncode or changes.returncode or not head.stdout.strip():
+        raise SupplyError(f"{root} is not a git checkout, so the commit of the study is unknown")
+    stamp = (now or datetime.now(timezone.utc)).strftime("%Y-%m-%d %H:%M UTC")
+    note = " (with uncommitted changes)" if changes.stdout.strip() else ""
+    return f"run {stamp} at commit {head.stdout.strip()}{note}"
+
+
+def write(points, out, source, run):
+    return tables.write(out, source, COLUMNS, notes=[run], rows=[[
         point.ring, f"{point.vdd:g}", point.input, number(point.vin_v), point.status, number(point.f_mhz),
         number(point.swing_frac), number(point.idd_ma), number(point.power_uw), point.free_start,
         number(point.free_swing_frac), number(point.boundary_ratio, 5), flag(point.ramp_confirmed),

@@ -1,11 +1,13 @@
 from pathlib import Path
 
 
-def write(path, source, columns, rows):
-    """A CSV whose first line names its generator, written in full or not at all."""
+def write(path, source, columns, rows, notes=()):
+    """A CSV whose first line names its generator, followed by any further comment lines, written in full or not
+    at all."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"# written by {source}", ",".join(columns)] + [",".join(row) for row in rows]
+    lines = [f"# written by {source}"] + [f"# {note}" for note in notes] + [",".join(columns)]
+    lines += [",".join(row) for row in rows]
     staged = path.with_suffix(path.suffix + ".new")
     staged.write_text("\n".join(lines) + "\n")
     staged.replace(path)

@@ -266,7 +266,8 @@ def test_a_missing_supply_study_fails(tmp_path):
      "0.7,0.05,50,starts,0.7,4.6,", "more than one self-start boundary at 1 V"),
     ("ring3,0.9,mid,0.845,oscillates,300,0.65,0.02,18,no start,0.02,6.5,false,6.032,false", "ring3,0.9,mid,0.845,"
      "oscillates,300,0.65,0.02,18,no start,0.02,6.5,no,6.032,false", "ramp_confirmed is 'no'"),
-    ("# written by hand", "# by hand", "does not name its generator"),
+    ("# written for", "# for", "does not name its generator"),
+    ("# run 0000-00-00 00:00 UTC", "# ran 0000-00-00 00:00 UTC", "does not name the date and commit of its run"),
 ])
 def test_a_garbled_supply_study_fails(tmp_path, old, new, message):
     path = supply_copy(tmp_path)

@@ -106,7 +106,7 @@ The datasheet holds the ports, the sizing, the corners, one table of every row o
 
 ## Comparison with csring3
 
-`python -m sesringsizer rival` writes doc/rival.md, which sets ring3 and csring3 side by side after extraction, from the records of both rings in runs/, the supply study in runs/supply_rival.csv and the verdict in doc/rival_notes.md. The verdict is written by hand and copied in unchanged, without the comment that opens the file. The template is templates/rival.md.j2. The report names the run of each ring's record (date, commit and verdict) and the generator line of the supply study.
+`python -m sesringsizer rival` writes doc/rival.md, which sets ring3 and csring3 side by side after extraction, from the records of both rings in runs/, the supply study in runs/supply_rival.csv and the verdict in doc/rival_notes.md. The verdict is committed text, copied in unchanged without the comment that opens the file. The template is templates/rival.md.j2. The report names the run of each ring's record (date, commit and verdict) and the generator line and the run (date and commit) of the supply study.
 
 | figure | tt | ss and ff |
 |---|---|---|
