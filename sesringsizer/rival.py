@@ -33,6 +33,8 @@ SAMPLES = re.compile(r"\bof (\d+) samples\b")
 SUPPLY_COLUMNS = ("ring", "vdd", "input", "vin_v", "status", "f_mhz", "swing_frac", "idd_ma", "power_uw",
                   "free_start", "free_swing_frac", "boundary_ratio", "ramp_confirmed", "own_ratio", "starts_by_ratio")
 SUPPLY_INPUTS = ("vin_lo", "mid", "vin_hi")
+# ring3 run at the input where it matches csring3's f0 at the highest supply
+MATCHED = "rival_f0"
 OSCILLATES, STOPPED = "oscillates", "stopped"
 STARTS, NO_START = "starts", "no start"
 NOTE = re.compile(r"\A\s*<!--.*?-->\s*", re.DOTALL)
@@ -208,10 +210,12 @@ def supply_truth(text, name, path, line):
 
 def supply_row(fields, path, line):
     row = dict(zip(SUPPLY_COLUMNS, fields))
-    for name, allowed in (("ring", RINGS), ("input", SUPPLY_INPUTS), ("status", (OSCILLATES, STOPPED)),
+    for name, allowed in (("ring", RINGS), ("input", SUPPLY_INPUTS + (MATCHED,)), ("status", (OSCILLATES, STOPPED)),
                           ("free_start", (STARTS, NO_START))):
         if row[name] not in allowed:
             raise RivalError(f"{path} row {line}: {name} is {row[name]!r}, not {' or '.join(allowed)}")
+    if row["input"] == MATCHED and row["ring"] != "ring3":
+        raise RivalError(f"{path} row {line}: only ring3 is run at csring3's f0, not {row['ring']}")
     found = {"ring": row["ring"], "input": row["input"], "status": row["status"], "free_start": row["free_start"]}
     for name in ("vdd", "vin_v", "swing_frac", "idd_ma", "power_uw", "free_swing_frac"):
         found[name] = supply_number(row[name], name, path, line)
@@ -239,8 +243,8 @@ def read_supply(path):
     except UnicodeDecodeError:
         raise RivalError(f"{path} is not text") from None
     lines = path.read_text().splitlines()
-    if not lines[0].startswith("# written by "):
-        raise RivalError(f"{path} does not name its generator in its first line")
+    if not lines[0].startswith("# written "):
+        raise RivalError(f"{path} does not say what wrote it in its first line")
     run = STUDY_RUN.match(lines[1]) if len(lines) > 1 else None
     if not run:
         raise RivalError(f"{path} does not name the date and commit of its run in its second line")
@@ -259,7 +263,14 @@ def read_supply(path):
                                                                    "starts_by_ratio")) for name in SUPPLY_INPUTS}
         if len(boundaries) != 1:
             raise RivalError(f"{path} gives ring3 more than one self-start boundary at {vdd:g} V")
-    return lines[0][len("# written by "):], run.groups(), supplies
+    return lines[0][len("# "):], run.groups(), supplies
+
+
+def supply_cells(ring, label, row):
+    return {"ring": ring, "input": label, "vin": f"{row['vin_v']:g}", "status": row["status"],
+            "f": "" if row["f_mhz"] is None else figure_text(row["f_mhz"]), "swing": figure_text(row["swing_frac"]),
+            "current": figure_text(1000 * row["idd_ma"]), "power": figure_text(row["power_uw"]),
+            "ramp": row["free_start"]}
 
 
 def supply_tables(supplies):
@@ -268,12 +279,9 @@ def supply_tables(supplies):
         found = supplies[vdd]
         rows = []
         for ring in RINGS:
-            for name in SUPPLY_INPUTS:
-                row = found[ring, name]
-                rows.append({"ring": ring, "input": name, "vin": f"{row['vin_v']:g}", "status": row["status"],
-                             "f": "" if row["f_mhz"] is None else figure_text(row["f_mhz"]),
-                             "swing": figure_text(row["swing_frac"]), "current": figure_text(1000 * row["idd_ma"]),
-                             "power": figure_text(row["power_uw"]), "ramp": row["free_start"]})
+            rows += [supply_cells(ring, name, found[ring, name]) for name in SUPPLY_INPUTS]
+            if (ring, MATCHED) in found:
+                rows.append(supply_cells(ring, "csring3's f0", found[ring, MATCHED]))
         ring3 = found["ring3", "mid"]
         tables_by_supply.append({"vdd": f"{vdd:.1f}" if round(vdd, 1) == vdd else f"{vdd:g}", "rows": rows,
                                  "boundary": f"{ring3['boundary_ratio']:.4f}", "confirmed": ring3["ramp_confirmed"],

@@ -65,7 +65,7 @@ def test_report_has_a_table_for_each_supply_and_the_verdict(tmp_path):
     assert "| csring3 | mid | 0.805 | oscillates | 300.0 | 0.8000 | 15.00 | 13.50 | starts |" in text
     assert ("self-start boundary of ring3 at a ratio of 6.5000 at 0.9 V, and a supply ramp did not start the ring "
             "5 % above it. ring3's own ratio of 6.0320 lies at or below the boundary.") in text
-    assert "The file names no date or commit of its run." in text
+    assert "It names the run of 0000-00-00 00:00 UTC at commit 0000000 (test figures)." in text
     assert text.endswith("## Verdict\n\nThe verdict of the test.\n\nIts second paragraph.\n")
     assert "a verdict for tests" not in text
 
@@ -266,7 +266,7 @@ def test_a_missing_supply_study_fails(tmp_path):
      "0.7,0.05,50,starts,0.7,4.6,", "more than one self-start boundary at 1 V"),
     ("ring3,0.9,mid,0.845,oscillates,300,0.65,0.02,18,no start,0.02,6.5,false,6.032,false", "ring3,0.9,mid,0.845,"
      "oscillates,300,0.65,0.02,18,no start,0.02,6.5,no,6.032,false", "ramp_confirmed is 'no'"),
-    ("# written for", "# for", "does not name its generator"),
+    ("# written for", "# for", "does not say what wrote it"),
     ("# run 0000-00-00 00:00 UTC", "# ran 0000-00-00 00:00 UTC", "does not name the date and commit of its run"),
 ])
 def test_a_garbled_supply_study_fails(tmp_path, old, new, message):
@@ -289,8 +289,18 @@ def test_a_supply_study_missing_a_row_or_holding_one_twice_fails(tmp_path):
 
 def test_a_supply_study_that_names_its_run_is_shown_with_it(tmp_path):
     path = supply_copy(tmp_path)
-    edit(path, "with test figures\n", "with test figures\n# run 0000-00-00 00:00 UTC at commit 0000000, SIGNOFF PASS\n")
+    stamp = "# run 0000-00-00 00:00 UTC at commit 0000000"
+    edit(path, f"{stamp} (test figures)", stamp)
     assert "It names the run of 0000-00-00 00:00 UTC at commit 0000000." in report(tmp_path, supply=path)
+
+
+def test_ring3_at_csring3s_f0_is_shown_and_only_ring3_may_be(tmp_path):
+    text = report(tmp_path, supply=FIXTURES / "supply_rival.csv")
+    assert "| ring3 | csring3's f0 | 0.8606 | oscillates | 659.3 |" in text
+    path = tmp_path / "supply_rival.csv"
+    path.write_text((FIXTURES / "supply_rival.csv").read_text().replace("ring3,1.2,rival_f0", "csring3,1.2,rival_f0"))
+    with pytest.raises(rival.RivalError, match="only ring3 is run at csring3's f0, not csring3"):
+        rival.read_supply(path)
 
 
 # verdict and command
@@ -326,7 +336,7 @@ def test_figures_are_fixed_down_to_a_ten_thousandth(value, shown):
 
 def test_the_supply_study_as_written_by_its_generator_is_read(tmp_path):
     generator, run, supplies = rival.read_supply(FIXTURES / "supply_rival.csv")
-    assert generator.startswith("python -m sesringsizer rival-study from ") and run is None
+    assert generator.startswith("written by python -m sesringsizer rival-study from ") and run[1] == "d4b994a"
     assert sorted(supplies) == [0.9, 1.0, 1.2]
     stopped = supplies[0.9]["ring3", "vin_hi"]
     assert (stopped["status"], stopped["f_mhz"], stopped["free_start"]) == ("stopped", None, "no start")

@@ -342,8 +342,8 @@ def test_table_written_and_read_back(tmp_path):
     points = [replace(found, own_ratio=6.0335, boundary_ratio=5.1, ramp_confirmed=True) for found in CURVE]
     points += [replace(found, ring="csring3", status=supply.STOPPED, f_mhz=None, free_start=supply.NO_START)
                for found in CURVE]
-    path = supply.write(points, tmp_path / "supply.csv", "a test")
-    assert path.read_text().startswith("# written by a test\n")
+    path = supply.write(points, tmp_path / "supply.csv", "a test", "run 2026-12-23 07:17 UTC at commit 0000000")
+    assert path.read_text().startswith("# written by a test\n# run 2026-12-23 07:17 UTC at commit 0000000\n")
     assert supply.read(path) == points
     assert "ring3,1.2,mid,0.8,oscillates,600,0.8,0.05,60,starts,0.8,5.1,true,6.0335,true" in path.read_text()
     assert "csring3,1.2,mid,0.8,stopped,,0.8,0.05,60,no start,0.8,,,," in path.read_text()
@@ -440,3 +440,11 @@ def test_committed_ratio_decision_agrees_with_the_ramp_at_vin_hi():
     for vdd in supply.SUPPLIES:
         found = table["ring3", vdd, "vin_hi"]
         assert found.starts_by_ratio == (found.free_start == supply.STARTS), vdd
+
+
+def test_the_run_line_names_the_commit_and_fails_outside_a_checkout(tmp_path):
+    from datetime import datetime, timezone
+    line = supply.run_line(ROOT, datetime(2026, 12, 23, 7, 17, tzinfo=timezone.utc))
+    assert re.fullmatch(r"run 2026-12-23 07:17 UTC at commit [0-9a-f]{7}( \(with uncommitted changes\))?", line)
+    with pytest.raises(supply.SupplyError, match="not a git checkout"):
+        supply.run_line(tmp_path)

@@ -96,6 +96,8 @@ The faults of csring3 are patches to layout/csring3.py, rebuilt with `make layou
 | csring3_guard_missing | no guard ring | `make check-layout DESIGN=designs/csring3.toml`, with "the p+ guard ring is not one closed loop" |
 | csring3_strap_missing | no met2 VDDR strap | `make check-layout DESIGN=designs/csring3.toml`, with "VDDR has no met2 strap" |
 
+The circuit fault of csring3, bias_diode_open, patches templates/csring3.spice.j2 and layout/csring3.py alike, so that lvs still matches: the drain of the bias PMOS XPB is cut off from VBP, which leaves VBP to the bias NMOS alone and the starving PMOS fully on. It is rebuilt with `make netlist layout benches DESIGN=designs/csring3.toml` and must fail spec:linearity. On a patched copy (2026-12-23) `signoff sim signoff/csring3.toml tune --corner tt` gave a deviation of 13.8 % against the 5 % row, and the other rows that the tune, push and startup benches judged held there (push and startup at tt, ss and ff, pushing at 0.51 to 0.76 x KVCO against the 0.8 limit). The aggressor, mc and jitter benches were not run on it. csring3's own deviation of 5.04 % already misses the row (signoff/pending), so until csring3 meets it this fault is caught by a row that also fails without it.
+
 ## Sign-off
 
 `signoff run signoff/ring3.toml --only drc,lvs,pex` was run on the reference sizing.
