@@ -313,8 +313,24 @@ def test_a_missing_or_empty_verdict_fails(tmp_path):
         report(tmp_path, notes=tmp_path / "rival_notes.md")
 
 
-def test_the_committed_verdict_says_that_only_recorded_figures_are_shown():
-    assert "only the recorded figures above are shown" in rival.read_notes(ROOT / "doc" / "rival_notes.md")
+def test_the_committed_report_is_what_the_generator_writes_from_the_committed_files(tmp_path):
+    out = rival.generate({ring: ROOT / "runs" for ring in rival.RINGS}, ROOT / "runs" / "supply_rival.csv",
+                         ROOT / "doc" / "rival_notes.md", tmp_path / "rival.md")
+    assert out.read_text() == (ROOT / "doc" / "rival.md").read_text()
+
+
+def test_the_committed_verdict_holds_the_current_ratio_of_the_records():
+    # csring3's current at mid input from its sign-off record, ring3's at csring3's f0 from the supply study
+    rows = {(row, where): value for row, where, value, *rest in
+            (line.split(",") for line in (ROOT / "runs" / "signoff_csring3.csv").read_text().splitlines()[3:])}
+    csring3_ua = 1000 * float(rows["current", "tt"])
+    matched = next(line.split(",") for line in (ROOT / "runs" / "supply_rival.csv").read_text().splitlines()
+                   if line.startswith("ring3,1.2,rival_f0,"))
+    ring3_ua = 1000 * float(matched[7])
+    verdict = rival.read_notes(ROOT / "doc" / "rival_notes.md")
+    assert f"on {csring3_ua:.1f} uA at mid input" in verdict
+    assert f"ring3 draws {ring3_ua:.2f} uA" in verdict
+    assert f"which is {ring3_ua / csring3_ua:.2f} times the current of csring3" in verdict
 
 
 def test_the_command_writes_the_report_or_fails_without_csring3s_record(tmp_path, capsys):

@@ -288,7 +288,7 @@ designs/csring3.toml holds that candidate with status "candidate", chosen by the
 | pushing ratio at mid input, tt / ss / ff | 0.383 / 0.402 / 0.358 | 0.068 / 0.073 / 0.065 |
 | area (bounding box) | 135.71 um2 | 87.6 um2 |
 
-The csring3 figures are those of the sizing step's extracted runs of that round (its 30 ns transients at five inputs at tt, three at ss and ff, mid input at VDD plus and minus 60 mV and both span ends at the crossed corners), measured by sesringsizer.runs.measured_figures, not those of the sign-off benches, which do not run csring3 yet. The area is that of its layout, which passed signoff's drc and lvs (`signoff run signoff/csring3.toml --only drc,lvs`, 2026-12-23). At ss and ff the candidate deviates by 4.03 % and 6.81 %, which the linearity row does not judge. It draws 24 % less current than ring3 at nearly the same f0 and KVCO on the sizing step's runs, with a pushing ratio more than five times as large.
+The csring3 figures are those of the sizing step's extracted runs of that round (its 30 ns transients at five inputs at tt, three at ss and ff, mid input at VDD plus and minus 60 mV and both span ends at the crossed corners), measured by sesringsizer.runs.measured_figures, not those of the sign-off benches. csring3's whole sign-off run of 2026-12-23 (runs/signoff_csring3.csv, doc/rival.md) measured the same candidate at 658.8 MHz, 2100 MHz/V and 31.9 uA at tt, but at a deviation of 5.04 % on the tune bench's 7 points, which misses the linearity row (csring3:spec:linearity in signoff/pending). The area is that of its layout, which passed signoff's drc and lvs (`signoff run signoff/csring3.toml --only drc,lvs`, 2026-12-23). At ss and ff the candidate deviates by 4.03 % and 6.81 %, which the linearity row does not judge. It draws 24 % less current than ring3 at nearly the same f0 and KVCO on the sizing step's runs, with a pushing ratio more than five times as large.
 
 At the first starting sizing of 2026-12-22 the delay model without the switch resistance was under ngspice at every input at tt:
 
