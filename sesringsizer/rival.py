@@ -1,10 +1,9 @@
-import math
 import re
 from pathlib import Path
 
 import jinja2
 
-from sesringsizer import measure, record, study, tables
+from sesringsizer import measure, record, study, supply
 from sesringsizer.datasheet import listed, rounded
 from sesringsizer.design import ROOT
 
@@ -30,13 +29,8 @@ SINGLE_FIGURES = (("f0_sigma", "f0 spread, sigma/mean over the mismatch samples 
                   ("wiring", "extracted wiring capacitance", "fF"))
 PUSH_INPUTS = {"lo": "pushing_lo", "mid": "pushing", "hi": "pushing_hi"}
 SAMPLES = re.compile(r"\bof (\d+) samples\b")
-SUPPLY_COLUMNS = ("ring", "vdd", "input", "vin_v", "status", "f_mhz", "swing_frac", "idd_ma", "power_uw",
-                  "free_start", "free_swing_frac", "boundary_ratio", "ramp_confirmed", "own_ratio", "starts_by_ratio")
-SUPPLY_INPUTS = ("vin_lo", "mid", "vin_hi")
-# ring3 run at the input where it matches csring3's f0 at the highest supply
-MATCHED = "rival_f0"
-OSCILLATES, STOPPED = "oscillates", "stopped"
-STARTS, NO_START = "starts", "no start"
+SUPPLY_INPUTS = supply.INPUTS
+MATCHED = supply.MATCHED
 NOTE = re.compile(r"\A\s*<!--.*?-->\s*", re.DOTALL)
 
 
@@ -190,47 +184,17 @@ def read_ring(folder, ring):
 
 # supply study
 
-def supply_number(text, name, path, line, blank=False):
-    if text == "" and blank:
-        return None
-    try:
-        value = float(text)
-    except ValueError:
-        raise RivalError(f"{path} row {line}: {name} is {text!r}, not a number") from None
-    if not math.isfinite(value):
-        raise RivalError(f"{path} row {line}: {name} is {text!r}, not a finite number")
-    return value
-
-
-def supply_truth(text, name, path, line):
-    if text not in ("", "true", "false"):
-        raise RivalError(f"{path} row {line}: {name} is {text!r}, not true, false or blank")
-    return None if text == "" else text == "true"
-
-
-def supply_row(fields, path, line):
-    row = dict(zip(SUPPLY_COLUMNS, fields))
-    for name, allowed in (("ring", RINGS), ("input", SUPPLY_INPUTS + (MATCHED,)), ("status", (OSCILLATES, STOPPED)),
-                          ("free_start", (STARTS, NO_START))):
-        if row[name] not in allowed:
-            raise RivalError(f"{path} row {line}: {name} is {row[name]!r}, not {' or '.join(allowed)}")
-    if row["input"] == MATCHED and row["ring"] != "ring3":
-        raise RivalError(f"{path} row {line}: only ring3 is run at csring3's f0, not {row['ring']}")
-    found = {"ring": row["ring"], "input": row["input"], "status": row["status"], "free_start": row["free_start"]}
-    for name in ("vdd", "vin_v", "swing_frac", "idd_ma", "power_uw", "free_swing_frac"):
-        found[name] = supply_number(row[name], name, path, line)
-    for name in ("f_mhz", "boundary_ratio", "own_ratio"):
-        found[name] = supply_number(row[name], name, path, line, blank=True)
-    for name in ("ramp_confirmed", "starts_by_ratio"):
-        found[name] = supply_truth(row[name], name, path, line)
-    if (found["f_mhz"] is None) != (row["status"] == STOPPED):
-        raise RivalError(f"{path} row {line}: a ring that {row['status']} with the frequency {row['f_mhz']!r}")
-    ring3 = (found["boundary_ratio"], found["ramp_confirmed"], found["own_ratio"], found["starts_by_ratio"])
-    if row["ring"] == "ring3" and None in ring3:
-        raise RivalError(f"{path} row {line}: ring3 has no self-start boundary, ramp, own ratio or verdict by ratio")
-    if found["vdd"] <= 0:
-        raise RivalError(f"{path} row {line}: vdd {found['vdd']:g} is not a positive supply")
-    return found
+def supply_row(point, path):
+    """A point of the supply study as a row of the report; ring3 must carry its self-start boundary, and only
+    ring3 is run at csring3's f0."""
+    if point.input == MATCHED and point.ring != "ring3":
+        raise RivalError(f"{path}: only ring3 is run at csring3's f0, not {point.ring}")
+    row = {name: getattr(point, name) for name in supply.COLUMNS}
+    boundary = (point.boundary_ratio, point.ramp_confirmed, point.own_ratio, point.starts_by_ratio)
+    if point.ring == "ring3" and None in boundary:
+        raise RivalError(f"{path}: ring3 at {point.vdd:g} V and {point.input} has no self-start boundary, ramp, own "
+                         f"ratio or verdict by ratio")
+    return row
 
 
 def read_supply(path):
@@ -238,8 +202,9 @@ def read_supply(path):
     every input of every supply."""
     path = Path(path)
     try:
-        rows = [supply_row(fields, path, line)
-                for line, fields in tables.read(path, SUPPLY_COLUMNS, "supply study", RivalError)]
+        rows = [supply_row(point, path) for point in supply.read(path)]
+    except supply.SupplyError as error:
+        raise RivalError(str(error)) from None
     except UnicodeDecodeError:
         raise RivalError(f"{path} is not text") from None
     lines = path.read_text().splitlines()

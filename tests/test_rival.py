@@ -249,7 +249,7 @@ def test_a_current_of_zero_fails(tmp_path):
 # supply study
 
 def test_a_missing_supply_study_fails(tmp_path):
-    with pytest.raises(rival.RivalError, match="no supply study at"):
+    with pytest.raises(rival.RivalError, match="no supply study table at"):
         report(tmp_path, supply=tmp_path / "supply_rival.csv")
 
 
@@ -257,11 +257,13 @@ def test_a_missing_supply_study_fails(tmp_path):
     ("csring3,1,mid,0.805,oscillates,400,", "csring3,1,mid,0.805,oscillates,4OO,", "f_mhz is '4OO', not a number"),
     ("ring3,1.2,mid,0.845,oscillates,625,0.85,", "ring3,1.2,mid,0.845,oscillates,625,", "has 14 fields, not 15"),
     ("ring,vdd,input", "ring,vdd,vin", "does not start with the columns"),
-    ("ring3,1,vin_lo,0.695,oscillates,", "ring3,1,vin_lo,0.695,running,", "status is 'running'"),
+    ("ring3,1,vin_lo,0.695,oscillates,", "ring3,1,vin_lo,0.695,running,", "status 'running' is not oscillates"),
     ("csring3,0.9,vin_lo,0.655,stopped,,", "csring3,0.9,vin_lo,0.655,stopped,100,", "a ring that stopped"),
     ("csring3,1,mid,0.805,oscillates,400,", "csring3,1,mid,0.805,oscillates,,", "a ring that oscillates"),
     ("ring3,1,vin_hi,0.995,oscillates,600,0.7,0.05,50,starts,0.7,4.5,true", "ring3,1,vin_hi,0.995,oscillates,600,"
-     "0.7,0.05,50,starts,0.7,,true", "ring3 has no self-start boundary"),
+     "0.7,0.05,50,starts,0.7,,true", "starts_by_ratio true does not follow from the ratios"),
+    ("ring3,1,vin_hi,0.995,oscillates,600,0.7,0.05,50,starts,0.7,4.5,true,6.032,true", "ring3,1,vin_hi,0.995,"
+     "oscillates,600,0.7,0.05,50,starts,0.7,,,,", "ring3 at 1 V and vin_hi has no self-start boundary"),
     ("ring3,1,vin_hi,0.995,oscillates,600,0.7,0.05,50,starts,0.7,4.5,", "ring3,1,vin_hi,0.995,oscillates,600,"
      "0.7,0.05,50,starts,0.7,4.6,", "more than one self-start boundary at 1 V"),
     ("ring3,0.9,mid,0.845,oscillates,300,0.65,0.02,18,no start,0.02,6.5,false,6.032,false", "ring3,0.9,mid,0.845,"
@@ -283,7 +285,7 @@ def test_a_supply_study_missing_a_row_or_holding_one_twice_fails(tmp_path):
     with pytest.raises(rival.RivalError, match="has no row of csring3 at mid at 0.9 V"):
         report(tmp_path, supply=path)
     path.write_text(SUPPLY.read_text() + row)
-    with pytest.raises(rival.RivalError, match="holds csring3 at 0.9 V and mid twice"):
+    with pytest.raises(rival.RivalError, match="holds a ring, supply and input twice"):
         report(tmp_path, supply=path)
 
 
