@@ -146,6 +146,7 @@ rival-study: | $(PYTHON)
 	$(MAKE) netlist layout DESIGN=designs/csring3.toml
 	signoff extract signoff/ring3.toml
 	signoff extract signoff/csring3.toml
+	$(COMMIT) > build/supply.commit
 	$(PYTHON) -m sesringsizer rival-study --out runs/supply_rival.csv --work build/supply
 
 # about ten minutes on four cores, outside CI

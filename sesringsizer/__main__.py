@@ -3,7 +3,7 @@ import sys
 
 from sesringsizer import (adc, datasheet, devices, linearity, modelcheck, netlist, outputs, record, rival, rounds,
                           startup, study, veriloga, xschem)
-from sesringsizer.design import ROOT, DesignError, load
+from sesringsizer.design import DesignError, load
 from sesringsizer.sizes import SizingError
 
 
@@ -161,7 +161,7 @@ def rival_study(args):
         print(f"{point.ring:7} {point.vdd:.2f} V {point.input:8} {point.vin_v:.4f} V  {frequency:>12}  swing "
               f"{point.swing_frac:.3f} VDD  {point.idd_ma * 1e3:7.2f} uA  {point.free_start}{boundary}")
     source = supply.source_line(files, args.limits, args.extracted, supplies)
-    print(f"wrote {supply.write(points, args.out, source, supply.run_line(ROOT))}")
+    print(f"wrote {supply.write(points, args.out, source, supply.run_line(args.work))}")
     for line in supply.summary(points):
         print(line)
 

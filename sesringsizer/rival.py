@@ -7,7 +7,6 @@ from sesringsizer import measure, record, study, supply
 from sesringsizer.datasheet import listed, rounded
 from sesringsizer.design import ROOT
 
-STUDY_RUN = re.compile(r"# run (\S+ \S+ UTC) at commit (\S+)(?: \(([^)]*)\))?$")
 TEMPLATE = "templates/rival.md.j2"
 RINGS = ("ring3", "csring3")
 CORNERS = record.CORNERS
@@ -210,7 +209,7 @@ def read_supply(path):
     lines = path.read_text().splitlines()
     if not lines[0].startswith("# written "):
         raise RivalError(f"{path} does not say what wrote it in its first line")
-    run = STUDY_RUN.match(lines[1]) if len(lines) > 1 else None
+    run = supply.RUN_LINE.match(lines[1]) if len(lines) > 1 else None
     if not run:
         raise RivalError(f"{path} does not name the date and commit of its run in its second line")
 

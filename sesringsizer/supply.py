@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from datetime import datetime, timezone
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sesringsizer import devices, measure, study, tables
+from sesringsizer import devices, measure, record, study, tables
 from sesringsizer.design import DesignError, load, topology_of
 from sesringsizer.devices import shown
 from sesringsizer.netlist import render_design
@@ -19,6 +18,8 @@ INPUTS = ("vin_lo", "mid", "vin_hi")
 # ring3 at the input where, linear between its neighbouring inputs at that supply, it runs at csring3's f0 at the
 # highest supply; run as the other inputs are
 MATCHED = "rival_f0"
+# the second line of the table, as run_line writes it without the comment mark
+RUN_LINE = re.compile(r"# run (\S+ \S+ UTC) at commit (\S+)(?: \(([^)]*)\))?$")
 CORNER = "tt"
 
 # the tune bench's run: a 200 uA kick of 20 ps into PH0, 40 ns at 2 ps
@@ -420,18 +421,15 @@ def flag(value):
     return "" if value is None else str(bool(value)).lower()
 
 
-def run_line(root, now=None):
-    """The date and the commit of a study run, in the form that the comparison report reads."""
+def run_line(work, now=None):
+    """The date of a study run and the commit that the Makefile wrote beside its work folder, in the form that
+    RUN_LINE reads."""
+    now = now or datetime.now(timezone.utc)
     try:
-        head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root, capture_output=True, text=True)
-        changes = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True)
-    except OSError as error:
-        raise SupplyError(f"git cannot be run, so the commit of the study is unknown: {error}") from None
-    if head.returncode or changes.returncode or not head.stdout.strip():
-        raise SupplyError(f"{root} is not a git checkout, so the commit of the study is unknown")
-    stamp = (now or datetime.now(timezone.utc)).strftime("%Y-%m-%d %H:%M UTC")
-    note = " (with uncommitted changes)" if changes.stdout.strip() else ""
-    return f"run {stamp} at commit {head.stdout.strip()}{note}"
+        commit, note = record.commit_of(work, now)
+    except record.RecordError as error:
+        raise SupplyError(str(error)) from None
+    return f"run {now.strftime('%Y-%m-%d %H:%M UTC')} at commit {commit}" + (f" ({note})" if note else "")
 
 
 def write(points, out, source, run):

@@ -442,9 +442,17 @@ def test_committed_ratio_decision_agrees_with_the_ramp_at_vin_hi():
         assert found.starts_by_ratio == (found.free_start == supply.STARTS), vdd
 
 
-def test_the_run_line_names_the_commit_and_fails_outside_a_checkout(tmp_path):
+def test_the_run_line_names_the_commit_that_make_wrote_and_fails_without_it(tmp_path):
     from datetime import datetime, timezone
-    line = supply.run_line(ROOT, datetime(2026, 12, 23, 7, 17, tzinfo=timezone.utc))
-    assert re.fullmatch(r"run 2026-12-23 07:17 UTC at commit [0-9a-f]{7}( \(with uncommitted changes\))?", line)
-    with pytest.raises(supply.SupplyError, match="not a git checkout"):
-        supply.run_line(tmp_path)
+    work, now = tmp_path / "supply", datetime(2100, 1, 1, 7, 17, tzinfo=timezone.utc)
+    with pytest.raises(supply.SupplyError, match="supply.commit is missing"):
+        supply.run_line(work, now)
+    (tmp_path / "supply.commit").write_text("d4b994a\n")
+    line = supply.run_line(work, now)
+    assert line == "run 2100-01-01 07:17 UTC at commit d4b994a"
+    assert supply.RUN_LINE.fullmatch(f"# {line}")
+    (tmp_path / "supply.commit").write_text("d4b994a\n M Makefile\n")
+    assert supply.run_line(work, now).endswith(" at commit d4b994a (with uncommitted changes)")
+    (tmp_path / "supply.commit").write_text("no commit\n")
+    with pytest.raises(supply.SupplyError, match="does not start with a commit hash"):
+        supply.run_line(work, now)
