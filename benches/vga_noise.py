@@ -1,0 +1,15 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sesringsizer import measure, vga_measure  # noqa: E402
+
+
+def figures(folder, vdd):
+    return vga_measure.noise_figures(vga_measure.read_spectrum(folder), vga_measure.read_operating_point(folder),
+                                     vga_measure.temperature())
+
+
+if __name__ == "__main__":
+    sys.exit(measure.post("benches/vga_noise.py", figures))
