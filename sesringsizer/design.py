@@ -15,6 +15,7 @@ TOPOLOGIES = {
                         "devices": {"nmos": "nmos", "pmos": "pmos", "nstarve": "nmos", "pstarve": "pmos"},
                         "gates": {"nmos": "phase", "pmos": "phase", "nstarve": "input", "pstarve": "other"},
                         "copies": {"nbias": "nstarve", "pbias": "pstarve"}},
+    "vga": {"cell": "vga", "template": "templates/vga.spice.j2", "devices": {}, "amplifier": True},
 }
 
 
@@ -40,6 +41,12 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from None
     topology = topology_of(design, path)
+    if topology.get("amplifier"):
+        from sesringsizer.vga import check
+
+        check(design, path)
+        design.setdefault("name", path.stem)
+        return design
     for device in [*topology["devices"], *topology.get("copies", {})]:
         entry = design.get(device, {})
         missing = [key for key in ("device", "w_um", "l_um") if key not in entry]

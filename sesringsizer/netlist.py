@@ -3,6 +3,7 @@ from pathlib import Path
 import jinja2
 
 from sesringsizer.rules import diffusion
+from sesringsizer import vga
 from sesringsizer.design import ROOT, load, topology_of
 
 STAGES = 3
@@ -21,6 +22,8 @@ def render(design_file, template=None):
 
 def render_design(design, source, template=None):
     topology = topology_of(design)
+    if topology.get("amplifier"):
+        return vga.render(design, source, template or topology["template"])
     template = template or topology["template"]
     devices = {kind: design[kind] | diffusion(design[kind]["w_um"])
                for kind in [*topology["devices"], *topology.get("copies", {})]}
@@ -32,6 +35,8 @@ def render_design(design, source, template=None):
 
 def span(design_file):
     design = load(design_file)
+    if topology_of(design).get("amplifier"):
+        return vga.bias_include(design, shown(design_file))
     return (f"* span of {design['name']}, written by python -m sesringsizer netlist from {shown(design_file)}\n"
             f".param vin_lo={design['span']['vin_lo']} vin_hi={design['span']['vin_hi']}\n")
 

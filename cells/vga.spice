@@ -1,0 +1,71 @@
+* vga: differential pair with output current steering, sense-resistor common-mode loop and offset servo
+* written by python -m sesringsizer netlist from designs/vga.toml and templates/vga.spice.j2
+
+.subckt vga INP INN OUTP OUTN VCM ICTRL VDDA VSS
+* bias branch and its mirrors
+XRBIAS VDDA NB VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=11.4
+XB NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_0 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_1 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_2 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_3 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_4 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_5 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_6 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_7 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_8 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_9 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_10 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_11 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_12 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XT_13 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XK_0 X NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XK_1 X NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XC_0 CT NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XC_1 CT NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XAT SA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XIT0 TI NB TI1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.0 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XIT1 TI1 NB TI2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.0 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XIT2 TI2 NB TI3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.0 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XIT3 TI3 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.0 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+
+* steering control: ICTRL sets the gate of the output-side steering devices
+XRA ICTRL ICTRL X VSS sky130_fd_pr__nfet_01v8_lvt w=2.86 l=0.5 ad=0.8151 as=0.8151 pd=6.29 ps=6.29
+XRB VDDA VCM X VSS sky130_fd_pr__nfet_01v8_lvt w=2.86 l=0.5 ad=0.8151 as=0.8151 pd=6.29 ps=6.29
+
+* input pair
+XP1 DN INP S VSS sky130_fd_pr__nfet_01v8_lvt w=16.0 l=0.5 ad=2.24 as=3.4 pd=17.12 ps=25.7
+XP2 DP INN S VSS sky130_fd_pr__nfet_01v8_lvt w=16.0 l=0.5 ad=2.24 as=3.4 pd=17.12 ps=25.7
+
+* steering to the outputs and to the supply
+XS1 OUTN ICTRL DN VSS sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=1.4 as=2.85 pd=10.56 ps=21.14
+XS2 VDDA VCM DN VSS sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=1.4 as=2.85 pd=10.56 ps=21.14
+XS3 OUTP ICTRL DP VSS sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=1.4 as=2.85 pd=10.56 ps=21.14
+XS4 VDDA VCM DP VSS sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=1.4 as=2.85 pd=10.56 ps=21.14
+
+* current-source loads
+XLP_0 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100.0 l=1.0 ad=14.0 as=16.9 pd=102.8 ps=123.38
+XLP_1 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100.0 l=1.0 ad=14.0 as=16.9 pd=102.8 ps=123.38
+XLN_0 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100.0 l=1.0 ad=14.0 as=16.9 pd=102.8 ps=123.38
+XLN_1 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100.0 l=1.0 ad=14.0 as=16.9 pd=102.8 ps=123.38
+
+* common-mode sense and loop, compensated from the load gates to both outputs
+XR1 OUTP MID VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=19.0
+XR2 OUTN MID VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=19.0
+XM1 DM MID CT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.0 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XM2 PG VCM CT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.0 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XM3 DM DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XM4 PG DM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XCP PG OUTP sky130_fd_pr__cap_mim_m3_1 w=3.0 l=5.0
+XCN PG OUTN sky130_fd_pr__cap_mim_m3_1 w=3.0 l=5.0
+
+* offset servo: integrator on the outputs and the current it feeds back
+XI1 DI OUTP TI VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=4.0 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XI2 Y OUTN TI VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=4.0 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XI3 DI DI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4.0 l=8.0 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XI4 Y DI VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4.0 l=8.0 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XCY_0 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=40.0 l=8.0 ad=11.4 as=11.4 pd=80.57 ps=80.57
+XCY_1 VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=40.0 l=8.0 ad=11.4 as=11.4 pd=80.57 ps=80.57
+XA1 OUTP Y SA VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=4.0 ad=1.14 as=1.14 pd=8.57 ps=8.57
+XA2 OUTN VCM SA VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=4.0 ad=1.14 as=1.14 pd=8.57 ps=8.57
+.ends vga
