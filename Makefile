@@ -18,7 +18,7 @@ endif
 export PATH := $(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
-.PHONY: all characterise predict size study study-check boundary-test netlist benches layout lef check-layout signoff \
+.PHONY: all characterise characterise-vga predict size study study-check boundary-test netlist benches layout lef check-layout signoff \
 	rival-signoff record-csring3 record-check-csring3 rival rival-study test pytest sweep crossings rival-linearity views xschem-views veriloga datasheet xschem-check model-check record record-check update-views \
 	clean
 
@@ -37,6 +37,11 @@ $(PYTHON): pyproject.toml
 
 characterise: | $(PYTHON)
 	$(PYTHON) -m sesringsizer characterise --design $(DESIGN) --out runs --work build/characterise
+
+# the VGA's pair, steering device and load at the VGA's own bias
+characterise-vga: | $(PYTHON)
+	$(PYTHON) -m sesringsizer characterise --design designs/vga.toml --limits signoff/vga.limits.toml --out runs/vga \
+		--work build/characterise/vga
 
 predict: | $(PYTHON)
 	$(PYTHON) -m sesringsizer predict --design $(DESIGN) --devices runs/devices.csv --out runs/startup.csv

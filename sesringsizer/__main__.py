@@ -8,6 +8,9 @@ from sesringsizer.sizes import SizingError
 
 
 def characterise(args):
+    if devices.amplifier(args.design):
+        characterise_vga(args)
+        return
     rows, gmid = devices.characterise(args.design, selected_corners(args), args.work, jobs=args.jobs)
     source = f"{devices.shown(args.design)} and {devices.shown(args.limits)}"
     for path in devices.write(rows, gmid, args.out, source):
@@ -19,6 +22,18 @@ def characterise(args):
     for device in dict.fromkeys(row["device"] for row in rows):
         row = devices.weakest(rows, device)
         print(f"least K' of {device}: {row['corner']} ({row['kprime_ua_per_v2']:.2f} uA/V2)")
+
+
+def characterise_vga(args):
+    rows, gmid = devices.characterise_vga(args.design, selected_corners(args), args.work, jobs=args.jobs)
+    source = f"{devices.shown(args.design)} and {devices.shown(args.limits)}"
+    for path in devices.write(rows, gmid, args.out, source, devices.VGA_DEVICE_COLUMNS):
+        print(f"wrote {path}")
+    for row in rows:
+        print(f"{row['corner']:3} {row['section']:6} {row['device']:28} VGS = {row['vgs_v']:.3f} V  "
+              f"VDS = {row['vds_v']:.3f} V  K' = {row['kprime_ua_per_v2']:7.2f} uA/V2  Vth = {row['vth_v']:.4f} V  "
+              f"lambda = {row['lambda_per_v']:.4f} /V  gm/ID = {row['gm_id_per_v']:.2f} /V  "
+              f"worst fit error {row['fit_error_pct']:.1f} %")
 
 
 def selected_corners(args):

@@ -14,7 +14,7 @@ from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from sesringsizer.rules import diffusion
-from sesringsizer import tables
+from sesringsizer import tables, vga
 from sesringsizer.design import ROOT, DesignError, load, topology_of
 
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -22,10 +22,15 @@ TRANSFER_STEP_V = 0.005
 OUTPUT_STEP_V = 0.01
 SATURATION_MARGIN_V = 0.1
 MIN_FIT_POINTS = 5
+# the VGA's K' and Vth are fitted over this much gate drive either side of its operating point
+BIAS_WINDOW_V = 0.05
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|Timestep too small|"
                            r"Unable to open input file|no such command|Could not find include file", re.MULTILINE)
 DEVICE_COLUMNS = ("corner", "device", "w_um", "l_um", "kprime_ua_per_v2", "vth_v", "lambda_per_v")
+VGA_DEVICE_COLUMNS = ("corner", "section", "device", "w_um", "l_um", "vgs_v", "vds_v", "vsb_v", "kprime_ua_per_v2",
+                      "vth_v", "lambda_per_v", "gm_id_per_v")
+NAME_COLUMNS = ("corner", "section", "device")
 GMID_COLUMNS = ("vgs_v", "id_ua", "gm_us", "gm_id_per_v", "id_w_ua_per_um", "cgg_ff", "cdb_ff", "ft_ghz")
 
 
@@ -173,11 +178,16 @@ def fit_lambda(vds, current, vov, vdd):
 
 
 def fit_device(gate, entry, corner, span, transfer, output):
+    return fit_at(entry, corner, transfer_window(gate, span, corner.vdd), corner.vdd / 2,
+                  bias_of_use(gate, span, corner.vdd), transfer, output)
+
+
+def fit_at(entry, corner, window, vds, drive, transfer, output):
+    """K', Vth and lambda of one device from a transfer sweep at vds, fitted inside the gate window, and an output
+    sweep at the gate drive."""
     aspect = entry["w_um"] / entry["l_um"]
-    vds = corner.vdd / 2
-    window = transfer_window(gate, span, corner.vdd)
     beta, vth, error = fit_transfer(transfer.bias, transfer.current, vds, aspect, window)
-    lam = fit_lambda(output.bias, output.current, bias_of_use(gate, span, corner.vdd) - vth, corner.vdd)
+    lam = fit_lambda(output.bias, output.current, drive - vth, corner.vdd)
     return {"corner": corner.name, "device": entry["device"], "w_um": entry["w_um"], "l_um": entry["l_um"],
             "kprime_ua_per_v2": beta / (1 + lam * vds) * 1e6, "vth_v": vth, "lambda_per_v": lam,
             "fit_error_pct": error * 100}
@@ -206,24 +216,34 @@ def short_name(device):
     return device.removeprefix("sky130_fd_pr__")
 
 
-def deck(kind, entry, corner, library, sweep, drive):
+def deck(kind, entry, corner, library, sweep, drive, vds=None, vsb=0.0, areas=None):
+    """ngspice deck of one sweep with the source at the reference: the transfer sweep at vds (VDD/2 when left
+    out), the output sweep at the gate drive, and for an NMOS the body vsb below the source when vsb is given."""
     device = entry["device"]
+    areas = diffusion(entry["w_um"]) if areas is None else areas
     sizes = " ".join(f"{key}={value}" for key, value in
-                     ({"w": entry["w_um"], "l": entry["l_um"]} | diffusion(entry["w_um"])).items())
+                     ({"w": entry["w_um"], "l": entry["l_um"]} | areas).items())
     probe = f"@m.xm.m{device}"
     vdd = corner.vdd
+    vds = vdd / 2 if vds is None else vds
     lines = [f"* {device} {sweep} sweep, {corner.name} at {corner.temp:g} C",
              f".lib {library} {corner.process}", f".temp {corner.temp:g}"]
     if kind == "nmos":
         if sweep == "transfer":
-            lines += [f"vd d 0 {vdd / 2:g}", "vg g 0 0", f".dc vg 0 {vdd:g} {TRANSFER_STEP_V:g}"]
+            lines += [f"vd d 0 {vds:g}", "vg g 0 0", f".dc vg 0 {vdd:g} {TRANSFER_STEP_V:g}"]
         else:
             lines += ["vd d 0 0", f"vg g 0 {drive:g}", f".dc vd 0 {vdd:g} {OUTPUT_STEP_V:g}"]
-        lines += [f"xm d g 0 0 {device} {sizes}", ".save i(vd)"]
+        body = "0"
+        if vsb:
+            lines += [f"vb b 0 {-vsb:g}"]
+            body = "b"
+        lines += [f"xm d g 0 {body} {device} {sizes}", ".save i(vd)"]
     else:
+        if vsb:
+            raise DeviceError(f"{device}: a PMOS is characterised with its body on its source")
         lines += [f"vs s 0 {vdd:g}"]
         if sweep == "transfer":
-            lines += [f"vd s d {vdd / 2:g}", "vg s g 0", f".dc vg 0 {vdd:g} {TRANSFER_STEP_V:g}"]
+            lines += [f"vd s d {vds:g}", "vg s g 0", f".dc vg 0 {vdd:g} {TRANSFER_STEP_V:g}"]
         else:
             lines += ["vd s d 0", f"vg s g {drive:g}", f".dc vd 0 {vdd:g} {OUTPUT_STEP_V:g}"]
         lines += [f"xm d g s s {device} {sizes}", ".save i(vd)"]
@@ -294,15 +314,8 @@ def table_name(section, device):
     return short_name(device) if section in ("nmos", "pmos") else f"{short_name(device)}_{section}"
 
 
-def characterise(design_file, corners, work, jobs=None, variables=None):
-    """Fitted rows and gm/ID tables for every device section of the design at every corner, as (rows, gmid);
-    every row also names its section. Nothing is written outside work."""
-    try:
-        design = load(design_file)
-    except DesignError as error:
-        raise DeviceError(str(error)) from None
-    topology = topology_of(design)
-    sections, gates = topology["devices"], topology["gates"]
+def kit_checked(design, sections, corners, variables=None):
+    """The kit library, once every corner and every section's device is found in it and ngspice is on PATH."""
     library = kit_library(variables)
     kit_sections = kit_corners(library)
     for corner in corners:
@@ -313,6 +326,31 @@ def characterise(design_file, corners, work, jobs=None, variables=None):
         if design[section]["device"] not in known:
             raise DeviceError(f"[{section}] device {design[section]['device']} is not in the kit library {library}")
     find_ngspice(variables)
+    return library
+
+
+def run_sweeps(design, runs, jobs=None):
+    """Sweeps by (corner, section, sweep) of planned runs (corner, section, sweep, folder, deck)."""
+    workers = max(1, min(len(runs), jobs or os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        outputs = list(pool.map(lambda run: simulate(run[3], run[4]), runs))
+
+    sweeps = {}
+    for (corner, section, sweep, _, _), path in zip(runs, outputs):
+        sweeps[corner.name, section, sweep] = read_sweep(path, design[section]["device"], sweep == "transfer")
+    return sweeps
+
+
+def characterise(design_file, corners, work, jobs=None, variables=None):
+    """Fitted rows and gm/ID tables for every device section of the design at every corner, as (rows, gmid);
+    every row also names its section. Nothing is written outside work."""
+    try:
+        design = load(design_file)
+    except DesignError as error:
+        raise DeviceError(str(error)) from None
+    topology = topology_of(design)
+    sections, gates = topology["devices"], topology["gates"]
+    library = kit_checked(design, sections, corners, variables)
 
     span = (design["span"]["vin_lo"], design["span"]["vin_hi"])
     runs = []
@@ -324,13 +362,7 @@ def characterise(design_file, corners, work, jobs=None, variables=None):
                 runs.append((corner, section, sweep, folder,
                              deck(kind, design[section], corner, library, sweep, drive)))
 
-    workers = max(1, min(len(runs), jobs or os.cpu_count() or 1))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        outputs = list(pool.map(lambda run: simulate(run[3], run[4]), runs))
-
-    sweeps = {}
-    for (corner, section, sweep, _, _), path in zip(runs, outputs):
-        sweeps[corner.name, section, sweep] = read_sweep(path, design[section]["device"], sweep == "transfer")
+    sweeps = run_sweeps(design, runs, jobs)
     rows, gmid = [], {}
     for corner in corners:
         for section in sections:
@@ -346,6 +378,58 @@ def characterise(design_file, corners, work, jobs=None, variables=None):
     return rows, gmid
 
 
+def amplifier(design_file):
+    """Whether the design is an amplifier, which is characterised at its own operating point."""
+    try:
+        return bool(topology_of(load(design_file)).get("amplifier"))
+    except DesignError as error:
+        raise DeviceError(str(error)) from None
+
+
+def vga_runs(design, corners, library, work):
+    """Planned runs (corner, section, sweep, folder, deck) of the VGA's characterised sections, each at the gate,
+    drain and body bias it sees in the VGA."""
+    runs = []
+    for corner in corners:
+        for section, bias in vga.operating_point(design, corner.vdd).items():
+            entry = design[section]
+            areas = vga.diffusion(entry["w_um"], entry.get("fingers", 1))
+            for sweep in ("transfer", "output"):
+                folder = Path(work) / f"{corner.name}_{table_name(section, entry['device'])}_{sweep}"
+                runs.append((corner, section, sweep, folder,
+                             deck(bias.kind, entry, corner, library, sweep, bias.vgs, bias.vds, bias.vsb, areas)))
+    return runs
+
+
+def characterise_vga(design_file, corners, work, jobs=None, variables=None):
+    """Fitted rows and gm/ID tables of the VGA's pair, steering device and load at every corner, as (rows, gmid),
+    with the transfer sweep at the drain voltage and the K' and Vth fit around the gate drive of the VGA's
+    operating point. Nothing is written outside work."""
+    try:
+        design = load(design_file)
+    except DesignError as error:
+        raise DeviceError(str(error)) from None
+    library = kit_checked(design, vga.CHARACTERISED, corners, variables)
+    sweeps = run_sweeps(design, vga_runs(design, corners, library, work), jobs)
+
+    rows, gmid = [], {}
+    for corner in corners:
+        for section, bias in vga.operating_point(design, corner.vdd).items():
+            entry = design[section]
+            transfer = sweeps[corner.name, section, "transfer"]
+            window = (bias.vgs - BIAS_WINDOW_V, bias.vgs + BIAS_WINDOW_V)
+            try:
+                row = fit_at(entry, corner, window, bias.vds, bias.vgs, transfer, sweeps[corner.name, section, "output"])
+                table = gmid_table(entry, transfer)
+            except DeviceError as error:
+                raise DeviceError(f"[{section}] {entry['device']} at {corner.name}: {error}") from None
+            at_bias = float(np.interp(bias.vgs, table["vgs_v"], table["gm_id_per_v"]))
+            rows.append(row | {"section": section, "vgs_v": bias.vgs, "vds_v": bias.vds, "vsb_v": bias.vsb,
+                               "gm_id_per_v": at_bias})
+            gmid[table_name(section, entry["device"]), corner.name] = table
+    return rows, gmid
+
+
 def shown(path):
     try:
         return Path(path).resolve().relative_to(ROOT)
@@ -357,11 +441,11 @@ def number(value, digits):
     return f"{value:.{digits}g}" if isinstance(value, float) else str(value)
 
 
-def write(rows, gmid, out, source):
+def write(rows, gmid, out, source, columns=DEVICE_COLUMNS):
     out = Path(out)
     generator = f"python -m sesringsizer characterise from {source}"
-    written = [tables.write(out / "devices.csv", generator, DEVICE_COLUMNS,
-                                   [[number(row[column], 6) for column in DEVICE_COLUMNS] for row in rows])]
+    written = [tables.write(out / "devices.csv", generator, columns,
+                                   [[number(row[column], 6) for column in columns] for row in rows])]
     for (device, corner), table in gmid.items():
         written.append(tables.write(out / f"gmid_{device}_{corner}.csv", generator, GMID_COLUMNS,
                                            [[f"{table[column][i]:.6g}" for column in GMID_COLUMNS]
@@ -369,13 +453,15 @@ def write(rows, gmid, out, source):
     return written
 
 
-def read_devices(path):
+def read_devices(path, columns=DEVICE_COLUMNS):
     """Rows of a devices.csv as dictionaries with numbers as floats."""
     rows = []
-    for line_number, fields in tables.read(path, DEVICE_COLUMNS, "device table", DeviceError):
-        row = dict(zip(DEVICE_COLUMNS, fields))
+    for line_number, fields in tables.read(path, columns, "device table", DeviceError):
+        row = dict(zip(columns, fields))
         try:
-            for column in DEVICE_COLUMNS[2:]:
+            for column in columns:
+                if column in NAME_COLUMNS:
+                    continue
                 row[column] = float(row[column])
         except ValueError:
             raise DeviceError(f"{path} row {line_number} holds a field that is not a number") from None

@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import jinja2
 
 from sesringsizer.design import ROOT, DesignError
@@ -18,6 +20,36 @@ PASSIVES = {"rsense": RESISTORS, "rbias": RESISTORS, "ccomp": CAPACITORS}
 
 # the kit models no width above this in one device, so wider sections repeat the instance
 MOS_W_MAX = 100.0
+
+# the sections characterised at the VGA's bias, by polarity
+CHARACTERISED = {"pair": "nmos", "steer": "nmos", "load": "pmos"}
+
+# The outputs sit at the ring's mid input, where the common-mode loop holds them. The inner nodes are those of an
+# ngspice operating point of the VGA at tt with 7.48 uA of control, the middle point of the gain bench's sweep: the
+# tail (S), the pair drains (DN), the ICTRL pin and the load gates (PG). The other corners lie within 20 mV of them,
+# except the load gates at ff (39 mV lower).
+OUTPUT_V = 0.845
+TAIL_V = 0.205
+PAIR_DRAIN_V = 0.247
+ICTRL_V = 0.873
+LOAD_GATE_V = 0.706
+
+
+@dataclass(frozen=True)
+class Bias:
+    kind: str
+    vgs: float
+    vds: float
+    vsb: float
+
+
+def operating_point(design, vdda):
+    """Gate drive, drain-source and source-body voltages (magnitudes) of each characterised section in the VGA,
+    with the pair's gates at the input common mode and the loads' sources at VDDA."""
+    vicm = design["input"]["vicm"]
+    return {"pair": Bias("nmos", round(vicm - TAIL_V, 6), round(PAIR_DRAIN_V - TAIL_V, 6), TAIL_V),
+            "steer": Bias("nmos", round(ICTRL_V - PAIR_DRAIN_V, 6), round(OUTPUT_V - PAIR_DRAIN_V, 6), PAIR_DRAIN_V),
+            "load": Bias("pmos", round(vdda - LOAD_GATE_V, 6), round(vdda - OUTPUT_V, 6), 0.0)}
 
 
 def check(design, path):
