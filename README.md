@@ -31,6 +31,7 @@ The machine needs ngspice, Magic, netgen, KLayout, xschem, OpenVAF and the sky13
 | target | what it does |
 |---|---|
 | make characterise | runs/devices.csv and runs/gmid_*.csv from the design file and the limits file |
+| make characterise-vga | runs/vga/devices.csv and runs/vga/gmid_*.csv, the VGA's pair, steering device and load at the VGA's bias and at every corner of signoff/vga.limits.toml |
 | make predict | runs/startup.csv from runs/devices.csv and the design file |
 | make size | designs/ring3.toml, runs/sizing.csv, the final device tables, runs/startup.csv and tests/cases/startup_boundary.csv; with DESIGN=designs/csring3.toml, designs/csring3.toml, runs/sizing_csring3.csv and the device tables in runs/csring3/. A sizing that has not settled at the round limit writes its best extracted candidate with status candidate, prints the rows it misses and exits non-zero |
 | make study | tests/cases/startup_boundary.csv, the ngspice self-start boundary at every corner |

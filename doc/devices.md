@@ -82,6 +82,32 @@ gm and Cgg come from ngspice's operating-point output of the BSIM4 instance and 
 
 These figures are from the same decks as the tests run, at the sized design's devices (LN = 1.33 um), run on 2026-12-22 after the sizing of doc/sizing.md. The tests hold the first two within 10 % and the third within 3 %. The fits also recover K', Vth and lambda from square-law data made in the test within 1 %, for an NMOS in saturation and for a PMOS window that crosses into triode.
 
+## The VGA's devices
+
+`python -m sesringsizer characterise --design designs/vga.toml --limits signoff/vga.limits.toml` (`make characterise-vga`) runs the same decks, fits and gm/ID tables for the VGA's input pair, steering device and load at every corner of the VGA's limits file, and writes runs/vga/devices.csv and runs/vga/gmid_DEVICE_SECTION_CORNER.csv (18 runs, about 80 s on one core). Each device carries its whole width, its length and the drain and source areas of its fingers as the VGA's template draws them. The sweeps are held at the device's bias in the VGA instead of at VDD/2. The outputs sit at the ring's mid input (0.845 V), the pair's gates at the input common mode of the design file and the loads' sources at VDDA. The inner nodes are those of an ngspice operating point of the VGA at tt with 7.48 uA of control, the middle of the gain bench's sweep.
+
+| section | device | VGS | VDS | VSB | transfer sweep held at | output sweep at |
+|---|---|---|---|---|---|---|
+| pair | sky130_fd_pr__nfet_01v8_lvt, 16 um by 0.5 um, 4 fingers | 0.695 V (0.9 V over the tail at 0.205 V) | 0.042 V (drains at 0.247 V) | 0.205 V | VDS = 0.042 V | VGS = 0.695 V |
+| steer | sky130_fd_pr__nfet_01v8_lvt, 10 um by 0.5 um, 2 fingers | 0.626 V (ICTRL at 0.873 V) | 0.598 V | 0.247 V | VDS = 0.598 V | VGS = 0.626 V |
+| load | sky130_fd_pr__pfet_01v8_lvt, 100 um by 1 um, 10 fingers | 0.494 V (gates at 0.706 V) | 0.355 V | 0 | VSD = 0.355 V | VSG = 0.494 V |
+
+The NMOS body is held VSB below the source, as the VGA's body on VSS is. K' and Vth are fitted over 50 mV of gate drive either side of the operating point, so they are the local square law there. A wider window of 100 mV either side reaches into moderate inversion and leaves fit errors up to 43 %. Each row of devices.csv also gives gm/ID at the operating point, read from the gm/ID table.
+
+| corner | section | K' (uA/V2) | Vth (V) | lambda (/V) | gm/ID (/V) | worst fit error |
+|---|---|---|---|---|---|---|
+| tt | pair | 248.3 | 0.545 | 0.207 | 8.05 | 1.5 % |
+| tt | steer | 143.6 | 0.500 | 0.265 | 16.5 | 4.9 % |
+| tt | load | 13.95 | 0.356 | 0.306 | 15.2 | 6.0 % |
+| ss | pair | 188.6 | 0.532 | 0.190 | 7.24 | 1.2 % |
+| ss | steer | 117.8 | 0.485 | 0.232 | 14.6 | 3.8 % |
+| ss | load | 14.47 | 0.340 | 0.253 | 13.5 | 4.4 % |
+| ff | pair | 354.6 | 0.568 | 0.238 | 9.99 | 2.9 % |
+| ff | steer | 165.5 | 0.521 | 0.337 | 20.2 | 8.4 % |
+| ff | load | 10.01 | 0.381 | 0.451 | 19.4 | 10.9 % |
+
+The pair's drains sit only 42 mV above its tail at this control, so the pair works in triode and its transfer sweep and fit are those of a triode device. Its gm/ID of 8.05 /V at tt equals that of the operating point (346 uS at 43.0 uA). The tests check that the characterisation plans exactly these three sections at their sizes and bias at every corner, and that the committed tables are those sections. A fresh run against the committed tables is not part of the test suite, because it takes about 80 s.
+
 ## Errors
 
 The step writes nothing and exits with a message when PDK_ROOT or the kit library is missing, when a corner's process is not a section of the kit library (a corner named nokit in the tests), when a corner named on the command line is not in the limits file, when a device of the design file is not a subcircuit of the kit, when ngspice is not on PATH, when ngspice stops with an error or leaves an empty or unreadable output, and when a fit has fewer than five points in its window or gives a K' or Vth that is not positive.
