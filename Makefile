@@ -19,7 +19,7 @@ export PATH := $(VENV)/bin:$(PATH)
 export MPLBACKEND := Agg
 
 .PHONY: all characterise characterise-vga predict size study study-check boundary-test netlist benches layout lef check-layout signoff \
-	rival-signoff record-csring3 record-check-csring3 rival rival-study test pytest sweep crossings rival-linearity views xschem-views veriloga datasheet xschem-check model-check record record-check update-views \
+	rival-signoff vga-signoff record-csring3 record-check-csring3 rival rival-study test pytest sweep crossings rival-linearity views xschem-views veriloga datasheet xschem-check model-check record record-check update-views \
 	clean
 
 # each step reads the files of the one before, so the chain runs in order even under -j
@@ -60,8 +60,15 @@ study-check: | $(PYTHON)
 boundary-test: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests/test_boundary.py
 
+# a ring writes its input span for the benches, the VGA its input common mode and control range
+ifeq ($(BLOCK),vga)
+BENCH_INCLUDE := benches/vga_bias.inc
+else
+BENCH_INCLUDE := benches/$(BLOCK)_span.inc
+endif
+
 netlist: | $(PYTHON)
-	$(PYTHON) -m sesringsizer netlist --design $(DESIGN) --out cells/$(BLOCK).spice --span-out benches/$(BLOCK)_span.inc
+	$(PYTHON) -m sesringsizer netlist --design $(DESIGN) --out cells/$(BLOCK).spice --span-out $(BENCH_INCLUDE)
 
 # The committed decks are ring3's. Another block's are the same decks with ring3's name and span file
 # replaced by its own, because signoff supplies a cell only where a deck names it.
@@ -107,6 +114,13 @@ rival-signoff:
 	$(COMMIT) > build/signoff/csring3.commit
 	signoff run signoff/csring3.toml
 
+# the VGA's sign-off on its schematic, with ring3's extracted netlist as the load
+vga-signoff:
+	$(MAKE) layout
+	$(MAKE) netlist DESIGN=designs/vga.toml
+	$(COMMIT) > build/signoff/vga.commit
+	signoff run signoff/vga.toml
+
 xschem-check: netlist | $(PYTHON)
 	$(PYTHON) -m sesringsizer xschem-check --design $(DESIGN) --config $(CONFIG) --out build/xschem --jobs 2
 
@@ -143,7 +157,8 @@ update-views: views
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-test: study-check pytest check-layout signoff xschem-check model-check record-check rival-signoff record-check-csring3
+test: study-check pytest check-layout signoff xschem-check model-check record-check rival-signoff record-check-csring3 \
+	vga-signoff
 
 # about ten minutes on two cores, outside CI
 rival-study: | $(PYTHON)

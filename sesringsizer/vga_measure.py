@@ -234,12 +234,15 @@ def ramp_cm_error(ramp, name="ramp"):
 
 
 def loop_margin(frequency, h):
-    """Phase margin in degrees and unity-gain frequency of T = h/(1-h) at the first fall of |T| through 1."""
+    """Phase margin in degrees and unity-gain frequency of T = h/(1-h) at the first fall of |T| through 1, or
+    (None, greatest |T|) for a loop whose gain stays under 1 over the whole sweep."""
     with np.errstate(divide="ignore", invalid="ignore"):
         loop = h / (1 - h)
     if not np.isfinite(loop).all():
         raise MeasureError("the common-mode response h is 1 at some frequency, so the loop gain is unbounded")
     magnitude = np.log(np.abs(loop))
+    if np.all(magnitude < 0):
+        return None, float(np.abs(loop).max())
     falls = np.flatnonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
     if len(falls) == 0:
         raise MeasureError(f"|T| of the common-mode loop never falls through 1 between {frequency[0]:.6g} Hz and "
@@ -260,8 +263,12 @@ def gain_figures(points, cmloop, ramps):
     margin, unity = loop_margin(*cmloop)
 
     figures = {"gain_max_db": gains[-1], "gain_min_db": gains[0], "gain_step_db": np.diff(gains).min(),
-               "cm_err_mv": max(cm_mv.max(), *ramp_mv.values()), "idd_ma": 1e3 * points[-1, 5],
-               "cm_pm_deg": margin, "cm_fu_mhz": unity / 1e6}
+               "cm_err_mv": max(cm_mv.max(), *ramp_mv.values()), "idd_ma": 1e3 * points[-1, 5]}
+    # a loop that never reaches a gain of 1 has no margin, so its greatest gain is printed instead
+    if margin is None:
+        figures["cm_loop_peak"] = unity
+    else:
+        figures |= {"cm_pm_deg": margin, "cm_fu_mhz": unity / 1e6}
     for k in range(CONTROLS):
         figures |= {f"gain_db_{k}": gains[k], f"cm_err_mv_{k}": cm_mv[k]}
     figures |= {f"ramp_cm_mv_{tag}": ramp_mv[tag] for tag in TAGS}

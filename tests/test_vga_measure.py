@@ -321,11 +321,21 @@ def test_phase_margin_of_a_known_loop(tmp_path, poles):
     assert (expected < 0) == (len(poles) == 3)
 
 
-@pytest.mark.parametrize("dc, stop", [(0.8, 1e9), (1000.0, 1e6)])
-def test_phase_margin_without_a_crossing_fails(dc, stop):
-    # |T| below 1 everywhere, or above 1 up to the end of the sweep
+def test_phase_margin_of_a_loop_above_1_to_the_end_fails():
     with pytest.raises(MeasureError, match="never falls through 1"):
-        vga_measure.loop_margin(*loop(dc=dc, stop=stop))
+        vga_measure.loop_margin(*loop(dc=1000.0, stop=1e6))
+
+
+@pytest.mark.parametrize("dc", [0.8, 0.999])
+def test_loop_under_1_everywhere_gives_its_peak(dc):
+    margin, peak = vga_measure.loop_margin(*loop(dc=dc))
+    assert margin is None
+    assert peak == pytest.approx(dc, rel=1e-3)
+
+
+def test_loop_just_over_1_has_a_margin():
+    margin, unity = vga_measure.loop_margin(*loop(dc=1.01))
+    assert margin is not None and unity > 0
 
 
 def test_cmloop_header_may_name_an_expression(tmp_path):
