@@ -30,18 +30,19 @@ XIT2 TI2 NB TI3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.0 ad=0.1197 as=0.1197
 XIT3 TI3 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.0 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 
 * steering control: ICTRL sets the gate of the output-side steering devices
-XRA ICTRL ICTRL X VSS sky130_fd_pr__nfet_01v8_lvt w=2.86 l=0.5 ad=0.8151 as=0.8151 pd=6.29 ps=6.29
-XRB VDDA VCM X VSS sky130_fd_pr__nfet_01v8_lvt w=2.86 l=0.5 ad=0.8151 as=0.8151 pd=6.29 ps=6.29
+XRA ICTRL ICTRL X VSS sky130_fd_pr__nfet_01v8_lvt w=11.44 l=0.5 ad=1.6016 as=3.2604 pd=12.0 ps=24.02
+XRB VDDA VCM X VSS sky130_fd_pr__nfet_01v8_lvt w=11.44 l=0.5 ad=1.6016 as=3.2604 pd=12.0 ps=24.02
+XRC X X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.0 l=1.0 ad=2.28 as=2.28 pd=16.57 ps=16.57
 
 * input pair
 XP1 DN INP S VSS sky130_fd_pr__nfet_01v8_lvt w=16.0 l=0.5 ad=2.24 as=3.4 pd=17.12 ps=25.7
 XP2 DP INN S VSS sky130_fd_pr__nfet_01v8_lvt w=16.0 l=0.5 ad=2.24 as=3.4 pd=17.12 ps=25.7
 
 * steering to the outputs and to the supply
-XS1 OUTN ICTRL DN VSS sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=1.4 as=2.85 pd=10.56 ps=21.14
-XS2 VDDA VCM DN VSS sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=1.4 as=2.85 pd=10.56 ps=21.14
-XS3 OUTP ICTRL DP VSS sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=1.4 as=2.85 pd=10.56 ps=21.14
-XS4 VDDA VCM DP VSS sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=1.4 as=2.85 pd=10.56 ps=21.14
+XS1 OUTN ICTRL DN VSS sky130_fd_pr__nfet_01v8_lvt w=40.0 l=0.5 ad=5.6 as=7.05 pd=42.24 ps=52.82
+XS2 VDDA VCM DN VSS sky130_fd_pr__nfet_01v8_lvt w=40.0 l=0.5 ad=5.6 as=7.05 pd=42.24 ps=52.82
+XS3 OUTP ICTRL DP VSS sky130_fd_pr__nfet_01v8_lvt w=40.0 l=0.5 ad=5.6 as=7.05 pd=42.24 ps=52.82
+XS4 VDDA VCM DP VSS sky130_fd_pr__nfet_01v8_lvt w=40.0 l=0.5 ad=5.6 as=7.05 pd=42.24 ps=52.82
 
 * current-source loads
 XLP_0 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100.0 l=1.0 ad=14.0 as=16.9 pd=102.8 ps=123.38

@@ -12,7 +12,7 @@ CAPACITORS = ("sky130_fd_pr__cap_mim_m3_1",)
 
 # every section of the circuit and the devices it may use
 TRANSISTORS = {
-    "pair": NMOS, "steer": NMOS, "replica": NMOS, "load": PMOS, "bias": NMOS, "tail": NMOS, "sink": NMOS,
+    "pair": NMOS, "steer": NMOS, "replica": NMOS, "clamp": NMOS, "load": PMOS, "bias": NMOS, "tail": NMOS, "sink": NMOS,
     "cmtail": NMOS, "cmpair": NMOS, "cmload": PMOS, "auxtail": NMOS, "aux": NMOS, "inttail": NMOS,
     "intpair": NMOS, "intload": PMOS, "intcap": NMOS,
 }
@@ -25,14 +25,14 @@ MOS_W_MAX = 100.0
 CHARACTERISED = {"pair": "nmos", "steer": "nmos", "load": "pmos"}
 
 # The outputs sit at the ring's mid input, where the common-mode loop holds them. The inner nodes are those of an
-# ngspice operating point of the VGA at tt with 7.48 uA of control, the middle point of the gain bench's sweep: the
-# tail (S), the pair drains (DN), the ICTRL pin and the load gates (PG). The other corners lie within 20 mV of them,
-# except the load gates at ff (39 mV lower).
+# ngspice operating point of the VGA at tt with 4.90 uA of control, the middle point of the gain bench's sweep: the
+# tail (S), the pair drains (DN), the ICTRL pin and the load gates (PG). The other corners lie within 24 mV of them,
+# except the load gates at ff (43 mV lower).
 OUTPUT_V = 0.845
-TAIL_V = 0.205
-PAIR_DRAIN_V = 0.247
-ICTRL_V = 0.873
-LOAD_GATE_V = 0.706
+TAIL_V = 0.230
+PAIR_DRAIN_V = 0.288
+ICTRL_V = 0.829
+LOAD_GATE_V = 0.729
 
 
 @dataclass(frozen=True)

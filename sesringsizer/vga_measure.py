@@ -323,8 +323,9 @@ def full_scale(results, name="thd"):
                                f"mV, none within {NEAREST_FRACTION:.0%} of {FULL_SCALE_V * 1e3:g} mV")
         pair = nearest[0], nearest[1]
     (thd_a, swing_a, amp_a), (thd_b, swing_b, amp_b) = pair
+    # a search that has settled repeats its swing, and the nearest iteration then stands for full scale
     if swing_a == swing_b:
-        raise MeasureError(f"the two {name} iterations nearest full scale reach the same swing")
+        return thd_a, amp_a, swing_a
     if amp_a <= 0 or amp_b <= 0:
         raise MeasureError(f"a {name} iteration has no input swing")
     weight = math.log(FULL_SCALE_V / swing_a) / math.log(swing_b / swing_a)

@@ -24,6 +24,7 @@ XRBIAS VDDA NB VSS {{ rbias.device }} w={{ rbias.w_um }} l={{ rbias.l_um }}
 * steering control: ICTRL sets the gate of the output-side steering devices
 {{- copies("RA", "ICTRL", "ICTRL", "X", "VSS", replica) }}
 {{- copies("RB", "VDDA", "VCM", "X", "VSS", replica) }}
+{{- copies("RC", "X", "X", "VSS", "VSS", clamp) }}
 
 * input pair
 {{- copies("P1", "DN", "INP", "S", "VSS", pair) }}

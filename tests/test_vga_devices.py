@@ -50,18 +50,18 @@ def test_each_deck_draws_the_section_at_its_size(section, kit_device):
 
 
 def test_decks_hold_the_vga_bias():
-    # pair: 0.9 - 0.205 V of gate drive, 0.247 - 0.205 V of drain, body 0.205 V below the source
+    # pair: 0.9 - 0.230 V of gate drive, 0.288 - 0.230 V of drain, body 0.230 V below the source
     decks = {(corner.name, section, sweep): text for corner, section, sweep, _, text in planned()}
     pair_transfer, pair_output = decks["tt", "pair", "transfer"], decks["tt", "pair", "output"]
-    assert re.search(r"(?m)^vd d 0 0\.042$", pair_transfer) and re.search(r"(?m)^vg g 0 0\.695$", pair_output)
-    assert re.search(r"(?m)^vb b 0 -0\.205$", pair_transfer) and instance(pair_transfer)[4] == "b"
-    # steering: ICTRL 0.873 V and the output 0.845 V over the pair drains at 0.247 V
-    assert re.search(r"(?m)^vd d 0 0\.598$", decks["ss", "steer", "transfer"])
-    assert re.search(r"(?m)^vg g 0 0\.626$", decks["ss", "steer", "output"])
-    assert re.search(r"(?m)^vb b 0 -0\.247$", decks["ss", "steer", "output"])
-    # load: source and body on VDDA, drain at 0.845 V, gate at 0.706 V
+    assert re.search(r"(?m)^vd d 0 0\.058$", pair_transfer) and re.search(r"(?m)^vg g 0 0\.67$", pair_output)
+    assert re.search(r"(?m)^vb b 0 -0\.23$", pair_transfer) and instance(pair_transfer)[4] == "b"
+    # steering: ICTRL 0.829 V and the output 0.845 V over the pair drains at 0.288 V
+    assert re.search(r"(?m)^vd d 0 0\.557$", decks["ss", "steer", "transfer"])
+    assert re.search(r"(?m)^vg g 0 0\.541$", decks["ss", "steer", "output"])
+    assert re.search(r"(?m)^vb b 0 -0\.288$", decks["ss", "steer", "output"])
+    # load: source and body on VDDA, drain at 0.845 V, gate at 0.729 V
     load_transfer = decks["ff", "load", "transfer"]
-    assert re.search(r"(?m)^vd s d 0\.355$", load_transfer) and re.search(r"(?m)^vg s g 0\.494$",
+    assert re.search(r"(?m)^vd s d 0\.355$", load_transfer) and re.search(r"(?m)^vg s g 0\.471$",
                                                                             decks["ff", "load", "output"])
     assert "vb " not in load_transfer and instance(load_transfer)[1:5] == ["d", "g", "s", "s"]
 

@@ -201,9 +201,13 @@ def test_full_scale_from_the_two_nearest_only_within_two_percent(nearest, passes
             vga_measure.full_scale(results)
 
 
-def test_full_scale_refuses_equal_swings():
-    with pytest.raises(MeasureError, match="same swing"):
-        vga_measure.full_scale([(-30.0, 0.495, 0.12), (-31.0, 0.495, 0.12)])
+def test_full_scale_of_a_settled_search_takes_the_nearest():
+    assert vga_measure.full_scale([(-30.0, 0.495, 0.12), (-31.0, 0.495, 0.12)]) == (-30.0, 0.12, 0.495)
+
+
+def test_full_scale_of_a_settled_search_away_from_full_scale_fails():
+    with pytest.raises(MeasureError, match="none within 2%"):
+        vga_measure.full_scale([(-30.0, 0.489, 0.12), (-31.0, 0.489, 0.12)])
 
 
 # band

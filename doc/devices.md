@@ -84,29 +84,29 @@ These figures are from the same decks as the tests run, at the sized design's de
 
 ## The VGA's devices
 
-`python -m sesringsizer characterise --design designs/vga.toml --limits signoff/vga.limits.toml` (`make characterise-vga`) runs the same decks, fits and gm/ID tables for the VGA's input pair, steering device and load at every corner of the VGA's limits file, and writes runs/vga/devices.csv and runs/vga/gmid_DEVICE_SECTION_CORNER.csv (18 runs, about 80 s on one core). Each device carries its whole width, its length and the drain and source areas of its fingers as the VGA's template draws them. The sweeps are held at the device's bias in the VGA instead of at VDD/2. The outputs sit at the ring's mid input (0.845 V), the pair's gates at the input common mode of the design file and the loads' sources at VDDA. The inner nodes are those of an ngspice operating point of the VGA at tt with 7.48 uA of control, the middle of the gain bench's sweep.
+`python -m sesringsizer characterise --design designs/vga.toml --limits signoff/vga.limits.toml` (`make characterise-vga`) runs the same decks, fits and gm/ID tables for the VGA's input pair, steering device and load at every corner of the VGA's limits file, and writes runs/vga/devices.csv and runs/vga/gmid_DEVICE_SECTION_CORNER.csv (18 runs, about 80 s on one core). Each device carries its whole width, its length and the drain and source areas of its fingers as the VGA's template draws them. The sweeps are held at the device's bias in the VGA instead of at VDD/2. The outputs sit at the ring's mid input (0.845 V), the pair's gates at the input common mode of the design file and the loads' sources at VDDA. The inner nodes are those of an ngspice operating point of the VGA at tt with 4.90 uA of control, the middle of the gain bench's sweep.
 
 | section | device | VGS | VDS | VSB | transfer sweep held at | output sweep at |
 |---|---|---|---|---|---|---|
-| pair | sky130_fd_pr__nfet_01v8_lvt, 16 um by 0.5 um, 4 fingers | 0.695 V (0.9 V over the tail at 0.205 V) | 0.042 V (drains at 0.247 V) | 0.205 V | VDS = 0.042 V | VGS = 0.695 V |
-| steer | sky130_fd_pr__nfet_01v8_lvt, 10 um by 0.5 um, 2 fingers | 0.626 V (ICTRL at 0.873 V) | 0.598 V | 0.247 V | VDS = 0.598 V | VGS = 0.626 V |
-| load | sky130_fd_pr__pfet_01v8_lvt, 100 um by 1 um, 10 fingers | 0.494 V (gates at 0.706 V) | 0.355 V | 0 | VSD = 0.355 V | VSG = 0.494 V |
+| pair | sky130_fd_pr__nfet_01v8_lvt, 16 um by 0.5 um, 4 fingers | 0.670 V (0.9 V over the tail at 0.230 V) | 0.058 V (drains at 0.288 V) | 0.230 V | VDS = 0.058 V | VGS = 0.670 V |
+| steer | sky130_fd_pr__nfet_01v8_lvt, 40 um by 0.5 um, 8 fingers | 0.541 V (ICTRL at 0.829 V) | 0.557 V | 0.288 V | VDS = 0.557 V | VGS = 0.541 V |
+| load | sky130_fd_pr__pfet_01v8_lvt, 100 um by 1 um, 10 fingers | 0.471 V (gates at 0.729 V) | 0.355 V | 0 | VSD = 0.355 V | VSG = 0.471 V |
 
 The NMOS body is held VSB below the source, as the VGA's body on VSS is. K' and Vth are fitted over 50 mV of gate drive either side of the operating point, so they are the local square law there. A wider window of 100 mV either side reaches into moderate inversion and leaves fit errors up to 43 %. Each row of devices.csv also gives gm/ID at the operating point, read from the gm/ID table.
 
 | corner | section | K' (uA/V2) | Vth (V) | lambda (/V) | gm/ID (/V) | worst fit error |
 |---|---|---|---|---|---|---|
-| tt | pair | 248.3 | 0.545 | 0.207 | 8.05 | 1.5 % |
-| tt | steer | 143.6 | 0.500 | 0.265 | 16.5 | 4.9 % |
-| tt | load | 13.95 | 0.356 | 0.306 | 15.2 | 6.0 % |
-| ss | pair | 188.6 | 0.532 | 0.190 | 7.24 | 1.2 % |
-| ss | steer | 117.8 | 0.485 | 0.232 | 14.6 | 3.8 % |
-| ss | load | 14.47 | 0.340 | 0.253 | 13.5 | 4.4 % |
-| ff | pair | 354.6 | 0.568 | 0.238 | 9.99 | 2.9 % |
-| ff | steer | 165.5 | 0.521 | 0.337 | 20.2 | 8.4 % |
-| ff | load | 10.01 | 0.381 | 0.451 | 19.4 | 10.9 % |
+| tt | pair | 220.6 | 0.536 | 0.224 | 10.1 | 3.5 % |
+| tt | steer | 40.2 | 0.444 | 0.402 | 22.4 | 13.7 % |
+| tt | load | 10.9 | 0.341 | 0.341 | 15.9 | 6.8 % |
+| ss | pair | 170.9 | 0.523 | 0.204 | 8.9 | 2.5 % |
+| ss | steer | 40.6 | 0.431 | 0.328 | 19.2 | 10.2 % |
+| ss | load | 11.8 | 0.326 | 0.280 | 14.2 | 5.0 % |
+| ff | pair | 293.6 | 0.556 | 0.266 | 13.1 | 7.0 % |
+| ff | steer | 29.4 | 0.460 | 0.553 | 27.6 | 20.5 % |
+| ff | load | 6.9 | 0.363 | 0.515 | 19.9 | 12.1 % |
 
-The pair's drains sit only 42 mV above its tail at this control, so the pair works in triode and its transfer sweep and fit are those of a triode device. Its gm/ID of 8.05 /V at tt equals that of the operating point (346 uS at 43.0 uA). The tests check that the characterisation plans exactly these three sections at their sizes and bias at every corner, and that the committed tables are those sections. A fresh run against the committed tables is not part of the test suite, because it takes about 80 s.
+The pair's drains sit only 58 mV above its tail at this control, so the pair works in triode and its transfer sweep and fit are those of a triode device (doc/vga.md, Headroom). The tests check that the characterisation plans exactly these three sections at their sizes and bias at every corner, and that the committed tables are those sections. A fresh run against the committed tables is not part of the test suite, because it takes about 80 s.
 
 ## Errors
 
