@@ -45,10 +45,10 @@ XS3 OUTP ICTRL DP VSS sky130_fd_pr__nfet_01v8_lvt w=40.0 l=0.5 ad=5.6 as=7.05 pd
 XS4 VDDA VCM DP VSS sky130_fd_pr__nfet_01v8_lvt w=40.0 l=0.5 ad=5.6 as=7.05 pd=42.24 ps=52.82
 
 * current-source loads
-XLP_0 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100.0 l=1.0 ad=14.0 as=16.9 pd=102.8 ps=123.38
-XLP_1 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100.0 l=1.0 ad=14.0 as=16.9 pd=102.8 ps=123.38
-XLN_0 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100.0 l=1.0 ad=14.0 as=16.9 pd=102.8 ps=123.38
-XLN_1 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=100.0 l=1.0 ad=14.0 as=16.9 pd=102.8 ps=123.38
+XLP_0 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=75.0 l=0.75 ad=10.5 as=13.21875 pd=77.24 ps=96.57
+XLP_1 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=75.0 l=0.75 ad=10.5 as=13.21875 pd=77.24 ps=96.57
+XLN_0 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=75.0 l=0.75 ad=10.5 as=13.21875 pd=77.24 ps=96.57
+XLN_1 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=75.0 l=0.75 ad=10.5 as=13.21875 pd=77.24 ps=96.57
 
 * common-mode sense and loop, compensated from the load gates to both outputs
 XR1 OUTP MID VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=19.0

@@ -27,12 +27,12 @@ CHARACTERISED = {"pair": "nmos", "steer": "nmos", "load": "pmos"}
 # The outputs sit at the ring's mid input, where the common-mode loop holds them. The inner nodes are those of an
 # ngspice operating point of the VGA at tt with 4.90 uA of control, the middle point of the gain bench's sweep: the
 # tail (S), the pair drains (DN), the ICTRL pin and the load gates (PG). The other corners lie within 24 mV of them,
-# except the load gates at ff (43 mV lower).
+# except the load gates at ff (45 mV lower).
 OUTPUT_V = 0.845
 TAIL_V = 0.230
 PAIR_DRAIN_V = 0.288
 ICTRL_V = 0.829
-LOAD_GATE_V = 0.729
+LOAD_GATE_V = 0.742
 
 
 @dataclass(frozen=True)

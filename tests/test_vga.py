@@ -139,8 +139,9 @@ def test_odd_finger_count_ends_in_a_drain():
 def test_rendered_devices_carry_the_fingered_diffusion():
     lines = {line.split()[0]: line.split() for line in netlist.render(DESIGN).splitlines() if line.startswith("X")}
     words = dict(word.split("=") for word in lines["XLP_1"][6:])
+    # the load: eight fingers of 9.375 um, five source strips (two outer) and four inner drains
     assert {key: float(words[key]) for key in ("ad", "as", "pd", "ps")} == pytest.approx(
-        {"as": 16.9, "ad": 14.0, "ps": 123.38, "pd": 102.8})
+        {"as": 13.21875, "ad": 10.5, "ps": 96.57, "pd": 77.24})
     assert sorted(name for name in lines if re.fullmatch(r"XT(_\d+)?", name)) == sorted(f"XT_{k}" for k in range(14))
 
 

@@ -59,9 +59,9 @@ def test_decks_hold_the_vga_bias():
     assert re.search(r"(?m)^vd d 0 0\.557$", decks["ss", "steer", "transfer"])
     assert re.search(r"(?m)^vg g 0 0\.541$", decks["ss", "steer", "output"])
     assert re.search(r"(?m)^vb b 0 -0\.288$", decks["ss", "steer", "output"])
-    # load: source and body on VDDA, drain at 0.845 V, gate at 0.729 V
+    # load: source and body on VDDA, drain at 0.845 V, gate at 0.742 V
     load_transfer = decks["ff", "load", "transfer"]
-    assert re.search(r"(?m)^vd s d 0\.355$", load_transfer) and re.search(r"(?m)^vg s g 0\.471$",
+    assert re.search(r"(?m)^vd s d 0\.355$", load_transfer) and re.search(r"(?m)^vg s g 0\.458$",
                                                                             decks["ff", "load", "output"])
     assert "vb " not in load_transfer and instance(load_transfer)[1:5] == ["d", "g", "s", "s"]
 
@@ -99,8 +99,9 @@ def test_corner_not_in_the_kit_writes_nothing(tmp_path, capsys):
 
 def test_device_not_in_the_design_check_writes_nothing(tmp_path, capsys):
     design = tmp_path / "vga.toml"
-    design.write_text(DESIGN.read_text().replace('device = "sky130_fd_pr__pfet_01v8_lvt"\nw_um = 100.0',
-                                                 'device = "nokit__pfet_01v8_lvt"\nw_um = 100.0'))
+    text = DESIGN.read_text()
+    design.write_text(text.replace('device = "sky130_fd_pr__pfet_01v8_lvt"', 'device = "nokit__pfet_01v8_lvt"', 1))
+    assert design.read_text() != text
     code, out = characterise_into(tmp_path, "--design", str(design))
     assert code == 1 and not out.exists()
     assert "[load] is a nokit__pfet_01v8_lvt" in capsys.readouterr().err

@@ -90,7 +90,7 @@ These figures are from the same decks as the tests run, at the sized design's de
 |---|---|---|---|---|---|---|
 | pair | sky130_fd_pr__nfet_01v8_lvt, 16 um by 0.5 um, 4 fingers | 0.670 V (0.9 V over the tail at 0.230 V) | 0.058 V (drains at 0.288 V) | 0.230 V | VDS = 0.058 V | VGS = 0.670 V |
 | steer | sky130_fd_pr__nfet_01v8_lvt, 40 um by 0.5 um, 8 fingers | 0.541 V (ICTRL at 0.829 V) | 0.557 V | 0.288 V | VDS = 0.557 V | VGS = 0.541 V |
-| load | sky130_fd_pr__pfet_01v8_lvt, 100 um by 1 um, 10 fingers | 0.471 V (gates at 0.729 V) | 0.355 V | 0 | VSD = 0.355 V | VSG = 0.471 V |
+| load | sky130_fd_pr__pfet_01v8_lvt, 75 um by 0.75 um, 8 fingers | 0.458 V (gates at 0.742 V) | 0.355 V | 0 | VSD = 0.355 V | VSG = 0.458 V |
 
 The NMOS body is held VSB below the source, as the VGA's body on VSS is. K' and Vth are fitted over 50 mV of gate drive either side of the operating point, so they are the local square law there. A wider window of 100 mV either side reaches into moderate inversion and leaves fit errors up to 43 %. Each row of devices.csv also gives gm/ID at the operating point, read from the gm/ID table.
 
@@ -98,13 +98,13 @@ The NMOS body is held VSB below the source, as the VGA's body on VSS is. K' and 
 |---|---|---|---|---|---|---|
 | tt | pair | 220.6 | 0.536 | 0.224 | 10.1 | 3.5 % |
 | tt | steer | 40.2 | 0.444 | 0.402 | 22.4 | 13.7 % |
-| tt | load | 10.9 | 0.341 | 0.341 | 15.9 | 6.8 % |
+| tt | load | 9.6 | 0.325 | 0.644 | 15.8 | 6.7 % |
 | ss | pair | 170.9 | 0.523 | 0.204 | 8.9 | 2.5 % |
 | ss | steer | 40.6 | 0.431 | 0.328 | 19.2 | 10.2 % |
-| ss | load | 11.8 | 0.326 | 0.280 | 14.2 | 5.0 % |
+| ss | load | 10.6 | 0.310 | 0.512 | 14.1 | 5.0 % |
 | ff | pair | 293.6 | 0.556 | 0.266 | 13.1 | 7.0 % |
 | ff | steer | 29.4 | 0.460 | 0.553 | 27.6 | 20.5 % |
-| ff | load | 6.9 | 0.363 | 0.515 | 19.9 | 12.1 % |
+| ff | load | 5.6 | 0.347 | 1.012 | 19.5 | 11.8 % |
 
 The pair's drains sit only 58 mV above its tail at this control, so the pair works in triode and its transfer sweep and fit are those of a triode device (doc/vga.md, Headroom). The tests check that the characterisation plans exactly these three sections at their sizes and bias at every corner, and that the committed tables are those sections. A fresh run against the committed tables is not part of the test suite, because it takes about 80 s.
 
