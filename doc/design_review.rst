@@ -160,3 +160,31 @@ A mutation draw with a new seed (24 single changes over sesringsizer/, layout/ch
    * - g
      - layout/check.py, a word of the argparse description
      - No test. The description is printed only by --help, and no check or result depends on it.
+
+Review of the VGA plan
+----------------------
+
+The findings of the review of the VGA plan, and what covers each in the VGA as built (doc/vga.md). The rows are held on the VGA's schematic, with ring3's extracted netlist as the load, until the VGA has a layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - id
+     - finding
+     - covered by
+   * - V1
+     - A pair whose gain is set by its tail current spans too little gain at -30 dB of distortion.
+     - The gain is set by the fraction of a fixed tail current that ICTRL steers to the outputs, so the pair's bias does not move with the control (doc/vga.md, Gain control). The gain rows gain_max, gain_min and gain_step and the thd row at tt, ss and ff in signoff/vga.toml; the hand sizing in doc/vga.md.
+   * - V2
+     - An input amplitude set from the small-signal gain misses full scale where the pair compresses.
+     - benches/vga_thd.sp scales its input four times by the swing reached, and benches/vga_system.sp twice by the output step, within their own runs. tests/test_vga_measure.py, test_full_scale_of_a_compressing_amplifier (and the cases around it); swing_mv_lo and swing_mv_hi printed by both benches.
+   * - V3
+     - Running rings would take the CI budget.
+     - The thd, gain, noise and offset benches load the outputs with two unpowered extracted ring3, the band bench runs its two tones in one 500 ns run with a 10 ps print step, and the system bench runs seven points of 40 ns at each control. The CI time on two pinned cores is in each closing note.
+   * - V4
+     - No row could fail on an unstable or stuck common-mode loop.
+     - benches/vga_gain.sp ramps VDDA and the control current from 0 with no .ic at the least and greatest control, and cm_err_mv includes the greatest deviation of the 10 ns running mean of the output common mode over the last 100 ns (tests/test_vga_measure.py, test_running_mean_shows_a_slow_common_mode_oscillation and test_cm_err_is_the_greatest_of_points_and_ramps). Faults vga_cmfb_open and vga_compensation_removed in signoff/vga.toml.
+   * - V5
+     - An uncorrected input offset drives a full-scale ring out of its span.
+     - An offset servo integrates the differential output and steers a current into the outputs (doc/vga.md, Offset). The offset row over 40 mismatch samples at tt, and the fault vga_servo_open.

@@ -85,7 +85,7 @@ def point_deviation(predicted, measured):
 
 @pytest.mark.parametrize("tag, row", [("lo", 0), ("hi", -1)])
 def test_ac_gain_against_transient_gain(tag, row):
-    # measured 9.009 dB (AC) against 9.033 dB (transient) at the least control, 27.347 against 26.972 at the greatest
+    # measured 7.788 dB (AC) against 7.808 dB (transient) at the least control, 27.129 against 26.695 at the greatest
     ac_db = vga_measure.read_points(FIXTURES)[row, 2]
     output, drive = transient(tag)
     assert in_phase(output, drive)
@@ -112,7 +112,7 @@ def test_gain_check_without_its_files_fails(tmp_path):
 # noise against the thermal channel noise of the pair and load
 
 def test_noise_against_the_hand_figure():
-    # measured 10.87 nV/rtHz against 7.71 by hand, a ratio of 1.41
+    # measured 11.07 nV/rtHz against 7.81 by hand, a ratio of 1.42
     figures = vga_measure.noise_figures(vga_measure.read_spectrum(FIXTURES),
                                         vga_measure.read_operating_point(FIXTURES), TT.temp)
     assert noise_in_band(figures["vn_nv"], figures["vn_hand_nv"])
@@ -135,14 +135,9 @@ def test_noise_check_without_its_operating_point_fails(tmp_path):
 
 # system deviation against ring3's recorded tuning curve
 
-@pytest.mark.xfail(strict=True, reason="the fixture's rings are schematic and move their difference by 2580 (least "
-                                       "control) and 2660 (greatest) MHz per volt of differential output, against "
-                                       "2080 MHz/V on the record's extracted tuning curve, so the prediction misses "
-                                       "the measured difference by up to 9.2 % and 10.5 % of its range at the end "
-                                       "points; the schematic ring's own tune run at tt (KVCO 2728 MHz/V) brings "
-                                       "this to 3.0 % and 1.3 %")
 @pytest.mark.parametrize("tag", vga_measure.TAGS)
 def test_system_difference_against_the_record(system, tag):
+    # the largest miss is 3.9 % of the measured range at the least control and 0.6 % at the greatest
     point = system[tag]
     predicted = predicted_difference(point["vod"], tuning_curve(), ring_mid_input())
     assert point_deviation(predicted, point["df"]) <= SYSTEM_POINT_FRACTION
@@ -150,7 +145,7 @@ def test_system_difference_against_the_record(system, tag):
 
 @pytest.mark.parametrize("tag", vga_measure.TAGS)
 def test_system_lin_err_against_the_record(system, tag):
-    # predicted 0.196 % against 0.192 % measured at the least control, 0.817 % against 0.801 % at the greatest
+    # predicted 0.195 % against 0.317 % measured at the least control, 0.979 % against 0.897 % at the greatest
     point = system[tag]
     predicted = predicted_difference(point["vod"], tuning_curve(), ring_mid_input())
     _, lin_err = measure.best_fit(point["vid"], predicted)
@@ -162,7 +157,7 @@ def test_system_check_catches_a_factor_of_two_and_a_swapped_sense(system, tag):
     point = system[tag]
     vin, f_mhz = tuning_curve()
     predicted = predicted_difference(point["vod"], (vin, f_mhz), ring_mid_input())
-    assert point_deviation(predicted, point["df"]) < 0.11
+    assert point_deviation(predicted, point["df"]) <= SYSTEM_POINT_FRACTION
     for wrong in (2 * predicted, predicted / 2, -predicted,
                   predicted_difference(point["vod"], (vin, 2 * f_mhz), ring_mid_input())):
         assert point_deviation(wrong, point["df"]) > SYSTEM_POINT_FRACTION

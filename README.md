@@ -11,7 +11,7 @@ sesringsizer sizes ring-oscillator VCOs for open-loop VCO ADCs and proves the re
 
 The block is built from source in three steps. The design file designs/ring3.toml holds the sizing, written by the sizing step `python -m sesringsizer size` from the specification, the device fits, the start-up study, the flip-flop's D pin in the kit's Liberty and the wiring of the last extracted layout (doc/sizing.md). `python -m sesringsizer characterise` fits K', Vth and lambda of both devices at the design's lengths and at every corner of the limits file, and writes runs/devices.csv and the gm/ID tables runs/gmid_DEVICE_CORNER.csv (doc/devices.md). `python -m sesringsizer predict` turns the fits into the least W/L ratio at which the ring starts by itself (runs/startup.csv), and `python -m sesringsizer study` finds that ratio in ngspice at every corner (tests/cases/startup_boundary.csv); doc/startup.md compares the two. `python -m sesringsizer netlist` renders templates/ring3.spice.j2 into cells/ring3.spice, with drain and source areas taken from the layout rules, and writes the input span to benches/ring3_span.inc. layout/ring3.py draws the block with laygo2 into build/gds/ring3.gds.
 
-The specification is the locked signoff/ring3.limits.toml. The lock also holds signoff/csring3.limits.toml for the current-starved rival csring3, three inverters between an NMOS starving device on VIN and a PMOS starving device mirrored from a VIN-driven bias branch of its own widths, with the same ports as ring3. The same sizing step sizes it to ring3's extracted f0 and KVCO from a cell model of its own (templates/csring3.spice.j2, cells/csring3.spice, layout/csring3.py, doc/sizing.md), but that sizing has not settled yet, and designs/csring3.toml holds its best candidate (plan:size:csring3 in signoff/pending). signoff/csring3.toml runs its whole sign-off with ring3's six benches, written for csring3 by `make benches`, and faults of its own, and ends SIGNOFF OPEN on the rows that csring3 misses (signoff/pending), and doc/rival.md sets both rings side by side after extraction, with their comparison at lower supplies. The lock holds signoff/vga.limits.toml too, the specification of the VGA, which is not built yet (plan:block:vga). The configuration signoff/ring3.toml names the schematic, the layout, the "rc" parasitics, the benches startup, tune, push, aggressor, mc and jitter, whose post scripts (benches/*.py) measure the waveforms through sesringsizer.measure (doc/benches.md), and the planted faults under tests/faults. Every figure not met yet and every part of the plan not built yet has a row in signoff/pending.
+The specification is the locked signoff/ring3.limits.toml. The lock also holds signoff/csring3.limits.toml for the current-starved rival csring3, three inverters between an NMOS starving device on VIN and a PMOS starving device mirrored from a VIN-driven bias branch of its own widths, with the same ports as ring3. The same sizing step sizes it to ring3's extracted f0 and KVCO from a cell model of its own (templates/csring3.spice.j2, cells/csring3.spice, layout/csring3.py, doc/sizing.md), but that sizing has not settled yet, and designs/csring3.toml holds its best candidate (plan:size:csring3 in signoff/pending). signoff/csring3.toml runs its whole sign-off with ring3's six benches, written for csring3 by `make benches`, and faults of its own, and ends SIGNOFF OPEN on the rows that csring3 misses (signoff/pending), and doc/rival.md sets both rings side by side after extraction, with their comparison at lower supplies. The lock holds signoff/vga.limits.toml too, the specification of the VGA that drives the inputs of two rings in a pseudo-differential VCO ADC. Its circuit is hand-sized in designs/vga.toml, rendered through templates/vga.spice.j2 into cells/vga.spice and described in doc/vga.md. signoff/vga.toml holds it to its specification on its schematic, with ring3's extracted netlist as the load on each output, through six benches of its own (benches/vga_*.sp, measured through sesringsizer.vga_measure) and four planted faults. The VGA has no layout yet, so its rows on an extracted netlist stand in signoff/pending (plan:block:vga). The configuration signoff/ring3.toml names the schematic, the layout, the "rc" parasitics, the benches startup, tune, push, aggressor, mc and jitter, whose post scripts (benches/*.py) measure the waveforms through sesringsizer.measure (doc/benches.md), and the planted faults under tests/faults. Every figure not met yet and every part of the plan not built yet has a row in signoff/pending.
 
 ## Views
 
@@ -24,7 +24,7 @@ The machine needs ngspice, Magic, netgen, KLayout, xschem, OpenVAF and the sky13
     make
     make test
 
-`make` runs the chain characterise, predict, size, netlist, layout, the views and the whole sign-off. The sizing step takes several hundred ngspice runs and rewrites designs/ring3.toml and the committed run files, so it is not part of `make test`. `make test` reruns the start-up study and holds it within 2 % of the committed boundary file, then runs every test, among them a fresh device characterisation that must match the committed runs/ tables, the layout check, the views and the whole sign-off, and after it the xschem check, the model check and the record check, and then csring3's layout check, whole sign-off and record check. Both first install the pinned Python packages of pyproject.toml into the virtual environment .venv (VENV=folder names another), and CI calls `make test` with a fresh one.
+`make` runs the chain characterise, predict, size, netlist, layout, the views and the whole sign-off. The sizing step takes several hundred ngspice runs and rewrites designs/ring3.toml and the committed run files, so it is not part of `make test`. `make test` reruns the start-up study and holds it within 2 % of the committed boundary file, then runs every test, among them a fresh device characterisation that must match the committed runs/ tables, the layout check, the views and the whole sign-off, and after it the xschem check, the model check and the record check, then csring3's layout check, whole sign-off and record check, and last the VGA's sign-off on its schematic. Both first install the pinned Python packages of pyproject.toml into the virtual environment .venv (VENV=folder names another), and CI calls `make test` with a fresh one.
 
 ## Other targets
 
@@ -37,13 +37,14 @@ The machine needs ngspice, Magic, netgen, KLayout, xschem, OpenVAF and the sky13
 | make study | tests/cases/startup_boundary.csv, the ngspice self-start boundary at every corner |
 | make study-check | a fresh study in build/study, compared with the committed boundary file |
 | make boundary-test | the start-up prediction against the committed boundary (the command of two faults) |
-| make netlist | cells/ring3.spice and benches/ring3_span.inc from the design file (cells/csring3.spice and benches/csring3_span.inc with DESIGN=designs/csring3.toml) |
+| make netlist | cells/ring3.spice and benches/ring3_span.inc from the design file (cells/csring3.spice and benches/csring3_span.inc with DESIGN=designs/csring3.toml, cells/vga.spice and benches/vga_bias.inc with DESIGN=designs/vga.toml) |
 | make layout | build/gds/ring3.gds (build/gds/csring3.gds with DESIGN=designs/csring3.toml) |
 | make pytest | the Python tests alone |
 | make benches | build/benches/BLOCK/, the committed decks with ring3's name and span file replaced by the block's, for DESIGN=designs/csring3.toml (doc/benches.md) |
 | make check-layout | the layout check of build/gds/ring3.gds (build/gds/csring3.gds with DESIGN=designs/csring3.toml, doc/layout.md) |
 | make crossings | startup, tune and push at slow-cold, fast-hot and tt at 1.14 V and 1.26 V for both rings, outside CI (doc/crossings.md) |
 | make rival-signoff | csring3's netlist, layout check, benches and whole sign-off (signoff/csring3.toml) |
+| make vga-signoff | ring3's layout, the VGA's netlist and bias include (cells/vga.spice, benches/vga_bias.inc), and the VGA's sign-off on its schematic with ring3's extracted netlist as the load (signoff/vga.toml) |
 | make rival-linearity | runs/linearity_csring3.csv, the csring3 model's least deviation from a straight tuning line against KVCO over f0 at tt, its point at ring3's ratio run in ngspice, and the design with its width levers in the model and in ngspice, outside CI (doc/sizing.md) |
 | make sweep | the tune bench with 31 points instead of the 7 run in CI |
 | make lef | build/lef/ring3.lef, the LEF abstract of build/gds/ring3.gds, of which lef/ring3.lef is a copy |
