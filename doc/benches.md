@@ -69,3 +69,19 @@ The supply sensitivity is negative at every corner and grows towards vin_hi, whe
 | jitter.period_jitter_ps | hand estimate from the impulse sensitivity function of "Jitter and Phase Noise in Ring Oscillators" (Hajimiri, Limotyrakis and Lee): sigma_T^2 = N S Gamma_rms^2 T / (2 q_max^2 w0^2), with Gamma_rms^2 = 2 pi^2 / (3 eta^3 N^3) at eta = 0.75, N = 3, the bench's S = 9.15e-24 A2/Hz, T = 1.696 ns and q_max = C V_swing with C = 21.1 fF (the NMOS current of 42.8 uA at mid input over the falling slew of 2.03 V/ns in the bench's waveform) and V_swing = 1.07 V | 1.38 ps against 1.99 ps, 1.43 times apart |
 
 The jitter check is not tight enough to separate a factor of 2, because eta and the node capacitance are estimates; it stays open as plan:check:jitter in signoff/pending. The trnoise conversion test and the synthetic period-jitter test (0.93 ps from alternating periods) cover the conversion and the measurement on their own.
+
+## VGA benches
+
+signoff/vga.toml runs six benches on the VGA, each in its own folder. VCM is ring3's mid input, taken from benches/ring3_span.inc, and the input common mode and control range come from benches/vga_bias.inc, which `make netlist DESIGN=designs/vga.toml` writes from designs/vga.toml. The post scripts (benches/vga_*.py) measure the files the decks write through sesringsizer.vga_measure.
+
+| bench | deck | what it runs | figures |
+|---|---|---|---|
+| gain | benches/vga_gain.sp | operating point and AC at 1 MHz at five control currents, log-spaced over the design's range; AC of the output common mode against VCM at the greatest control; VDDA and ICTRL ramped from 0 in 100 ns with no .ic and run for 1.2 us at the least and greatest control; two unpowered extracted ring3 as the load | gain_max_db, gain_min_db, gain_step_db (least rise between neighbouring controls), cm_err_mv (greatest of the five operating points and of the 10 ns running mean of the output common mode over each ramp's last 100 ns), idd_ma at the greatest control, and printed: cm_pm_deg and cm_fu_mhz from T = h/(1 - h) (or cm_loop_peak where the loop gain never reaches 1), the gain and common-mode error of each point, ramp_cm_mv_lo and ramp_cm_mv_hi |
+| thd | benches/vga_thd.sp | at the least and greatest control, a 1 MHz sine from the AC gain, scaled four times by 500 mV over the swing reached; each run 4 us, the last 2 us written; unpowered rings as the load | thd_db (worse of the two), thd_db_lo, thd_db_hi over harmonics 2 to 6, interpolated to 500 mVpp, and printed swing_mv and amp_mv of each |
+| band | benches/vga_band.sp | one 550 ns transient at the greatest control with tones of 4 mV at 2 MHz and 20 MHz, both rings running with their flip-flop loads and kicked; the last 500 ns written | droop_db, gain_2mhz_db, gain_20mhz_db |
+| noise | benches/vga_noise.sp | .noise of v(outp, outn) referred to the INP source at the greatest control | vn_nv at 5 MHz, and printed vn_hand_nv, the thermal channel noise of the pair and loads from their gm at the operating point |
+| system | benches/vga_system.sp | at the least and greatest control, the full-scale input found by two step responses with the rings unpowered, then seven input steps over it, each from the operating point at zero input, with both rings running and kicked, 40 ns each with the last 30 ns written | lin_err_pct (worse of the two) of f(ring P) - f(ring N) against the input, and printed swing_mv_lo and swing_mv_hi, the output swing covered |
+| offset | benches/vga_offset.sp | the operating point at zero input and the greatest control, one mismatch sample a run (40 samples) | vos_out_mv |
+
+The system bench steps its input from zero because the offset servo would cancel a DC input held through an operating point. Over 40 ns the servo moves the output by about 0.5 % of the step, the same fraction at every point, so it shows as a gain change and not as a deviation from the line.
+
