@@ -181,7 +181,7 @@ The findings of the review of the VGA plan, and what covers each in the VGA as b
      - benches/vga_thd.sp scales its input four times by the swing reached, and benches/vga_system.sp twice by the output step, within their own runs. tests/test_vga_measure.py, test_full_scale_of_a_compressing_amplifier (and the cases around it); swing_mv_lo and swing_mv_hi printed by both benches.
    * - V3
      - Running rings would take the CI budget.
-     - The thd, gain, noise and offset benches load the outputs with two unpowered extracted ring3, the band bench runs its two tones in one 500 ns run with a 10 ps print step, and the system bench runs seven points of 40 ns at each control. The CI time on two pinned cores is in each closing note.
+     - The thd, gain, noise and offset benches load the outputs with two unpowered extracted ring3, the band bench runs its two tones in one 550 ns run with a 10 ps print step and measures its last 500 ns, and the system bench runs seven points of 40 ns at each control. The CI time on two pinned cores is in each closing note.
    * - V4
      - No row could fail on an unstable or stuck common-mode loop.
      - benches/vga_gain.sp ramps VDDA and the control current from 0 with no .ic at the least and greatest control, and cm_err_mv includes the greatest deviation of the 10 ns running mean of the output common mode over the last 100 ns (tests/test_vga_measure.py, test_running_mean_shows_a_slow_common_mode_oscillation and test_cm_err_is_the_greatest_of_points_and_ramps). Faults vga_cmfb_open and vga_compensation_removed in signoff/vga.toml.

@@ -53,7 +53,7 @@ def environment(variables=None):
     return folder, vdd
 
 
-def read(path, columns=COLUMNS):
+def read_lines(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -64,24 +64,34 @@ def read(path, columns=COLUMNS):
     lines = [line for line in lines if line.strip()]
     if not lines:
         raise MeasureError(f"{path} is empty")
+    return lines
+
+
+def read_numbers(path, lines, width, first_line=1):
+    rows = []
+    for number, line in enumerate(lines, start=first_line):
+        fields = line.split()
+        if len(fields) != width:
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, expected {width}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path} line {number} holds a field that is not a number: "
+                               f"{line.strip()[:80]}") from None
+    table = np.array(rows)
+    if not np.isfinite(table).all():
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return table
+
+
+def read(path, columns=COLUMNS):
+    lines = read_lines(path)
     names = tuple(name.lower() for name in lines[0].split())
     if names != columns:
         raise MeasureError(f"{path} has columns {' '.join(names) or 'none'}, expected {' '.join(columns)}")
     if len(lines) < 3:
         raise MeasureError(f"{path} holds {len(lines) - 1} rows, too few for a transient")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(columns):
-            raise MeasureError(f"{path} line {number} has {len(fields)} fields, expected {len(columns)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path} line {number} holds a field that is not a number: {line.strip()[:80]}") from None
-    table = np.array(rows)
-    if not np.isfinite(table).all():
-        raise MeasureError(f"{path} holds a value that is not finite")
+    table = read_numbers(path, lines[1:], len(columns), first_line=2)
 
     time = table[:, 0]
     if np.any(np.diff(time) < 0):

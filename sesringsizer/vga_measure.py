@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from sesringsizer import measure
-from sesringsizer.measure import MeasureError
+from sesringsizer.measure import MeasureError, read_lines, read_numbers
 
 TRANSIENT_COLUMNS = ("time", "v(outp)", "v(outn)", "v(inp)", "v(inn)")
 RAMP_COLUMNS = ("time", "v(vdda)", "v(outp)", "v(outn)", "v(vcm)")
@@ -55,37 +55,6 @@ def temperature(variables=None):
 
 
 # readers
-
-def read_lines(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path} cannot be read: {error}") from None
-    lines = [line for line in lines if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    return lines
-
-
-def read_numbers(path, lines, width, first_line=1):
-    rows = []
-    for number, line in enumerate(lines, start=first_line):
-        fields = line.split()
-        if len(fields) != width:
-            raise MeasureError(f"{path} line {number} has {len(fields)} fields, expected {width}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path} line {number} holds a field that is not a number: "
-                               f"{line.strip()[:80]}") from None
-    table = np.array(rows)
-    if not np.isfinite(table).all():
-        raise MeasureError(f"{path} holds a value that is not finite")
-    return table
-
 
 def check_scale(path, scale, name):
     if name == "time":

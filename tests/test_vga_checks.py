@@ -112,7 +112,7 @@ def test_gain_check_without_its_files_fails(tmp_path):
 # noise against the thermal channel noise of the pair and load
 
 def test_noise_against_the_hand_figure():
-    # measured 11.07 nV/rtHz against 7.81 by hand, a ratio of 1.42
+    # measured 11.07 nV/rtHz against a hand figure of 7.81, a ratio of 1.42
     figures = vga_measure.noise_figures(vga_measure.read_spectrum(FIXTURES),
                                         vga_measure.read_operating_point(FIXTURES), TT.temp)
     assert noise_in_band(figures["vn_nv"], figures["vn_hand_nv"])

@@ -17,7 +17,7 @@ An NMOS input pair (pair) runs from a fixed tail current (tail). The drain curre
 
 The loads are PMOS current sources (load) whose gates a common-mode amplifier (cmpair, cmload, cmtail) drives so that the midpoint of two equal poly resistors (rsense) between OUTP and OUTN equals VCM. The resistors carry no DC current at balance and set part of the differential load. Two MIM capacitors (ccomp) from the load gates to the outputs compensate the loop. The load gates are a common-mode node, so for the differential signal each capacitor is a load to AC ground.
 
-An offset servo integrates the differential output. A five-transistor transconductor (intpair, intload) on a current of a few tens of nA (inttail, four long devices in series) charges a gate capacitor (intcap), and the integrated voltage drives one gate of a pair (aux, auxtail) whose other gate is on VCM and whose drains return a correcting current into OUTP and OUTN. The servo sets a high-pass corner near 20 kHz, far under the 1 MHz of the gain and distortion rows.
+An offset servo integrates the differential output. A five-transistor transconductor (intpair, intload) on a current of a few tens of nA (inttail, four long devices in series) charges a gate capacitor (intcap), and the integrated voltage drives one gate of a pair (aux, auxtail) whose other gate is on VCM and whose drains return a correcting current into OUTP and OUTN. The servo sets a high-pass corner of some tens of kHz (the gain was 8 dB to 13 dB down at 10 kHz in an AC sweep of 2026-12-23 on an earlier sizing of the same circuit, with a scratch deck that is not committed), far under the 1 MHz of the gain and distortion rows.
 
 Every current comes from one bias branch, a poly resistor (rbias, 65 kohm at the nominal 2 kohm per square) into a diode (bias), mirrored in units of the same size: 14 units for the tail, 2 for the sink, 2 for the common-mode amplifier and 1 for the servo's pair.
 
