@@ -413,6 +413,15 @@ def test_cm_err_is_the_greatest_of_points_and_ramps(tmp_path):
     assert vga_measure.gain_figures(points, loop(), quiet)["cm_err_mv"] == pytest.approx(3.5, abs=1e-6)
 
 
+
+def test_gain_figures_print_the_peak_of_a_loop_that_never_reaches_1(tmp_path):
+    write_lines(tmp_path / "gain_points", points_rows())
+    points = vga_measure.read_points(tmp_path)
+    figures = vga_measure.gain_figures(points, loop(dc=0.5), ramps())
+    assert figures["cm_loop_peak"] == pytest.approx(0.5, rel=1e-3)
+    assert "cm_pm_deg" not in figures and "cm_fu_mhz" not in figures
+    assert "cm_loop_peak" not in vga_measure.gain_figures(points, loop(), ramps())
+
 # noise
 
 def spectrum(start=1.1e6, stop=30e6, points_per_decade=10):
