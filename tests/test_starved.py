@@ -390,7 +390,7 @@ def test_match_above_the_limits_fails():
 
 def test_unknown_topology_fails_with_the_known_ones():
     with pytest.raises(DesignError, match="topology 'three-device' is not one the tool knows \\(two-device, "
-                                          "current-starved\\)"):
+                                          "current-starved, vga\\)"):
         load(CASES / "design_unknown_topology.toml")
     with pytest.raises(SizingError, match="no cell model of topology 'three-device'"):
         rounds.cell_model({"topology": "three-device"})
