@@ -46,7 +46,9 @@ characterise-vga: | $(PYTHON)
 predict: | $(PYTHON)
 	$(PYTHON) -m sesringsizer predict --design $(DESIGN) --devices runs/devices.csv --out runs/startup.csv
 
+# the VGA's sizing reads ring3's extracted input, so ring3 is drawn first
 size: | $(PYTHON)
+	$(if $(filter vga,$(BLOCK)),$(MAKE) layout DESIGN=designs/ring3.toml)
 	$(PYTHON) -m sesringsizer size --design $(DESIGN) --limits signoff/$(BLOCK).limits.toml $(SIZE_OUTPUTS) \
 		--work build/sizing/$(BLOCK) --crossings signoff/ring3_crossings.toml
 

@@ -5,6 +5,7 @@ from sesringsizer import (adc, datasheet, devices, linearity, modelcheck, netlis
                           startup, study, veriloga, xschem)
 from sesringsizer.design import DesignError, load
 from sesringsizer.sizes import SizingError
+from sesringsizer.sizing import amplifier as amplifier_sizing
 
 
 def characterise(args):
@@ -25,10 +26,14 @@ def characterise(args):
 
 
 def characterise_vga(args):
-    rows, gmid = devices.characterise_vga(args.design, selected_corners(args), args.work, jobs=args.jobs)
+    rows, gmid, outputs, bias = devices.characterise_vga(args.design, selected_corners(args), args.work,
+                                                         jobs=args.jobs)
     source = f"{devices.shown(args.design)} and {devices.shown(args.limits)}"
-    for path in devices.write(rows, gmid, args.out, source, devices.VGA_DEVICE_COLUMNS):
+    for path in devices.write_vga(rows, gmid, outputs, bias, args.out, source):
         print(f"wrote {path}")
+    for row in bias:
+        print(f"{row['corner']:3} bias unit {row['unit_ua']:.3f} uA at {row['gate_v']:.4f} V, sense resistor "
+              f"{row['rsense_kohm']:.2f} kohm")
     for row in rows:
         print(f"{row['corner']:3} {row['section']:6} {row['device']:28} VGS = {row['vgs_v']:.3f} V  "
               f"VDS = {row['vds_v']:.3f} V  K' = {row['kprime_ua_per_v2']:7.2f} uA/V2  Vth = {row['vth_v']:.4f} V  "
@@ -78,6 +83,9 @@ def boundary_study(args):
 
 
 def size(args):
+    if devices.amplifier(args.design):
+        size_vga(args)
+        return
     found, targets, converged = rounds.size(args.design, args.limits, args.work, extracted=args.extracted,
                                             jobs=args.jobs, crossings_file=args.crossings)
     total = devices.runs.value
@@ -97,6 +105,31 @@ def size(args):
         if figure == "swing_frac_extracted" and measured and float(measured) < targets.row_swing_frac:
             print(f"miss: the extracted swing at {corner} is {float(measured):.3f} VDD, under the swing row's "
                   f"{targets.row_swing_frac:g} VDD")
+
+
+def size_vga(args):
+    found, chosen, held = amplifier_sizing.size(args.design, args.limits, args.work, jobs=args.jobs)
+    settled = chosen is found[-1] and found[-1].proposal == found[-1].candidate
+    total = sum(item.runs for item in found)
+    for path in amplifier_sizing.write_outputs(found, chosen, held, args.design, args.limits, args.out, args.runs,
+                                               total, settled):
+        print(f"wrote {path}")
+    lines = amplifier_sizing.comparison(chosen)
+    for corner, figure, model, after, measured, error, unit in lines:
+        print(f"{figure:14} {corner:3} model {model:10.4g} ngspice {measured if measured is not None else '-':>10} "
+              f"{unit}" + (f"  {error:+.2f}" if error is not None else ""))
+    for miss in amplifier_sizing.misses(lines):
+        print(f"miss: {miss}")
+    found_margins = amplifier_sizing.margins(chosen.measured, held)
+    for row, margin in found_margins.items():
+        if margin < 0:
+            print(f"unmet: {row} margin {margin:+.2f} (in units of {amplifier_sizing.SCALES.get(row, 0.01):g} "
+                  f"of the row) in the schematic runs of round {chosen.number}")
+    print(f"{'sized' if settled else 'not settled'} in {len(found)} rounds with {total} ngspice runs: "
+          f"{chosen.candidate.describe()}")
+    if not settled:
+        raise SizingError(f"the VGA's sizing did not settle in {len(found)} rounds; round {chosen.number}'s "
+                          "candidate was written as a candidate")
 
 
 def unsettled(found, targets, args, total):

@@ -31,6 +31,8 @@ DEVICE_COLUMNS = ("corner", "device", "w_um", "l_um", "kprime_ua_per_v2", "vth_v
 VGA_DEVICE_COLUMNS = ("corner", "section", "device", "w_um", "l_um", "vgs_v", "vds_v", "vsb_v", "kprime_ua_per_v2",
                       "vth_v", "lambda_per_v", "gm_id_per_v")
 NAME_COLUMNS = ("corner", "section", "device")
+OUTPUT_COLUMNS = ("vds_v", "id_ua")
+BIAS_COLUMNS = ("corner", "unit_ua", "gate_v", "rsense_kohm")
 GMID_COLUMNS = ("vgs_v", "id_ua", "gm_us", "gm_id_per_v", "id_w_ua_per_um", "cgg_ff", "cdb_ff", "ft_ghz")
 
 
@@ -392,7 +394,7 @@ def vga_runs(design, corners, library, work):
     runs = []
     for corner in corners:
         for section, bias in vga.operating_point(design, corner.vdd).items():
-            entry = design[section]
+            entry = design[vga.section_of(section)]
             areas = vga.diffusion(entry["w_um"], entry.get("fingers", 1))
             for sweep in ("transfer", "output"):
                 folder = Path(work) / f"{corner.name}_{table_name(section, entry['device'])}_{sweep}"
@@ -401,33 +403,81 @@ def vga_runs(design, corners, library, work):
     return runs
 
 
+def bias_deck(design, corner, library):
+    """Operating point of the VGA's bias branch (rbias into the bias diode) and of one sense resistor at 1 V, as a
+    sweep of two points because the raw reader needs more than one."""
+    rbias, diode, rsense = design["rbias"], design["bias"], design["rsense"]
+    areas = " ".join(f"{key}={value}" for key, value in diffusion(diode["w_um"]).items())
+    return "\n".join([
+        f"* vga bias branch and sense resistor, {corner.name} at {corner.temp:g} C",
+        f".lib {library} {corner.process}", f".temp {corner.temp:g}",
+        f"vdda vdda 0 {corner.vdd:g}",
+        f"xr vdda nb 0 {rbias['device']} w={rbias['w_um']} l={rbias['l_um']}",
+        f"xb nb nb 0 0 {diode['device']} w={diode['w_um']} l={diode['l_um']} {areas}",
+        "vr r 0 1", f"xs r m 0 {rsense['device']} w={rsense['w_um']} l={rsense['l_um']}", "vm m 0 0",
+        ".dc vr 1 1.01 0.01", ".save i(vdda) i(vm) v(nb)", ".end", ""])
+
+
+def bias_row(corner, path):
+    traces = read_raw(path, ["i(vdda)", "i(vm)", "v(nb)"])
+    unit, sense = -float(traces["i(vdda)"][0]), float(traces["i(vm)"][0])
+    if not (unit > 0 and sense > 0):
+        raise DeviceError(f"{corner.name}: the bias branch or the sense resistor carries no current in {path}")
+    return {"corner": corner.name, "unit_ua": unit * 1e6, "gate_v": float(traces["v(nb)"][0]),
+            "rsense_kohm": 1e-3 / sense}
+
+
 def characterise_vga(design_file, corners, work, jobs=None, variables=None):
-    """Fitted rows and gm/ID tables of the VGA's pair, steering device and load at every corner, as (rows, gmid),
-    with the transfer sweep at the drain voltage and the K' and Vth fit around the gate drive of the VGA's
-    operating point. Nothing is written outside work."""
+    """Fitted rows, gm/ID tables, output sweeps and bias rows of the VGA at every corner, as (rows, gmid, outputs,
+    bias): the pair at the greatest and least control, the steering device and the load at the greatest, each with
+    the transfer sweep at its drain voltage and the K' and Vth fit around its gate drive, and the bias unit and
+    sense resistance. Nothing is written outside work."""
     try:
         design = load(design_file)
     except DesignError as error:
         raise DeviceError(str(error)) from None
-    library = kit_checked(design, vga.CHARACTERISED, corners, variables)
-    sweeps = run_sweeps(design, vga_runs(design, corners, library, work), jobs)
+    library = kit_checked(design, dict.fromkeys(map(vga.section_of, vga.CHARACTERISED)), corners, variables)
+    bias_runs = [(corner, Path(work) / f"{corner.name}_bias", bias_deck(design, corner, library)) for corner in corners]
+    workers = max(1, min(len(bias_runs), jobs or os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        bias_paths = list(pool.map(lambda run: simulate(run[1], run[2]), bias_runs))
+    bias = [bias_row(corner, path) for (corner, _, _), path in zip(bias_runs, bias_paths)]
+    sweeps = run_sweeps({section: design[vga.section_of(section)] for section in vga.CHARACTERISED},
+                        vga_runs(design, corners, library, work), jobs)
 
-    rows, gmid = [], {}
+    rows, gmid, outputs = [], {}, {}
     for corner in corners:
-        for section, bias in vga.operating_point(design, corner.vdd).items():
-            entry = design[section]
-            transfer = sweeps[corner.name, section, "transfer"]
-            window = (bias.vgs - BIAS_WINDOW_V, bias.vgs + BIAS_WINDOW_V)
+        for section, bias_point in vga.operating_point(design, corner.vdd).items():
+            entry = design[vga.section_of(section)]
+            transfer, output = sweeps[corner.name, section, "transfer"], sweeps[corner.name, section, "output"]
+            window = (bias_point.vgs - BIAS_WINDOW_V, bias_point.vgs + BIAS_WINDOW_V)
             try:
-                row = fit_at(entry, corner, window, bias.vds, bias.vgs, transfer, sweeps[corner.name, section, "output"])
+                row = fit_at(entry, corner, window, bias_point.vds, bias_point.vgs, transfer, output)
                 table = gmid_table(entry, transfer)
             except DeviceError as error:
                 raise DeviceError(f"[{section}] {entry['device']} at {corner.name}: {error}") from None
-            at_bias = float(np.interp(bias.vgs, table["vgs_v"], table["gm_id_per_v"]))
-            rows.append(row | {"section": section, "vgs_v": bias.vgs, "vds_v": bias.vds, "vsb_v": bias.vsb,
-                               "gm_id_per_v": at_bias})
+            at_bias = float(np.interp(bias_point.vgs, table["vgs_v"], table["gm_id_per_v"]))
+            rows.append(row | {"section": section, "vgs_v": bias_point.vgs, "vds_v": bias_point.vds,
+                               "vsb_v": bias_point.vsb, "gm_id_per_v": at_bias})
             gmid[table_name(section, entry["device"]), corner.name] = table
-    return rows, gmid
+            outputs[table_name(section, entry["device"]), corner.name] = {"vds_v": output.bias,
+                                                                          "id_ua": output.current * 1e6}
+    return rows, gmid, outputs, bias
+
+
+def write_vga(rows, gmid, outputs, bias, out, source):
+    """The VGA's device table, gm/ID tables, output sweeps and bias table."""
+    out = Path(out)
+    generator = f"python -m sesringsizer characterise from {source}"
+    written = write(rows, gmid, out, source, VGA_DEVICE_COLUMNS)
+    for (device, corner), table in outputs.items():
+        written.append(tables.write(out / f"output_{device}_{corner}.csv", generator, OUTPUT_COLUMNS,
+                                    [[f"{table[column][i]:.6g}" for column in OUTPUT_COLUMNS]
+                                     for i in range(len(table["vds_v"]))]))
+    written.append(tables.write(out / "bias.csv", generator, BIAS_COLUMNS,
+                                [[row["corner"]] + [f"{row[column]:.6g}" for column in BIAS_COLUMNS[1:]]
+                                 for row in bias]))
+    return written
 
 
 def shown(path):

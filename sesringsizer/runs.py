@@ -143,8 +143,11 @@ def measured_figures(sizing, measured, corners, crossed=()):
 
 def design_text(design, status, header):
     def value(item):
-        return f'"{item}"' if isinstance(item, str) else repr(round(float(item), 6)) if isinstance(item, (int, float)) \
-            else str(item)
+        if isinstance(item, str):
+            return f'"{item}"'
+        if isinstance(item, int) and not isinstance(item, bool):
+            return str(item)
+        return repr(round(float(item), 6)) if isinstance(item, float) else str(item)
 
     lines = [f"# {line}" for line in header] + [f'name = "{design["name"]}"', f'topology = "{design["topology"]}"',
                                                 f'status = "{status}"']

@@ -21,18 +21,21 @@ PASSIVES = {"rsense": RESISTORS, "rbias": RESISTORS, "ccomp": CAPACITORS}
 # the kit models no width above this in one device, so wider sections repeat the instance
 MOS_W_MAX = 100.0
 
-# the sections characterised at the VGA's bias, by polarity
-CHARACTERISED = {"pair": "nmos", "steer": "nmos", "load": "pmos"}
+# the sections characterised at the VGA's bias, by polarity, and the design section that each one draws
+CHARACTERISED = {"pair": "nmos", "pair_lo": "nmos", "steer": "nmos", "load": "pmos"}
+SECTION_OF = {"pair_lo": "pair"}
 
 # The outputs sit at the ring's mid input, where the common-mode loop holds them. The inner nodes are those of an
-# ngspice operating point of the VGA at tt with 4.90 uA of control, the middle point of the gain bench's sweep: the
-# tail (S), the pair drains (DN), the ICTRL pin and the load gates (PG). The other corners lie within 24 mV of them,
-# except the load gates at ff (45 mV lower).
+# ngspice operating point of the hand-sized VGA at tt with the kit's combined library: the tail (S), the pair drains
+# (DN), the ICTRL pin and the load gates (PG) at the greatest control (16 uA), and the tail and pair drains at the
+# least (1.5 uA), where the pair works in the linear region.
 OUTPUT_V = 0.845
-TAIL_V = 0.230
-PAIR_DRAIN_V = 0.288
-ICTRL_V = 0.829
-LOAD_GATE_V = 0.742
+TAIL_V = 0.261
+PAIR_DRAIN_V = 0.497
+ICTRL_V = 1.116
+LOAD_GATE_V = 0.685
+TAIL_LO_V = 0.222
+PAIR_DRAIN_LO_V = 0.274
 
 
 @dataclass(frozen=True)
@@ -48,8 +51,13 @@ def operating_point(design, vdda):
     with the pair's gates at the input common mode and the loads' sources at VDDA."""
     vicm = design["input"]["vicm"]
     return {"pair": Bias("nmos", round(vicm - TAIL_V, 6), round(PAIR_DRAIN_V - TAIL_V, 6), TAIL_V),
+            "pair_lo": Bias("nmos", round(vicm - TAIL_LO_V, 6), round(PAIR_DRAIN_LO_V - TAIL_LO_V, 6), TAIL_LO_V),
             "steer": Bias("nmos", round(ICTRL_V - PAIR_DRAIN_V, 6), round(OUTPUT_V - PAIR_DRAIN_V, 6), PAIR_DRAIN_V),
             "load": Bias("pmos", round(vdda - LOAD_GATE_V, 6), round(vdda - OUTPUT_V, 6), 0.0)}
+
+
+def section_of(characterised):
+    return SECTION_OF.get(characterised, characterised)
 
 
 def check(design, path):

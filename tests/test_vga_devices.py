@@ -24,19 +24,20 @@ def instance(text):
 
 # what the characterisation runs
 
-def test_sections_are_the_pair_steering_device_and_load_at_every_corner():
+def test_sections_are_the_pair_at_both_controls_steering_device_and_load_at_every_corner():
     runs = planned()
     assert sorted({(corner.name, section, sweep) for corner, section, sweep, _, _ in runs}) == sorted(
-        (corner.name, section, sweep) for corner in CORNERS for section in ("pair", "steer", "load")
+        (corner.name, section, sweep) for corner in CORNERS for section in ("pair", "pair_lo", "steer", "load")
         for sweep in ("transfer", "output"))
-    assert len(runs) == 18
+    assert len(runs) == 24
 
 
 @pytest.mark.parametrize("section, kit_device", [("pair", "sky130_fd_pr__nfet_01v8_lvt"),
+                                                 ("pair_lo", "sky130_fd_pr__nfet_01v8_lvt"),
                                                  ("steer", "sky130_fd_pr__nfet_01v8_lvt"),
                                                  ("load", "sky130_fd_pr__pfet_01v8_lvt")])
 def test_each_deck_draws_the_section_at_its_size(section, kit_device):
-    entry = SIZED[section]
+    entry = SIZED[vga.section_of(section)]
     assert entry["device"] == kit_device
     areas = vga.diffusion(entry["w_um"], entry.get("fingers", 1))
     for _, name, _, _, text in planned():
@@ -50,18 +51,22 @@ def test_each_deck_draws_the_section_at_its_size(section, kit_device):
 
 
 def test_decks_hold_the_vga_bias():
-    # pair: 0.9 - 0.230 V of gate drive, 0.288 - 0.230 V of drain, body 0.230 V below the source
+    # pair at the greatest control: 0.9 - 0.261 V of gate drive, 0.497 - 0.261 V of drain, body 0.261 V below
     decks = {(corner.name, section, sweep): text for corner, section, sweep, _, text in planned()}
     pair_transfer, pair_output = decks["tt", "pair", "transfer"], decks["tt", "pair", "output"]
-    assert re.search(r"(?m)^vd d 0 0\.058$", pair_transfer) and re.search(r"(?m)^vg g 0 0\.67$", pair_output)
-    assert re.search(r"(?m)^vb b 0 -0\.23$", pair_transfer) and instance(pair_transfer)[4] == "b"
-    # steering: ICTRL 0.829 V and the output 0.845 V over the pair drains at 0.288 V
-    assert re.search(r"(?m)^vd d 0 0\.557$", decks["ss", "steer", "transfer"])
-    assert re.search(r"(?m)^vg g 0 0\.541$", decks["ss", "steer", "output"])
-    assert re.search(r"(?m)^vb b 0 -0\.288$", decks["ss", "steer", "output"])
-    # load: source and body on VDDA, drain at 0.845 V, gate at 0.742 V
+    assert re.search(r"(?m)^vd d 0 0\.236$", pair_transfer) and re.search(r"(?m)^vg g 0 0\.639$", pair_output)
+    assert re.search(r"(?m)^vb b 0 -0\.261$", pair_transfer) and instance(pair_transfer)[4] == "b"
+    # pair at the least control: 0.9 - 0.222 V of gate drive, 0.274 - 0.222 V of drain
+    assert re.search(r"(?m)^vd d 0 0\.052$", decks["tt", "pair_lo", "transfer"])
+    assert re.search(r"(?m)^vg g 0 0\.678$", decks["tt", "pair_lo", "output"])
+    assert re.search(r"(?m)^vb b 0 -0\.222$", decks["tt", "pair_lo", "output"])
+    # steering: ICTRL 1.116 V and the output 0.845 V over the pair drains at 0.497 V
+    assert re.search(r"(?m)^vd d 0 0\.348$", decks["ss", "steer", "transfer"])
+    assert re.search(r"(?m)^vg g 0 0\.619$", decks["ss", "steer", "output"])
+    assert re.search(r"(?m)^vb b 0 -0\.497$", decks["ss", "steer", "output"])
+    # load: source and body on VDDA, drain at 0.845 V, gate at 0.685 V
     load_transfer = decks["ff", "load", "transfer"]
-    assert re.search(r"(?m)^vd s d 0\.355$", load_transfer) and re.search(r"(?m)^vg s g 0\.458$",
+    assert re.search(r"(?m)^vd s d 0\.355$", load_transfer) and re.search(r"(?m)^vg s g 0\.515$",
                                                                             decks["ff", "load", "output"])
     assert "vb " not in load_transfer and instance(load_transfer)[1:5] == ["d", "g", "s", "s"]
 
@@ -75,6 +80,24 @@ def test_gate_drive_follows_the_input_common_mode():
     moved = SIZED | {"input": {"vicm": 0.95}}
     assert vga.operating_point(moved, 1.2)["pair"].vgs == pytest.approx(vga.operating_point(SIZED, 1.2)["pair"].vgs
                                                                         + 0.05)
+
+
+def test_bias_deck_draws_the_bias_branch_and_a_sense_resistor_at_one_volt():
+    text = devices.bias_deck(SIZED, CORNERS[0], "LIB")
+    rbias, diode, rsense = SIZED["rbias"], SIZED["bias"], SIZED["rsense"]
+    assert f"xr vdda nb 0 {rbias['device']} w={rbias['w_um']} l={rbias['l_um']}" in text
+    assert re.search(rf"(?m)^xb nb nb 0 0 {diode['device']} w={diode['w_um']} l={diode['l_um']} ", text)
+    assert "vr r 0 1" in text and f"xs r m 0 {rsense['device']} w={rsense['w_um']} l={rsense['l_um']}" in text
+
+
+def test_bias_row_without_current_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(devices, "read_raw", lambda path, names: {"i(vdda)": [0.0], "i(vm)": [7e-6], "v(nb)": [0.6]})
+    with pytest.raises(devices.DeviceError, match="carries no current"):
+        devices.bias_row(CORNERS[0], tmp_path / "deck.raw")
+    monkeypatch.setattr(devices, "read_raw", lambda path, names: {"i(vdda)": [-6.7e-6], "i(vm)": [7.15e-6],
+                                                                  "v(nb)": [0.637]})
+    row = devices.bias_row(CORNERS[0], tmp_path / "deck.raw")
+    assert row["unit_ua"] == pytest.approx(6.7) and row["rsense_kohm"] == pytest.approx(1 / 7.15e-3)
 
 
 def test_pmos_with_a_body_bias_is_refused():
@@ -121,18 +144,20 @@ def test_committed_tables_are_the_planned_sections_and_corners():
     assert sorted((row["corner"], row["section"]) for row in rows) == sorted(
         (corner.name, section) for corner in CORNERS for section in vga.CHARACTERISED)
     for row in rows:
-        entry, bias = SIZED[row["section"]], vga.operating_point(SIZED, 1.2)[row["section"]]
+        entry, bias = SIZED[vga.section_of(row["section"])], vga.operating_point(SIZED, 1.2)[row["section"]]
         assert (row["device"], row["w_um"], row["l_um"]) == (entry["device"], entry["w_um"], entry["l_um"])
         assert (row["vgs_v"], row["vds_v"], row["vsb_v"]) == pytest.approx((bias.vgs, bias.vds, bias.vsb))
-    names = sorted(path.name for path in RUNS.glob("gmid_*.csv"))
-    assert names == sorted(f"gmid_{devices.table_name(section, SIZED[section]['device'])}_{corner.name}.csv"
-                           for corner in CORNERS for section in vga.CHARACTERISED)
+    for kind in ("gmid", "output"):
+        names = sorted(path.name for path in RUNS.glob(f"{kind}_*.csv"))
+        assert names == sorted(
+            f"{kind}_{devices.table_name(section, SIZED[vga.section_of(section)]['device'])}_{corner.name}.csv"
+            for corner in CORNERS for section in vga.CHARACTERISED)
+    assert (RUNS / "bias.csv").is_file()
 
 
 def test_committed_tables_name_their_generator():
-    for path in [RUNS / "devices.csv", *RUNS.glob("gmid_*.csv")]:
-        assert path.read_text().startswith("# written by python -m sesringsizer characterise from designs/vga.toml "
-                                           "and signoff/vga.limits.toml\n")
+    for path in [RUNS / "devices.csv", RUNS / "bias.csv", *RUNS.glob("gmid_*.csv"), *RUNS.glob("output_*.csv")]:
+        assert re.match(r"# written by python -m sesringsizer characterise from sizing round \d+\n", path.read_text())
 
 
 def test_committed_gm_over_id_at_bias_is_read_from_its_table():
