@@ -2,24 +2,8 @@ from dataclasses import dataclass
 
 import jinja2
 
-from sesringsizer.design import ROOT, DesignError
+from sesringsizer.design import PASSIVES, ROOT, TRANSISTORS
 from sesringsizer.rules import LICON, POLY_LICON_SPACE, SD_LENGTH
-
-NMOS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8")
-PMOS = ("sky130_fd_pr__pfet_01v8_lvt",)
-RESISTORS = ("sky130_fd_pr__res_xhigh_po_0p35",)
-CAPACITORS = ("sky130_fd_pr__cap_mim_m3_1",)
-
-# every section of the circuit and the devices it may use
-TRANSISTORS = {
-    "pair": NMOS, "steer": NMOS, "replica": NMOS, "clamp": NMOS, "load": PMOS, "bias": NMOS, "tail": NMOS, "sink": NMOS,
-    "cmtail": NMOS, "cmpair": NMOS, "cmload": PMOS, "auxtail": NMOS, "aux": NMOS, "inttail": NMOS,
-    "intpair": NMOS, "intload": PMOS, "intcap": NMOS,
-}
-PASSIVES = {"rsense": RESISTORS, "rbias": RESISTORS, "ccomp": CAPACITORS}
-
-# the kit models no width above this in one device, so wider sections repeat the instance
-MOS_W_MAX = 100.0
 
 # the sections characterised at the VGA's bias, by polarity
 CHARACTERISED = {"pair": "nmos", "steer": "nmos", "load": "pmos"}
@@ -50,34 +34,6 @@ def operating_point(design, vdda):
     return {"pair": Bias("nmos", round(vicm - TAIL_V, 6), round(PAIR_DRAIN_V - TAIL_V, 6), TAIL_V),
             "steer": Bias("nmos", round(ICTRL_V - PAIR_DRAIN_V, 6), round(OUTPUT_V - PAIR_DRAIN_V, 6), PAIR_DRAIN_V),
             "load": Bias("pmos", round(vdda - LOAD_GATE_V, 6), round(vdda - OUTPUT_V, 6), 0.0)}
-
-
-def check(design, path):
-    for section, devices in {**TRANSISTORS, **PASSIVES}.items():
-        entry = design.get(section)
-        if not isinstance(entry, dict):
-            raise DesignError(f"{path} has no [{section}] section")
-        missing = [key for key in ("device", "w_um", "l_um") if key not in entry]
-        if missing:
-            raise DesignError(f"{path}: [{section}] lacks {', '.join(missing)}")
-        if entry["device"] not in devices:
-            raise DesignError(f"{path}: [{section}] is a {entry['device']}, expected one of {', '.join(devices)}")
-        if not all(isinstance(entry[key], (int, float)) and entry[key] > 0 for key in ("w_um", "l_um")):
-            raise DesignError(f"{path}: [{section}] needs positive w_um and l_um")
-        for key in ("count", "fingers"):
-            value = entry.get(key, 1)
-            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-                raise DesignError(f"{path}: [{section}] {key} must be a whole number, at least 1")
-        if section in TRANSISTORS and not 0.42 <= entry["w_um"] <= MOS_W_MAX or entry["l_um"] < 0.15:
-            raise DesignError(f"{path}: [{section}] is outside the sizes the kit models (0.42 um to {MOS_W_MAX:g} um "
-                              "wide, at least 0.15 um long)")
-    control = design.get("control", {})
-    low, high = control.get("ictrl_lo_ua"), control.get("ictrl_hi_ua")
-    if not all(isinstance(value, (int, float)) for value in (low, high)) or not 0 < low < high:
-        raise DesignError(f"{path}: [control] needs ictrl_lo_ua below ictrl_hi_ua, both positive")
-    vicm = design.get("input", {}).get("vicm")
-    if not isinstance(vicm, (int, float)) or not 0 < vicm < 1.2:
-        raise DesignError(f"{path}: [input] needs vicm, the input common mode in volts, inside the 1.2 V supply")
 
 
 def diffusion(w_um, fingers):

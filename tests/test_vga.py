@@ -4,7 +4,7 @@ import re
 import pytest
 
 from sesringsizer import netlist, vga
-from sesringsizer.design import ROOT, DesignError, load
+from sesringsizer.design import PASSIVES, ROOT, TRANSISTORS, DesignError, check_vga, load
 
 DESIGN = ROOT / "designs/vga.toml"
 SIZED = load(DESIGN)
@@ -21,16 +21,16 @@ def changed(section, key, value):
 
 def refused(design, message):
     with pytest.raises(DesignError, match=message):
-        vga.check(design, "vga.toml")
+        check_vga(design, "vga.toml")
 
 
 # the design check
 
 def test_committed_design_passes():
-    vga.check(copy.deepcopy(SIZED), "vga.toml")
+    check_vga(copy.deepcopy(SIZED), "vga.toml")
 
 
-@pytest.mark.parametrize("section", [*vga.TRANSISTORS, *vga.PASSIVES])
+@pytest.mark.parametrize("section", [*TRANSISTORS, *PASSIVES])
 def test_missing_section_is_refused(section):
     design = copy.deepcopy(SIZED)
     del design[section]
@@ -62,7 +62,7 @@ def test_wrong_device_kind_is_refused(section, device):
 def test_transistor_width_limits(section, width, accepted):
     design = changed(section, "w_um", width)
     if accepted:
-        vga.check(design, "vga.toml")
+        check_vga(design, "vga.toml")
     else:
         refused(design, rf"\[{section}\] is outside the sizes the kit models")
 
@@ -76,7 +76,7 @@ def test_width_that_is_not_positive_is_refused(width):
 def test_length_limit(length, accepted):
     design = changed("cmload", "l_um", length)
     if accepted:
-        vga.check(design, "vga.toml")
+        check_vga(design, "vga.toml")
     else:
         refused(design, r"\[cmload\] is outside the sizes the kit models")
 
@@ -87,7 +87,7 @@ def test_length_limit(length, accepted):
 def test_count_and_fingers_must_be_whole_and_at_least_one(key, value, accepted):
     design = changed("tail", key, value)
     if accepted:
-        vga.check(design, "vga.toml")
+        check_vga(design, "vga.toml")
     else:
         refused(design, rf"\[tail\] {key} must be a whole number, at least 1")
 
@@ -101,7 +101,7 @@ def test_control_range(low, high, accepted):
     design["control"] = {key: value for key, value in (("ictrl_lo_ua", low), ("ictrl_hi_ua", high))
                          if value is not None}
     if accepted:
-        vga.check(design, "vga.toml")
+        check_vga(design, "vga.toml")
     else:
         refused(design, r"\[control\] needs ictrl_lo_ua below ictrl_hi_ua")
 
@@ -112,7 +112,7 @@ def test_input_common_mode_inside_the_supply(vicm, accepted):
     design = copy.deepcopy(SIZED)
     design["input"] = {} if vicm is None else {"vicm": vicm}
     if accepted:
-        vga.check(design, "vga.toml")
+        check_vga(design, "vga.toml")
     else:
         refused(design, r"\[input\] needs vicm")
 
