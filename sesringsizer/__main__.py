@@ -1,8 +1,8 @@
 import argparse
 import sys
 
-from sesringsizer import (adc, datasheet, devices, linearity, modelcheck, netlist, outputs, record, rival, rounds,
-                          startup, study, veriloga, xschem)
+from sesringsizer import (adc, datasheet, devices, linearity, modelcheck, netlist, outputs, record, record_files,
+                          rival, rounds, startup, study, veriloga, xschem)
 from sesringsizer.design import DesignError, load
 from sesringsizer.sizes import SizingError
 
@@ -121,7 +121,7 @@ def xschem_check(args):
 
 def record_run(args):
     if args.model_check and args.block != "ring3":
-        raise record.RecordError(f"{args.block} has no Verilog-A model, so only ring3's model check is recorded")
+        raise record_files.RecordError(f"{args.block} has no Verilog-A model, so only ring3's model check is recorded")
     run = args.run or f"build/signoff/{args.block}"
     paths, notes = record.record_block(args.block, run, args.out, args.crossings)
     for path in paths:
@@ -129,7 +129,7 @@ def record_run(args):
     for note in notes:
         print(f"note: {note}")
     if args.model_check:
-        stamp = record.stamp_line(*record.read_stamp(f"{args.out}/signoff_ring3.csv"))
+        stamp = record_files.stamp_line(*record_files.read_stamp(f"{args.out}/signoff_ring3.csv"))
         made = f"written by python -m sesringsizer model-check from {record.shown(run)}, copied by record"
         path = record.write_csv(f"{args.out}/model_ring3.csv", [made, stamp], modelcheck.CHECK_COLUMNS,
                                 modelcheck.read(args.model_check))
@@ -139,11 +139,11 @@ def record_run(args):
 def record_check(args):
     args.run = args.run or f"build/signoff/{args.block}"
     args.record = args.record or f"runs/signoff_{args.block}.csv"
-    problems = record.drift(record.read_values(args.record), record.run_values(args.run, name=args.block))
+    problems = record.drift(record_files.read_values(args.record), record.run_values(args.run, name=args.block))
     for problem in problems:
         print(f"error: {problem}", file=sys.stderr)
     if problems:
-        raise record.RecordError(f"the sign-off run in {args.run} differs from {args.record} by more than "
+        raise record_files.RecordError(f"the sign-off run in {args.run} differs from {args.record} by more than "
                                  f"{100 * record.DRIFT_TOLERANCE:g} %; record it again and rebuild the views")
     print(f"every figure of {args.run} except the jitter is within {100 * record.DRIFT_TOLERANCE:g} % of {args.record}")
 
@@ -338,7 +338,7 @@ def main(argv=None):
                                            args.sizing, args.out, args.plot):
                 print(f"wrote {path}")
     except (DesignError, devices.DeviceError, startup.StartupError, study.StudyError, SizingError,
-            adc.AdcError, xschem.XschemError, record.RecordError, veriloga.ModelError, modelcheck.CheckError,
+            adc.AdcError, xschem.XschemError, record_files.RecordError, veriloga.ModelError, modelcheck.CheckError,
             datasheet.DatasheetError, rival.RivalError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ import jinja2
 import pandas as pd
 from matplotlib.figure import Figure
 
-from sesringsizer import adc, measure, modelcheck, record, study
+from sesringsizer import adc, measure, modelcheck, record, record_files, study
 from sesringsizer.design import ROOT, load
 
 TEMPLATE = "templates/datasheet.md.j2"
@@ -94,8 +94,8 @@ def numeric(table, columns, path):
 
 def read_run(path):
     try:
-        date, commit, note, verdict = record.read_stamp(path)
-    except record.RecordError as error:
+        date, commit, note, verdict = record_files.read_stamp(path)
+    except record_files.RecordError as error:
         raise DatasheetError(str(error)) from None
     return {"date": date, "commit": commit, "note": note or "", "verdict": verdict}
 
@@ -342,8 +342,8 @@ def generate(design_file, limits_file, record_file, tuning_file, push_file, mode
         raise DatasheetError(f"{limits_file} holds no [[spec]] rows")
 
     # tables
-    values = read_table(record_file, record.VALUE_COLUMNS, ["value"])
-    crossing_values = read_table(crossings_file, record.VALUE_COLUMNS, ["value"])
+    values = read_table(record_file, record_files.VALUE_COLUMNS, ["value"])
+    crossing_values = read_table(crossings_file, record_files.VALUE_COLUMNS, ["value"])
     tuning = read_table(tuning_file, record.TUNING_COLUMNS, ["point", "vin_v", "f_mhz", "swing_frac", "idd_ma"])
     read_table(push_file, record.PUSH_COLUMNS, ["dfdvdd_mhz_per_v", "ratio"])
     model = read_table(model_file, modelcheck.CHECK_COLUMNS, ["transistor", "model", "error_pct"])

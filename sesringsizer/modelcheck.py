@@ -5,7 +5,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sesringsizer import measure, record
+from sesringsizer import measure, record, record_files
 from sesringsizer.devices import NGSPICE_ERROR, SPICEINIT
 
 FREQUENCY_TOLERANCE = 0.02
@@ -218,5 +218,5 @@ def write(rows, out, source):
 
 
 def read(path):
-    return record.read_rows(path, CHECK_COLUMNS, lambda row: ("transistor", "model", "error_pct")
+    return record_files.read_rows(path, CHECK_COLUMNS, lambda row: ("transistor", "model", "error_pct")
                             + (("vin_v",) if row["figure"] == "f_mhz" else ()), CheckError)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sesringsizer import devices, record, tables
+from sesringsizer import devices, record_files, tables
 from sesringsizer.sizes import SizingError
 from sesringsizer.study import FLIP_FLOP
 
@@ -90,9 +90,9 @@ def read_reference(path):
     """(f0 in MHz, KVCO in MHz/V, the run's line) of the reference ring at tt after extraction, from a record
     file of a whole sign-off run."""
     try:
-        values = record.read_values(path)
-        date, commit, note, verdict = record.read_stamp(path)
-    except record.RecordError as error:
+        values = record_files.read_values(path)
+        date, commit, note, verdict = record_files.read_stamp(path)
+    except record_files.RecordError as error:
         raise SizingError(str(error)) from None
     if verdict != "PASS":
         raise SizingError(f"{path} records a run whose verdict is SIGNOFF {verdict}, not SIGNOFF PASS")
@@ -107,7 +107,7 @@ def read_reference(path):
         raise SizingError(f"{path} has no extracted {' or '.join(missing)} at tt")
     if not (found["f0"] > 0 and found["kvco"] > 0):
         raise SizingError(f"{path} holds an f0 or KVCO that is not positive")
-    return found["f0"], found["kvco"], f"{devices.shown(path)} ({record.stamp_line(date, commit, note, verdict)})"
+    return found["f0"], found["kvco"], f"{devices.shown(path)} ({record_files.stamp_line(date, commit, note, verdict)})"
 
 
 # flip-flop load from the kit's Liberty

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from sesringsizer import measure, record, study, supply
+from sesringsizer import measure, record, record_files, study, supply
 from sesringsizer.datasheet import listed, rounded
 from sesringsizer.design import ROOT
 
@@ -53,8 +53,8 @@ def read_run(paths):
     stamps = {}
     for kind, path in paths.items():
         try:
-            stamps[kind] = record.read_stamp(path)
-        except record.RecordError as error:
+            stamps[kind] = record_files.read_stamp(path)
+        except record_files.RecordError as error:
             raise RivalError(str(error)) from None
     for kind in KINDS[1:]:
         if stamps[kind] != stamps["signoff"]:
@@ -141,10 +141,10 @@ def read_ring(folder, ring):
             raise RivalError(f"{path} is missing, so {ring} has no record to compare")
     run = read_run(paths)
     try:
-        values = record.read_rows(paths["signoff"], record.VALUE_COLUMNS, ("value",))
-        tuning = record.read_rows(paths["tuning"], record.TUNING_COLUMNS, record.TUNING_COLUMNS[1:])
-        push = record.read_rows(paths["push"], record.PUSH_COLUMNS, record.PUSH_COLUMNS[2:])
-    except record.RecordError as error:
+        values = record_files.read_rows(paths["signoff"], record_files.VALUE_COLUMNS, ("value",))
+        tuning = record_files.read_rows(paths["tuning"], record.TUNING_COLUMNS, record.TUNING_COLUMNS[1:])
+        push = record_files.read_rows(paths["push"], record.PUSH_COLUMNS, record.PUSH_COLUMNS[2:])
+    except record_files.RecordError as error:
         raise RivalError(str(error)) from None
     found = placed(values, paths["signoff"])
     for kind, rows in (("tuning", tuning), ("push", push)):

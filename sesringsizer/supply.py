@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sesringsizer import devices, measure, record, study, tables
+from sesringsizer import devices, measure, record, record_files, study, tables
 from sesringsizer.design import DesignError, load, topology_of
 from sesringsizer.devices import shown
 from sesringsizer.netlist import render_design
@@ -427,7 +427,7 @@ def run_line(work, now=None):
     now = now or datetime.now(timezone.utc)
     try:
         commit, note = record.commit_of(work, now)
-    except record.RecordError as error:
+    except record_files.RecordError as error:
         raise SupplyError(str(error)) from None
     return f"run {now.strftime('%Y-%m-%d %H:%M UTC')} at commit {commit}" + (f" ({note})" if note else "")
 

@@ -6,7 +6,7 @@ import jinja2
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from sesringsizer import record
+from sesringsizer import record, record_files
 from sesringsizer.design import ROOT
 
 TEMPLATE = "templates/ring3.va.j2"
@@ -18,7 +18,7 @@ class ModelError(Exception):
 
 
 def read_table(path, columns):
-    return record.read_rows(path, columns, [key for key in columns[1:] if key != "input"], ModelError)
+    return record_files.read_rows(path, columns, [key for key in columns[1:] if key != "input"], ModelError)
 
 
 def corner_curves(tuning_rows, push_rows, corners=record.CORNERS):
@@ -91,8 +91,8 @@ def push_quadratic(curve):
 def render(tuning_file, push_file, name="ring3"):
     tuning_rows = read_table(tuning_file, record.TUNING_COLUMNS)
     push_rows = read_table(push_file, record.PUSH_COLUMNS)
-    stamp = record.read_stamp(tuning_file)
-    if record.read_stamp(push_file) != stamp:
+    stamp = record_files.read_stamp(tuning_file)
+    if record_files.read_stamp(push_file) != stamp:
         raise ModelError(f"{tuning_file} and {push_file} name different sign-off runs")
     curves = corner_curves(tuning_rows, push_rows)
     corners = [{"name": corner, "segments": segments(curve), "push": push_quadratic(curve),
@@ -102,7 +102,7 @@ def render(tuning_file, push_file, name="ring3"):
                                      keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     return environment.get_template(TEMPLATE).render(
         name=name, tuning_file=record.shown(tuning_file), push_file=record.shown(push_file), corners=corners,
-        stamp=record.stamp_line(*stamp), vdd=VDD)
+        stamp=record_files.stamp_line(*stamp), vdd=VDD)
 
 
 def write(tuning_file, push_file, out, name="ring3"):

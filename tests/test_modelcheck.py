@@ -1,6 +1,6 @@
 import pytest
 
-from sesringsizer import modelcheck, record
+from sesringsizer import modelcheck, record, record_files
 
 TUNE_DECK = """* run at tt, 1.2 V, 27 C
 .param vdd=1.2
@@ -103,16 +103,16 @@ def test_pushing_figure_missing_fails():
 
 
 def test_missing_figure_file_fails(tmp_path):
-    with pytest.raises(record.RecordError, match="missing"):
+    with pytest.raises(record_files.RecordError, match="missing"):
         record.read_figures(tmp_path / "post.log")
 
 
 def test_garbled_figure_file_fails(tmp_path):
     (tmp_path / "post.log").write_text("f_mhz_0 = 326.265\ndfdvdd_mhz_per_v = -1.4e2.5\n")
-    with pytest.raises(record.RecordError, match="not a number"):
+    with pytest.raises(record_files.RecordError, match="not a number"):
         record.read_figures(tmp_path / "post.log")
     (tmp_path / "post.log").write_text("f_mhz_0 = 326.265\nngspice stopped\n")
-    with pytest.raises(record.RecordError, match="not a figure"):
+    with pytest.raises(record_files.RecordError, match="not a figure"):
         record.read_figures(tmp_path / "post.log")
 
 

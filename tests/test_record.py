@@ -5,7 +5,7 @@ import os
 import numpy as np
 import pytest
 
-from sesringsizer import record
+from sesringsizer import record, record_files
 
 VALUES = """row,where,value,unit,netlist
 swing,tt,0.797715,VDD,layout
@@ -52,27 +52,27 @@ def test_record_writes_the_three_files_with_their_run(tmp_path):
     paths = record.record(sign_off_run(tmp_path), tmp_path / "out", commit=("abc1234", ""), root=tmp_path)
     assert [path.name for path in paths] == ["signoff_ring3.csv", "tuning_ring3.csv", "push_ring3.csv"]
     for path in paths:
-        date, commit, note, verdict = record.read_stamp(path)
+        date, commit, note, verdict = record_files.read_stamp(path)
         assert (commit, note, verdict) == ("abc1234", None, "PASS")
-    values = record.read_values(paths[0])
+    values = record_files.read_values(paths[0])
     assert values[-1]["row"] == "wiring" and values[-1]["value"] == 12.3
     text = paths[1].read_text()
     assert "tt,1,0.8,600,0.83,0.04,1.15,0.15" in text
 
 
 def test_record_refuses_a_failed_or_partial_run(tmp_path):
-    with pytest.raises(record.RecordError, match="verdict 'FAIL'"):
+    with pytest.raises(record_files.RecordError, match="verdict 'FAIL'"):
         record.record(sign_off_run(tmp_path, verdict="FAIL"), tmp_path / "out", commit=("a", ""), root=tmp_path)
     (tmp_path / "partial").mkdir()
     run = sign_off_run(tmp_path / "partial", verdict="PARTIAL", not_run=["faults"])
-    with pytest.raises(record.RecordError, match="verdict 'PARTIAL'"):
+    with pytest.raises(record_files.RecordError, match="verdict 'PARTIAL'"):
         record.record(run, tmp_path / "out", commit=("a", ""), root=tmp_path / "partial")
 
 
 def test_record_refuses_a_changed_source(tmp_path):
     run = sign_off_run(tmp_path)
     (tmp_path / "cells.spice").write_text("* changed\n")
-    with pytest.raises(record.RecordError, match="cells.spice changed after the run"):
+    with pytest.raises(record_files.RecordError, match="cells.spice changed after the run"):
         record.record(run, tmp_path / "out", commit=("a", ""), root=tmp_path)
 
 
@@ -80,35 +80,35 @@ def test_record_refuses_a_missing_figure(tmp_path):
     run = sign_off_run(tmp_path)
     post = run / "spec" / "push" / "ss" / "post.log"
     post.write_text(post.read_text().replace("dfdvdd_hi_mhz_per_v = -115.4\n", ""))
-    with pytest.raises(record.RecordError, match="no figure dfdvdd_hi_mhz_per_v"):
+    with pytest.raises(record_files.RecordError, match="no figure dfdvdd_hi_mhz_per_v"):
         record.record(run, tmp_path / "out", commit=("a", ""), root=tmp_path)
 
 
 def test_record_refuses_a_missing_report(tmp_path):
     run = sign_off_run(tmp_path)
     (run / "report.json").unlink()
-    with pytest.raises(record.RecordError, match="not a finished sign-off run"):
+    with pytest.raises(record_files.RecordError, match="not a finished sign-off run"):
         record.record(run, tmp_path / "out", commit=("a", ""), root=tmp_path)
 
 
 def test_record_reads_the_commit_written_before_the_run(tmp_path):
     paths = record.record(sign_off_run(tmp_path, commit="abc1234\n M cells/ring3.spice\n"), tmp_path / "out",
                           root=tmp_path)
-    assert record.read_stamp(paths[0])[1:] == ("abc1234", "with uncommitted changes", "PASS")
+    assert record_files.read_stamp(paths[0])[1:] == ("abc1234", "with uncommitted changes", "PASS")
 
 
 def test_record_refuses_a_missing_or_late_or_garbled_commit(tmp_path):
     run = sign_off_run(tmp_path)
     commit = tmp_path / "run.commit"
     os.utime(commit, (0, (run / "report.json").stat().st_mtime + 10))
-    with pytest.raises(record.RecordError, match="written after the run"):
+    with pytest.raises(record_files.RecordError, match="written after the run"):
         record.record(run, tmp_path / "out", root=tmp_path)
     commit.write_text("no commit\n")
     os.utime(commit, (0, 0))
-    with pytest.raises(record.RecordError, match="does not start with a commit hash"):
+    with pytest.raises(record_files.RecordError, match="does not start with a commit hash"):
         record.record(run, tmp_path / "out", root=tmp_path)
     commit.unlink()
-    with pytest.raises(record.RecordError, match="run.commit is missing"):
+    with pytest.raises(record_files.RecordError, match="run.commit is missing"):
         record.record(run, tmp_path / "out", root=tmp_path)
 
 
@@ -116,7 +116,7 @@ def test_crossings_record_takes_a_spec_run(tmp_path):
     run = sign_off_run(tmp_path, verdict="PARTIAL", not_run=["lock", "drc"])
     path = record.record_crossings(run, tmp_path / "crossings.csv", commit=("abc1234", "with uncommitted changes"),
                                    root=tmp_path)
-    assert record.read_stamp(path)[1:] == ("abc1234", "with uncommitted changes", "PARTIAL")
+    assert record_files.read_stamp(path)[1:] == ("abc1234", "with uncommitted changes", "PARTIAL")
 
 
 def values(**changes):
@@ -151,17 +151,17 @@ def test_drift_of_a_missing_row_fails():
 
 def test_garbled_values_fail(tmp_path):
     (tmp_path / "values.csv").write_text(VALUES.replace("625.109", "six hundred"))
-    with pytest.raises(record.RecordError, match="not a number"):
-        record.read_values(tmp_path / "values.csv")
+    with pytest.raises(record_files.RecordError, match="not a number"):
+        record_files.read_values(tmp_path / "values.csv")
     (tmp_path / "values.csv").write_text("row,value\nf0,625\n")
-    with pytest.raises(record.RecordError, match="columns"):
-        record.read_values(tmp_path / "values.csv")
+    with pytest.raises(record_files.RecordError, match="columns"):
+        record_files.read_values(tmp_path / "values.csv")
 
 
 def test_stamp_missing_fails(tmp_path):
     (tmp_path / "values.csv").write_text("# written by a test\n" + VALUES)
-    with pytest.raises(record.RecordError, match="does not name its run"):
-        record.read_stamp(tmp_path / "values.csv")
+    with pytest.raises(record_files.RecordError, match="does not name its run"):
+        record_files.read_stamp(tmp_path / "values.csv")
 
 
 def csring3_run(tmp_path):
@@ -181,14 +181,14 @@ def test_record_of_csring3_writes_its_own_files_with_the_same_first_lines(tmp_pa
         first, second = path.read_text().splitlines()[:2]
         assert first == f"# written by python -m sesringsizer record from {tmp_path / 'run'}, a whole sign-off run"
         assert second.startswith("# run ") and second.endswith(" at commit abc1234, SIGNOFF PASS")
-    assert record.read_values(paths[0])[-1] == {"row": "wiring", "where": "extracted csring3", "value": 9.87,
+    assert record_files.read_values(paths[0])[-1] == {"row": "wiring", "where": "extracted csring3", "value": 9.87,
                                                 "unit": "fF", "netlist": "layout"}
     assert "tt,1,0.8,600,0.83,0.04,1.15,0.15" in paths[1].read_text()
     assert not (tmp_path / "out" / "signoff_ring3.csv").exists()
 
 
 def test_record_of_csring3_refuses_ring3_wiring(tmp_path):
-    with pytest.raises(record.RecordError, match="no figure csring3.wiring_fF"):
+    with pytest.raises(record_files.RecordError, match="no figure csring3.wiring_fF"):
         record.record_block("csring3", sign_off_run(tmp_path), tmp_path / "out", commit=("a", ""), root=tmp_path)
 
 
@@ -206,17 +206,17 @@ def test_record_of_csring3_takes_a_crossed_corner_run_that_exists(tmp_path):
     paths, notes = record.record_block("csring3", run, tmp_path / "out", crossings, commit=("abc1234", ""),
                                        root=tmp_path / "crossings")
     assert paths[-1] == tmp_path / "out" / "crossings_csring3.csv" and notes == []
-    assert record.read_stamp(paths[-1])[3] == "PARTIAL"
+    assert record_files.read_stamp(paths[-1])[3] == "PARTIAL"
 
 
 def test_record_of_ring3_refuses_a_missing_crossed_corner_run(tmp_path):
-    with pytest.raises(record.RecordError, match="crossings/report.json is missing"):
+    with pytest.raises(record_files.RecordError, match="crossings/report.json is missing"):
         record.record_block("ring3", sign_off_run(tmp_path), tmp_path / "out", tmp_path / "crossings",
                             commit=("a", ""), root=tmp_path)
 
 
 def test_record_refuses_a_block_without_a_record(tmp_path):
-    with pytest.raises(record.RecordError, match="ring5 has no record"):
+    with pytest.raises(record_files.RecordError, match="ring5 has no record"):
         record.record_block("ring5", sign_off_run(tmp_path), tmp_path / "out", commit=("a", ""), root=tmp_path)
     assert not (tmp_path / "out").exists()
 
@@ -242,5 +242,5 @@ def test_record_check_of_csring3_reads_its_own_wiring(tmp_path, capsys):
 @pytest.mark.parametrize("line", ["f0,tt,625.109,MHz", "f0,tt,625.109,MHz,layout,extra"])
 def test_a_row_with_a_field_missing_or_extra_fails(tmp_path, line):
     (tmp_path / "values.csv").write_text(VALUES.replace("f0,tt,625.109,MHz,layout", line))
-    with pytest.raises(record.RecordError, match="row 3 does not have 5 fields"):
-        record.read_values(tmp_path / "values.csv")
+    with pytest.raises(record_files.RecordError, match="row 3 does not have 5 fields"):
+        record_files.read_values(tmp_path / "values.csv")

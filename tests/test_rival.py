@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from sesringsizer import record, rival
+from sesringsizer import record, record_files, rival
 from sesringsizer.__main__ import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,7 +82,7 @@ def test_f0_per_current_is_the_records_f0_over_its_current():
 
 def test_kvco_and_deviation_of_the_tuning_points_match_the_tune_bench_at_tt():
     path = FIXTURES / "tuning_ring3.csv"
-    tt = rival.tuning_at(record.read_rows(path, record.TUNING_COLUMNS, record.TUNING_COLUMNS[1:]), "tt", path)
+    tt = rival.tuning_at(record_files.read_rows(path, record.TUNING_COLUMNS, record.TUNING_COLUMNS[1:]), "tt", path)
     assert tt["kvco"] == pytest.approx(2101.32, rel=1e-5)
     assert tt["linearity"] == pytest.approx(1.73001, rel=1e-4)
 

@@ -4,7 +4,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from sesringsizer import measure, record, study, supply
+from sesringsizer import measure, record_files, study, supply
 from sesringsizer.__main__ import main
 from sesringsizer.design import ROOT, load
 from sesringsizer.netlist import render_design
@@ -410,7 +410,7 @@ def test_committed_table_covers_both_rings_at_every_supply_and_input():
 def test_committed_ring3_at_the_sign_off_supply_matches_the_extracted_tune_bench():
     # the tune bench of the last whole sign-off, on the same extracted ring at tt and mid input: 625.109 MHz and
     # 41.823 uA; a second simulation of the same deck, so 1 % catches anything that is not the same ring
-    values = {(row["row"], row["where"]): row["value"] for row in record.read_values(RECORD)}
+    values = {(row["row"], row["where"]): row["value"] for row in record_files.read_values(RECORD)}
     mid = committed()["ring3", 1.2, "mid"]
     assert mid.status == supply.OSCILLATES
     assert values["f0", "tt"] == pytest.approx(625.109)

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from sesringsizer import devices, measure, record, vga_measure
+from sesringsizer import devices, measure, record, record_files, vga_measure
 from sesringsizer.design import ROOT
 from sesringsizer.measure import MeasureError
 
@@ -46,8 +46,8 @@ def ring_mid_input(path=ROOT / "benches/ring3_span.inc"):
 
 def tuning_curve(path=ROOT / "runs/tuning_ring3.csv", corner="tt"):
     numbers = ("point", "vin_v", "f_mhz", "swing_frac", "idd_ma", "high_v", "low_v")
-    rows = sorted((row for row in record.read_rows(path, record.TUNING_COLUMNS, numbers) if row["corner"] == corner),
-                  key=lambda row: row["vin_v"])
+    rows = sorted((row for row in record_files.read_rows(path, record.TUNING_COLUMNS, numbers)
+                   if row["corner"] == corner), key=lambda row: row["vin_v"])
     if len(rows) < 2:
         raise ValueError(f"{path} holds fewer than two {corner} points")
     return np.array([row["vin_v"] for row in rows]), np.array([row["f_mhz"] for row in rows])
@@ -168,7 +168,7 @@ def test_system_inputs_that_cannot_be_read_fail(tmp_path):
     span.write_text("* span\n.param vin_lo=0.695\n")
     with pytest.raises(ValueError, match="vin_lo and vin_hi"):
         ring_mid_input(span)
-    with pytest.raises(record.RecordError, match="missing"):
+    with pytest.raises(record_files.RecordError, match="missing"):
         tuning_curve(tmp_path / "tuning_ring3.csv")
     with pytest.raises(ValueError, match="outside the recorded tuning curve"):
         predicted_difference(np.array([0.0, 0.4]), tuning_curve(), ring_mid_input())
