@@ -16,6 +16,7 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 from sesringsizer.rules import diffusion
 from sesringsizer import tables, vga
 from sesringsizer.design import ROOT, DesignError, load, topology_of
+from sesringsizer.sizes import SizingError
 
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 TRANSFER_STEP_V = 0.005
@@ -467,3 +468,15 @@ def read_devices(path, columns=DEVICE_COLUMNS):
             raise DeviceError(f"{path} row {line_number} holds a field that is not a number") from None
         rows.append(row)
     return rows
+
+
+def read_gmid(path):
+    """Columns of a gm/ID table as arrays."""
+    rows = tables.read(path, GMID_COLUMNS, "gm/ID table", SizingError)
+    try:
+        values = np.array([[float(value) for value in fields] for _, fields in rows])
+    except ValueError:
+        raise SizingError(f"{path} holds a field that is not a number") from None
+    if not np.isfinite(values).all():
+        raise SizingError(f"{path} holds a value that is not finite")
+    return {column: values[:, k] for k, column in enumerate(GMID_COLUMNS)}

@@ -7,7 +7,8 @@ import numpy as np
 from sesringsizer import devices, starved, twodevice
 from sesringsizer.design import ROOT, DesignError, load, topology_of
 from sesringsizer.netlist import render_design
-from sesringsizer.readers import liberty_file, read_reference, read_targets
+from sesringsizer.liberty import liberty_file
+from sesringsizer.readers import read_reference, read_targets
 from sesringsizer.runs import extract, measure_candidate, measured_figures, wiring_model, write_design
 from sesringsizer.search import (PROCESS_ORDER, correction_from, figures, least_margin, measured_margins, points_of,
                                  search, settled)

@@ -3,6 +3,8 @@ from dataclasses import dataclass, replace
 
 SIZE_GRID_UM = 0.01
 CENTRE_GRID_V = 0.005
+# deviation aim of the sizing objective in %, unless a cell model sets its own
+LINEARITY_MOST_PCT = 4.0
 
 
 class SizingError(Exception):

@@ -6,7 +6,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from sesringsizer import devices, startup
-from sesringsizer.readers import liberty_file, pin_capacitance, read_gmid
+from sesringsizer.devices import read_gmid
+from sesringsizer.liberty import liberty_file, pin_capacitance
 from sesringsizer.sizes import Estimate, Sizes, SizingError
 
 CELLS = 3

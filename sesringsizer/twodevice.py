@@ -6,8 +6,9 @@ import numpy as np
 from scipy.optimize import brentq
 
 from sesringsizer import devices, startup, study
-from sesringsizer.readers import LINEARITY_MOST_PCT, liberty_file, pin_capacitance, read_gmid, worst
-from sesringsizer.sizes import Estimate, Sizes, SizingError
+from sesringsizer.devices import read_gmid
+from sesringsizer.liberty import liberty_file, pin_capacitance
+from sesringsizer.sizes import LINEARITY_MOST_PCT, Estimate, Sizes, SizingError
 
 CELLS = 3
 FLOOR = 1.3
@@ -288,6 +289,13 @@ def processes_of(corners, fits, design, gmid_folder, pdk_root):
 
 
 # start-up floor of the round
+
+def worst(values):
+    """The (key, value) of the greatest value; the first key in sorted order among equals."""
+    if not values:
+        raise SizingError("no values to pick the worst of")
+    return max(sorted(values.items()), key=lambda item: item[1])
+
 
 def floor_function(boundaries, fits, studied_vin_hi):
     """The ratio floor at a candidate's vin_hi: FLOOR times the greatest ngspice boundary over corners and

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sesringsizer import devices, outputs, readers, rounds, runs, search, startup, study, tables, twodevice
+from sesringsizer import devices, liberty, outputs, readers, rounds, runs, search, startup, study, tables, twodevice
 from sesringsizer.design import ROOT, load
 from sesringsizer.sizes import SizingError
 
@@ -242,9 +242,9 @@ def test_ring_that_cannot_switch_misses_every_margin():
 # worst pick
 
 def test_worst_in_either_order():
-    assert readers.worst({("tt", 1.2): 2.9, ("ff", 1.14): 3.5})[0] == ("ff", 1.14)
-    assert readers.worst({("ff", 1.14): 3.5, ("tt", 1.2): 2.9})[0] == ("ff", 1.14)
-    assert readers.worst({("tt", 1.2): 3.5, ("ff", 1.14): 3.5})[0] == ("ff", 1.14)
+    assert twodevice.worst({("tt", 1.2): 2.9, ("ff", 1.14): 3.5})[0] == ("ff", 1.14)
+    assert twodevice.worst({("ff", 1.14): 3.5, ("tt", 1.2): 2.9})[0] == ("ff", 1.14)
+    assert twodevice.worst({("tt", 1.2): 3.5, ("ff", 1.14): 3.5})[0] == ("ff", 1.14)
 
 
 def test_floor_at_the_studied_vin_hi():
@@ -256,7 +256,7 @@ def test_floor_at_the_studied_vin_hi():
 
 def test_worst_of_nothing_fails():
     with pytest.raises(SizingError, match="no values"):
-        readers.worst({})
+        twodevice.worst({})
 
 
 # liberty pin capacitance
@@ -265,16 +265,16 @@ def test_liberty_file_of_each_corner():
     picks = {"tt": (27, "sky130_fd_sc_hd__tt_025C_1v80.lib"), "ss": (85, "sky130_fd_sc_hd__ss_100C_1v40.lib"),
              "ff": (-40, "sky130_fd_sc_hd__ff_n40C_1v56.lib")}
     for name, (temp, expected) in picks.items():
-        assert readers.liberty_file(kit(), devices.Corner(name, name, temp, 1.2)).name == expected
+        assert liberty.liberty_file(kit(), devices.Corner(name, name, temp, 1.2)).name == expected
 
 
 def test_kit_d_pin_capacitance():
-    path = readers.liberty_file(kit(), devices.Corner("tt", "tt", 27, 1.2))
-    assert readers.pin_capacitance(path) == pytest.approx(0.0016780000 * 1000, rel=1e-12)
+    path = liberty.liberty_file(kit(), devices.Corner("tt", "tt", 27, 1.2))
+    assert liberty.pin_capacitance(path) == pytest.approx(0.0016780000 * 1000, rel=1e-12)
 
 
 def test_pin_capacitance_skips_nested_groups():
-    assert readers.pin_capacitance(LIBERTY) == pytest.approx(2.0, rel=1e-12)
+    assert liberty.pin_capacitance(LIBERTY) == pytest.approx(2.0, rel=1e-12)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -290,14 +290,14 @@ def test_broken_liberty_fails(tmp_path, old, new, message):
     broken = tmp_path / "broken.lib"
     broken.write_text(text.replace(old, new))
     with pytest.raises(SizingError, match=message):
-        readers.pin_capacitance(broken)
+        liberty.pin_capacitance(broken)
 
 
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(SizingError, match="no Liberty file at"):
-        readers.pin_capacitance(tmp_path / "absent.lib")
+        liberty.pin_capacitance(tmp_path / "absent.lib")
     with pytest.raises(SizingError, match="no Liberty file of process nokit"):
-        readers.liberty_file(kit(), devices.Corner("nokit", "nokit", 27, 1.2))
+        liberty.liberty_file(kit(), devices.Corner("nokit", "nokit", 27, 1.2))
 
 
 # phase wiring
@@ -378,17 +378,17 @@ def test_limits_without_an_f0_row_fail(tmp_path):
 
 
 def test_read_gmid_case():
-    table = readers.read_gmid(GMID)
+    table = devices.read_gmid(GMID)
     assert table["cdb_ff"] == pytest.approx([1.2, 1.1])
 
 
 def test_missing_or_garbled_gmid_fail(tmp_path):
     with pytest.raises(SizingError, match="no gm/ID table"):
-        readers.read_gmid(tmp_path / "absent.csv")
+        devices.read_gmid(tmp_path / "absent.csv")
     garbled = tmp_path / "gmid.csv"
     garbled.write_text(GMID.read_text().replace("6.5,1.2", "6.5,fast"))
     with pytest.raises(SizingError, match="not a number"):
-        readers.read_gmid(garbled)
+        devices.read_gmid(garbled)
 
 
 # command line
@@ -449,7 +449,7 @@ def stub_round(setting, number, candidate, best, found):
     kinds = {design[kind]["device"]: kind for kind in ("nmos", "pmos")}
     current.rows = [{**row, "w_um": design[kinds[row["device"]]]["w_um"], "l_um": design[kinds[row["device"]]]["l_um"]}
                     for row in COMMITTED_DEVICES]
-    current.gmid = {(devices.short_name(device), name): readers.read_gmid(GMID) for device in kinds
+    current.gmid = {(devices.short_name(device), name): devices.read_gmid(GMID) for device in kinds
                     for name in search.PROCESS_ORDER}
     current.schematic = {name: {"f_mhz": np.linspace(560.0, 840.0, len(search.points_of(name))),
                                 "swing_frac": np.full(len(search.points_of(name)), 0.8), "pushing": 0.3,
