@@ -1,9 +1,9 @@
 from sesringsizer import adc, devices, tables
 from sesringsizer.design import load, topology_of
 from sesringsizer.devices import shown
-from sesringsizer.rounds import cell_model
 from sesringsizer.runs import write_design
-from sesringsizer.search import CROSSING_POINTS, PROCESS_ORDER, Correction, figures, margin_names, points_of
+from sesringsizer.search import (CROSSING_POINTS, PROCESS_ORDER, Correction, cell_model, figures, margin_names,
+                                 points_of)
 from sesringsizer.sizes import SizingError
 
 CELLS = 3

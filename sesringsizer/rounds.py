@@ -4,28 +4,18 @@ from pathlib import Path
 
 import numpy as np
 
-from sesringsizer import devices, starved, twodevice
+from sesringsizer import devices
 from sesringsizer.design import ROOT, DesignError, load, topology_of
-from sesringsizer.netlist import render_design
 from sesringsizer.liberty import liberty_file
+from sesringsizer.netlist import render_design
 from sesringsizer.readers import read_reference, read_targets
 from sesringsizer.runs import extract, measure_candidate, measured_figures, wiring_model, write_design
-from sesringsizer.search import (PROCESS_ORDER, correction_from, figures, least_margin, measured_margins, points_of,
-                                 search, settled)
+from sesringsizer.search import (PROCESS_ORDER, cell_model, correction_from, figures, least_margin, measured_margins,
+                                 points_of, search, settled)
 from sesringsizer.sizes import SizingError
 
-CELL_MODELS = {"two-device": twodevice, "current-starved": starved}
 CORRECTION_ROUNDS = 6
 SIZING_ROUNDS = 6
-
-
-def cell_model(design):
-    """The cell model of the design's topology."""
-    model = CELL_MODELS.get(design.get("topology"))
-    if model is None:
-        raise SizingError(f"the sizing step has no cell model of topology {design.get('topology')!r} "
-                          f"(it has {', '.join(CELL_MODELS)})")
-    return model
 
 
 @dataclass

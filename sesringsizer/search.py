@@ -3,8 +3,10 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import NonlinearConstraint, differential_evolution
 
-from sesringsizer import measure
+from sesringsizer import measure, starved, twodevice
 from sesringsizer.sizes import SizingError
+
+CELL_MODELS = {"two-device": twodevice, "current-starved": starved}
 
 PROCESS_ORDER = ("tt", "ss", "ff")
 PUSH_STEP_V = 0.06
@@ -28,6 +30,15 @@ SEARCH_GENERATIONS = 60
 SEARCH_POPULATION = 8
 # the search keeps this much more than every margin, so that rounding the sizes leaves every margin met
 SEARCH_CUSHION = 0.01
+
+
+def cell_model(design):
+    """The cell model of the design's topology."""
+    model = CELL_MODELS.get(design.get("topology"))
+    if model is None:
+        raise SizingError(f"the sizing step has no cell model of topology {design.get('topology')!r} "
+                          f"(it has {', '.join(CELL_MODELS)})")
+    return model
 
 
 @dataclass

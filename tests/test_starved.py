@@ -393,7 +393,7 @@ def test_unknown_topology_fails_with_the_known_ones():
                                           "current-starved, vga\\)"):
         load(CASES / "design_unknown_topology.toml")
     with pytest.raises(SizingError, match="no cell model of topology 'three-device'"):
-        rounds.cell_model({"topology": "three-device"})
+        search.cell_model({"topology": "three-device"})
 
 
 def test_size_of_an_unknown_topology_fails(tmp_path, capsys):
