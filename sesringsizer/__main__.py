@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from sesringsizer import (adc, datasheet, devices, linearity, modelcheck, netlist, outputs, record, record_files,
-                          rival, rounds, startup, study, veriloga, xschem)
+                          rival, rounds, startup, study, supply, veriloga, xschem)
 from sesringsizer.design import DesignError, load
 from sesringsizer.sizes import SizingError
 
@@ -165,7 +165,6 @@ def model_check(args):
 
 
 def rival_study(args):
-    from sesringsizer import supply
     files = {"ring3": args.ring3, "csring3": args.csring3}
     supplies = tuple(dict.fromkeys(args.supply or supply.SUPPLIES))
     points = supply.study_supplies(files, args.limits, args.extracted, args.work, supplies, jobs=args.jobs)
