@@ -1,10 +1,11 @@
 import argparse
 import sys
 
-from sesringsizer import (adc, datasheet, devices, linearity, modelcheck, netlist, outputs, record, record_files,
-                          rival, rounds, startup, study, supply, veriloga, xschem)
+from sesringsizer import adc, devices, linearity, netlist, record_files, rival, startup, study, supply
 from sesringsizer.design import DesignError, load
 from sesringsizer.sizes import SizingError
+from sesringsizer.sizing import outputs, rounds
+from sesringsizer.views import datasheet, modelcheck, record, veriloga, xschem
 
 
 def characterise(args):

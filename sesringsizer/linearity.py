@@ -6,14 +6,15 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from sesringsizer import devices, measure, starved, tables
+from sesringsizer import devices, measure, tables
 from sesringsizer.design import load
 from sesringsizer.devices import shown
+from sesringsizer.models import starved
 from sesringsizer.netlist import render_design
-from sesringsizer.readers import read_reference, read_targets
-from sesringsizer.runs import run_one, write_design
-from sesringsizer.search import TT_POINTS, Correction, bounds_of, figures
 from sesringsizer.sizes import SizingError
+from sesringsizer.sizing.readers import read_reference, read_targets
+from sesringsizer.sizing.runs import run_one, write_design
+from sesringsizer.sizing.search import TT_POINTS, Correction, bounds_of, figures
 
 COLUMNS = ("row", "ratio_per_v", "model_ratio_per_v", "model_lin_err_pct", "model_f0_mhz", "ngspice_ratio_per_v",
            "ngspice_lin_err_pct", "ngspice_f0_mhz", "ngspice_idd_ma", "sizing")

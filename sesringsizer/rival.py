@@ -3,9 +3,10 @@ from pathlib import Path
 
 import jinja2
 
-from sesringsizer import measure, record, record_files, study, supply
-from sesringsizer.datasheet import listed, rounded
+from sesringsizer import measure, record_files, study, supply
 from sesringsizer.design import ROOT
+from sesringsizer.views import record
+from sesringsizer.views.datasheet import listed, rounded
 
 TEMPLATE = "templates/rival.md.j2"
 RINGS = ("ring3", "csring3")

@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from sesringsizer import devices, measure, record, record_files, study, tables
+from sesringsizer import devices, measure, record_files, study, tables
 from sesringsizer.design import DesignError, load, topology_of
 from sesringsizer.devices import shown
 from sesringsizer.netlist import render_design
+from sesringsizer.views import record
 
 SUPPLIES = (1.2, 1.0, 0.9)
 RINGS = ("ring3", "csring3")

@@ -5,8 +5,8 @@ import tomllib
 import pandas as pd
 import pytest
 
-from sesringsizer import datasheet
 from sesringsizer.design import ROOT
+from sesringsizer.views import datasheet
 
 CASES = ROOT / "tests/cases"
 INPUTS = {"design_file": "designs/ring3.toml", "limits_file": "signoff/ring3.limits.toml",

@@ -2,9 +2,11 @@ from dataclasses import replace
 
 import pytest
 
-from sesringsizer import linearity, measure, readers, search, starved
+from sesringsizer import linearity, measure
 from sesringsizer.design import ROOT, load
+from sesringsizer.models import starved
 from sesringsizer.sizes import SizingError
+from sesringsizer.sizing import readers, search
 
 LIMITS = ROOT / "signoff/csring3.limits.toml"
 RECORD = ROOT / "runs/signoff_ring3.csv"

@@ -1,6 +1,7 @@
 import pytest
 
-from sesringsizer import modelcheck, record, record_files
+from sesringsizer import record_files
+from sesringsizer.views import modelcheck, record
 
 TUNE_DECK = """* run at tt, 1.2 V, 27 C
 .param vdd=1.2

@@ -5,7 +5,8 @@ import os
 import numpy as np
 import pytest
 
-from sesringsizer import record, record_files
+from sesringsizer import record_files
+from sesringsizer.views import record
 
 VALUES = """row,where,value,unit,netlist
 swing,tt,0.797715,VDD,layout

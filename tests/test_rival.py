@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from sesringsizer import record, record_files, rival
+from sesringsizer import record_files, rival
 from sesringsizer.__main__ import main
+from sesringsizer.views import record
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "rival"

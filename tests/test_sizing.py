@@ -8,9 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sesringsizer import devices, liberty, outputs, readers, rounds, runs, search, startup, study, tables, twodevice
+from sesringsizer import devices, liberty, startup, study, tables
 from sesringsizer.design import ROOT, load
+from sesringsizer.models import twodevice
 from sesringsizer.sizes import SizingError
+from sesringsizer.sizing import outputs, readers, rounds, runs, search
 
 DESIGN = ROOT / "designs/ring3.toml"
 LIMITS = ROOT / "signoff/ring3.limits.toml"

@@ -2,9 +2,10 @@ from dataclasses import replace
 
 import pytest
 
-from sesringsizer import outputs, readers, search, starved, twodevice
 from sesringsizer.design import ROOT
+from sesringsizer.models import starved, twodevice
 from sesringsizer.sizes import SizingError
+from sesringsizer.sizing import outputs, readers, search
 from test_sizing import HAND, LIMITS, PROCESS, RING, WIRE_FF
 
 

@@ -5,9 +5,11 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from sesringsizer import outputs, readers, rounds, runs, search, starved, startup, tables
+from sesringsizer import startup, tables
 from sesringsizer.design import ROOT, DesignError, load
+from sesringsizer.models import starved
 from sesringsizer.sizes import SizingError
+from sesringsizer.sizing import outputs, readers, rounds, runs, search
 
 CASES = ROOT / "tests/cases"
 DESIGN = ROOT / "designs/csring3.toml"

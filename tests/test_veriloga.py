@@ -5,7 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from sesringsizer import measure, veriloga
+from sesringsizer import measure
+from sesringsizer.views import veriloga
 
 CASES = "tests/cases/model"
 TUNING = f"{CASES}/tuning_line.csv"

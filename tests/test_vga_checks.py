@@ -4,9 +4,10 @@ import re
 import numpy as np
 import pytest
 
-from sesringsizer import devices, measure, record, record_files, vga_measure
+from sesringsizer import devices, measure, record_files, vga_measure
 from sesringsizer.design import ROOT
 from sesringsizer.measure import MeasureError
+from sesringsizer.views import record
 
 FIXTURES = ROOT / "tests/fixtures/vga_tt"
 TT = next(corner for corner in devices.lock_corners(ROOT / "signoff/vga.limits.toml") if corner.name == "tt")

@@ -2,9 +2,9 @@ import re
 
 import pytest
 
-from sesringsizer import xschem
 from sesringsizer.__main__ import main
 from sesringsizer.design import ROOT
+from sesringsizer.views import xschem
 
 DESIGN = ROOT / "designs/ring3.toml"
 LIMITS = ROOT / "signoff/ring3.limits.toml"

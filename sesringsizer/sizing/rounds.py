@@ -8,11 +8,11 @@ from sesringsizer import devices
 from sesringsizer.design import ROOT, DesignError, load, topology_of
 from sesringsizer.liberty import liberty_file
 from sesringsizer.netlist import render_design
-from sesringsizer.readers import read_reference, read_targets
-from sesringsizer.runs import extract, measure_candidate, measured_figures, wiring_model, write_design
-from sesringsizer.search import (PROCESS_ORDER, cell_model, correction_from, figures, least_margin, measured_margins,
-                                 points_of, search, settled)
 from sesringsizer.sizes import SizingError
+from sesringsizer.sizing.readers import read_reference, read_targets
+from sesringsizer.sizing.runs import extract, measure_candidate, measured_figures, wiring_model, write_design
+from sesringsizer.sizing.search import (PROCESS_ORDER, cell_model, correction_from, figures, least_margin,
+                                        measured_margins, points_of, search, settled)
 
 CORRECTION_ROUNDS = 6
 SIZING_ROUNDS = 6

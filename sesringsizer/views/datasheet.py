@@ -8,8 +8,9 @@ import jinja2
 import pandas as pd
 from matplotlib.figure import Figure
 
-from sesringsizer import adc, measure, modelcheck, record, record_files, study
+from sesringsizer import adc, measure, record_files, study
 from sesringsizer.design import ROOT, load
+from sesringsizer.views import modelcheck, record
 
 TEMPLATE = "templates/datasheet.md.j2"
 FIGURE_INCHES = (7.0, 4.5)

@@ -1,10 +1,10 @@
 from sesringsizer import adc, devices, tables
 from sesringsizer.design import load, topology_of
 from sesringsizer.devices import shown
-from sesringsizer.runs import write_design
-from sesringsizer.search import (CROSSING_POINTS, PROCESS_ORDER, Correction, cell_model, figures, margin_names,
-                                 points_of)
 from sesringsizer.sizes import SizingError
+from sesringsizer.sizing.runs import write_design
+from sesringsizer.sizing.search import (CROSSING_POINTS, PROCESS_ORDER, Correction, cell_model, figures, margin_names,
+                                        points_of)
 
 CELLS = 3
 COLUMNS = ("figure", "corner", "vin_v", "model", "ngspice", "error_pct", "first_order", "first_order_error_pct",

@@ -3,7 +3,8 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import NonlinearConstraint, differential_evolution
 
-from sesringsizer import measure, starved, twodevice
+from sesringsizer import measure
+from sesringsizer.models import starved, twodevice
 from sesringsizer.sizes import SizingError
 
 CELL_MODELS = {"two-device": twodevice, "current-starved": starved}

@@ -5,8 +5,9 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sesringsizer import measure, record, record_files
+from sesringsizer import measure, record_files
 from sesringsizer.devices import NGSPICE_ERROR, SPICEINIT
+from sesringsizer.views import record
 
 FREQUENCY_TOLERANCE = 0.02
 PUSH_TOLERANCE = 0.10

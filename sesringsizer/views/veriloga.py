@@ -6,8 +6,9 @@ import jinja2
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from sesringsizer import record, record_files
+from sesringsizer import record_files
 from sesringsizer.design import ROOT
+from sesringsizer.views import record
 
 TEMPLATE = "templates/ring3.va.j2"
 VDD = 1.2

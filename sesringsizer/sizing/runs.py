@@ -13,9 +13,9 @@ from sesringsizer import devices, measure, study
 from sesringsizer.design import ROOT, topology_of
 from sesringsizer.devices import shown
 from sesringsizer.netlist import render_design
-from sesringsizer.readers import extracted_wiring
-from sesringsizer.search import CROSSING_POINTS, PUSH_STEP_V, points_of
 from sesringsizer.sizes import SizingError
+from sesringsizer.sizing.readers import extracted_wiring
+from sesringsizer.sizing.search import CROSSING_POINTS, PUSH_STEP_V, points_of
 
 # schematic runs
 RUN_NS = 30

@@ -7,13 +7,14 @@ The step is split so that each topology is one module and the rest serves both. 
 | module | contents |
 |---|---|
 | sesringsizer/sizes.py | the searched sizes of a cell with their rounding and design-file sections, the model's estimate, the step's error |
-| sesringsizer/readers.py | the specification's rows with the margins below, the reference ring's figures, the D pin in the kit's Liberty, the wiring of an extracted netlist, the gm/ID tables |
-| sesringsizer/twodevice.py | the cell model of ring3: delay model, first-order model, corner data, start-up floor |
-| sesringsizer/starved.py | the cell model of csring3: delay model, bias branch, corner data |
-| sesringsizer/search.py | corrected model figures, margins, differential evolution, corrections from measured runs |
-| sesringsizer/runs.py | wiring estimate, schematic and extracted runs of a candidate, design files, extraction through `signoff extract` |
-| sesringsizer/rounds.py | the rounds of the step and the cell model of each topology |
-| sesringsizer/outputs.py | the sizing table, the sized design file and the device tables |
+| sesringsizer/liberty.py | the D pin in the kit's Liberty |
+| sesringsizer/sizing/readers.py | the specification's rows with the margins below, the reference ring's figures, the wiring of an extracted netlist |
+| sesringsizer/models/twodevice.py | the cell model of ring3: delay model, first-order model, corner data, start-up floor |
+| sesringsizer/models/starved.py | the cell model of csring3: delay model, bias branch, corner data |
+| sesringsizer/sizing/search.py | the cell model of each topology, corrected model figures, margins, differential evolution, corrections from measured runs |
+| sesringsizer/sizing/runs.py | wiring estimate, schematic and extracted runs of a candidate, design files, extraction through `signoff extract` |
+| sesringsizer/sizing/rounds.py | the rounds of the step |
+| sesringsizer/sizing/outputs.py | the sizing table, the sized design file and the device tables |
 
 A cell model gives its sizes and their bounds, its corner data from a round's device tables (prepare), its estimate of frequency, current and swing at an input, supply and wiring, any margins of its own (the ratio floor of ring3), and rows of its own in the sizing table. A topology that has no cell model fails with a message that lists the ones the step has, and the design loader refuses a topology that it does not know.
 
@@ -63,7 +64,7 @@ with t_on that time. The rise of the next phase moves its PMOS from saturation i
 
 at the phase voltage V that it has reached after t_rise. Cox W L is taken as 1.5 times the rise of Cgg over the gate sweep of the PMOS table. The low level is where the phase stands after t_past with this lift. It sets the high level of the next phase, whose PMOS gate falls only to it, and the charge of the next rise, so the low level is solved as the fixed point of the edges it sets, by secant steps from 0.1 mV to within 10 uV in at most 60 steps. A ring whose fixed point is not found in those steps is taken as one that cannot switch.
 
-The first-order model that the step used before the swing loss was added (sesringsizer.twodevice.first_order: the low level at 0 V, the high level with the PMOS gate at 0 V and the mean gate capacitance on every edge) is kept beside the delay model, and runs/sizing.csv prints both against the schematic runs.
+The first-order model that the step used before the swing loss was added (sesringsizer.models.twodevice.first_order: the low level at 0 V, the high level with the PMOS gate at 0 V and the mean gate capacitance on every edge) is kept beside the delay model, and runs/sizing.csv prints both against the schematic runs.
 
 A hand calculation in tests/test_sizing.py holds the swing loss at one cell: a constant node capacitance of 11.33 fF, an NMOS held in saturation at 0.66 V of input (Vth,N = 0.6 V), and a channel capacitance of 2.7 fF. The test iterates the equations above on their own to their fixed point, and the model agrees with it within 0.1 % on the low level, the lift and the frequency. A lift or a turn-on share twice or half as large moves the low level by at least 4 %.
 
@@ -273,7 +274,7 @@ At its own best sizing for ring3's ratio (WNS 0.9 / LNS 1.23 um, WPS 4.12 / LPS 
 
 The step has not settled for csring3. With the committed settings of 2026-12-22 together and the bias branch at the starving sizes (run 12) it came down from 6.34 % to 5.21 % of deviation in three rounds, at 58 uA to 72 uA. The three attempts that use the analysis above searched the bias branch's widths (runs 13, 16 and 17), and two of them also had the switch resistance in the model (runs 16 and 17). Their extracted candidates of the second and third rounds met the linearity row, at 2.26 % to 4.40 %, and drew 28 uA to 36 uA, but none of them also held f0 and KVCO within 5 % of ring3's. The nearest, run 16's third round, ran 0.4 % above the greatest f0 that the match allows. Runs 16 and 17 were stopped early in their fourth rounds, and none of the runs reached the round limit, so none ended by itself.
 
-designs/csring3.toml holds that candidate with status "candidate", chosen by the step's own rule at the round limit, the greatest least margin of its extracted candidates over runs 6 and 12 to 17. It was written by sesringsizer.runs.write_design, and cells/csring3.spice is rendered from it. runs/sizing_csring3.csv and the device tables in runs/csring3/ are not written, because the step writes them only when it settles or reaches its round limit.
+designs/csring3.toml holds that candidate with status "candidate", chosen by the step's own rule at the round limit, the greatest least margin of its extracted candidates over runs 6 and 12 to 17. It was written by sesringsizer.sizing.runs.write_design, and cells/csring3.spice is rendered from it. runs/sizing_csring3.csv and the device tables in runs/csring3/ are not written, because the step writes them only when it settles or reaches its round limit.
 
 | figure after extraction (run 16, round 3) | csring3 candidate | ring3 (runs/signoff_ring3.csv) |
 |---|---|---|
@@ -288,7 +289,7 @@ designs/csring3.toml holds that candidate with status "candidate", chosen by the
 | pushing ratio at mid input, tt / ss / ff | 0.383 / 0.402 / 0.358 | 0.068 / 0.073 / 0.065 |
 | area (bounding box) | 135.71 um2 | 87.6 um2 |
 
-The csring3 figures are those of the sizing step's extracted runs of that round (its 30 ns transients at five inputs at tt, three at ss and ff, mid input at VDD plus and minus 60 mV and both span ends at the crossed corners), measured by sesringsizer.runs.measured_figures, not those of the sign-off benches. csring3's whole sign-off run of 2026-12-23 (runs/signoff_csring3.csv, doc/rival.md) measured the same candidate at 658.8 MHz, 2100 MHz/V and 31.9 uA at tt, but at a deviation of 5.04 % on the tune bench's 7 points, which misses the linearity row (csring3:spec:linearity in signoff/pending). The area is that of its layout, which passed signoff's drc and lvs (`signoff run signoff/csring3.toml --only drc,lvs`, 2026-12-23). At ss and ff the candidate deviates by 4.03 % and 6.81 %, which the linearity row does not judge. It draws 24 % less current than ring3 at nearly the same f0 and KVCO on the sizing step's runs, with a pushing ratio more than five times as large.
+The csring3 figures are those of the sizing step's extracted runs of that round (its 30 ns transients at five inputs at tt, three at ss and ff, mid input at VDD plus and minus 60 mV and both span ends at the crossed corners), measured by sesringsizer.sizing.runs.measured_figures, not those of the sign-off benches. csring3's whole sign-off run of 2026-12-23 (runs/signoff_csring3.csv, doc/rival.md) measured the same candidate at 658.8 MHz, 2100 MHz/V and 31.9 uA at tt, but at a deviation of 5.04 % on the tune bench's 7 points, which misses the linearity row (csring3:spec:linearity in signoff/pending). The area is that of its layout, which passed signoff's drc and lvs (`signoff run signoff/csring3.toml --only drc,lvs`, 2026-12-23). At ss and ff the candidate deviates by 4.03 % and 6.81 %, which the linearity row does not judge. It draws 24 % less current than ring3 at nearly the same f0 and KVCO on the sizing step's runs, with a pushing ratio more than five times as large.
 
 At the first starting sizing of 2026-12-22 the delay model without the switch resistance was under ngspice at every input at tt:
 
