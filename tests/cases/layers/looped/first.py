@@ -1,0 +1,3 @@
+from looped import second
+
+NAME = second.name()

@@ -1,0 +1,4 @@
+def name():
+    from looped import first
+
+    return first.__name__

@@ -1,0 +1,3 @@
+from ordered.kit import VDD
+
+SWING = 0.8 * VDD

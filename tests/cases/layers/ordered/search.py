@@ -1,0 +1,3 @@
+from ordered import cell, kit
+
+HEADROOM = kit.VDD - cell.SWING
