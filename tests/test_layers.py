@@ -6,7 +6,7 @@ from sesringsizer.design import ROOT
 
 CASES = ROOT / "tests/cases/layers"
 FOLDERS = ("models", "sizing", "views")
-# the commands that use the views, above every folder
+# the commands, above every folder
 COMMANDS = ("linearity", "rival", "supply", "__main__")
 
 
