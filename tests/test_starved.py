@@ -5,9 +5,11 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from sesringsizer import outputs, readers, rounds, runs, search, starved, startup, tables
+from sesringsizer import startup, tables
 from sesringsizer.design import ROOT, DesignError, load
+from sesringsizer.models import starved
 from sesringsizer.sizes import SizingError
+from sesringsizer.sizing import outputs, readers, rounds, runs, search
 
 CASES = ROOT / "tests/cases"
 DESIGN = ROOT / "designs/csring3.toml"
@@ -393,7 +395,7 @@ def test_unknown_topology_fails_with_the_known_ones():
                                           "current-starved, vga\\)"):
         load(CASES / "design_unknown_topology.toml")
     with pytest.raises(SizingError, match="no cell model of topology 'three-device'"):
-        rounds.cell_model({"topology": "three-device"})
+        search.cell_model({"topology": "three-device"})
 
 
 def test_size_of_an_unknown_topology_fails(tmp_path, capsys):

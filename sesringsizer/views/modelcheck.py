@@ -5,8 +5,9 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sesringsizer import measure, record
+from sesringsizer import measure, record_files
 from sesringsizer.devices import NGSPICE_ERROR, SPICEINIT
+from sesringsizer.views import record
 
 FREQUENCY_TOLERANCE = 0.02
 PUSH_TOLERANCE = 0.10
@@ -218,5 +219,5 @@ def write(rows, out, source):
 
 
 def read(path):
-    return record.read_rows(path, CHECK_COLUMNS, lambda row: ("transistor", "model", "error_pct")
+    return record_files.read_rows(path, CHECK_COLUMNS, lambda row: ("transistor", "model", "error_pct")
                             + (("vin_v",) if row["figure"] == "f_mhz" else ()), CheckError)
