@@ -17,13 +17,12 @@ XT_8 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.5
 XT_9 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XT_10 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XT_11 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XT_12 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XT_13 S NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XK_0 X NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XK_1 X NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XC_0 CT NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XC_1 CT NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XAT SA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XAT_0 SA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XAT_1 SA NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=1.0 ad=0.57 as=0.57 pd=4.57 ps=4.57
 XIT0 TI NB TI1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.0 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XIT1 TI1 NB TI2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.0 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XIT2 TI2 NB TI3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8.0 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
@@ -35,20 +34,20 @@ XRB VDDA VCM X VSS sky130_fd_pr__nfet_01v8_lvt w=11.44 l=0.5 ad=1.6016 as=3.2604
 XRC X X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.0 l=1.0 ad=2.28 as=2.28 pd=16.57 ps=16.57
 
 * input pair
-XP1 DN INP S VSS sky130_fd_pr__nfet_01v8_lvt w=16.0 l=0.5 ad=2.24 as=3.4 pd=17.12 ps=25.7
-XP2 DP INN S VSS sky130_fd_pr__nfet_01v8_lvt w=16.0 l=0.5 ad=2.24 as=3.4 pd=17.12 ps=25.7
+XP1 DN INP S VSS sky130_fd_pr__nfet_01v8_lvt w=20.16 l=0.5 ad=2.8224 as=4.284 pd=21.28 ps=31.94
+XP2 DP INN S VSS sky130_fd_pr__nfet_01v8_lvt w=20.16 l=0.5 ad=2.8224 as=4.284 pd=21.28 ps=31.94
 
 * steering to the outputs and to the supply
-XS1 OUTN ICTRL DN VSS sky130_fd_pr__nfet_01v8_lvt w=40.0 l=0.5 ad=5.6 as=7.05 pd=42.24 ps=52.82
-XS2 VDDA VCM DN VSS sky130_fd_pr__nfet_01v8_lvt w=40.0 l=0.5 ad=5.6 as=7.05 pd=42.24 ps=52.82
-XS3 OUTP ICTRL DP VSS sky130_fd_pr__nfet_01v8_lvt w=40.0 l=0.5 ad=5.6 as=7.05 pd=42.24 ps=52.82
-XS4 VDDA VCM DP VSS sky130_fd_pr__nfet_01v8_lvt w=40.0 l=0.5 ad=5.6 as=7.05 pd=42.24 ps=52.82
+XS1 OUTN ICTRL DN VSS sky130_fd_pr__nfet_01v8_lvt w=34.29 l=0.5 ad=4.8006 as=6.043613 pd=36.53 ps=45.6825
+XS2 VDDA VCM DN VSS sky130_fd_pr__nfet_01v8_lvt w=34.29 l=0.5 ad=4.8006 as=6.043613 pd=36.53 ps=45.6825
+XS3 OUTP ICTRL DP VSS sky130_fd_pr__nfet_01v8_lvt w=34.29 l=0.5 ad=4.8006 as=6.043613 pd=36.53 ps=45.6825
+XS4 VDDA VCM DP VSS sky130_fd_pr__nfet_01v8_lvt w=34.29 l=0.5 ad=4.8006 as=6.043613 pd=36.53 ps=45.6825
 
 * current-source loads
-XLP_0 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=75.0 l=0.75 ad=10.5 as=13.21875 pd=77.24 ps=96.57
-XLP_1 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=75.0 l=0.75 ad=10.5 as=13.21875 pd=77.24 ps=96.57
-XLN_0 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=75.0 l=0.75 ad=10.5 as=13.21875 pd=77.24 ps=96.57
-XLN_1 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=75.0 l=0.75 ad=10.5 as=13.21875 pd=77.24 ps=96.57
+XLP_0 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=38.07 l=0.75 ad=5.3298 as=6.709837 pd=40.31 ps=50.4075
+XLP_1 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=38.07 l=0.75 ad=5.3298 as=6.709837 pd=40.31 ps=50.4075
+XLN_0 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=38.07 l=0.75 ad=5.3298 as=6.709837 pd=40.31 ps=50.4075
+XLN_1 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=38.07 l=0.75 ad=5.3298 as=6.709837 pd=40.31 ps=50.4075
 
 * common-mode sense and loop, compensated from the load gates to both outputs
 XR1 OUTP MID VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=19.0

@@ -110,7 +110,7 @@ def size(args):
 
 def size_vga(args):
     found, chosen, held = amplifier_sizing.size(args.design, args.limits, args.work, jobs=args.jobs)
-    settled = chosen is found[-1] and found[-1].proposal == found[-1].candidate
+    settled = chosen is found[-1] and amplifier_sizing.settled(found[-1], held)
     total = sum(item.runs for item in found)
     for path in amplifier_sizing.write_outputs(found, chosen, held, args.design, args.limits, args.out, args.runs,
                                                total, settled):

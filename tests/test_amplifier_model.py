@@ -7,7 +7,7 @@ from sesringsizer import devices
 from sesringsizer.design import ROOT, load
 from sesringsizer.models import amplifier
 
-DESIGN = load(ROOT / "designs/vga.toml")
+DESIGN = load(ROOT / "tests/cases/vga_hand_sizing.toml")
 VCM = 0.845
 UNIT_UA = 5.0
 RSENSE_KOHM = 100.0
@@ -74,7 +74,8 @@ def hand():
     current = (1 + SIZING.tail_count + 2 + 1) * UNIT_UA * 1e-6 + max(16e-6, 2 * UNIT_UA * 1e-6)
     return {"gain_max_db": 20 * math.log10(gain), "pole_mhz": pole, "gbw_mhz": gain * pole, "vn_nv": noise * 1e9,
             "idd_ma": current * 1e3,
-            "vos_out_mv": 3 * math.hypot(SERVO_SIGMA_MV, residual_by_integral(DESIGN["pair"]["w_um"]))}
+            "vos_out_mv": 3 * math.hypot(SERVO_SIGMA_MV, residual_by_integral(DESIGN["pair"]["w_um"]))
+            + shortfall(DESIGN["pair"]["w_um"])}
 
 
 @pytest.mark.parametrize("figure", ["gain_max_db", "pole_mhz", "gbw_mhz", "vn_nv", "idd_ma", "vos_out_mv"])
@@ -177,19 +178,31 @@ def test_sizing_into_the_design_keeps_the_steering_width_per_unit():
     assert amplifier.Sizing.of(sized) == amplifier.Sizing(10, 12.0, 50.0, 3.0, amplifier.Sizing.of(sized).steer_per_unit)
 
 
+def mismatch(pair_w, servo_units=1):
+    """Sigma (A) of the mismatch current and each side's output resistance at the greatest control, by hand."""
+    drain = SIZING.tail_count * UNIT_UA * 1e-6 / 2
+    load = drain + servo_units * UNIT_UA * 1e-6 / 2
+    gm, gm_load = GM_ID["pair"] * drain, GM_ID["load"] * load
+    sigma = math.hypot(gm * math.sqrt(2) * 5.456e-3 / math.sqrt(pair_w * 0.5),
+                       gm_load * math.sqrt(2) * 10.89e-3 / math.sqrt(2 * 75 * 0.75))
+    g_load = LOAD_LAMBDA / (1 + LOAD_LAMBDA * (1.2 - VCM)) * load
+    return sigma, 1 / (g_load + 1 / (RSENSE_KOHM * 1e3))
+
+
 def residual_by_integral(pair_w):
     """Sigma (mV) of the offset beyond the servo's reach, integrating sign(e) max(0, |e| - a) over the Gaussian
     error current of the pair's and the loads' mismatch."""
-    drain = SIZING.tail_count * UNIT_UA * 1e-6 / 2
-    gm, gm_load = GM_ID["pair"] * drain, GM_ID["load"] * (drain + UNIT_UA * 1e-6 / 2)
-    sigma = math.hypot(gm * math.sqrt(2) * 5.456e-3 / math.sqrt(pair_w * 0.5),
-                       gm_load * math.sqrt(2) * 10.89e-3 / math.sqrt(2 * 75 * 0.75))
-    g_load = LOAD_LAMBDA / (1 + LOAD_LAMBDA * (1.2 - VCM)) * (drain + UNIT_UA * 1e-6 / 2)
-    resistance = 1 / (g_load + 1 / (RSENSE_KOHM * 1e3))
+    sigma, resistance = mismatch(pair_w)
     error = np.linspace(-12 * sigma, 12 * sigma, 200001)
     weight = np.exp(-(error / sigma) ** 2 / 2) / (sigma * math.sqrt(2 * math.pi))
     kept = np.sign(error) * np.clip(np.abs(error) - UNIT_UA * 1e-6, 0, None) * resistance * 1e3
     return math.sqrt(float(np.sum(kept ** 2 * weight) * (error[1] - error[0])))
+
+
+def shortfall(pair_w):
+    """Offset (mV) of a sample 3.5 sigma out in the mismatch current, beyond the servo's one unit."""
+    sigma, resistance = mismatch(pair_w)
+    return max(0.0, 3.5 * sigma - UNIT_UA * 1e-6) * resistance * 1e3
 
 
 def test_offset_beyond_the_servos_reach_against_a_numerical_integral():
@@ -197,7 +210,19 @@ def test_offset_beyond_the_servos_reach_against_a_numerical_integral():
     narrow = amplifier.Sizing(SIZING.tail_count, 1.0, SIZING.load_w, SIZING.cmload_w, SIZING.steer_per_unit)
     figures = amplifier.estimate(narrow, made.corners["tt"], made)
     residual = residual_by_integral(1.0)
-    expected = 3 * math.hypot(SERVO_SIGMA_MV, residual)
-    assert residual > 1.0
-    assert figures["vos_out_mv"] == pytest.approx(expected, rel=0.01)
-    assert figures["vos_out_mv"] != pytest.approx(3 * math.hypot(SERVO_SIGMA_MV, 2 * residual), rel=0.01)
+    assert residual > 1.0 and shortfall(1.0) > 10.0
+    assert figures["vos_gauss_mv"] == pytest.approx(3 * math.hypot(SERVO_SIGMA_MV, residual), rel=0.01)
+    assert figures["vos_gauss_mv"] != pytest.approx(3 * math.hypot(SERVO_SIGMA_MV, 2 * residual), rel=0.01)
+    assert figures["vos_reach_mv"] == pytest.approx(shortfall(1.0), rel=0.01)
+    assert figures["vos_out_mv"] == pytest.approx(figures["vos_gauss_mv"] + figures["vos_reach_mv"])
+
+
+def test_a_second_servo_unit_covers_the_worst_sample():
+    made = context()
+    doubled = amplifier.Sizing(SIZING.tail_count, 1.0, SIZING.load_w, SIZING.cmload_w, SIZING.steer_per_unit, 2)
+    figures = amplifier.estimate(doubled, made.corners["tt"], made)
+    sigma, resistance = mismatch(1.0, 2)
+    assert figures["servo_reach_sigma"] == pytest.approx(2 * UNIT_UA * 1e-6 / sigma, rel=1e-6)
+    assert figures["vos_reach_mv"] == pytest.approx(max(0.0, 3.5 * sigma - 2 * UNIT_UA * 1e-6) * resistance * 1e3,
+                                                    rel=0.01, abs=1e-9)
+    assert figures["vos_reach_mv"] < shortfall(1.0)

@@ -1,5 +1,6 @@
 import copy
 import re
+import subprocess
 
 import pytest
 
@@ -137,7 +138,8 @@ def test_odd_finger_count_ends_in_a_drain():
 
 
 def test_rendered_devices_carry_the_fingered_diffusion():
-    lines = {line.split()[0]: line.split() for line in netlist.render(DESIGN).splitlines() if line.startswith("X")}
+    hand = ROOT / "tests/cases/vga_hand_sizing.toml"
+    lines = {line.split()[0]: line.split() for line in netlist.render(hand).splitlines() if line.startswith("X")}
     words = dict(word.split("=") for word in lines["XLP_1"][6:])
     # the load: eight fingers of 9.375 um, five source strips (two outer) and four inner drains
     assert {key: float(words[key]) for key in ("ad", "as", "pd", "ps")} == pytest.approx(
@@ -153,3 +155,10 @@ def test_committed_netlist_is_current():
 
 def test_committed_bias_include_is_current():
     assert (ROOT / "benches/vga_bias.inc").read_text() == netlist.span(DESIGN)
+
+
+@pytest.mark.parametrize("patch", sorted((ROOT / "tests/faults").glob("vga_*.patch")), ids=lambda path: path.stem)
+def test_each_vga_fault_patch_applies_to_the_committed_design(patch):
+    assert patch.read_text().startswith("Deliberate test bug:")
+    result = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr

@@ -109,7 +109,8 @@ def model_corner(signed_mv):
     return {"gain_db": gain_db, "gain_max_db": 27.0, "gain_min_db": 8.0, "gain_step_db": 3.0, "pole_mhz": 30.0,
             "droop_db": 1.5, "gbw_mhz": 670.0, "thd_db_lo": -50.0, "thd_db_hi": -40.0, "thd_db": -40.0,
             "idd_ma": 0.13, "cm_signed_mv": np.array(signed_mv), "cm_err_mv": max(map(abs, signed_mv)),
-            "cm_gain": 10.0, "vn_nv": 8.0, "vos_out_mv": 11.6, "lin_err_pct": 0.5}
+            "cm_gain": 10.0, "vn_nv": 8.0, "vos_out_mv": 11.6, "vos_gauss_mv": 11.6, "vos_reach_mv": 0.0,
+            "lin_err_pct": 0.5}
 
 
 def measured_corner(low_mv, high_mv):
@@ -149,9 +150,19 @@ def test_model_misses_outside_their_aims():
     assert found[2].startswith("vn_nv at tt")
 
 
+class Sizes:
+    def __init__(self, name, tail_count=14):
+        self.name, self.tail_count = name, tail_count
+
+    def __eq__(self, other):
+        return (self.name, self.tail_count) == (other.name, other.tail_count)
+
+
 class Item:
     def __init__(self, number, current, margin, candidate, proposal):
-        self.number, self.candidate, self.proposal = number, candidate, proposal
+        self.number = number
+        self.candidate = candidate if isinstance(candidate, Sizes) else Sizes(candidate)
+        self.proposal = proposal if isinstance(proposal, Sizes) else Sizes(proposal, 13)
         self.measured = {"tt": {"idd_ma": current, "gain_max_db": 26.0 + margin}}
 
 
@@ -172,7 +183,7 @@ def test_unsettled_rounds_with_no_holder_give_the_greatest_least_margin(margins)
 
 
 def test_a_round_that_keeps_its_candidate_is_chosen():
-    rounds = [Item(1, 0.11, 1.0, "a", "b"), Item(2, 0.13, 0.1, "b", "b")]
+    rounds = [Item(1, 0.11, 1.0, "a", "b"), Item(2, 0.13, -0.1, Sizes("b"), Sizes("b"))]
     assert step.chosen_round(rounds, {"gain_max": (26.0, None)}).number == 2
 
 
@@ -181,3 +192,103 @@ def test_pole_factor_from_a_droop_that_fits_no_pole_is_one():
     sim = measured_corner(1.0, 1.0) | {"droop_db": -0.2}
     assert step.correction_from(model, {"tt": sim}).pole["tt"] == 1.0
     assert math.isfinite(step.corrected(model["tt"], step.correction_from(model, {"tt": sim}), "tt")["droop_db"])
+
+
+@pytest.mark.parametrize("margin, proposed_units, expected", [(0.1, 14, True), (0.1, 15, True), (0.1, 13, False),
+                                                              (-0.1, 14, False)])
+def test_a_holding_candidate_settles_when_the_proposal_saves_no_tail_unit(margin, proposed_units, expected):
+    item = Item(1, 0.12, margin, Sizes("a", 14), Sizes("b", proposed_units))
+    assert step.settled(item, {"gain_max": (26.0, None)}) is expected
+
+
+def test_offset_correction_scales_the_gaussian_part_and_keeps_the_shortfall():
+    model = {"tt": model_corner([1.0] * 5) | {"vos_gauss_mv": 12.0, "vos_reach_mv": 8.0, "vos_out_mv": 20.0}}
+    correction = step.correction_from(model, {"tt": measured_corner(1.0, 1.0) | {"vos_out_mv": 26.0}})
+    assert correction.offset == pytest.approx(18.0 / 12.0)
+    shorter = model["tt"] | {"vos_reach_mv": 2.0}
+    assert step.corrected(shorter, correction, "tt")["vos_out_mv"] == pytest.approx(12.0 * 1.5 + 2.0)
+
+
+class Candidate:
+    def __init__(self, load_w):
+        self.load_w = load_w
+
+
+class Measured:
+    def __init__(self, load_w, model, measured):
+        self.candidate, self.model, self.measured = Candidate(load_w), model, measured
+
+
+def test_thd_correction_follows_the_secant_through_two_rounds_in_the_load_width():
+    # round one: loads 75 um, thd 7 dB over the model; round two: 37.5 um, 9 dB over
+    first = Measured(75.0, {"tt": model_corner([1.0] * 5)},
+                     {"tt": measured_corner(1.0, 1.0) | {"thd_db_hi": -33.0, "thd_db_lo": -50.0}})
+    model = {"tt": model_corner([1.0] * 5)}
+    sim = {"tt": measured_corner(1.0, 1.0) | {"thd_db_hi": -31.0, "thd_db_lo": -50.0}}
+    correction = step.correction_from(model, sim, Candidate(37.5), first)
+    slope = (9.0 - 7.0) / math.log(0.5)
+    assert correction.thd_slope["tt"][1] == pytest.approx(slope)
+    at_same = step.corrected(model["tt"], correction, "tt", Candidate(37.5))
+    assert at_same["thd_db_hi"] == pytest.approx(-31.0)
+    narrower = step.corrected(model["tt"], correction, "tt", Candidate(18.75))
+    assert narrower["thd_db_hi"] == pytest.approx(-29.0)
+    assert step.corrected(model["tt"], correction, "tt", Candidate(75.0))["thd_db_hi"] == pytest.approx(-33.0)
+
+
+class Toy:
+    """A sizing whose only size is its unit count and a label, with a margin that the test sets."""
+
+    def __init__(self, tail_count, aux_count, margin):
+        self.tail_count, self.aux_count, self.margin = tail_count, aux_count, margin
+
+
+def toy_search(monkeypatch, sizings):
+    monkeypatch.setattr(step, "grid", lambda start, local: iter(sizings))
+    monkeypatch.setattr(step, "model_figures", lambda sizing, context: {"tt": {"gain_max_db": 26.0 + sizing.margin}})
+    monkeypatch.setattr(step, "corrected", lambda values, correction, name, sizing=None: values)
+    return step.search(None, None, {"gain_max": (26.0, None)}, None, local=False)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_search_takes_the_fewest_units_that_hold_and_then_the_greatest_margin(monkeypatch, order):
+    sizings = [Toy(12, 1, -0.5), Toy(13, 1, 0.2), Toy(12, 2, 0.4), Toy(14, 1, 3.0)]
+    # 13 units fail; at 14 units two sizings hold, and the greater margin wins over the 15-unit one's
+    assert toy_search(monkeypatch, [sizings[k] for k in order]) is sizings[2]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_search_with_no_holding_sizing_takes_the_greatest_margin(monkeypatch, order):
+    sizings = [Toy(12, 1, -0.5), Toy(16, 2, -0.1)]
+    assert toy_search(monkeypatch, [sizings[k] for k in order]) is sizings[1]
+
+
+class Finished:
+    def __init__(self, returncode, stdout):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, ""
+
+
+def fake_sim(monkeypatch, tmp_path, returncode, stdout):
+    def run(command, **_):
+        bench, out = command[3], ROOT / command[5]
+        (out / "spec" / bench / "tt").mkdir(parents=True, exist_ok=True)
+        (out / "spec" / bench / "tt" / "run.sp").write_text("* run\n")
+        write_values(out / "spec" / "values.csv", 13.9)
+        return Finished(returncode, stdout.replace("BENCH", bench))
+
+    monkeypatch.setattr(step.subprocess, "run", run)
+    monkeypatch.setattr(step, "BENCHES", ("gain", "offset"))
+    folder = ROOT / "build" / "tests" / tmp_path.name
+    return step.simulate(tmp_path / "vga.toml", folder, 1)
+
+
+def test_a_missed_row_keeps_the_figures(monkeypatch, tmp_path):
+    text = "BENCH tt: gain_max_db=15.9, gain_db_0=1, gain_db_1=2, gain_db_2=3, gain_db_3=4, gain_db_4=5\n" \
+           "row gain_max, missed on the schematic: 15.9 dB (at least 24) at tt\n"
+    measured, runs = fake_sim(monkeypatch, tmp_path, 1, text)
+    assert measured["tt"]["gain_max_db"] == 15.9 and measured["tt"]["vos_out_mv"] == 13.9 and runs == 2
+
+
+@pytest.mark.parametrize("returncode, text", [(1, "BENCH tt: gain_max_db=15.9\n"), (2, "error: no config\n")])
+def test_a_failed_sim_fails(monkeypatch, tmp_path, returncode, text):
+    with pytest.raises(SizingError, match="failed on the candidate"):
+        fake_sim(monkeypatch, tmp_path, returncode, text)

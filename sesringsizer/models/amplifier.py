@@ -14,6 +14,8 @@ MIM_GROW_UM = 0.15
 # the kit's Vth matching constants of nfet_01v8_lvt and pfet_01v8_lvt (mV um)
 AVT_MV_UM = {"nmos": 5.456, "pmos": 10.89}
 FULL_SCALE_V = 0.5
+# the offset row's 40 samples reach about this far out in the mismatch current's distribution
+WORST_SAMPLE_SIGMA = 3.5
 CONTROL_POINTS = 5
 DROOP_LOW_MHZ, DROOP_HIGH_MHZ = 2.0, 20.0
 NOISE_MHZ = 5.0
@@ -23,19 +25,22 @@ THD_SWING_V = 0.3
 
 @dataclass(frozen=True)
 class Sizing:
-    """The searched sizes of the VGA: the tail's unit count, the width of each pair and load instance and the
-    width of the common-mode amplifier's loads. The steering devices keep the width per tail unit of the start."""
+    """The searched sizes of the VGA: the tail's unit count, the width of each pair and load instance, the width
+    of the common-mode amplifier's loads and the servo tail's unit count. The steering devices keep the width per
+    tail unit of the start."""
     tail_count: int
     pair_w: float
     load_w: float
     cmload_w: float
     steer_per_unit: float
+    aux_count: int = 1
 
     @classmethod
     def of(cls, design):
         return cls(int(design["tail"].get("count", 1)), float(design["pair"]["w_um"]), float(design["load"]["w_um"]),
                    float(design["cmload"]["w_um"]),
-                   round(design["steer"]["w_um"] / design["tail"].get("count", 1), 6))
+                   round(design["steer"]["w_um"] / design["tail"].get("count", 1), 6),
+                   int(design["auxtail"].get("count", 1)))
 
     @property
     def steer_w(self):
@@ -49,6 +54,7 @@ class Sizing:
         sized["load"]["w_um"] = round(self.load_w, 2)
         sized["cmload"]["w_um"] = round(self.cmload_w, 2)
         sized["steer"]["w_um"] = self.steer_w
+        sized["auxtail"]["count"] = self.aux_count
         return sized
 
     def rounded(self):
@@ -57,7 +63,7 @@ class Sizing:
 
     def describe(self):
         return (f"tail {self.tail_count} units, pair {self.pair_w:.2f} um, load {self.load_w:.2f} um, "
-                f"steer {self.steer_w:.2f} um, cmload {self.cmload_w:.2f} um")
+                f"steer {self.steer_w:.2f} um, cmload {self.cmload_w:.2f} um, servo tail {self.aux_count} units")
 
 
 @dataclass
@@ -108,27 +114,34 @@ def gate_area_cap(table, entry):
 
 def pair_state(corner, sizing, design, control):
     """Transconductance and drain conductance of one pair device and the steered fraction at a control current.
-    At and above the sink current the pair is saturated (the pair table). At the least control it works in the
-    linear region at the drain voltage of its own table, where the square law gives its drain conductance. Between
-    the two, both are interpolated geometrically in the steered fraction."""
+    At and above the sink current the dump devices are off and the pair is saturated (the pair table). Below it
+    the dump device holds the pair's drain at the least control's drain voltage, moved by the dump device's gate
+    voltage at its current against that at the least control (the steering table). The square law with the
+    linear-region fit then gives the pair's drain voltage at its current: with c = VICM - VD - Vth,
+    ID = beta (VDS^2 / 2 + c VDS), gm = beta VDS and gds = beta c, until c reaches zero at saturation."""
     unit = corner.bias["unit_ua"] * 1e-6
     drain = sizing.tail_count * unit / 2
     sink = design["sink"].get("count", 1) * unit
     fraction = min(1.0, control / sink)
     saturated = by_density(corner.gmid["pair"], drain * 1e6 / sizing.pair_w)
-    linear = by_density(corner.gmid["pair_lo"], drain * 1e6 / sizing.pair_w)
-    if saturated is None or linear is None:
+    if saturated is None:
         return None
-    high = (saturated[1] * drain, corner.rows["pair"]["lambda_per_v"] * drain)
-    row = corner.rows["pair_lo"]
-    overdrive, vds = linear[0] - row["vth_v"], row["vds_v"]
-    beta = row["kprime_ua_per_v2"] * 1e-6 * sizing.pair_w / design["pair"]["l_um"]
-    low = (linear[1] * drain, beta * max(overdrive - vds, 0.0) + high[1])
+    high = (saturated[1] * drain, corner.rows["pair"]["lambda_per_v"] * drain, fraction)
+    if fraction >= 1.0:
+        return high
     least = min(1.0, controls(design)[0] / sink)
-    if fraction >= 1.0 or least >= 1.0:
-        return (*high, fraction)
-    position = math.log(fraction / least) / math.log(1 / least)
-    return (*(lo * (hi / lo) ** position for lo, hi in zip(low, high)), fraction)
+    at_least = by_density(corner.gmid["steer"], (1 - least) * drain * 1e6 / sizing.steer_w)
+    here = by_density(corner.gmid["steer"], (1 - fraction) * drain * 1e6 / sizing.steer_w)
+    if at_least is None or here is None:
+        return None
+    row = corner.rows["pair_lo"]
+    held = vga.PAIR_DRAIN_LO_V + at_least[0] - here[0]
+    c = design["input"]["vicm"] - held - row["vth_v"]
+    if c <= 0:
+        return high
+    beta = row["kprime_ua_per_v2"] * 1e-6 * sizing.pair_w / design["pair"]["l_um"]
+    vds = -c + math.sqrt(c * c + 2 * drain / beta)
+    return beta * vds, beta * c + high[1], fraction
 
 
 def steering_split(corner, sizing, drain, fraction):
@@ -146,21 +159,21 @@ def steering_split(corner, sizing, drain, fraction):
 def load_current(corner, sizing, design, fraction):
     """Current of the loads on one side: the steered share of a pair device and half of the servo's unit."""
     unit = corner.bias["unit_ua"] * 1e-6
-    return fraction * sizing.tail_count * unit / 2 + design["auxtail"].get("count", 1) * unit / 2
+    return fraction * sizing.tail_count * unit / 2 + sizing.aux_count * unit / 2
 
 
 def load_sweep(corner, sizing, design, current, vcm):
     """The loads' output sweep for one side carrying current: the characterised sweep scaled to that current at
-    the outputs, its drain axis stretched by the ratio of saturation voltages (2 / gm/ID) at the new and the
-    characterised current per width."""
+    the outputs, its drain axis scaled by the ratio of saturation voltages (2 / gm/ID) at the new and the
+    characterised current per width, so that the knee moves with the saturation voltage."""
     sweep = corner.load_output
     at = corner.vdd - vcm
     swept = float(np.interp(at, sweep["vds_v"], sweep["id_ua"]))
     per_width = current * 1e6 / (design["load"].get("count", 1) * sizing.load_w)
     new, old = by_density(corner.gmid["load"], per_width), by_density(corner.gmid["load"], swept / corner.load_w)
     stretch = old[1] / new[1] if new and old else 1.0
-    vds = at + (sweep["vds_v"] - at) * stretch
-    return vds, sweep["id_ua"] * current * 1e6 / swept
+    vds = sweep["vds_v"] * stretch
+    return vds, sweep["id_ua"] * current * 1e6 / float(np.interp(at, vds, sweep["id_ua"]))
 
 
 def load_conductance(corner, sizing, design, current, vcm):
@@ -320,21 +333,30 @@ def offset_sigma_mv(design):
     return math.sqrt(2) * AVT_MV_UM["nmos"] / math.sqrt(intpair["w_um"] * intpair["l_um"])
 
 
-def residual_sigma_mv(corner, sizing, design, gm, gm_load, resistance):
-    """Sigma of the output offset that the servo cannot return. The pair's and the loads' Vth mismatch give a
-    Gaussian differential current e, and the servo pair's whole tail a returns all of it but |e| - a, so the
-    output keeps sign(e) max(0, |e| - a) times each side's output resistance."""
+def mismatch_current(sizing, design, gm, gm_load):
+    """Sigma (A) of the differential current that the pair's and the loads' Vth mismatch drive into the outputs."""
     pair, load = design["pair"], design["load"]
     pair_sigma = math.sqrt(2) * AVT_MV_UM["nmos"] / math.sqrt(sizing.pair_w * pair["l_um"]) * 1e-3
     load_sigma = math.sqrt(2) * AVT_MV_UM["pmos"] / math.sqrt(load.get("count", 1) * sizing.load_w * load["l_um"]) \
         * 1e-3
-    sigma = math.hypot(gm * pair_sigma, gm_load * load_sigma)
-    reach = design["auxtail"].get("count", 1) * corner.bias["unit_ua"] * 1e-6
+    return math.hypot(gm * pair_sigma, gm_load * load_sigma)
+
+
+def residual_sigma_mv(sigma, reach, resistance):
+    """Sigma of the output offset that the servo cannot return. The mismatch gives a Gaussian differential
+    current e of sigma, and the servo pair's whole tail (reach) returns all of it but |e| - reach, so the output
+    keeps sign(e) max(0, |e| - reach) times each side's output resistance."""
     t = reach / sigma
     tail = 0.5 * math.erfc(t / math.sqrt(2))
     density = math.exp(-t * t / 2) / math.sqrt(2 * math.pi)
     second_moment = 2 * ((sigma ** 2 + reach ** 2) * tail - reach * sigma * density)
     return math.sqrt(max(second_moment, 0.0)) * resistance * 1e3
+
+
+def reach_shortfall_mv(sigma, reach, resistance):
+    """Output offset of a sample whose mismatch current lies WORST_SAMPLE_SIGMA sigma out, beyond the servo's
+    reach: the offset row's 40 samples reach about that far, and one such sample sets its 3-sigma figure."""
+    return max(0.0, WORST_SAMPLE_SIGMA * sigma - reach) * resistance * 1e3
 
 
 def system_deviation_pct(tuning, vcm):
@@ -362,7 +384,7 @@ def estimate(sizing, corner, context):
     low, high = controls(design)[[0, -1]]
     thd_lo, _ = output_thd_db(corner, sizing, design, min(1.0, low / sink), gain[0], vcm)
     thd_hi, _ = output_thd_db(corner, sizing, design, min(1.0, high / sink), gain[-1], vcm)
-    units = 1 + sizing.tail_count + design["cmtail"].get("count", 1) + design["auxtail"].get("count", 1)
+    units = 1 + sizing.tail_count + design["cmtail"].get("count", 1) + sizing.aux_count
     current = units * corner.bias["unit_ua"] * 1e-6 + max(high, sink)
     errors, gain_cm = cm
     margin, unity_mhz = cm_margin_deg(corner, sizing, design, context, out_ff)
@@ -371,6 +393,9 @@ def estimate(sizing, corner, context):
     quiescent = load_current(corner, sizing, design, 1.0)
     gm_load = by_density(corner.gmid["load"], quiescent / design["load"].get("count", 1) * 1e6 / sizing.load_w)[1] * \
         quiescent
+    sigma = mismatch_current(sizing, design, gm, gm_load)
+    reach = sizing.aux_count * corner.bias["unit_ua"] * 1e-6
+    resistance = found[-1][1]
     kelvin = corner.temp + 273.15
     noise = math.sqrt(2 * 4 * BOLTZMANN * kelvin * (GAMMA * (gm + gm_load) + 1e-3 / corner.bias["rsense_kohm"])) / gm
     figures = {"gain_db": gain_db, "gain_max_db": float(gain_db[-1]), "gain_min_db": float(gain_db[0]),
@@ -379,9 +404,10 @@ def estimate(sizing, corner, context):
                "thd_db": max(thd_lo, thd_hi), "idd_ma": current * 1e3, "cm_signed_mv": errors * 1e3,
                "cm_err_mv": float(np.abs(errors).max()) * 1e3, "cm_gain": gain_cm, "cm_pm_deg": margin,
                "cm_fu_mhz": unity_mhz, "vn_nv": noise * 1e9,
-               "vos_out_mv": 3 * math.hypot(offset_sigma_mv(design),
-                                             residual_sigma_mv(corner, sizing, design, gm, gm_load, found[-1][1])),
+               "vos_gauss_mv": 3 * math.hypot(offset_sigma_mv(design), residual_sigma_mv(sigma, reach, resistance)),
+               "vos_reach_mv": reach_shortfall_mv(sigma, reach, resistance), "servo_reach_sigma": reach / sigma,
                "gm_pair_us": gm * 1e6, "drain_ua": drain * 1e6}
+    figures["vos_out_mv"] = figures["vos_gauss_mv"] + figures["vos_reach_mv"]
     if corner.name in context.tuning:
         figures["lin_err_pct"] = system_deviation_pct(context.tuning[corner.name], vcm)
     return figures

@@ -44,6 +44,7 @@ TAIL_COUNTS = range(6, 21)
 PAIR_W = np.geomspace(4.0, 64.0, 13)
 LOAD_W = np.geomspace(20.0, 100.0, 11)
 CMLOAD_W = np.geomspace(0.5, 16.0, 11)
+AUX_COUNTS = (1, 2)
 TRUST_FRACTION = 0.3
 TRUST_UNITS = 2
 
@@ -65,6 +66,8 @@ class Correction:
     system: dict = field(default_factory=dict)
     noise: float = 1.0
     offset: float = 1.0
+    thd_slope: dict = field(default_factory=dict)
+    load_w: float = None
 
 
 @dataclass
@@ -201,6 +204,7 @@ def candidate_config(netlist, folder):
 
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.+)$")
+MISSED_ROW = re.compile(r"^row \w+, missed on the schematic:", re.MULTILINE)
 PAIR = re.compile(r"(\w+)=([-+\d.eE]+)")
 
 
@@ -245,7 +249,9 @@ def simulate(config, folder, jobs):
         result = subprocess.run(["signoff", "sim", shown(config), bench, "--out", shown(out)], cwd=ROOT,
                                 capture_output=True, text=True)
         (Path(folder) / f"{bench}.txt").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
+        # signoff sim exits with 1 when a row is missed, which a candidate may do, and the figures still count
+        missed = result.returncode == 1 and MISSED_ROW.search(result.stdout)
+        if result.returncode != 0 and not missed:
             raise SizingError(f"signoff sim {bench} failed on the candidate: {result.stdout[-300:]}")
         return out, result.stdout
 
@@ -273,8 +279,12 @@ def simulate(config, folder, jobs):
 
 # corrections
 
-def correction_from(model, measured):
-    correction = Correction()
+def correction_from(model, measured, sizing=None, previous=None):
+    """The correction at a measured candidate. With the previous round's candidate, model and runs, the thd's
+    correction also changes with the loads' width, by the secant through both rounds' corrections in the log of
+    that width, because the output stage's distortion follows the loads' saturation voltage more steeply than the
+    model."""
+    correction = Correction(load_w=None if sizing is None else sizing.load_w)
     for name, figures in model.items():
         sim = measured.get(name)
         if sim is None or "gain_db" not in sim:
@@ -287,9 +297,19 @@ def correction_from(model, measured):
         correction.cm[name] = cm_correction(figures, sim)
         if "lin_err_pct" in figures and "lin_err_pct" in sim:
             correction.system[name] = sim["lin_err_pct"] - figures["lin_err_pct"]
+    if previous is not None and sizing is not None and previous.candidate.load_w != sizing.load_w:
+        span = math.log(sizing.load_w / previous.candidate.load_w)
+        for name, (low, high) in correction.thd_db.items():
+            sim, figures = previous.measured.get(name), previous.model.get(name)
+            if sim is None or figures is None:
+                continue
+            before = (sim["thd_db_lo"] - figures["thd_db_lo"], sim["thd_db_hi"] - figures["thd_db_hi"])
+            correction.thd_slope[name] = ((low - before[0]) / span, (high - before[1]) / span)
     tt = model["tt"]
     correction.noise = measured["tt"]["vn_nv"] / tt["vn_nv"]
-    correction.offset = measured["tt"]["vos_out_mv"] / tt["vos_out_mv"]
+    # the factor scales the Gaussian part of the offset alone, and keeps the shortfall of the servo's reach
+    correction.offset = max(measured["tt"]["vos_out_mv"] - tt["vos_reach_mv"], 0.1 * tt["vos_gauss_mv"]) / \
+        tt["vos_gauss_mv"]
     return correction
 
 
@@ -310,8 +330,8 @@ def cm_correction(figures, sim):
     return factor, shift
 
 
-def corrected(figures, correction, name):
-    """Model figures of one corner with the correction of that corner applied."""
+def corrected(figures, correction, name, sizing=None):
+    """Model figures of one corner of a sizing with the correction of that corner applied."""
     result = dict(figures)
     gain_db = figures["gain_db"] + correction.gain_db.get(name, 0.0)
     result |= {"gain_db": gain_db, "gain_max_db": float(gain_db[-1]), "gain_min_db": float(gain_db[0]),
@@ -319,6 +339,9 @@ def corrected(figures, correction, name):
     pole = figures["pole_mhz"] * correction.pole.get(name, 1.0)
     result |= {"pole_mhz": pole, "droop_db": amplifier.droop_db(pole), "gbw_mhz": 10 ** (gain_db[-1] / 20) * pole}
     low, high = correction.thd_db.get(name, (0.0, 0.0))
+    if name in correction.thd_slope and sizing is not None:
+        step = math.log(sizing.load_w / correction.load_w)
+        low, high = (value + slope * step for value, slope in zip((low, high), correction.thd_slope[name]))
     result |= {"thd_db_lo": figures["thd_db_lo"] + low, "thd_db_hi": figures["thd_db_hi"] + high}
     result["thd_db"] = max(result["thd_db_lo"], result["thd_db_hi"])
     result["idd_ma"] = figures["idd_ma"] * correction.current.get(name, 1.0)
@@ -329,7 +352,7 @@ def corrected(figures, correction, name):
         result["lin_err_pct"] = figures["lin_err_pct"] + correction.system.get(name, 0.0)
     if name == "tt":
         result["vn_nv"] = figures["vn_nv"] * correction.noise
-        result["vos_out_mv"] = figures["vos_out_mv"] * correction.offset
+        result["vos_out_mv"] = figures["vos_gauss_mv"] * correction.offset + figures["vos_reach_mv"]
     else:
         result.pop("vn_nv", None)
         result.pop("vos_out_mv", None)
@@ -349,23 +372,30 @@ def model_figures(sizing, context):
 
 
 def search(context, correction, held, start, local):
-    """The least tail at the greatest control that holds every margin at every corner, and among its sizings the
-    one with the greatest least margin; with no such sizing, the greatest least margin of all. A local search
-    stays within the trust region around the measured start."""
-    best, best_key = None, None
+    """The fewest tail and servo tail units (the current at the greatest control) that hold every margin at every
+    corner, and among those sizings the one with the greatest least margin; with no such sizing, the greatest least
+    margin of all. A local search stays within the trust region around the measured start. The grid is walked by
+    units, and the walk stops after the first count of units at which a sizing holds."""
+    levels = {}
     for sizing in grid(start, local):
-        model = model_figures(sizing, context)
-        if model is None:
-            continue
-        figures = {name: corrected(values, correction, name) for name, values in model.items()}
-        _, margin = least(margins(figures, held))
-        feasible = margin >= 0
-        key = (feasible, -sizing.tail_count if feasible else 0, margin)
-        if best_key is None or key > best_key:
-            best, best_key = sizing, key
-    if best is None:
+        levels.setdefault(units(sizing), []).append(sizing)
+    best, best_margin, fallback, fallback_margin = None, None, None, None
+    for count in sorted(levels):
+        for sizing in levels[count]:
+            model = model_figures(sizing, context)
+            if model is None:
+                continue
+            figures = {name: corrected(values, correction, name, sizing) for name, values in model.items()}
+            _, margin = least(margins(figures, held))
+            if margin >= 0 and (best is None or margin > best_margin):
+                best, best_margin = sizing, margin
+            if fallback is None or margin > fallback_margin:
+                fallback, fallback_margin = sizing, margin
+        if best is not None:
+            return best
+    if fallback is None:
         raise SizingError("the model places no sizing of the search's grid at every corner")
-    return best
+    return fallback
 
 
 def grid(start, local):
@@ -375,11 +405,11 @@ def grid(start, local):
         kept = [v for v in values if not local or abs(v / centre - 1) <= TRUST_FRACTION]
         return kept or [centre]
 
-    for count, pair, load_w, cmload in itertools.product(counts, near(PAIR_W, start.pair_w),
-                                                          near(LOAD_W, start.load_w),
-                                                          near(CMLOAD_W, start.cmload_w)):
+    for count, pair, load_w, cmload, aux in itertools.product(counts, near(PAIR_W, start.pair_w),
+                                                               near(LOAD_W, start.load_w),
+                                                               near(CMLOAD_W, start.cmload_w), AUX_COUNTS):
         yield replace(start, tail_count=count, pair_w=round(float(pair), 2), load_w=round(float(load_w), 2),
-                      cmload_w=round(float(cmload), 2))
+                      cmload_w=round(float(cmload), 2), aux_count=aux)
 
 
 # the step
@@ -420,27 +450,40 @@ def size(design_file, limits_file, work, jobs=None, log=print):
         model = model_figures(candidate, context)
         if model is None:
             raise SizingError(f"the model cannot place the candidate of round {number}: {candidate.describe()}")
-        correction = correction_from(model, measured)
+        correction = correction_from(model, measured, candidate, found[-1] if found else None)
         current = Round(number, candidate, model, measured, tables_of, devices.runs.value - start + sim_runs,
                         correction=correction, correction_before=found[-1].correction if found else None)
         held_measured = margins(measured, held)
         row, margin = least(held_measured)
         log(f"round {number}: {candidate.describe()}; measured {measured['tt']['idd_ma']:.4f} mA at tt, least margin "
             f"{row} {margin:+.2f}; {current.runs} ngspice runs")
-        proposal = search(context, correction, held, candidate, local=number > 1)
+        proposal = search(context, correction, held, candidate, local=True)
         current.proposal = proposal
         found.append(current)
         log(f"round {number}: search proposes {proposal.describe()}")
-        if proposal == candidate:
+        if settled(current, held):
             break
         candidate = proposal
     return found, chosen_round(found, held), held
 
 
+def settled(item, held):
+    """A round settles the step when its search keeps the candidate, or when its measured candidate holds every
+    margin and the proposal saves no bias unit."""
+    if item.proposal == item.candidate:
+        return True
+    return least(margins(item.measured, held))[1] >= 0 and units(item.proposal) >= units(item.candidate)
+
+
+def units(sizing):
+    """Bias units of a sizing that the search trades: the tail's and the servo tail's."""
+    return sizing.tail_count + getattr(sizing, "aux_count", 0)
+
+
 def chosen_round(found, held):
     """The settled round, or else the measured candidate that holds every margin with the least current, or
     else the one with the greatest least margin, the earliest among equals."""
-    if found[-1].proposal == found[-1].candidate:
+    if settled(found[-1], held):
         return found[-1]
     holding = [item for item in found if least(margins(item.measured, held))[1] >= 0]
     if holding:
@@ -478,7 +521,7 @@ def comparison(item):
     for name, model in item.model.items():
         sim = dict(item.measured.get(name, {}))
         sim["gbw_mhz"] = measured_gbw(sim)
-        after = corrected(model, previous, name) if previous else None
+        after = corrected(model, previous, name, item.candidate) if previous else None
         for figure in UNITS:
             if figure == "gain_db":
                 for k in range(amplifier.CONTROL_POINTS):

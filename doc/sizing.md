@@ -1,20 +1,22 @@
 # Sizing
 
-The sizing step (`python -m sesringsizer size`, `make size`) chooses the sizes and the span centre of a ring for the least ring current at mid input and tt that meets every binding row of the specification at tt, ss and ff with the margins below, and holds the swing at the crossed corners of signoff/ring3_crossings.toml, the ends of the operating range. It starts from the design file, rewrites it with status "sized" and a first line that names its generator and inputs, and writes a sizing table and the final device tables of the sizing it settles on. The design file's topology names the cell model: two-device for ring3 (WN, LN, WP, LP) and current-starved for csring3 (the starving devices' WNS, LNS, WPS, LPS). For ring3 the step writes runs/sizing.csv, the device tables in runs/ (runs/devices.csv, runs/gmid_*.csv), the start-up prediction (runs/startup.csv) and the start-up boundary file (tests/cases/startup_boundary.csv). For csring3 (`make size DESIGN=designs/csring3.toml`) it writes runs/sizing_csring3.csv and the device tables in runs/csring3/.
+The sizing step (`python -m sesringsizer size`, `make size`) chooses the sizes and the span centre of a ring for the least ring current at mid input and tt that meets every binding row of the specification at tt, ss and ff with the margins below, and holds the swing at the crossed corners of signoff/ring3_crossings.toml, the ends of the operating range. It starts from the design file, rewrites it with status "sized" and a first line that names its generator and inputs, and writes a sizing table and the final device tables of the sizing it settles on. The design file's topology names the cell model: two-device for ring3 (WN, LN, WP, LP), current-starved for csring3 (the starving devices' WNS, LNS, WPS, LPS) and vga for the VGA, whose step is described under VGA below. For ring3 the step writes runs/sizing.csv, the device tables in runs/ (runs/devices.csv, runs/gmid_*.csv), the start-up prediction (runs/startup.csv) and the start-up boundary file (tests/cases/startup_boundary.csv). For csring3 (`make size DESIGN=designs/csring3.toml`) it writes runs/sizing_csring3.csv and the device tables in runs/csring3/.
 
-The step is split so that each topology is one module and the rest serves both. Every module imports only those above it in this table.
+The package keeps each part in a folder. sesringsizer/models/ holds one cell model for each topology, sesringsizer/sizing/ holds the search, the rounds, the runs of a candidate and the readers, and sesringsizer/views/ holds the views made from a sized design (xschem, Verilog-A, datasheet, record, model check). The modules at the top of the package (design files, characterisation, measurement, tables) serve all of them. A module imports only modules of its own folder or of a layer below it, in the order base, models, sizing, views and the commands (linearity, rival, supply, \_\_main\_\_), with no cycle within a layer, which tests/test_layers.py holds. The step's modules are listed in that order.
 
 | module | contents |
 |---|---|
-| sesringsizer/sizes.py | the searched sizes of a cell with their rounding and design-file sections, the model's estimate, the step's error |
+| sesringsizer/sizes.py | the searched sizes of a ring with their rounding and design-file sections, the model's estimate, the step's error |
 | sesringsizer/liberty.py | the D pin in the kit's Liberty |
-| sesringsizer/sizing/readers.py | the specification's rows with the margins below, the reference ring's figures, the wiring of an extracted netlist |
 | sesringsizer/models/twodevice.py | the cell model of ring3: delay model, first-order model, corner data, start-up floor |
 | sesringsizer/models/starved.py | the cell model of csring3: delay model, bias branch, corner data |
-| sesringsizer/sizing/search.py | the cell model of each topology, corrected model figures, margins, differential evolution, corrections from measured runs |
+| sesringsizer/models/amplifier.py | the cell model of the VGA (VGA below) |
+| sesringsizer/sizing/readers.py | the specification's rows with the margins below, the reference ring's figures, the wiring of an extracted netlist |
+| sesringsizer/sizing/search.py | the cell model of each ring topology, corrected model figures, margins, differential evolution, corrections from measured runs |
 | sesringsizer/sizing/runs.py | wiring estimate, schematic and extracted runs of a candidate, design files, extraction through `signoff extract` |
-| sesringsizer/sizing/rounds.py | the rounds of the step |
-| sesringsizer/sizing/outputs.py | the sizing table, the sized design file and the device tables |
+| sesringsizer/sizing/rounds.py | the rounds of a ring's step |
+| sesringsizer/sizing/outputs.py | a ring's sizing table, sized design file and device tables |
+| sesringsizer/sizing/amplifier.py | the VGA's margins, rounds, schematic runs through `signoff sim`, grid search and outputs |
 
 A cell model gives its sizes and their bounds, its corner data from a round's device tables (prepare), its estimate of frequency, current and swing at an input, supply and wiring, any margins of its own (the ratio floor of ring3), and rows of its own in the sizing table. A topology that has no cell model fails with a message that lists the ones the step has, and the design loader refuses a topology that it does not know.
 
@@ -302,6 +304,49 @@ At the first starting sizing of 2026-12-22 the delay model without the switch re
 | 0.950 V | 943 MHz | 840.4 MHz | -11 % |
 
 The model's values were computed with the same characterisation at tt and no wiring, outside the step. The switch resistance slows the model further, and at the candidate of run 6 the committed model gives 718 MHz at mid input against 903 MHz in ngspice (runs/linearity_csring3.csv), 20 % under. The error stands as plan:model:aim-csring3, and the model at ss and ff beside ngspice waits for a sizing table.
+
+## VGA
+
+For topology "vga" (`make size DESIGN=designs/vga.toml`) the step sizes the VGA for the least supply current at the greatest control that meets every row of the specification at tt, ss and ff with the margins below. The model is sesringsizer/models/amplifier.py and the step sesringsizer/sizing/amplifier.py. The step searches five sizes: the tail's unit count, the width of each pair device, the width of each load instance, the width of the common-mode amplifier's loads (cmload) and the unit count of the servo pair's tail (auxtail). The steering devices keep the width per tail unit of the start, so each steering pair keeps the current density of the replica and the steered fraction stays ICTRL over the sink current. Every length, the sink, the bias branch, the sense resistors, the compensation and the servo's integrator keep the design file's values. The step writes designs/vga.toml, runs/sizing_vga.csv and the device tables in runs/vga/ (devices.csv, gmid_*.csv, the loads' output sweeps output_*.csv and bias.csv). It needs ring3's layout, which `make size` draws first, because it reads the rings' input capacitance from ring3's extracted netlist.
+
+### Margins
+
+| row | held to | from |
+|---|---|---|
+| gain_max | at least 26 dB | specification row gain_max (24 dB) |
+| gain_min | at most 10 dB | specification row gain_min (12 dB) |
+| gain_step | at least 3 dB | specification row gain_step (1 dB) |
+| bandwidth (droop) | at most 2 dB | specification row bandwidth (3 dB) |
+| cm | at most 5 mV | specification row cm (10 mV) |
+| thd | at most -33 dB | specification row thd (-30 dB) |
+| noise | at most 22.5 nV/rtHz | specification row noise (30 nV/rtHz) |
+| system_linearity | at most 2 % | specification row system_linearity (3 %) |
+| offset | at most 22.5 mV at 3 sigma | specification row offset (30 mV) |
+| current | the current row | specification row current (0.2 mA) |
+
+The droop row is held with 1 dB of margin, not 3 dB. A droop of 3 dB under the 3 dB row would ask for a gain at 20 MHz equal to the gain at 2 MHz, which no amplifier whose output pole is set by the rings' load reaches, since a single pole droops between the two tones at any frequency. The shortfall stands in signoff/pending (plan:size:vga-droop-margin).
+
+### Amplifier model
+
+The model reads the characterisation at the candidate's sizes and bias: the pair's gm/ID table at the greatest control (saturated) and at the least (linear region), the steering device's and the load's tables at the greatest control, the load's output sweep, and an operating point of the bias branch and of one sense resistor at each corner (the bias unit and the sense resistance of the kit's resistor model). The corners' own resistor and capacitor files are not used there, so the bias unit and sense resistance are those of the typical resistors at every corner.
+
+| figure | model |
+|---|---|
+| gain at each control of the gain bench | steered share x pair gm x the share of the pair's signal current that the steering pair takes from the pair's drain conductance x each side's output resistance. The steered share is the output-side steering device's gm over both devices' gm at their currents. At and above the sink current the pair is saturated (gm/ID of its table, drain conductance lambda ID). Below it the dump device holds the pair's drain, and with c = VICM - VD - Vth the square law of the linear region gives ID = beta (VDS^2 / 2 + c VDS), gm = beta VDS and gds = beta c, with K' and Vth of the pair's fit at the least control. Each side's output resistance is the loads' output sweep's slope at VCM in parallel with a sense resistor, with the sweep's drain axis scaled by the loads' saturation voltage (2 / gm/ID) at their current per width. |
+| droop and gain-bandwidth | one pole from each side's output resistance at the greatest control and the output's capacitance: the ring's input (its three gates at the pair's Cox and the wiring of VIN in ring3's extracted netlist), one compensation capacitor at the kit's 2 fF/um2, the loads' and the output-side steering device's drains and the servo's gate |
+| thd at the least and greatest control | the square-law pair's difference current at the input that gives 500 mVpp of output, into each side's load sweep and sense resistor, 64 points of one period |
+| noise at 5 MHz | the thermal noise of the pair, the loads and the sense resistors, referred to the input |
+| offset | 3 sigma of the servo pair's input offset from the kit's matching constants, with the spread of the part of the pair's and the loads' mismatch current that exceeds the servo's tail, and the offset of a sample 3.5 sigma out in that current where the servo's tail cannot return it. The offset row's 40 samples reach about that far, and one such sample sets its 3-sigma figure |
+| cm | the common-mode amplifier balances where the loads' gate equals the gate of its own diode, and the gate voltage the loads need at each control less that balance, over the amplifier's gain, is the error |
+| common-mode phase margin | two-stage Miller loop: the common-mode amplifier into the load gates, the loads into both outputs, the compensation capacitors between them with their right-half-plane zero (printed, not held) |
+| current | the bias branch, the tail, the common-mode amplifier's and the servo's units and the greater of ICTRL and the sink |
+| system deviation | ring3's recorded extracted tuning curve at the corner, driven by a linear VGA over 500 mVpp |
+
+### Rounds
+
+A round characterises the candidate (27 ngspice runs), runs the six benches of signoff/vga.toml on its schematic with `signoff sim` (53 runs, with ring3's extracted netlist as the load), and takes the measured figures over the model's as the correction of each corner: dB added to the gain at each control and to the thd at both ends, a factor on the output pole from the measured droop, factors on the current, noise and offset, points added to the system deviation, and for the common-mode error a gain factor and a shift of the balance that put the model's errors at the least and greatest control on the measured ones. The offset's factor scales its Gaussian part and leaves the servo's shortfall as modelled. From the second round on, the thd's correction also changes with the loads' width, along the secant through the two latest rounds' corrections in the log of that width, because the measured distortion at the greatest control follows the loads' width more steeply than the model (Model against ngspice below). The search then runs over a grid (tail 6 to 20 units, pair 4 um to 64 um in 13 steps, loads 20 um to 100 um in 11, cmload 0.5 um to 16 um in 11, all geometric, and one or two servo units) with the corrected model at every corner. It takes the fewest tail and servo units (which set the current at the greatest control) at which a sizing holds every margin and, among those, the sizing with the greatest least margin. After the first round it stays within 30 % of the measured candidate's widths and 2 tail units. A round settles the step when its search keeps the candidate, or when its measured candidate holds every margin and the search saves no bias unit, since the objective is the supply current and the units set it. At most six rounds run. When the step stops at the limit, it writes the measured candidate that holds every margin with the least current, or else the one with the greatest least margin, with status "candidate", prints the unmet margins and exits with an error.
+
+runs/sizing_vga.csv holds every round's model, the model with the previous round's correction and the schematic runs, figure by figure and corner by corner, with the model's error in dB for the gains, thd and droop and in percent for the others. The step prints every figure outside the model's aims (1 dB on the gains, 3 dB on the thd, 20 % on gain-bandwidth, noise and current).
 
 ## Faults
 

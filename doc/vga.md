@@ -107,6 +107,40 @@ All rows of the specification are met on the schematic at tt, ss and ff in run A
 
 The system bench finds its full-scale input with two passes of a step response. In run A it reached 482 mV to 500 mV of output swing, short of 500 mV by up to 3.6 % at the least control, and the deviation is taken over that swing.
 
+## Sizing by the tool
+
+designs/vga.toml now holds the sizing step's candidate (`make size DESIGN=designs/vga.toml` of 2026-12-23, run D, doc/sizing.md), which started from the hand sizing above. The step searched the tail's units, the pair's, loads' and common-mode loads' widths and the servo tail's units for the least current at the greatest control with the margins of doc/sizing.md. It did not settle in its six rounds (480 ngspice runs, 47 minutes on eight cores), and wrote the candidate of round 3 with status "candidate", the measured candidate with the least current that held every margin.
+
+| round | tail / servo units | pair, load, cmload width (um) | current at tt (mA) | least margin in the schematic runs |
+|---|---|---|---|---|
+| 1 (hand sizing) | 14 / 1 | 16.0, 75.0, 2.0 | 0.1186 | cm, 7.55 mV against 5 mV |
+| 2 | 14 / 2 | 16.0, 52.53, 2.0 | 0.1243 | cm, 4.82 mV |
+| 3 (written) | 12 / 2 | 20.16, 38.07, 2.0 | 0.1121 | droop, 1.99 dB against 2 dB |
+| 4 | 12 / 1 | 25.4, 27.59, 2.0 | 0.1066 | thd, -32.71 dB against -33 dB |
+| 5 | 13 / 1 | 32.0, 27.59, 2.0 | 0.1131 | thd, -32.16 dB |
+| 6 | 13 / 1 | 40.32, 23.49, 1.41 | 0.1133 | thd, -30.92 dB |
+
+The hand sizing met every row but not the margins on cm (7.55 mV) and droop (2.20 dB at ss). The step gave the servo a second unit, because one unit returns only about three sigma of the pair's and loads' mismatch current, and two of the 40 offset samples of earlier sizing runs with a narrower pair lay beyond it at 45 mV and 50 mV. It narrowed the loads for bandwidth and took two tail units away. Rounds 4 to 6 narrowed the loads further and missed the thd margin, because the model's distortion at the greatest control does not fall with the load width as steeply as the benches' (Model against the benches below).
+
+| row | limit | hand sizing (run A) | tool's candidate (round 3) |
+|---|---|---|---|
+| gain_max | at least 24 dB | 26.77 dB (ss) | 27.38 dB (ss) |
+| gain_min | at most 12 dB | 8.19 dB (ss) | 6.12 dB (ss) |
+| gain_step | at least 1 dB | 3.12 dB (ff) | 3.61 dB (ff) |
+| bandwidth | at most 3 dB | 2.20 dB (ss) | 1.99 dB (ss) |
+| cm | at most 10 mV | 7.55 mV (ss) | 3.80 mV (tt) |
+| thd | at most -30 dB | -36.75 dB (ss) | -33.90 dB (ss) |
+| noise | at most 30 nV/rtHz | 11.07 nV/rtHz | 11.16 nV/rtHz |
+| current | at most 0.2 mA | 0.1186 mA | 0.1121 mA |
+| system_linearity | at most 3 % | 0.94 % (ff) | 1.15 % (ff) |
+| offset | at most 30 mV (3 sigma) | 13.9 mV | 12.1 mV |
+
+The figures of the tool's candidate are those of round 3's schematic runs (`signoff sim` of every bench on the candidate, with ring3's extracted netlist as the load). The candidate draws 5.5 % less current than the hand sizing, halves the common-mode error and keeps more servo reach, and gives up 2.9 dB of distortion margin at the greatest control. The whole schematic sign-off of the candidate, `make vga-signoff` of 2026-12-23 (run C), gave the same figures, SIGNOFF OPEN on the rows that wait for a layout and on the uncaught fault vga_compensation_removed, with the other three faults caught.
+
+### Model against the benches
+
+At round 3's candidate the uncorrected model (runs/sizing_vga.csv) is within 1 dB of the benches on the greatest gain at every corner (-0.40, -0.40 and -0.97 dB) and on the droop. The least gain is 0.46 dB high at tt, 1.02 dB low at ss and 2.62 dB high at ff. The model's current is 16 % high at tt and 28 % at ss, because the bias table takes the kit's typical resistors at every corner and the mirrors' units carry less than the bias diode at their lower drain voltage. The gain-bandwidth is 8 % high at tt and 22 % at ss. The thd at the greatest control is 8 dB to 9 dB under the benches at every corner, so the output stage distorts more than the loads' characterised output sweep and the square-law pair account for, and its growth as the loads narrow is larger in the benches (-37.5 dB at 75 um to -30.9 dB at 23.5 um at tt) than in the model. The noise is 32 % under the bench, as the hand figure was (Noise). The common-mode error of the model before its correction is some 20 times the bench's, because the common-mode amplifier's devices are scaled from tables at other lengths and its balance from the load's table, so only its corrected form guides the search. Every miss stands in signoff/pending (plan:model:aim-vga).
+
 ## Trade-offs
 
 The loads set the balance between gain, distortion at the greatest control and bandwidth. At 1 um (two 100 um devices a side) the gain at the greatest control reached 29.5 dB at ss but the droop was 3.8 dB at ss. At 0.5 um (one 100 um device) the droop fell to 0.9 dB but the gain fell to 23.3 dB at ss and the common-mode error reached 10.8 mV. These were schematic runs with `signoff sim` on 2026-12-23 on copies of the design, not committed. The design uses 0.75 um.
