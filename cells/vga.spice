@@ -44,10 +44,10 @@ XS3 OUTP ICTRL DP VSS sky130_fd_pr__nfet_01v8_lvt w=34.29 l=0.5 ad=4.8006 as=6.0
 XS4 VDDA VCM DP VSS sky130_fd_pr__nfet_01v8_lvt w=34.29 l=0.5 ad=4.8006 as=6.043613 pd=36.53 ps=45.6825
 
 * current-source loads
-XLP_0 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=38.07 l=0.75 ad=5.3298 as=6.709837 pd=40.31 ps=50.4075
-XLP_1 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=38.07 l=0.75 ad=5.3298 as=6.709837 pd=40.31 ps=50.4075
-XLN_0 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=38.07 l=0.75 ad=5.3298 as=6.709837 pd=40.31 ps=50.4075
-XLN_1 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=38.07 l=0.75 ad=5.3298 as=6.709837 pd=40.31 ps=50.4075
+XLP_0 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=38.07 l=0.75 ad=5.3298 as=6.709838 pd=40.31 ps=50.4075
+XLP_1 OUTP PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=38.07 l=0.75 ad=5.3298 as=6.709838 pd=40.31 ps=50.4075
+XLN_0 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=38.07 l=0.75 ad=5.3298 as=6.709838 pd=40.31 ps=50.4075
+XLN_1 OUTN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=38.07 l=0.75 ad=5.3298 as=6.709838 pd=40.31 ps=50.4075
 
 * common-mode sense and loop, compensated from the load gates to both outputs
 XR1 OUTP MID VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=19.0

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import jinja2
@@ -46,7 +47,8 @@ def section_of(characterised):
 
 def diffusion(w_um, fingers):
     """Drain and source area (um2) and perimeter (um) of a device drawn in fingers that share their inner
-    diffusions, with the sources outermost when the count is even."""
+    diffusions, with the sources outermost when the count is even. The strips are summed exactly, because
+    Python's plain sum rounds differently from 3.12 on and moves a figure at the sixth decimal."""
     width = w_um / fingers
     inner = 2 * POLY_LICON_SPACE + LICON
     strips = {"d": [], "s": []}
@@ -54,8 +56,8 @@ def diffusion(w_um, fingers):
         strips["s" if k % 2 == 0 else "d"].append(SD_LENGTH if k in (0, fingers) else inner)
     sizes = {}
     for side, lengths in strips.items():
-        sizes[f"a{side}"] = round(sum(width * length for length in lengths), 6)
-        sizes[f"p{side}"] = round(sum(2 * (width + length) for length in lengths), 6)
+        sizes[f"a{side}"] = round(math.fsum(width * length for length in lengths), 6)
+        sizes[f"p{side}"] = round(math.fsum(2 * (width + length) for length in lengths), 6)
     return sizes
 
 
