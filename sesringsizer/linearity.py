@@ -14,7 +14,7 @@ from sesringsizer.netlist import render_design
 from sesringsizer.sizes import SizingError
 from sesringsizer.sizing.readers import read_reference, read_targets
 from sesringsizer.sizing.runs import run_one, write_design
-from sesringsizer.sizing.search import TT_POINTS, Correction, bounds_of, figures
+from sesringsizer.sizing.search import Correction, bounds_of, figures, points_of
 
 COLUMNS = ("row", "ratio_per_v", "model_ratio_per_v", "model_lin_err_pct", "model_f0_mhz", "ngspice_ratio_per_v",
            "ngspice_lin_err_pct", "ngspice_f0_mhz", "ngspice_idd_ma", "sizing")
@@ -79,18 +79,20 @@ def ngspice_tuning(sizing, design, process_corner, work, pdk_root, jobs=None):
     """KVCO over f0, deviation, f0 and current of the schematic at the tt inputs of the sizing step."""
     text = render_design(sizing.into(design), "a linearity study point")
 
+    positions = points_of("tt")
+
     def one(u):
         return run_one("csring3", Path(work) / f"{u:.2f}", text, process_corner, sizing.at(u), process_corner.vdd,
                        pdk_root)
 
-    with ThreadPoolExecutor(max_workers=max(1, min(len(TT_POINTS), jobs or os.cpu_count() or 1))) as pool:
-        found = list(pool.map(one, TT_POINTS))
+    with ThreadPoolExecutor(max_workers=max(1, min(len(positions), jobs or os.cpu_count() or 1))) as pool:
+        found = list(pool.map(one, positions))
     f = np.array([item["f0_mhz"] for item in found])
     if not (f > 0).all():
         raise SizingError(f"the ring in {work} stopped at an input of the span")
-    vin = np.array([sizing.at(u) for u in TT_POINTS])
+    vin = np.array([sizing.at(u) for u in positions])
     kvco, lin_err = measure.best_fit(vin, f)
-    middle = TT_POINTS.index(0.5)
+    middle = positions.index(0.5)
     return kvco / f[middle], lin_err, f[middle], found[middle]["idd_ma"]
 
 

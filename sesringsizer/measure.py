@@ -101,6 +101,14 @@ def read(path, columns=COLUMNS):
     return Waveform(time, table[:, 1], table[:, 2], table[:, 3], table[:, 4] if len(columns) > 4 else None)
 
 
+def deck_points(text):
+    """The number of inputs that a tune deck steps over its span, from its one .param points line."""
+    found = re.findall(r"^\.param points=(\d+)$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError("the tune deck does not set its number of points with one .param points line")
+    return int(found[0])
+
+
 def read_count(folder, prefix):
     path = Path(folder) / f"{prefix}_points"
     if not path.is_file():

@@ -233,11 +233,12 @@ def gain_figures(points, cmloop, ramps):
 
     figures = {"gain_max_db": gains[-1], "gain_min_db": gains[0], "gain_step_db": np.diff(gains).min(),
                "cm_err_mv": max(cm_mv.max(), *ramp_mv.values()), "idd_ma": 1e3 * points[-1, 5]}
-    # a loop that never reaches a gain of 1 has no margin, so its greatest gain is printed instead
+    # A loop that never reaches a gain of 1 has no margin, so its greatest gain is printed instead. The margin is
+    # printed as an estimate, apart from the cm_margin row's figure, which needs a two-injection probe.
     if margin is None:
         figures["cm_loop_peak"] = unity
     else:
-        figures |= {"cm_pm_deg": margin, "cm_fu_mhz": unity / 1e6}
+        figures |= {"cm_pm_est_deg": margin, "cm_fu_est_mhz": unity / 1e6}
     for k in range(CONTROLS):
         figures |= {f"gain_db_{k}": gains[k], f"cm_err_mv_{k}": cm_mv[k]}
     figures |= {f"ramp_cm_mv_{tag}": ramp_mv[tag] for tag in TAGS}

@@ -20,12 +20,14 @@ RING = starved.Sizing(wns=1.0, lns=0.5, wps=4.0, lps=0.5, wn=0.42, wp=1.68, wnb=
 
 
 def test_tuning_is_the_best_fit_of_the_model_at_tt():
-    f = [starved.estimate(RING, PROCESS, RING.at(u), 0.0).f_mhz for u in search.TT_POINTS]
-    kvco, lin_err = measure.best_fit([RING.at(u) for u in search.TT_POINTS], f)
+    positions = search.points_of("tt")
+    f = [starved.estimate(RING, PROCESS, RING.at(u), 0.0).f_mhz for u in positions]
+    kvco, lin_err = measure.best_fit([RING.at(u) for u in positions], f)
+    middle = positions.index(0.5)
     ratio, deviation, f0 = linearity.tuning(RING, PROCESS)
-    assert ratio == pytest.approx(kvco / f[2], rel=1e-12)
+    assert ratio == pytest.approx(kvco / f[middle], rel=1e-12)
     assert deviation == pytest.approx(lin_err, rel=1e-12)
-    assert f0 == pytest.approx(f[2], rel=1e-12)
+    assert f0 == pytest.approx(f[middle], rel=1e-12)
 
 
 def test_tuning_of_a_ring_that_cannot_switch_is_none():

@@ -1,3 +1,6 @@
+import re
+import shutil
+import subprocess
 from dataclasses import replace
 
 import pytest
@@ -172,10 +175,10 @@ def test_figures_without_a_correction_at_ss_fail():
 
 
 def test_current_correction_is_taken_at_mid_input():
-    model = {u: twodevice.estimate(RING, PROCESS, RING.at(u), 0.0) for u in search.TT_POINTS}
+    model = {u: twodevice.estimate(RING, PROCESS, RING.at(u), 0.0) for u in search.points_of("tt")}
     assert model[1.0].idd_ma > 1.5 * model[0.5].idd_ma
-    measured = {"tt": {"f_mhz": [1.1 * model[u].f_mhz for u in search.TT_POINTS],
-                       "swing_frac": [model[u].swing_frac for u in search.TT_POINTS], "pushing": None,
+    measured = {"tt": {"f_mhz": [1.1 * model[u].f_mhz for u in search.points_of("tt")],
+                       "swing_frac": [model[u].swing_frac for u in search.points_of("tt")], "pushing": None,
                        "idd_ma": 2 * model[0.5].idd_ma}}
     correction = search.correction_from(twodevice, RING, measured, {"tt": PROCESS})
     assert correction.current == pytest.approx(2.0, rel=1e-12)
@@ -198,3 +201,63 @@ def test_extraction_at_mid_input_or_by_position():
     assert by_position["f_mhz"][0] == pytest.approx(0.8 * plain["f_mhz"][0], rel=1e-12)
     assert by_position["f_mhz"][-1] == pytest.approx(0.6 * plain["f_mhz"][-1], rel=1e-12)
     assert not twodevice.EXTRACTION_BY_POSITION and twodevice.GLOBAL_FIRST_SEARCH
+
+
+# inputs of the tune bench
+
+def bench_inputs(folder, deck_text):
+    """The inputs that a tune deck's own control loop steps, from ngspice: the ring, the flip-flops and the kick
+    are left out, a resistor loads the input, and each transient becomes an operating point."""
+    kept = [line for line in deck_text.splitlines() if not line.lower().startswith(("xdut", "xff", "ikick"))]
+    deck = re.sub(r"^(\s*)tran .*$", r"\1op", "\n".join(kept) + "\n", flags=re.MULTILINE)
+    deck = re.sub(r"^(\s*wrdata \S+) .*$", r"\1 v(vin)", deck, flags=re.MULTILINE)
+    deck = deck.replace("vctl vin 0", ".param vdd=1.2\nrload vin 0 1k\nvctl vin 0", 1)
+    shutil.copy(ROOT / "benches/ring3_span.inc", folder)
+    (folder / "inputs.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "inputs.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-400:] + result.stderr[-400:]
+    count = int((folder / "tune_points").read_text())
+    return [float((folder / f"tune_{k}").read_text().split()[-1]) for k in range(count)]
+
+
+def span_of(path):
+    found = dict(re.findall(r"(vin_lo|vin_hi)=([0-9.]+)", path.read_text()))
+    assert set(found) == {"vin_lo", "vin_hi"}
+    return {name: float(value) for name, value in found.items()}
+
+
+def test_the_tt_inputs_of_the_step_are_the_tune_benchs(tmp_path):
+    found = bench_inputs(tmp_path, (ROOT / "benches/tune.sp").read_text())
+    ring = replace(RING, **span_of(ROOT / "benches/ring3_span.inc"))
+
+    positions = search.points_of("tt")
+    assert len(positions) == len(found) == 7
+    assert [ring.at(u) for u in positions] == pytest.approx(found, abs=1e-9)
+    assert positions[len(positions) // 2] == 0.5
+
+
+def test_a_deck_with_other_points_moves_the_steps_inputs(tmp_path):
+    deck = tmp_path / "tune.sp"
+    deck.write_text((ROOT / "benches/tune.sp").read_text().replace(".param points=7", ".param points=5"))
+    assert search.tune_positions(deck) == (0.0, 0.25, 0.5, 0.75, 1.0)
+    ring = replace(RING, **span_of(ROOT / "benches/ring3_span.inc"))
+    assert bench_inputs(tmp_path, deck.read_text()) == pytest.approx([ring.at(u) for u in search.tune_positions(deck)],
+                                                                     abs=1e-9)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("* tune\n.param vin_v=0.8\n", "one .param points line"),
+    ("* tune\n.param points=7\n.param points=9\n", "one .param points line"),
+    ("* tune\n.param points=six\n", "one .param points line"),
+    ("* tune\n.param points=6\n", "odd count"),
+    ("* tune\n.param points=1\n", "odd count")])
+def test_a_tune_deck_without_one_odd_count_of_points_fails(tmp_path, text, says):
+    deck = tmp_path / "tune.sp"
+    deck.write_text(text)
+    with pytest.raises(SizingError, match=says):
+        search.tune_positions(deck)
+
+
+def test_a_missing_tune_deck_fails(tmp_path):
+    with pytest.raises(SizingError, match="cannot be read"):
+        search.tune_positions(tmp_path / "tune.sp")

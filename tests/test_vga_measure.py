@@ -419,7 +419,7 @@ def test_gain_figures_print_the_peak_of_a_loop_that_never_reaches_1(tmp_path):
     points = vga_measure.read_points(tmp_path)
     figures = vga_measure.gain_figures(points, loop(dc=0.5), ramps())
     assert figures["cm_loop_peak"] == pytest.approx(0.5, rel=1e-3)
-    assert "cm_pm_deg" not in figures and "cm_fu_mhz" not in figures
+    assert "cm_pm_est_deg" not in figures and "cm_fu_est_mhz" not in figures
     assert "cm_loop_peak" not in vga_measure.gain_figures(points, loop(), ramps())
 
 # noise
@@ -562,7 +562,7 @@ def good_copy(good_folder, tmp_path):
 
 
 FIGURES = {
-    "vga_gain": ["gain_max_db", "gain_min_db", "gain_step_db", "cm_err_mv", "idd_ma", "cm_pm_deg", "cm_fu_mhz",
+    "vga_gain": ["gain_max_db", "gain_min_db", "gain_step_db", "cm_err_mv", "idd_ma", "cm_pm_est_deg", "cm_fu_est_mhz",
                  *(f"{name}_{k}" for k in range(5) for name in ("gain_db", "cm_err_mv")),
                  "ramp_cm_mv_lo", "ramp_cm_mv_hi"],
     "vga_thd": ["thd_db", "thd_db_lo", "swing_mv_lo", "amp_mv_lo", "thd_db_hi", "swing_mv_hi", "amp_mv_hi"],

@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -292,3 +293,14 @@ def test_a_missed_row_keeps_the_figures(monkeypatch, tmp_path):
 def test_a_failed_sim_fails(monkeypatch, tmp_path, returncode, text):
     with pytest.raises(SizingError, match="failed on the candidate"):
         fake_sim(monkeypatch, tmp_path, returncode, text)
+
+
+# comparison with the benches
+
+def test_the_comparison_reads_the_gain_benchs_loop_estimate_under_its_own_name():
+    model = {"gain_db": np.zeros(step.amplifier.CONTROL_POINTS), "cm_pm_deg": 60.0, "cm_fu_mhz": 14.0}
+    item = SimpleNamespace(model={"tt": model}, measured={"tt": {"cm_pm_est_deg": 80.0, "cm_fu_est_mhz": 7.0}},
+                           correction_before=None, candidate=None)
+    rows = {line[1]: line for line in step.comparison(item)}
+    assert rows["cm_pm_deg"][4] == 80.0 and rows["cm_fu_mhz"][4] == 7.0
+    assert rows["cm_pm_deg"][5] == pytest.approx(-25.0)

@@ -506,6 +506,8 @@ SIZING_COLUMNS = ("round", "corner", "figure", "model", "corrected", "ngspice", 
 UNITS = {"gain_db": "dB", "gain_max_db": "dB", "gain_min_db": "dB", "gain_step_db": "dB", "droop_db": "dB",
          "gbw_mhz": "MHz", "thd_db_lo": "dB", "thd_db_hi": "dB", "idd_ma": "mA", "cm_err_mv": "mV", "cm_pm_deg": "deg",
          "cm_fu_mhz": "MHz", "vn_nv": "nV/rtHz", "vos_out_mv": "mV", "lin_err_pct": "%"}
+# the gain bench prints its common-mode loop figures as estimates under names of their own
+BENCH_NAMES = {"cm_pm_deg": "cm_pm_est_deg", "cm_fu_mhz": "cm_fu_est_mhz"}
 
 
 def measured_gbw(sim):
@@ -532,7 +534,7 @@ def comparison(item):
                 continue
             if figure not in model:
                 continue
-            measured = sim.get(figure)
+            measured = sim.get(BENCH_NAMES.get(figure, figure))
             lines.append((name, figure, model[figure], after.get(figure) if after else None, measured,
                           unit_error(figure, model[figure], measured), UNITS[figure]))
     return lines

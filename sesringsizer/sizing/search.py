@@ -1,9 +1,12 @@
+import functools
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import NonlinearConstraint, differential_evolution
 
 from sesringsizer import measure
+from sesringsizer.design import ROOT
 from sesringsizer.models import starved, twodevice
 from sesringsizer.sizes import SizingError
 
@@ -11,7 +14,7 @@ CELL_MODELS = {"two-device": twodevice, "current-starved": starved}
 
 PROCESS_ORDER = ("tt", "ss", "ff")
 PUSH_STEP_V = 0.06
-TT_POINTS = (0.0, 0.25, 0.5, 0.75, 1.0)
+TUNE_DECK = ROOT / "benches/tune.sp"
 CORNER_POINTS = (0.0, 0.5, 1.0)
 CROSSING_POINTS = (0.0, 1.0)
 
@@ -76,8 +79,28 @@ class Correction:
         return float(np.interp(u, *self.swing[corner]))
 
 
+@functools.cache
+def tune_positions(deck=TUNE_DECK):
+    """Positions in the span of the tune bench's inputs, stepped evenly from vin_lo to vin_hi as its deck steps
+    them. The count must be odd, so that the mid input is one of them."""
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise SizingError(f"the tune deck cannot be read: {error}") from None
+    try:
+        count = measure.deck_points(text)
+    except measure.MeasureError as error:
+        raise SizingError(f"{deck}: {error}") from None
+    if count < 3 or count % 2 == 0:
+        raise SizingError(f"{deck} steps {count} inputs, and the sizing step needs an odd count of at least 3, so "
+                          f"that the mid input is one of them")
+    return tuple(k / (count - 1) for k in range(count))
+
+
 def points_of(corner):
-    return TT_POINTS if corner == "tt" else CORNER_POINTS
+    """Positions in the span of the runs at a corner: the tune bench's inputs at tt, the ends and the middle
+    elsewhere."""
+    return tune_positions() if corner == "tt" else CORNER_POINTS
 
 
 def figures(cell, sizing, processes, wire_ff, correction, crossed=None):

@@ -34,10 +34,10 @@ def deck_vdd(text):
 
 
 def points_of(text):
-    found = re.findall(r"^\.param points=(\d+)$", text, flags=re.MULTILINE)
-    if len(found) != 1:
-        raise CheckError("the tune deck does not set its number of points with one .param points line")
-    return int(found[0])
+    try:
+        return measure.deck_points(text)
+    except measure.MeasureError as error:
+        raise CheckError(str(error)) from None
 
 
 def model_deck(text, osdi, include, points=None):

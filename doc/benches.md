@@ -76,7 +76,7 @@ signoff/vga.toml runs six benches on the VGA, each in its own folder. VCM is rin
 
 | bench | deck | what it runs | figures |
 |---|---|---|---|
-| gain | benches/vga_gain.sp | operating point and AC at 1 MHz at five control currents, log-spaced over the design's range; AC of the output common mode against VCM at the greatest control; VDDA and ICTRL ramped from 0 in 100 ns with no .ic and run for 1.2 us at the least and greatest control; two unpowered extracted ring3 as the load | gain_max_db, gain_min_db, gain_step_db (least rise between neighbouring controls), cm_err_mv (greatest of the five operating points and of the 10 ns running mean of the output common mode over each ramp's last 100 ns), idd_ma at the greatest control, and printed: cm_pm_deg and cm_fu_mhz from T = h/(1 - h) (or cm_loop_peak where the loop gain never reaches 1), the gain and common-mode error of each point, ramp_cm_mv_lo and ramp_cm_mv_hi |
+| gain | benches/vga_gain.sp | operating point and AC at 1 MHz at five control currents, log-spaced over the design's range; AC of the output common mode against VCM at the greatest control; VDDA and ICTRL ramped from 0 in 100 ns with no .ic and run for 1.2 us at the least and greatest control; two unpowered extracted ring3 as the load | gain_max_db, gain_min_db, gain_step_db (least rise between neighbouring controls), cm_err_mv (greatest of the five operating points and of the 10 ns running mean of the output common mode over each ramp's last 100 ns), idd_ma at the greatest control, and printed: cm_pm_est_deg and cm_fu_est_mhz from T = h/(1 - h), an estimate kept apart from the cm_margin row's cm_pm_deg, which asks for a two-injection probe (or cm_loop_peak where the loop gain never reaches 1), the gain and common-mode error of each point, ramp_cm_mv_lo and ramp_cm_mv_hi |
 | thd | benches/vga_thd.sp | at the least and greatest control, a 1 MHz sine from the AC gain, scaled four times by 500 mV over the swing reached; each run 4 us, the last 2 us written; unpowered rings as the load | thd_db (worse of the two), thd_db_lo, thd_db_hi over harmonics 2 to 6, interpolated to 500 mVpp, and printed swing_mv and amp_mv of each |
 | band | benches/vga_band.sp | one 550 ns transient at the greatest control with tones of 4 mV at 2 MHz and 20 MHz, both rings running with their flip-flop loads and kicked; the last 500 ns written | droop_db, gain_2mhz_db, gain_20mhz_db |
 | noise | benches/vga_noise.sp | .noise of v(outp, outn) referred to the INP source at the greatest control | vn_nv at 5 MHz, and printed vn_hand_nv, the thermal channel noise of the pair and loads from their gm at the operating point |
