@@ -179,7 +179,8 @@ def record_check(args):
     if problems:
         raise record_files.RecordError(f"the sign-off run in {args.run} differs from {args.record} by more than "
                                  f"{100 * record.DRIFT_TOLERANCE:g} %; record it again and rebuild the views")
-    print(f"every figure of {args.run} except the jitter is within {100 * record.DRIFT_TOLERANCE:g} % of {args.record}")
+    print(f"every row figure of {args.run} except the jitter, and the wiring, is within "
+          f"{100 * record.DRIFT_TOLERANCE:g} % of {args.record}")
 
 
 def model_check(args):

@@ -40,6 +40,10 @@ class DesignError(Exception):
     pass
 
 
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
 def topology_of(design, path="the design"):
     name = design.get("topology")
     if name is None:
@@ -95,6 +99,8 @@ def load(path):
         missing = [key for key in ("device", "w_um", "l_um") if key not in entry]
         if missing:
             raise DesignError(f"{path}: [{device}] lacks {', '.join(missing)}")
+        if not all(is_number(entry[key]) for key in ("w_um", "l_um")):
+            raise DesignError(f"{path}: [{device}] needs w_um and l_um as numbers of micrometres")
         if entry["w_um"] < 0.42 or entry["l_um"] < 0.15:
             raise DesignError(f"{path}: [{device}] is under the smallest size the kit models (0.42 um by 0.15 um)")
     for device, source in topology.get("copies", {}).items():
@@ -102,6 +108,8 @@ def load(path):
                                                                          - design[source]["l_um"]) > 1e-9:
             raise DesignError(f"{path}: [{device}] must be the device of [{source}] at its length")
     span = design.get("span", {})
+    if {"vin_lo", "vin_hi"} <= span.keys() and not all(is_number(span[key]) for key in ("vin_lo", "vin_hi")):
+        raise DesignError(f"{path}: [span] needs vin_lo and vin_hi as numbers of volts")
     if not {"vin_lo", "vin_hi"} <= span.keys() or span["vin_lo"] >= span["vin_hi"]:
         raise DesignError(f"{path}: [span] needs vin_lo below vin_hi")
     design.setdefault("name", path.stem)

@@ -202,6 +202,17 @@ def frequency(time, voltage, vdd):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
+def period_swing(time, voltage, vdd):
+    """Least peak-to-peak of the voltage within one of the whole periods that the frequency is measured over, 0 when
+    there are fewer than the least number of periods, as for a stopped ring."""
+    crossings = whole_periods(time, voltage, vdd)
+    swings = []
+    for start, stop in zip(crossings[:-1], crossings[1:]):
+        inside = voltage[(time > start) & (time < stop)]
+        swings.append(np.ptp(np.concatenate((np.interp([start, stop], time, voltage), inside))))
+    return min(swings, default=0.0)
+
+
 def time_mean(time, values, start, stop):
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
@@ -250,13 +261,15 @@ def tune_figures(runs, vdd):
     vin = np.array([run.vin.mean() for run in runs])
     f_mhz = np.array([frequency(run.time, run.ph0, vdd) / 1e6 for run in runs])
     swing_frac = np.array([swing(run.time, run.ph0) / vdd for run in runs])
+    period_swing_frac = min(period_swing(run.time, run.ph0, vdd) / vdd for run in runs)
     idd_ma = np.array([supply_current(run.time, run.current, run.ph0, vdd) * 1e3 for run in runs])
     middle = len(runs) // 2
 
     figures = {"vin_lo_v": vin[0], "vin_hi_v": vin[-1], "span_mv": 1000 * (vin[-1] - vin[0])}
     for k in range(len(runs)):
         figures |= {f"f_mhz_{k}": f_mhz[k], f"swing_frac_{k}": swing_frac[k], f"idd_ma_{k}": idd_ma[k]}
-    figures |= {"swing_frac": swing_frac.min(), "f0_mhz": f_mhz[middle], "idd_ma": idd_ma[middle]}
+    figures |= {"swing_frac": swing_frac.min(), "period_swing_frac": period_swing_frac, "f0_mhz": f_mhz[middle],
+                "idd_ma": idd_ma[middle]}
 
     # fit only when every point runs
     if np.all(f_mhz > 0):

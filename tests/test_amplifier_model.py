@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from sesringsizer import devices
+from sesringsizer import devices, vga
 from sesringsizer.design import ROOT, load
 from sesringsizer.models import amplifier
 
@@ -159,6 +159,20 @@ def test_a_sizing_outside_the_tables_has_no_figures():
     made = context()
     narrow = amplifier.Sizing(SIZING.tail_count, 1e-9, SIZING.load_w, SIZING.cmload_w, SIZING.steer_per_unit)
     assert amplifier.estimate(narrow, made.corners["tt"], made) is None
+
+
+def test_a_pair_at_the_edge_of_saturation_takes_its_saturated_figures():
+    # a steering gate at 0 V holds the pair's drain at PAIR_DRAIN_LO_V, and Vth sets c = VICM - VD - Vth to 0 V
+    corner = context().corners["tt"]
+    corner.gmid = {**corner.gmid, "steer": {**corner.gmid["steer"], "vgs_v": np.zeros(61)}}
+    corner.rows = {**corner.rows, "pair_lo": {**corner.rows["pair_lo"],
+                                              "vth_v": DESIGN["input"]["vicm"] - vga.PAIR_DRAIN_LO_V}}
+    least = amplifier.controls(DESIGN)[0]
+    drain = SIZING.tail_count * UNIT_UA * 1e-6 / 2
+    fraction = least / (DESIGN["sink"]["count"] * UNIT_UA * 1e-6)
+    assert fraction < 1
+    assert amplifier.pair_state(corner, SIZING, DESIGN, least) == pytest.approx(
+        (GM_ID["pair"] * drain, PAIR_LAMBDA * drain, fraction), rel=1e-12)
 
 
 def test_context_without_a_table_fails():

@@ -27,6 +27,12 @@ def run(ph0, vin=0.9, current=-1e-4):
     return measure.Waveform(TIME, np.full_like(TIME, vin), ph0, np.broadcast_to(current, TIME.shape).astype(float))
 
 
+def dented(peak, start_s=10e-9):
+    # 500 MHz, so the period from the rising crossing at start_s + 0.07 ns tops out at peak and no other does
+    clipped = (TIME >= start_s) & (TIME < start_s + 2e-9)
+    return np.where(clipped, np.minimum(trapezoid(500e6), peak), trapezoid(500e6))
+
+
 def write(path, wave):
     table = np.column_stack([wave.time, wave.vin, wave.ph0, wave.current])
     np.savetxt(path, table, fmt="% .10e", header=" ".join(measure.COLUMNS), comments=" ")
@@ -134,6 +140,41 @@ def test_real_tt_point():
     assert measure.supply_current(wave.time, wave.current, wave.ph0, VDD) * 1e3 == pytest.approx(0.1082, rel=5e-3)
 
 
+def test_period_swing_of_a_steady_ring():
+    wave = run(trapezoid(700e6))
+    assert measure.period_swing(wave.time, wave.ph0, VDD) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("start_s, expected", [(10e-9, 0.7), (30e-9, 0.7), (0.0, 1.0)])
+def test_period_swing_is_that_of_the_weakest_period(start_s, expected):
+    # a weak period before 4 ns lies outside the window, and the last half swings 1.0 V in every case
+    wave = run(dented(0.8, start_s))
+    assert measure.period_swing(wave.time, wave.ph0, VDD) == pytest.approx(expected, abs=1e-9)
+    assert measure.swing(wave.time, wave.ph0) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("ph0", [0.6 + 1e-4 * np.sin(2 * np.pi * 700e6 * TIME), trapezoid(1e9 / 15)],
+                         ids=["flat", "one period"])
+def test_period_swing_of_a_stopped_ring_is_zero(ph0):
+    wave = run(ph0)
+    assert measure.frequency(wave.time, wave.ph0, VDD) == 0
+    assert measure.period_swing(wave.time, wave.ph0, VDD) == 0
+
+
+def test_real_tt_period_swing():
+    # rising crossings of the mid level after 4 ns found here without hysteresis, then the peak-to-peak between two
+    wave = measure.read(FIXTURES / "ring3_tt_tune_3")
+    time, ph0 = wave.time, wave.ph0
+    late = ph0[time >= time[-1] / 2]
+    level = (late.max() + late.min()) / 2
+    rising = np.flatnonzero((ph0[:-1] < level) & (ph0[1:] >= level)) + 1
+    rising = rising[time[rising] >= 4e-9]
+    least = min(np.ptp(ph0[start:stop]) for start, stop in zip(rising[:-1], rising[1:]))
+    assert len(rising) == len(measure.whole_periods(time, ph0, VDD)) == 26
+    assert measure.period_swing(time, ph0, VDD) == pytest.approx(least, abs=1e-9)
+    assert 0.88 < least / VDD < measure.swing(time, ph0) / VDD
+
+
 # tuning figures
 
 @pytest.mark.parametrize("bump, expected_pct", [(51, 5.1), (49, 4.9)])
@@ -155,6 +196,14 @@ def test_least_swing_in_either_order(weak):
     assert figures[f"swing_frac_{weak}"] == figures["swing_frac"]
 
 
+@pytest.mark.parametrize("peaks", [(0.8, 0.9), (0.9, 0.8)])
+def test_least_period_swing_in_either_order(peaks):
+    runs = [run(dented(peak), vin=vin) for peak, vin in zip((peaks[0], 1.2, peaks[1]), (0.8, 0.9, 1.0))]
+    figures = measure.tune_figures(runs, VDD)
+    assert figures["period_swing_frac"] == pytest.approx(0.7 / 1.2, abs=1e-9)
+    assert figures["swing_frac"] == pytest.approx(1.0 / 1.2, abs=1e-9)
+
+
 # start-up figures
 
 @pytest.mark.parametrize("starts_ns", [(5, 2, 3), (2, 3, 5)])
@@ -171,6 +220,15 @@ def test_start_needs_ninety_percent_of_final_swing():
     scale = np.where(TIME < 2e-9 + 3 * period, 0.5, 1.0)
     wave = run(0.6 + scale * (trapezoid(700e6, start_s=2e-9) - 0.6))
     assert measure.start_time(wave.time, wave.ph0, VDD) == pytest.approx(2e-9 + 3.035 * period, abs=1e-12)
+
+
+def test_startup_swing_exactly_at_the_reach_counts_as_started():
+    # a sample at each corner: the first period swings 0.9 V, every later one the final 1 V
+    time = np.arange(41) * 0.5e-9
+    ph0 = np.tile([0.0, 1.0], 21)[:41]
+    ph0[1] = 0.9
+    assert measure.START_REACH * measure.swing(time, ph0) == 0.9
+    assert measure.start_time(time, ph0, VDD) == pytest.approx(0.5e-9 * 0.5 / 0.9, abs=1e-15)
 
 
 def test_stopped_run_has_no_start_time():
@@ -192,6 +250,7 @@ def test_tune_script_prints_figures(tune_folder):
     assert figures["kvco_mhz_per_v"] == pytest.approx(2000, rel=1e-4)
     assert figures["lin_err_pct"] < 0.1
     assert figures["swing_frac"] == pytest.approx(1.0 / 1.2, abs=1e-5)
+    assert figures["period_swing_frac"] == pytest.approx(1.0 / 1.2, abs=1e-5)
     assert figures["idd_ma"] == pytest.approx(0.1, rel=1e-6)
     assert "nan" not in done.stdout
 
@@ -202,7 +261,21 @@ def test_tune_script_with_stopped_point(tune_copy):
     assert done.returncode == 0, done.stderr
     assert "f_mhz_2 = 0\n" in done.stdout
     assert figures["swing_frac"] == 0
+    assert figures["period_swing_frac"] == 0
     assert "kvco_mhz_per_v" not in figures and "lin_err_pct" not in figures
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_tune_script_prints_no_period_swing_from_a_bad_file(tune_copy, damage):
+    path = tune_copy / "tune_4"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_text(path.read_text().replace("e-09", "e-0x", 1))
+    done, _ = post("tune", tune_copy)
+    assert done.returncode != 0
+    assert "period_swing_frac" not in done.stdout
+    assert "tune_4" in done.stderr
 
 
 @pytest.mark.parametrize("damage", ["missing last", "missing middle", "garbled", "empty", "header only",
@@ -253,3 +326,21 @@ def test_startup_script(tmp_path):
     (tmp_path / "startup_2").unlink()
     done, _ = post("startup", tmp_path)
     assert done.returncode != 0 and "startup_2" in done.stderr
+
+
+# aggressor figures
+
+def with_supply(vin, supply):
+    return measure.Waveform(TIME, np.full_like(TIME, vin), trapezoid(400e6 + 2000e6 * (vin - 0.75)),
+                            np.full_like(TIME, -1e-4), np.full_like(TIME, supply))
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1)])
+def test_supply_drop_is_that_of_the_mid_input(order):
+    # drops of 3, 2 and 1 mV at 0.75, 0.9 and 1.05 V
+    inputs = [(0.75, 0.9, 1.05)[k] for k in order]
+    drops_mv = [(3.0, 2.0, 1.0)[k] for k in order]
+    idle = [with_supply(vin, VDD) for vin in inputs]
+    toggling = [with_supply(vin, VDD - drop / 1e3) for vin, drop in zip(inputs, drops_mv)]
+    figures = measure.aggressor_figures(inputs, idle, toggling, VDD)
+    assert figures["drop_mv"] == pytest.approx(2.0, abs=1e-9)

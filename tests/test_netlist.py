@@ -57,6 +57,27 @@ def test_bad_design_fails(case, tmp_path):
     assert not any(tmp_path.iterdir())
 
 
+@pytest.mark.parametrize("vin_hi", ["0.75", "0.7"])
+def test_span_of_no_width_or_reversed_fails(tmp_path, vin_hi):
+    text = (CASES / "design_reference.toml").read_text()
+    assert "\nvin_lo = 0.75\n" in text
+    edited = tmp_path / "ring3.toml"
+    edited.write_text(re.sub(r"(?m)^vin_hi = .*$", f"vin_hi = {vin_hi}", text))
+    with pytest.raises(DesignError, match=r"\[span\] needs vin_lo below vin_hi"):
+        load(edited)
+
+
+@pytest.mark.parametrize("pattern, value, says", [
+    (r"(?m)^vin_hi = .*$", 'vin_hi = "0.9"', r"\[span\] needs vin_lo and vin_hi as numbers"),
+    (r"(?m)^vin_lo = .*$", "vin_lo = true", r"\[span\] needs vin_lo and vin_hi as numbers"),
+    (r"(?m)^w_um = .*$", 'w_um = "1.26"', r"needs w_um and l_um as numbers")])
+def test_a_size_or_span_that_is_not_a_number_fails(tmp_path, pattern, value, says):
+    edited = tmp_path / "ring3.toml"
+    edited.write_text(re.sub(pattern, value, (CASES / "design_reference.toml").read_text(), count=1))
+    with pytest.raises(DesignError, match=says):
+        load(edited)
+
+
 # the current-starved rival
 
 RIVAL = ROOT / "designs/csring3.toml"

@@ -359,6 +359,36 @@ def test_wider_pmos_gives_more_wiring():
     assert wiring_of(narrow, EXTRACTED)[0] < wiring_of(wide, EXTRACTED)[0]
 
 
+# figures of the measured runs
+
+def measured_at(low_mhz, high_mhz):
+    """Figures at tt of runs on 400 MHz + 1000 MHz over the span, and at mid input a step either side of vdd."""
+    corner = replace(PROCESS, name="tt")
+    measured = {("tt", u, corner.vdd): {"f0_mhz": 400 + 1000 * u, "swing_frac": 0.8, "idd_ma": 0.1}
+                for u in search.points_of("tt")}
+    for step, f_mhz in ((-search.PUSH_STEP_V, low_mhz), (search.PUSH_STEP_V, high_mhz)):
+        measured["tt", 0.5, round(corner.vdd + step, 6)] = {"f0_mhz": f_mhz, "swing_frac": 0.8, "idd_ma": 0.1}
+    return runs.measured_figures(RING, measured, [corner])["tt"]
+
+
+@pytest.mark.parametrize("low_mhz, high_mhz", [(890.0, 910.0), (910.0, 890.0)])
+def test_measured_pushing_is_over_the_end_point_kvco(low_mhz, high_mhz):
+    # 20 MHz over 0.12 V against 1000 MHz over the 0.3 V span
+    found = measured_at(low_mhz, high_mhz)
+    assert found["f0_mhz"] == pytest.approx(900.0, rel=1e-12)
+    assert found["pushing"] == pytest.approx(20 / 0.12 / (1000 / 0.3), rel=1e-9)
+
+
+def test_a_missing_measured_run_fails():
+    corner = replace(PROCESS, name="tt")
+    measured = {("tt", u, corner.vdd): {"f0_mhz": 400 + 1000 * u, "swing_frac": 0.8, "idd_ma": 0.1}
+                for u in search.points_of("tt")}
+    measured["tt", 0.5, round(corner.vdd - search.PUSH_STEP_V, 6)] = {"f0_mhz": 890.0, "swing_frac": 0.8,
+                                                                       "idd_ma": 0.1}
+    with pytest.raises(SizingError, match="no measured run at tt, position 0.5000 of the span"):
+        runs.measured_figures(RING, measured, [corner])
+
+
 # limits and gm/ID inputs
 
 def test_missing_or_garbled_limits_fail(tmp_path):

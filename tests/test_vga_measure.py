@@ -400,6 +400,14 @@ def test_ramp_refused(case, message):
         vga_measure.ramp_cm_error(run)
 
 
+def test_ramp_that_steps_up_early_in_the_last_100_ns_is_not_over():
+    # VDDA holds 5 % low until 305 ns of 400 ns, so the window from 300 ns averages near 3 % low
+    run = ramp()
+    run["v(vdda)"] = np.interp(run["time"], [0.0, 100e-9, 305e-9, 306e-9], [0.0, 0.95 * VDD, 0.95 * VDD, VDD])
+    with pytest.raises(MeasureError, match="not over"):
+        vga_measure.ramp_cm_error(run)
+
+
 def test_cm_err_is_the_greatest_of_points_and_ramps(tmp_path):
     write_lines(tmp_path / "gain_points", points_rows())
     points = vga_measure.read_points(tmp_path)

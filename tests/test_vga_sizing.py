@@ -295,6 +295,28 @@ def test_a_failed_sim_fails(monkeypatch, tmp_path, returncode, text):
         fake_sim(monkeypatch, tmp_path, returncode, text)
 
 
+def fake_extraction(monkeypatch, tmp_path, returncode, written):
+    netlist = tmp_path / "build/extracted/ring3.spice"
+    netlist.parent.mkdir(parents=True)
+    if written:
+        netlist.write_text("* ring3\n")
+    monkeypatch.setattr(step, "ROOT", tmp_path)
+    monkeypatch.setattr(step.subprocess, "run", lambda command, **_: Finished(returncode, "extract: ring3\n"))
+    return netlist
+
+
+def test_a_ring_extraction_that_ran_gives_its_netlist(monkeypatch, tmp_path):
+    netlist = fake_extraction(monkeypatch, tmp_path, 0, True)
+    assert step.extract_ring(tmp_path) == netlist
+
+
+@pytest.mark.parametrize("returncode, written", [(1, True), (0, False)])
+def test_a_ring_extraction_that_failed_or_wrote_nothing_fails(monkeypatch, tmp_path, returncode, written):
+    fake_extraction(monkeypatch, tmp_path, returncode, written)
+    with pytest.raises(SizingError, match="signoff extract failed on ring3"):
+        step.extract_ring(tmp_path)
+
+
 # comparison with the benches
 
 def test_the_comparison_reads_the_gain_benchs_loop_estimate_under_its_own_name():

@@ -117,18 +117,25 @@ def measure_candidate(cell, sizing, netlist_text, corners, work, pdk_root, jobs=
     return {(corner.name, u, round(vdd, 6)): result for (corner, u, vdd), result in zip(plan, results)}
 
 
+def run_at(measured, corner, u, vdd):
+    found = measured.get((corner, u, round(vdd, 6)))
+    if found is None:
+        raise SizingError(f"no measured run at {corner}, position {u:.4f} of the span and {vdd:g} V")
+    return found
+
+
 def measured_figures(sizing, measured, corners, crossed=()):
     """Bench-like figures of the measured runs: f0, KVCO, deviation, least swing, pushing and current, and the
     swing at both span ends at every crossed corner."""
-    result = {"crossings": {corner.name: np.array([measured[corner.name, u, round(corner.vdd, 6)]["swing_frac"]
+    result = {"crossings": {corner.name: np.array([run_at(measured, corner.name, u, corner.vdd)["swing_frac"]
                                                    for u in CROSSING_POINTS]) for corner in crossed}}
     for corner in corners:
         points = points_of(corner.name)
-        at = [measured[corner.name, u, round(corner.vdd, 6)] for u in points]
+        at = [run_at(measured, corner.name, u, corner.vdd) for u in points]
         f = np.array([item["f0_mhz"] for item in at])
         vin = np.array([sizing.at(u) for u in points])
         kvco, lin_err = measure.best_fit(vin, f) if (f > 0).all() else (None, None)
-        low, high = (measured[corner.name, 0.5, round(corner.vdd + step, 6)]["f0_mhz"]
+        low, high = (run_at(measured, corner.name, 0.5, corner.vdd + step)["f0_mhz"]
                      for step in (-PUSH_STEP_V, PUSH_STEP_V))
         end_kvco = (f[-1] - f[0]) / (vin[-1] - vin[0])
         pushing = abs(high - low) / (2 * PUSH_STEP_V) / end_kvco if low > 0 and high > 0 and end_kvco > 0 else None

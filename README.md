@@ -54,10 +54,10 @@ The machine needs ngspice, Magic, netgen, KLayout, xschem, OpenVAF and the sky13
 | make views | lef, xschem-views, veriloga and datasheet |
 | make xschem-check | the xschem testbench netlisted by xschem and run in ngspice, within 1 % of the tune bench's f0 on the schematic at tt |
 | make model-check | the Verilog-A model against the extracted tuning curve of the last sign-off run, within 2 %, and its df/dVDD within 10 % of the push bench's |
-| make record-check | every figure of the last sign-off run except the jitter within 1 % of runs/signoff_ring3.csv |
+| make record-check | every row figure of the last sign-off run except the jitter, and the wiring, within 1 % of runs/signoff_ring3.csv |
 | make record | runs/signoff_ring3.csv, tuning_ring3.csv, push_ring3.csv, crossings_ring3.csv and model_ring3.csv from the last whole sign-off, crossing and model-check runs |
 | make record-csring3 | runs/signoff_csring3.csv, tuning_csring3.csv, push_csring3.csv and crossings_csring3.csv from csring3's last whole sign-off and crossing runs |
-| make record-check-csring3 | every figure of csring3's last sign-off run except the jitter within 1 % of runs/signoff_csring3.csv |
+| make record-check-csring3 | every row figure of csring3's last sign-off run except the jitter, and the wiring, within 1 % of runs/signoff_csring3.csv |
 | make rival-study | runs/supply_rival.csv: both extracted rings at tt with VDDR and the flip-flops at 1.2, 1.0 and 0.9 V, kicked and from a supply ramp at each span input, ring3 at csring3's f0, and ring3's self-start boundary at each supply; about ten minutes on two cores, outside CI |
 | make rival | doc/rival.md from both rings' records, runs/supply_rival.csv and the verdict in doc/rival_notes.md |
 | make update-views | the views built again and copied over the committed ones |

@@ -24,10 +24,10 @@ A ring that stops prints a swing near 0 and a frequency of 0, so it fails its ro
 | bench | deck | what it runs | figures |
 |---|---|---|---|
 | startup | benches/startup.sp | VDDR ramps from 0 to {vdd} in 1 ns with no initial condition and no kick, at vin_lo, mid input and vin_hi, with 0.3 fF more on ph2, 40 ns each | swing_frac (least of the three), time_ns (latest start, printed only when all three start) |
-| tune | benches/tune.sp | a 200 uA, 20 ps current kick into ph0 at t = 0, then 40 ns at each of 7 evenly spaced inputs over the span (31 with `make sweep`) | f0_mhz, kvco_mhz_per_v, lin_err_pct, swing_frac (least over the span), span_mv, idd_ma, and per point f_mhz_K, swing_frac_K and idd_ma_K |
+| tune | benches/tune.sp | a 200 uA, 20 ps current kick into ph0 at t = 0, then 40 ns at each of 7 evenly spaced inputs over the span (31 with `make sweep`) | f0_mhz, kvco_mhz_per_v, lin_err_pct, swing_frac (least over the span), period_swing_frac (the least peak-to-peak of PH0 within one of the whole periods that the frequency uses, least over the span and 0 where the frequency is 0, which catches a swing that changes from period to period, printed only and held by no row or record), span_mv, idd_ma, and per point f_mhz_K, swing_frac_K and idd_ma_K |
 | push | benches/push.sp | kicked, 40 ns each: VDDR at {vdd} - 60 mV and {vdd} + 60 mV at mid input, vin_lo and vin_hi, then VDDR at {vdd} at vin_lo and vin_hi; the flip-flops stay on {vdd} | dfdvdd_mhz_per_v (signed, mid input), kvco_mhz_per_v (end points at {vdd}), ratio, and dfdvdd and ratio at _lo and _hi |
 | aggressor | benches/aggressor.sp | VDDR is one node fed from {vdd} through {rsup} with {csup} to ground, shared with 16 sky130_fd_sc_hd__inv_4 in a chain, each loaded with 30 fF, whose first input is a {fagg} clock from its own source; kicked, 40 ns with the clock held and 40 ns with it toggling at each of 5 inputs | error_mv (greatest), drop_mv and ripple_mv, and per input vin_v_K, f_off_mhz_K, f_on_mhz_K, kvco_mhz_per_v_K, error_mv_K, drop_mv_K, ripple_mv_K |
-| mc | benches/mc.sp | kicked, 40 ns at mid input; signoff runs it over 40 fixed-seed mismatch samples at tt | f0_mhz, swing_frac, idd_ma |
+| mc | benches/mc.sp | kicked, 24 ns at mid input, the least run of the benches (the 4 ns settling time and two periods at 100 MHz); signoff runs it over 40 fixed-seed mismatch samples at tt | f0_mhz, swing_frac, idd_ma |
 | jitter | benches/jitter.sp | .noise of a second ring whose phases are all held at the rest point of the first, then trnoise current sources into every phase and 450 ns at mid input, kicked | period_jitter_ps, periods, f_mhz, rest_v, noise_density_a2_per_hz, trnoise_amplitude_a |
 
 A run of startup starts when its swing is at least 0.3 VDD and it has at least 2 whole periods. Its start time is the beginning of the first period whose peak-to-peak reaches 90 % of the final swing. The number of points of tune is the deck parameter points, which `signoff sim ... --at points=31` overrides.
@@ -37,6 +37,8 @@ The push deck writes each run's input and ring supply to push_runs, and the post
 The aggressor's inputs are vin_lo, mid input, vin_hi and the two inputs where the ring, with the chain held, runs nearest to fagg and to 2 fagg. The deck finds those two from the idle frequencies of the first three inputs (5 whole periods from 8 ns, measured with meas), by linear interpolation between them, or at the nearest of them when the frequency lies outside their range; an input can therefore repeat a span end. The post script takes the local KVCO at each input from the slope of the idle frequencies of the distinct inputs (numpy's gradient) and divides |f_on - f_off| by it. drop_mv is the mean of the shared node with the chain held less its mean with the chain toggling, at mid input, and ripple_mv is the greatest peak-to-peak of the node with the chain toggling. These runs use a 10 ps step, because at 2 ps one corner took about 4.5 minutes; at tt the error moved from 0.4222 mV to 0.4218 mV.
 
 The jitter deck senses the current into the held phases through a 1 ohm current-controlled voltage source, takes its one-sided density at 1 GHz from .noise and divides it by three cells. A trnoise source with rms amplitude sqrt(S / (2 NT)) at a step NT of 20 ps has that one-sided density S below 1/NT. The conversion is tested on its own (tests/test_benches.py): the same two lines of the deck drive a trnoise source into 10 kohm and 10 fF, whose transient rms must match the .noise total of the resistor, kT/C, within 10 %. Note that trnoise in ngspice 45 does not repeat from run to run, even with setseed before the reset or rndseed in .spiceinit (both tried), so the period jitter changes by about 1 % between runs.
+
+The mc bench runs 24 ns, the least that any bench may run (the 4 ns settling time and two periods at 100 MHz), because its 40 samples made it the costliest bench of a sign-off, about 43 % of the ring time of the startup, tune, push and mc benches together. The other benches keep 40 ns, which the slow-cold crossed corner needs (csring3 runs at 77 MHz there), and their 2 ps step. On ring3's extracted netlist at commit 2a077b6 (2026-12-23, `signoff run --only spec` of copies of the decks kept in build/, not committed), 24 ns against 40 ns moved the f0 spread by less than 0.05 % and cut the bench's core time by about 40 %. A 3 ps step in startup, tune, push and mc moved the pushing ratio at ff by 1.5 % and the deviation by 0.3 %, and a 5 ps step moved the pushing ratio by 2 % to 2.9 % and the deviation by 1.2 %, so the step stays at 2 ps, because the pushing ratio is the difference of two nearly equal frequencies.
 
 ## Results
 

@@ -25,7 +25,7 @@ The Verilog-A model and the datasheet are made from figures of the extracted rin
 
 The record is refused when the run did not end SIGNOFF PASS or OPEN, when checks were left out (except for the crossed-corner run, which runs the spec group alone), or when a committed input of the run (netlist, benches, span, fault patches) has changed since. The commit named is the one that `make signoff` and `make crossings` write beside the run folder (build/signoff/ring3.commit) just before the run, with a note when the tree held uncommitted changes, and a run without that file is not recorded. The built GDS is left out of the comparison of inputs because it holds the time at which it was written.
 
-Because the views are built from the record and not from the run in progress, the rebuilt check compares files that do not move from run to run. The period jitter is the one figure that moves (trnoise does not repeat in ngspice 45, see plan:bench:jitter-seed in signoff/pending). The three whole sign-off runs of 2026-12-22 gave 3.410, 3.484 and 3.471 ps rms at tt, and the datasheet prints the recorded one. `make record-check` holds every other figure of a fresh sign-off run, the wiring capacitance included, within 1 % of runs/signoff_ring3.csv and leaves the jitter out, so a change of the design that moves a figure fails until the record and the views are made again:
+Because the views are built from the record and not from the run in progress, the rebuilt check compares files that do not move from run to run. The period jitter is the one figure that moves (trnoise does not repeat in ngspice 45, see plan:bench:jitter-seed in signoff/pending). The three whole sign-off runs of 2026-12-22 gave 3.410, 3.484 and 3.471 ps rms at tt, and the datasheet prints the recorded one. `make record-check` holds every other figure of a specification row of a fresh sign-off run (signoff's spec/values.csv), and the wiring capacitance, within 1 % of runs/signoff_ring3.csv and leaves the jitter out. Figures that a bench only prints, such as the KVCO at ss and ff or the tune bench's period_swing_frac, are not held. A change of the design that moves a held figure fails until the record and the views are made again:
 
     make signoff model-check crossings
     make record
