@@ -261,3 +261,32 @@ def test_a_tune_deck_without_one_odd_count_of_points_fails(tmp_path, text, says)
 def test_a_missing_tune_deck_fails(tmp_path):
     with pytest.raises(SizingError, match="cannot be read"):
         search.tune_positions(tmp_path / "tune.sp")
+
+
+# a local search near both the round's candidate and the last measured best
+
+def rival_start(lns, centre=0.75):
+    index = list(starved.Sizing.SEARCHED).index("lns")
+    sizes = [lns if k == index else 1.0 for k in range(len(starved.Sizing.SEARCHED))]
+    return starved.Sizing.of_vector(sizes + [centre], 0.3)
+
+
+@pytest.mark.parametrize("start_lns, anchor_lns", [(1.0, 1.1), (1.1, 1.0)])
+def test_rival_trust_regions_intersect(start_lns, anchor_lns):
+    index = list(starved.Sizing.SEARCHED).index("lns")
+    found = rival_bounds_at((0.2, 0.1, 0.15), rival_start(start_lns, 0.75), local=True)
+    both = search.bounds_of(starved, starved.Context(
+        {name: starved.Process(name, 1.2, replace(HAND, vtn=0.2), HAND, (0.15, 0.35), (1.0, 0.5), (0.5, 0.25), 1.7)
+         for name in search.PROCESS_ORDER}, {}), RIVAL_TARGETS, rival_start(start_lns, 0.75), True,
+        rival_start(anchor_lns, 0.77))
+    assert found[index] == pytest.approx((start_lns * 0.85, start_lns * 1.15), rel=1e-12)
+    assert both[index] == pytest.approx((1.1 * 0.85, 1.0 * 1.15), rel=1e-12)
+    assert both[-1] == pytest.approx((0.77 - 0.03, 0.75 + 0.03), rel=1e-12)
+
+
+def test_rival_trust_regions_apart_fail():
+    processes = {name: starved.Process(name, 1.2, replace(HAND, vtn=0.2), HAND, (0.15, 0.35), (1.0, 0.5), (0.5, 0.25),
+                                       1.7) for name in search.PROCESS_ORDER}
+    with pytest.raises(SizingError, match="trust region around .* and .* lies outside"):
+        search.bounds_of(starved, starved.Context(processes, {}), RIVAL_TARGETS, rival_start(1.0), True,
+                         rival_start(1.36))

@@ -5,7 +5,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from sesringsizer import startup, tables
+from sesringsizer import record_files, startup, tables
 from sesringsizer.design import ROOT, DesignError, load
 from sesringsizer.models import starved
 from sesringsizer.sizes import SizingError
@@ -421,7 +421,7 @@ def test_size_of_the_rival_with_a_nokit_pdk_fails(tmp_path, monkeypatch, capsys)
     assert "no kit library" in capsys.readouterr().err
 
 
-# the committed sizing, which the step has not written yet (plan:size:csring3 in signoff/pending)
+# the committed sizing, written by the step at its round limit (plan:size:csring3 in signoff/pending)
 
 def sizing_rows():
     rows = tables.read(ROOT / "runs/sizing_csring3.csv", outputs.COLUMNS, "sizing table", SizingError)
@@ -437,7 +437,7 @@ def assert_within_bounds(design):
     assert sizing.centre <= starved.BOUNDS["centre"][1] + 1e-9
 
 
-@pytest.mark.xfail(strict=True)
+@pytest.mark.xfail(strict=True, reason="the step did not settle, so the design holds its best candidate")
 def test_committed_rival_is_sized_within_the_bounds():
     design = load(DESIGN)
     assert DESIGN.read_text().startswith("# written by python -m sesringsizer size")
@@ -445,7 +445,6 @@ def test_committed_rival_is_sized_within_the_bounds():
     assert_within_bounds(design)
 
 
-@pytest.mark.xfail(strict=True)
 def test_committed_rival_matches_the_reference_ring():
     rows = sizing_rows()
     f0, kvco, _ = readers.read_reference(RECORD)
@@ -455,17 +454,16 @@ def test_committed_rival_matches_the_reference_ring():
     assert abs(extracted_kvco / kvco - 1) <= readers.MATCH_FRACTION
 
 
-@pytest.mark.xfail(strict=True)
 def test_committed_rival_holds_the_linearity_row():
     assert float(sizing_rows()["lin_err_pct_extracted", "tt"]["ngspice"]) <= 5.0
 
 
-@pytest.mark.xfail(strict=True)
-def test_linearity_miss_of_the_rival_is_listed_with_its_figure():
-    figure = float(sizing_rows()["lin_err_pct_extracted", "tt"]["ngspice"])
-    listed = [line for line in (ROOT / "signoff/pending").read_text().splitlines()
-              if line.startswith("plan:size:csring3-linearity")]
-    assert len(listed) == 1 and f"{figure:.2f} %" in listed[0]
+def test_step_and_signoff_deviation_of_the_rival_agree():
+    step = float(sizing_rows()["lin_err_pct_extracted", "tt"]["ngspice"])
+    signoff = [row["value"] for row in record_files.read_values(ROOT / "runs/signoff_csring3.csv")
+               if row["row"] == "linearity" and row["where"] == "tt"]
+    assert len(signoff) == 1
+    assert abs(signoff[0] - step) <= 0.2
 
 
 @pytest.mark.parametrize("thresholds", [(0.52, 0.51, 0.54), (0.54, 0.52, 0.51)])

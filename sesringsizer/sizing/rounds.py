@@ -144,11 +144,14 @@ def sizing_round(setting, number, candidate, extraction, extracted, log=print):
         f"({current.wire_note}); {context.note(candidate)}")
 
     # search, corrected by schematic runs at every corner, from the measured candidate
+    # A round's searches stay near its candidate as well as near the last measured best, because the extraction
+    # factor was measured at the candidate and does not carry far from it.
     best, correction = candidate, None
+    walks = number > 1 or not cell.GLOBAL_FIRST_SEARCH
     for attempt in range(CORRECTION_ROUNDS + 1):
         if attempt:
             proposal, found, held = search(cell, context, targets, wire_of, correction, start=best,
-                                           local=number > 1 or attempt > 1 or not cell.GLOBAL_FIRST_SEARCH)
+                                           local=walks or attempt > 1, anchor=candidate if walks else None)
             log(f"round {number}, search {attempt}: {proposal.describe()}; least margin "
                 f"{least_margin(held, targets, context.extra_names, names)}")
             if proposal == best or settled(cell, context, best, proposal, wire_of, correction, targets):

@@ -194,8 +194,15 @@ def objective_value(found):
     return tt["idd_ma"] - SWING_WEIGHT_MA * least_swing
 
 
-def bounds_of(cell, context, targets, start=None, local=False):
-    """The search's bounds in the order of the cell's searched sizes and the span centre."""
+def trust_region(sizing):
+    around = [(value * (1 - TRUST_FRACTION), value * (1 + TRUST_FRACTION)) for value in sizing.searched()]
+    around.append((sizing.centre - TRUST_CENTRE_V, sizing.centre + TRUST_CENTRE_V))
+    return around
+
+
+def bounds_of(cell, context, targets, start=None, local=False, anchor=None):
+    """The search's bounds in the order of the cell's searched sizes and the span centre. A local search stays in
+    the trust region around start and, when an anchor is given, in the one around the anchor too."""
     bounds = [cell.BOUNDS[key] for key in cell.Sizing.SEARCHED] + [cell.BOUNDS["centre"]]
     overdrive = cell.LEAST_OVERDRIVE_V
     lowest = max(cell.input_threshold(process) for process in context.processes.values()) + overdrive \
@@ -205,19 +212,19 @@ def bounds_of(cell, context, targets, start=None, local=False):
                           f"by {bounds[-1][1] + targets.span_v / 2:g} V")
     bounds[-1] = (max(bounds[-1][0], lowest), bounds[-1][1])
     if local:
-        around = [(value * (1 - TRUST_FRACTION), value * (1 + TRUST_FRACTION)) for value in start.searched()]
-        around.append((start.centre - TRUST_CENTRE_V, start.centre + TRUST_CENTRE_V))
-        bounds = [(max(low, near_low), min(high, near_high))
-                  for (low, high), (near_low, near_high) in zip(bounds, around)]
+        for centre in (start,) if anchor is None else (start, anchor):
+            bounds = [(max(low, near_low), min(high, near_high))
+                      for (low, high), (near_low, near_high) in zip(bounds, trust_region(centre))]
         if any(low >= high for low, high in bounds):
-            raise SizingError(f"the trust region around {start.describe()} lies outside the bounds of the search")
+            where = start.describe() if anchor is None else f"{start.describe()} and {anchor.describe()}"
+            raise SizingError(f"the trust region around {where} lies outside the bounds of the search")
     return bounds
 
 
-def search(cell, context, targets, wire_ff, correction, start=None, local=False):
+def search(cell, context, targets, wire_ff, correction, start=None, local=False, anchor=None):
     """Least current at mid input and tt that meets every margin, by differential evolution with a fixed seed
     and the previous best, when there is one, in the first population. A local search stays in the trust region
-    around start."""
+    around start, and around the anchor when one is given."""
     cache = {}
     names = sorted(context.crossed or {})
 
@@ -237,7 +244,7 @@ def search(cell, context, targets, wire_ff, correction, start=None, local=False)
     cushion = np.array([0.0 if name == "span" else SEARCH_CUSHION
                         for name in margin_names(targets, context.extra_names, names)])
     constraint = NonlinearConstraint(lambda vector: evaluate(vector)[1], cushion, np.inf)
-    bounds = bounds_of(cell, context, targets, start, local)
+    bounds = bounds_of(cell, context, targets, start, local, anchor)
     result = differential_evolution(objective, bounds, constraints=(constraint,), seed=SEARCH_SEED,
                                     maxiter=SEARCH_GENERATIONS, popsize=SEARCH_POPULATION, polish=False,
                                     tol=1e-7, init="sobol", x0=None if start is None else vector_of(start, bounds))
