@@ -1,2 +1,2 @@
 * span of csring3, written by python -m sesringsizer netlist from designs/csring3.toml
-.param vin_lo=0.655 vin_hi=0.955
+.param vin_lo=0.63 vin_hi=0.93

@@ -23,9 +23,9 @@ MATCHED = "rival_f0"
 RUN_LINE = re.compile(r"# run (\S+ \S+ UTC) at commit (\S+)(?: \(([^)]*)\))?$")
 CORNER = "tt"
 
-# the tune bench's run: a 200 uA kick of 20 ps into PH0, 40 ns at 2 ps
+# the tune bench's run: a 200 uA kick of 20 ps into PH0, 40 ns at 3 ps
 RUN_NS = 40
-STEP_PS = 2
+STEP_PS = 3
 KICK_UA = 200
 KICK_PS = 20
 # the start-up bench's run: the ring supply ramped from 0 in 1 ns, 0.3 fF more on PH2, no kick

@@ -251,7 +251,7 @@ def test_decks_are_the_benches_at_the_supply():
     tune, startup = ((ROOT / f"benches/{name}.sp").read_text() for name in ("tune", "startup"))
     kick = next(line for line in tune.splitlines() if line.startswith("ikick"))
     assert kick in kicked and not any(line.startswith("ikick") for line in ramped)
-    assert "tran 2p 40n" in tune and ".tran 2p 40n 0 2p" in kicked and ".tran 2p 40n 0 2p" in ramped
+    assert "tran 3p 40n" in tune and ".tran 3p 40n 0 3p" in kicked and ".tran 3p 40n 0 3p" in ramped
     assert "vring vddr 0 0.9" in kicked and "vdig vdig 0 0.9" in kicked
     assert "vring vddr 0 pwl(0 0 1n {vdd})" in startup and "vring vddr 0 pwl(0 0 1n 1)" in ramped
     assert "vdig vdig 0 1" in ramped

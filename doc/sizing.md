@@ -72,7 +72,7 @@ A hand calculation in tests/test_sizing.py holds the swing loss at one cell: a c
 
 ## Search and correction
 
-The search is scipy's differential evolution (fixed seed, 60 generations of 40 candidates, the previous best in the first population) over WN, LN, WP, LP and the span centre, with every margin a constraint that it holds with 1 % to spare. Only the first search of the first round ranges over the whole of the bounds. Every later search stays within 15 % of the measured candidate's sizes and 30 mV of its centre, because the corrections hold near the candidate they were measured on. Among candidates of equal current it prefers the larger least swing margin, at 1 uA for 0.1 VDD. Sizes are rounded to 0.01 um and the centre to 5 mV.
+The search is scipy's differential evolution (fixed seed, 60 generations of 40 candidates, the previous best in the first population) over WN, LN, WP, LP and the span centre, with every margin a constraint that it holds with 1 % to spare. Only the first search of the first round ranges over the whole of the bounds. Every later search stays within 15 % of the last measured candidate's sizes and 30 mV of its centre, because the corrections hold near the candidate they were measured on. A search that walks from the round's own candidate also stays within the same distance of that candidate, because the extraction factor of the round was measured there. Without that second bound the searches of one round could move up to six times 15 % from it, and the factor, applied far from where it was measured, sent csring3's rounds back and forth across the f0 match (runs 12 to 17 below). Among candidates of equal current it prefers the larger least swing margin, at 1 uA for 0.1 VDD. Sizes are rounded to 0.01 um and the centre to 5 mV.
 
 Each candidate that the search proposes is corrected by 41 schematic runs with drain areas: five inputs at tt and three at ss and ff, mid input at VDD plus and minus 60 mV at tt, ss and ff, and both span ends at each of the six crossed corners, each a 30 ns transient with a 200 uA, 20 ps kick and three flip-flop loads. The ratio of ngspice to the model (frequency), their difference (swing and pushing) and the current ratio at tt become the corrections of the next search, taken against the position in the span, and the swing at each crossed corner is corrected at both span ends in the same way. A search round ends when the search proposes the measured candidate again, or when the measured candidate meets every margin with its wiring added and the new proposal would save less than 2 % of its current. At most six searches run in a round.
 

@@ -46,7 +46,7 @@ The symbol's pins follow the subcircuit ring3 of cells/ring3.spice.
 
 The symbol is of type primitive with the format "@name @pinlist @symname", so an instance netlists as a call of ring3 from cells/ring3.spice. As a subcircuit symbol it would make xschem look for a ring3.sch and write an empty .subckt ring3 into the netlist.
 
-The testbench tb_ring3.sch places the symbol as xdut and loads every phase with one sky130_fd_sc_hd__dfxtp_1 from the kit's xschem library on its D pin. CLK, VGND and VNB of the flip-flops are on ground, and VPB and VPWR are on their own 1.2 V supply (vdig). VDDR is fed from vring at 1.2 V and VIN from vctl at mid input (0.845 V). PH0 receives the tune bench's kick of 200 uA for 20 ps. The code block loads the kit's models at tt, the kit's sky130_fd_sc_hd SPICE and cells/ring3.spice, sets .temp 27, runs tran 2p 40n and writes v(vin), v(ph0) and i(vring). The kit's paths are taken from PDK_ROOT when the netlist is written. The project's xschemrc puts xschem's devices, the kit's xschem library and the project's xschem folder on the symbol path, and it stops xschem when PDK_ROOT is not set.
+The testbench tb_ring3.sch places the symbol as xdut and loads every phase with one sky130_fd_sc_hd__dfxtp_1 from the kit's xschem library on its D pin. CLK, VGND and VNB of the flip-flops are on ground, and VPB and VPWR are on their own 1.2 V supply (vdig). VDDR is fed from vring at 1.2 V and VIN from vctl at mid input (0.845 V). PH0 receives the tune bench's kick of 200 uA for 20 ps. The code block loads the kit's models at tt, the kit's sky130_fd_sc_hd SPICE and cells/ring3.spice, sets .temp 27, runs tran 2p 40n and writes v(vin), v(ph0) and i(vring). The tune bench runs the same 40 ns at a 3 ps step, which moved ring3's extracted f0 by 0.035 % against 2 ps (doc/benches.md), well inside the xschem check's 1 %. The kit's paths are taken from PDK_ROOT when the netlist is written. The project's xschemrc puts xschem's devices, the kit's xschem library and the project's xschem folder on the symbol path, and it stops xschem when PDK_ROOT is not set.
 
 `make xschem-check` fails first when the committed views differ from what the generator writes. It then netlists tb_ring3.sch with xschem in batch mode into build/xschem. The netlist must hold the ring3 instance on vin, ph0, ph1, ph2, vddr and 0 in port order and the three flip-flops. The netlist is run with ngspice, and the frequency of v(ph0) is measured with the functions of the tune bench. The reference is f0_mhz of `signoff sim signoff/ring3.toml tune --schematic --corner tt`, and the two must agree within 1 %.
 
