@@ -190,7 +190,7 @@ csring3 is the current-starved rival of the ultrasonic paper (section V.A, its c
 
 The design file names the record of ring3's last whole sign-off run in its [match] section (runs/signoff_ring3.csv). The step reads ring3's extracted f0 and KVCO at tt from it, refuses a record whose run did not end SIGNOFF PASS or lacks either figure, and holds csring3's f0 and KVCO after extraction within 5 % of them either side, or above the f0 and KVCO margins of the table above where those are higher. csring3 has no ratio floor and no constraint of its own.
 
-The search holds csring3's deviation to the linearity row (5 %) itself, without ring3's 4 % aim. No extracted candidate of the runs below met the row while also holding f0 and KVCO within 5 % of ring3's. Before the bias branch's widths were searched, the two that matched both deviated by 5.40 % and 5.46 %, and those under 5 % reached 1804 MHz/V at most, against the 1996 MHz/V that the match needs. With those widths searched, candidates met the row at 2.26 % to 4.40 % and missed the match by 0.4 % of f0 at the nearest (plan:size:csring3-linearity in signoff/pending).
+The search holds csring3's deviation to the linearity row (5 %) itself, without ring3's 4 % aim. No extracted candidate of runs 1 to 17 below met the row while also holding f0 and KVCO within 5 % of ring3's. Before the bias branch's widths were searched, the two that matched both deviated by 5.40 % and 5.46 %, and those under 5 % reached 1804 MHz/V at most, against the 1996 MHz/V that the match needs. With those widths searched, candidates met the row at 2.26 % to 4.40 % and missed the match by 0.4 % of f0 at the nearest. Run 18, whose searches stay near the round's candidate as well (Search and correction), met the row and the match together in its fourth, fifth and sixth rounds.
 
 ### Delay model of csring3
 
@@ -211,7 +211,7 @@ with the node adds one time constant (and R_P the same for the PMOS switch with 
 
 and f = 1 / (N (t_fall + t_rise)), that is 1 / (2 N t_d) for the mean stage delay t_d. A switch that has no drive left over its source cannot switch the ring. Switches that turn on at VDD/2 and have no resistance leave each edge at C (VDD/2) / I. The time constant is the part of the delay that does not shrink with the starved current, so it compresses the tuning curve towards the top of the span, and it was added after the study below showed that compression in ngspice and not in the model. The supply current is the bias branch plus a node's charge C VDD for each of the N cells in every period. The phases swing from rail to rail, because a phase goes on moving for N - 1 stage delays after it crosses VDD/2, so the model's swing is 1 and the schematic runs give the swing correction. The fits of the starving NMOS are taken over the input span, and those of the switches and the starving PMOS over the window that ends at VDD (doc/devices.md).
 
-The model's error grows with the distance from the candidate that the corrections were measured on, so for csring3 every search stays in the trust region, the first search of the first round too. Eleven runs of the step were made on 2026-12-22 and six more on 2026-12-23, and none settled. Each was stopped, and what each changed is in the table. Extracted figures are at tt, as f0, KVCO, deviation and current.
+The model's error grows with the distance from the candidate that the corrections were measured on, so for csring3 every search stays in the trust region, the first search of the first round too. Eleven runs of the step were made on 2026-12-22, six more on 2026-12-23 and one on 2026-12-24, and none settled. Runs 1 to 17 were stopped, run 18 reached the round limit, and what each changed is in the table. Extracted figures are at tt, as f0, KVCO, deviation and current.
 
 | run | searched with | stopped in | extracted candidates |
 |---|---|---|---|
@@ -232,6 +232,7 @@ The model's error grows with the distance from the candidate that the correction
 | 15 | as 13, with the mirror gain (W/L)PS / (W/L)PB x (W/L)NB / (W/L)NS held at 0.5 at most and each switch at least a quarter as strong (K' W/L at tt) as its starving device, from run 13's start with WNB 0.84 um and WP 2.2 um | round 1 | none. Its four schematic candidates deviated by 2.34 % to 4.32 %, as in run 13, because neither margin bound |
 | 16 | as 13, with the switch resistance in the delay model | round 4 | 706 MHz, 2166 MHz/V, 4.23 %, 31.6 uA; 670 MHz, 2066 MHz/V, 3.58 %, 35.5 uA; 659 MHz, 2090 MHz/V, 4.40 %, 31.9 uA |
 | 17 | as 16, with the deviation held at 4 % | round 4 | 714 MHz, 2207 MHz/V, 4.09 %, 34.6 uA; 639 MHz, 1821 MHz/V, 2.26 %, 27.7 uA; 670 MHz, 2173 MHz/V, 3.38 %, 31.5 uA |
+| 18 | as 16, each round's searches held within the trust region of the round's candidate as well as of the last measured best, from run 16's third round, the deviation judged on the tune bench's 7 inputs | the round limit | 614 MHz, 1969 MHz/V, 4.21 %, 26.7 uA; 619 MHz, 2104 MHz/V, 4.31 %, 25.7 uA; 612 MHz, 2009 MHz/V, 4.80 %, 27.4 uA; 638 MHz, 2047 MHz/V, 4.70 %, 27.0 uA; 644 MHz, 2043 MHz/V, 3.74 %, 26.4 uA; 650 MHz, 2007 MHz/V, 3.35 %, 27.6 uA |
 
 Runs 1 to 6 started from WNS 1 um, LNS 0.5 um, WPS 4 um, LPS 0.5 um, WN 0.42 um, WP 1.68 um and 0.65 V to 0.95 V, at which the schematic runs gave 656 MHz, 2329 MHz/V, 4.60 % and 32.0 uA at tt. In runs 7 and 8 the span had to start at least 0.15 V above the highest Vth,N (0.52 V at ff for a 0.51 um NMOS), too high for the KVCO. Runs 6 and 9 moved between the KVCO and the deviation from round to round. Runs 9 and 10 start from the best of run 6's second round (WNS 1.2 um, LNS 0.35 um, WPS 7.91 um, LPS 0.35 um, WN 1.22 um, WP 1.17 um, 0.66 V to 0.96 V), the one extracted candidate of runs 6 to 9 that matched ring3's f0 and KVCO. designs/csring3.toml held the starting sizing of each run.
 
