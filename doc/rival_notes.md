@@ -1,8 +1,8 @@
 <!-- the verdict of the comparison of ring3 and csring3, which python -m sesringsizer rival copies in under its Verdict heading -->
-At 1.2 V and tt, csring3 draws less current than ring3 at the same f0 and KVCO. Its extracted ring runs at 658.8 MHz and 2100 MHz/V on 31.9 uA at mid input in its whole sign-off run, while ring3 draws 44.65 uA at the input where it runs at the same 658.8 MHz in the supply study, which is 1.40 times the current of csring3. At its own mid input ring3 runs at 625.1 MHz on 41.8 uA. csring3 pays for the lower current in the rows that it misses. Its deviation of 5.04 % and its aggressor error of up to 1.93 mV miss the specification's 5 % and 1 mV, and its supply pushing ratio at mid input is 5.5 to 5.8 times ring3's.
+At 1.2 V and tt, csring3 draws less current than ring3 at the same f0 and KVCO. Its extracted ring runs at 638.2 MHz and 2047 MHz/V on 27.0 uA at mid input in its whole sign-off run, while ring3 draws 42.94 uA at the input where it runs at the same 638.2 MHz in the supply study, which is 1.59 times the current of csring3. At its own mid input ring3 runs at 625.1 MHz on 41.8 uA. csring3 meets every row of the specification but one. Its aggressor error of up to 1.91 mV misses the specification's 1 mV, because its supply pushing ratio is 5.7 to 5.8 times ring3's at mid input and about eleven times ring3's at vin_hi (doc/sizing.md, Supply sensitivity and the aggressor row). Its deviation of 4.70 % meets the 5 % row with less room than ring3's 1.73 %.
 
-The paper "High-Speed and Energy-Efficient Ring-Oscillator for Analog-to-Digital Conversion" (section IV) reports that at the same f0 and KVCO the conventional ring at 1 V draws nearly twice the power of the two-device ring at 0.7 V. That claim does not hold here. Against csring3 at 1.2 V (38.29 uW), ring3 at the same f0 draws 38.41 uW at 1.0 V and 31.71 uW at 0.9 V, so csring3 draws 1.00 and 1.21 times the power of ring3. At 0.9 V ring3 no longer covers its span. It stops at vin_hi, both kicked and from the supply ramp, because its self-start boundary there (a ratio of 7.38) lies above its own ratio of 6.03. Of the three supplies, 1.0 V is the lowest at which ring3 runs and starts over its whole span, and there the two rings draw the same power. The power of ring3 falls by less than its supply, because each cell carries static current while its input is low (the same paper, section III.B), and at 0.9 V ring3 still draws 1.10 times the current of csring3 at 1.2 V.
+The paper "High-Speed and Energy-Efficient Ring-Oscillator for Analog-to-Digital Conversion" (section IV) reports that at the same f0 and KVCO the conventional ring at 1 V draws nearly twice the power of the two-device ring at 0.7 V. That claim does not hold here. Against csring3 at 1.2 V (32.43 uW), ring3 at the same f0 draws 36.89 uW at 1.0 V and 30.48 uW at 0.9 V, so csring3 draws 0.88 and 1.06 times the power of ring3. At 0.9 V ring3 no longer covers its span. It stops at vin_hi, both kicked and from the supply ramp, because its self-start boundary there (a ratio of 7.38) lies above its own ratio of 6.03. Of the three supplies, 1.0 V is the lowest at which ring3 runs and starts over its whole span, and there csring3 at 1.2 V draws less power than ring3. The power of ring3 falls by less than its supply, because each cell carries static current while its input is low (the same paper, section III.B), and at 0.9 V ring3 still draws 1.25 times the current of csring3 at 1.2 V.
 
-The paper's other observation holds. csring3 slows as its supply falls (658.8, 497.0 and 401.5 MHz at mid input at 1.2, 1.0 and 0.9 V), while ring3 stays near its 1.2 V frequency (625.1, 653.6 and 665.4 MHz). Only ring3 keeps the specification's f0 and KVCO at a lower supply, and only down to 1.0 V.
+The paper's other observation holds. csring3 slows as its supply falls (638.2, 480.8 and 392.0 MHz at mid input at 1.2, 1.0 and 0.9 V), while ring3 stays near its 1.2 V frequency (624.9, 653.6 and 665.4 MHz). Only ring3 keeps the specification's f0 and KVCO at a lower supply, and only down to 1.0 V.
 
-csring3's swing reads above 1 VDD at 1.0 V and 0.9 V because its phases overshoot both rails by a few tens of mV (PH0 from -13 mV to 969 mV over the last half of the kicked run at 0.9 V and vin_hi). This was seen in the waveforms of the supply study and was not investigated further.
+csring3's swing reads above 1 VDD at vin_hi at every supply and at mid input at 1.0 V and 0.9 V (1.101 VDD at 0.9 V and vin_hi). In the supply study of the earlier candidate the waveforms showed its phases overshooting both rails by a few tens of mV. The waveforms of this study were not inspected.
