@@ -11,7 +11,7 @@ sesringsizer sizes ring-oscillator VCOs for open-loop VCO ADCs and proves the re
 
 The block is built from source in three steps. The design file designs/ring3.toml holds the sizing, written by the sizing step `python -m sesringsizer size` from the specification, the device fits, the start-up study, the flip-flop's D pin in the kit's Liberty and the wiring of the last extracted layout (doc/sizing.md). `python -m sesringsizer characterise` fits K', Vth and lambda of both devices at the design's lengths and at every corner of the limits file, and writes runs/devices.csv and the gm/ID tables runs/gmid_DEVICE_CORNER.csv (doc/devices.md). `python -m sesringsizer predict` turns the fits into the least W/L ratio at which the ring starts by itself (runs/startup.csv), and `python -m sesringsizer study` finds that ratio in ngspice at every corner (tests/cases/startup_boundary.csv); doc/startup.md compares the two. `python -m sesringsizer netlist` renders templates/ring3.spice.j2 into cells/ring3.spice, with drain and source areas taken from the layout rules, and writes the input span to benches/ring3_span.inc. layout/ring3.py draws the block with laygo2 into build/gds/ring3.gds.
 
-The specification is the locked signoff/ring3.limits.toml. The lock also holds signoff/csring3.limits.toml for the current-starved rival csring3, three inverters between an NMOS starving device on VIN and a PMOS starving device mirrored from a VIN-driven bias branch of its own widths, with the same ports as ring3. The same sizing step sizes it to ring3's extracted f0 and KVCO from a cell model of its own (templates/csring3.spice.j2, cells/csring3.spice, layout/csring3.py, doc/sizing.md), but that sizing has not settled yet, and designs/csring3.toml holds its best candidate (plan:size:csring3 in signoff/pending). signoff/csring3.toml runs its whole sign-off with ring3's six benches, written for csring3 by `make benches`, and faults of its own, and ends SIGNOFF OPEN on the rows that csring3 misses (signoff/pending), and doc/rival.md sets both rings side by side after extraction, with their comparison at lower supplies. The lock holds signoff/vga.limits.toml too, the specification of the VGA that drives the inputs of two rings in a pseudo-differential VCO ADC. The sizing step sizes it from the hand sizing of doc/vga.md with an amplifier cell model of its own (doc/sizing.md, VGA) into designs/vga.toml, which is rendered through templates/vga.spice.j2 into cells/vga.spice and described in doc/vga.md. signoff/vga.toml holds it to its specification on its schematic, with ring3's extracted netlist as the load on each output, through six benches of its own (benches/vga_*.sp, measured through sesringsizer.vga_measure) and four planted faults. The VGA has no layout yet, so its rows on an extracted netlist stand in signoff/pending (plan:block:vga). The configuration signoff/ring3.toml names the schematic, the layout, the "rc" parasitics, the benches startup, tune, push, aggressor, mc and jitter, whose post scripts (benches/*.py) measure the waveforms through sesringsizer.measure (doc/benches.md), and the planted faults under tests/faults. Every figure not met yet and every part of the plan not built yet has a row in signoff/pending.
+The specification is the locked signoff/ring3.limits.toml. The lock also holds signoff/csring3.limits.toml for the current-starved rival csring3, three inverters between an NMOS starving device on VIN and a PMOS starving device mirrored from a VIN-driven bias branch of its own widths, with the same ports as ring3. The same sizing step sizes it to ring3's extracted f0 and KVCO from a cell model of its own (templates/csring3.spice.j2, cells/csring3.spice, layout/csring3.py, doc/sizing.md). Its last run reached the round limit without settling, and designs/csring3.toml holds the extracted candidate that the step chose there (plan:size:csring3 in signoff/pending). signoff/csring3.toml runs its whole sign-off with ring3's six benches, written for csring3 by `make benches`, and faults of its own, and ends SIGNOFF OPEN on the aggressor row, which csring3 misses (csring3:spec:aggressor in signoff/pending), and doc/rival.md sets both rings side by side after extraction, with their comparison at lower supplies. The lock holds signoff/vga.limits.toml too, the specification of the VGA that drives the inputs of two rings in a pseudo-differential VCO ADC. The sizing step sizes it from the hand sizing of doc/vga.md with an amplifier cell model of its own (doc/sizing.md, VGA) into designs/vga.toml, which is rendered through templates/vga.spice.j2 into cells/vga.spice and described in doc/vga.md. signoff/vga.toml holds it to its specification on its schematic, with ring3's extracted netlist as the load on each output, through six benches of its own (benches/vga_*.sp, measured through sesringsizer.vga_measure) and four planted faults. The VGA has no layout yet, so its rows on an extracted netlist stand in signoff/pending (plan:block:vga). The configuration signoff/ring3.toml names the schematic, the layout, the "rc" parasitics, the benches startup, tune, push, aggressor, mc and jitter, whose post scripts (benches/*.py) measure the waveforms through sesringsizer.measure (doc/benches.md), and the planted faults under tests/faults. Every figure not met yet and every part of the plan not built yet has a row in signoff/pending.
 
 ## Views
 

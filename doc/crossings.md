@@ -29,22 +29,24 @@ The first sizing of the step (LN = 1.0 um, span 0.655 V to 0.955 V) did not hold
 
 ## csring3
 
-`make crossings` runs csring3 at the same corners through signoff/csring3_crossings.toml, on its extracted netlist and csring3's decks from `make benches`. The table is from the run of 2026-12-23 at commit cdc4760 with the candidate sizing of designs/csring3.toml (span 0.655 V to 0.955 V), as written to build/signoff/csring3_crossings/spec/values.csv and the benches' post logs, and the rows of that run are recorded in runs/crossings_csring3.csv.
+`make crossings` runs csring3 at the same corners through signoff/csring3_crossings.toml, on its extracted netlist and csring3's decks from `make benches`. The table is from the run of 2026-12-24 at commit 3533d1e with the sizing step's candidate of designs/csring3.toml (span 0.63 V to 0.93 V), as written to build/signoff/csring3_crossings/spec/values.csv and the benches' post logs, and the rows of that run are recorded in runs/crossings_csring3.csv. The period swing is the tune bench's period_swing_frac, the least peak-to-peak swing of PH0 within any whole period of the kicked run, least over the inputs.
 
-| corner | startup.swing_frac | start time | tune.swing_frac | f0 (MHz) | KVCO (MHz/V) | deviation | current (mA) | push.ratio | push.ratio_hi |
-|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_1v14 | 0.699 | not started | 0.699 | 353.0 | 1903 | 2.31 % | 0.015 | 0.374 | 0.699 |
-| slow_cold_1v26 | 0.626 | not started | 0.627 | 436.4 | 2249 | 1.05 % | 0.018 | 0.384 | 0.529 |
-| fast_hot_1v14 | 0.867 | 3.41 ns | 0.866 | 849.2 | 1891 | 8.50 % | 0.048 | 0.495 | 0.746 |
-| fast_hot_1v26 | 0.811 | 3.08 ns | 0.810 | 953.2 | 2312 | 7.30 % | 0.056 | 0.360 | 0.561 |
-| tt_1v14 | 0.845 | 6.85 ns | 0.840 | 611.3 | 1937 | 5.77 % | 0.029 | 0.436 | 0.715 |
-| tt_1v26 | 0.758 | 6.05 ns | 0.754 | 706.4 | 2246 | 4.48 % | 0.035 | 0.357 | 0.554 |
-| tt | 0.801 | 6.39 ns | 0.797 | 658.8 | 2100 | 5.04 % | 0.032 | 0.389 | 0.624 |
-| ss | 0.805 | 8.14 ns | 0.800 | 485.4 | 1537 | 3.96 % | 0.023 | 0.406 | 0.630 |
-| ff | 0.793 | 5.27 ns | 0.789 | 900.1 | 2971 | 6.24 % | 0.043 | 0.378 | 0.618 |
+| corner | startup.swing_frac | start time | tune.swing_frac | period swing | f0 (MHz) | KVCO (MHz/V) | deviation | current (mA) | push.ratio | push.ratio_hi |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_1v14 | 0.702 | not measured | 0.699 | 0.699 | 320.5 | 1782 | 2.76 % | 0.012 | 0.393 | 0.665 |
+| slow_cold_1v26 | 0.636 | not measured | 0.634 | 0.634 | 400.0 | 2108 | 1.31 % | 0.014 | 0.386 | 0.539 |
+| fast_hot_1v14 | 0.868 | 2.96 ns | 0.867 | 0.867 | 855.1 | 1861 | 8.52 % | 0.041 | 0.507 | 0.742 |
+| fast_hot_1v26 | 0.813 | 2.54 ns | 0.811 | 0.811 | 961.1 | 2273 | 7.63 % | 0.048 | 0.377 | 0.569 |
+| tt_1v14 | 0.832 | 6.24 ns | 0.827 | 0.827 | 591.0 | 1895 | 5.27 % | 0.025 | 0.439 | 0.697 |
+| tt_1v26 | 0.754 | 5.28 ns | 0.750 | 0.750 | 686.0 | 2191 | 4.29 % | 0.029 | 0.366 | 0.552 |
+| tt | 0.793 | 5.71 ns | 0.788 | 0.788 | 638.2 | 2047 | 4.70 % | 0.027 | 0.396 | 0.617 |
+| ss | 0.809 | 6.95 ns | 0.804 | 0.804 | 482.5 | 1484 | 3.90 % | 0.020 | 0.426 | 0.640 |
+| ff | 0.766 | 4.95 ns | 0.762 | 0.762 | 851.9 | 2935 | 5.67 % | 0.036 | 0.371 | 0.600 |
 
-The tt, ss and ff rows of the same run equal those of csring3's whole sign-off run (doc/rival.md). The run ended SIGNOFF PARTIAL with the spec group open on two rows: the linearity row at tt (5.04 %, csring3:spec:linearity in signoff/pending) and the aggressor row, whose bench the crossing configuration does not run.
+The tt, ss and ff rows of the same run equal those of csring3's whole sign-off run (doc/rival.md). The run ended SIGNOFF PARTIAL with the spec group open on the aggressor row alone, whose bench the crossing configuration does not run.
 
-Every crossed corner holds the start-up, swing and pushing rows, and the greatest pushing ratio is 0.746 x KVCO at vin_hi at fast_hot_1v14, against the 0.8 limit. The deviation is not judged at the crossed corners, and reaches 8.50 % at fast_hot_1v14.
+Every crossed corner holds the start-up, swing and pushing rows, and the greatest pushing ratio is 0.742 x KVCO at vin_hi at fast_hot_1v14, against the 0.8 limit. The deviation is not judged at the crossed corners, and reaches 8.52 % at fast_hot_1v14.
 
-The slow-cold corners are the weak ones. At vin_lo (0.655 V, with the NMOS starving devices near their cold slow threshold) csring3 runs at 77 MHz at 1.14 V and at 106 MHz at 1.26 V, and its phase swing changes from period to period. In 4 ns windows of the start-up run at 1.26 V it ranges from 0.07 V to 0.74 V after the first cycles, so the start-up measure finds no settled start and prints no start time. The swing rows judge the peak-to-peak swing over the last half of each run, 0.627 VDD there, and are met, but the oscillation at that point is not a steady one (plan:crossings:csring3-slow-cold in signoff/pending).
+The slow-cold corners are the weak ones. At vin_lo (0.63 V, with the NMOS starving devices near their cold slow threshold) csring3 runs at 70.1 MHz at 1.14 V and at 94.3 MHz at 1.26 V in the kicked tune run. There the period swing equals the swing over the last half of the run (0.699 VDD and 0.634 VDD), so every whole period of the kicked oscillation reaches the full swing. The earlier candidate (span 0.655 V to 0.955 V, run of 2026-12-23 at commit cdc4760) swung between 0.07 V and 0.74 V from period to period at 1.26 V. In the start-up run from the supply ramp at vin_lo the ring takes much longer to start. Its first rising edges of PH0 after the ramp come at 31.3 ns at 1.14 V and at 23.1 ns and 34.0 ns at 1.26 V, so the 40 ns run holds no whole period over which the frequency is measured, and the start-up measure prints no start time. The start-up swing row there is therefore judged on a run in which the ring has barely started (plan:crossings:csring3-slow-cold in signoff/pending).
+
+ring3 keeps a steady oscillation at every crossed corner. In its crossing run of 2026-12-24 at commit 3533d1e (build/signoff/ring3_crossings, not recorded), the period swing lies within 0.006 VDD of the swing over the last half at each corner, and the least is 0.621 VDD at fast_hot_1v26. That run had the startup and tune benches at a 3 ps step, and the ring3 table above, at 2 ps, was not made again from it.

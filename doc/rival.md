@@ -42,7 +42,7 @@ The f0 spread is taken over 40 mismatch samples. The period jitter moves from ru
 
 ## Supply study
 
-Both extracted rings were run at tt with the ring supply and the flip-flops at each supply below, once kicked as in the tune bench and once from a supply ramp with no kick as in the start-up bench. The figures come from runs/supply_rival.csv, written by python -m sesringsizer rival-study from build/extracted/ring3.spice (designs/ring3.toml) and build/extracted/csring3.spice (designs/csring3.toml) at tt of signoff/ring3.limits.toml, VDDR and the flip-flops at 1.2, 1, 0.9 V; kicked as benches/tune.sp and from the supply ramp of benches/startup.sp; boundary_ratio is the start-up study's bisection of the ring3 schematic at vin_hi at that supply; input rival_f0 is ring3 at csring3's f0 of the highest supply, linear between its inputs. The row at csring3's f0 is the file's rival_f0 input. It names the run of 2026-12-24 02:46 UTC at commit bb87adf (with uncommitted changes).
+Both extracted rings were run at tt with the ring supply and the flip-flops at each supply below, once kicked as in the tune bench and once from a supply ramp with no kick as in the start-up bench. The figures come from runs/supply_rival.csv, written by python -m sesringsizer rival-study from build/extracted/ring3.spice (designs/ring3.toml) and build/extracted/csring3.spice (designs/csring3.toml) at tt of signoff/ring3.limits.toml, VDDR and the flip-flops at 1.2, 1, 0.9 V; kicked as benches/tune.sp and from the supply ramp of benches/startup.sp; boundary_ratio is the start-up study's bisection of the ring3 schematic at vin_hi at that supply; input rival_f0 is ring3 at csring3's f0 of the highest supply, linear between its inputs. The row at csring3's f0 is the file's rival_f0 input. It names the run of 2026-12-24 02:50 UTC at commit 5f0176c.
 
 ### 1.2 V
 

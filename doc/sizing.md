@@ -275,24 +275,24 @@ At its own best sizing for ring3's ratio (WNS 0.9 / LNS 1.23 um, WPS 4.12 / LPS 
 
 ### State of the csring3 sizing
 
-The step has not settled for csring3. With the committed settings of 2026-12-22 together and the bias branch at the starving sizes (run 12) it came down from 6.34 % to 5.21 % of deviation in three rounds, at 58 uA to 72 uA. The three attempts that use the analysis above searched the bias branch's widths (runs 13, 16 and 17), and two of them also had the switch resistance in the model (runs 16 and 17). Their extracted candidates of the second and third rounds met the linearity row, at 2.26 % to 4.40 %, and drew 28 uA to 36 uA, but none of them also held f0 and KVCO within 5 % of ring3's. The nearest, run 16's third round, ran 0.4 % above the greatest f0 that the match allows. Runs 16 and 17 were stopped early in their fourth rounds, and none of the runs reached the round limit, so none ended by itself.
+`make size DESIGN=designs/csring3.toml` on 2026-12-24 (run 18) started from the best candidate of run 16 and reached its round limit of six rounds without settling, in 1517 ngspice runs and 56 minutes on 6 jobs. With the searches of each round held near the round's candidate, the extraction factor moved little from round to round (1.015 to 1.081 at vin_lo and 0.929 to 0.961 at vin_hi), where in runs 12 to 17 it had swung with the f0 of each round. Rounds 1 and 3 missed the f0 margin and round 2 the swing margin at slow_cold_1v26, by 0.017 to 0.021, and rounds 4, 5 and 6 met every margin after extraction at 26.4 uA to 27.6 uA. The step did not settle because every round's search proposed a sizing that the model said would save more than 2 % of the current, which the extracted runs never showed. At the round limit the step took round 4 by its rule of the greatest least margin. That rule ties among candidates that meet every margin, because the span margin is zero by construction, so it took the earliest of the three (plan:size:csring3 in signoff/pending).
 
-designs/csring3.toml holds that candidate with status "candidate", chosen by the step's own rule at the round limit, the greatest least margin of its extracted candidates over runs 6 and 12 to 17. It was written by sesringsizer.sizing.runs.write_design, and cells/csring3.spice is rendered from it. runs/sizing_csring3.csv and the device tables in runs/csring3/ are not written, because the step writes them only when it settles or reaches its round limit.
+designs/csring3.toml holds round 4's candidate with status "candidate", written by the step with runs/sizing_csring3.csv and the device tables in runs/csring3/. cells/csring3.spice and benches/csring3_span.inc are rendered from it by `make netlist`.
 
-| figure after extraction (run 16, round 3) | csring3 candidate | ring3 (runs/signoff_ring3.csv) |
+| figure after extraction | csring3 (runs/signoff_csring3.csv) | ring3 (runs/signoff_ring3.csv) |
 |---|---|---|
-| sizes | WNS 2.19 / LNS 0.3 um, WPS 5.97 / LPS 0.48 um, WN 1.05 / 0.15 um, WP 1.6 / 0.35 um, WNB 0.42 / 0.3 um, WPB 2.95 / 0.48 um | WN 1.26 / LN 1.33 um, WP 2.0 / LP 0.35 um |
-| span | 0.655 V to 0.955 V | 0.695 V to 0.995 V |
-| f0 at tt | 658.8 MHz (at most 656.4 MHz for the match) | 625.1 MHz |
-| KVCO at tt | 2090 MHz/V | 2101 MHz/V |
-| deviation at tt | 4.40 % | 1.73 % |
-| current at mid input, tt | 31.9 uA | 41.8 uA |
-| least swing over the span, tt / ss / ff | 0.797 / 0.800 / 0.789 VDD | 0.798 / 0.790 / 0.809 VDD |
-| least swing at the crossed corners | 0.627 VDD at the span ends | 0.621 VDD over the span (runs/crossings_ring3.csv) |
-| pushing ratio at mid input, tt / ss / ff | 0.383 / 0.402 / 0.358 | 0.068 / 0.073 / 0.065 |
+| sizes | WNS 2.29 / LNS 0.37 um, WPS 5.72 / LPS 0.35 um, WN 1.07 / 0.15 um, WP 1.23 / 0.35 um, WNB 0.42 / 0.37 um, WPB 2.33 / 0.35 um | WN 1.26 / LN 1.33 um, WP 2.0 / LP 0.35 um |
+| span | 0.63 V to 0.93 V | 0.695 V to 0.995 V |
+| f0 at tt | 638.2 MHz | 625.1 MHz |
+| KVCO at tt | 2047 MHz/V | 2101 MHz/V |
+| deviation at tt | 4.70 % | 1.73 % |
+| current at mid input, tt | 27.0 uA | 41.8 uA |
+| least swing over the span, tt / ss / ff | 0.788 / 0.804 / 0.762 VDD | 0.798 / 0.790 / 0.809 VDD |
+| pushing ratio at mid input, tt / ss / ff | 0.396 / 0.426 / 0.371 | 0.068 / 0.073 / 0.065 |
+| aggressor error, tt / ss / ff | 1.91 / 1.12 / 1.81 mV | 0.18 / 0.11 / 0.15 mV |
 | area (bounding box) | 135.71 um2 | 87.6 um2 |
 
-The csring3 figures are those of the sizing step's extracted runs of that round (its 30 ns transients at five inputs at tt, three at ss and ff, mid input at VDD plus and minus 60 mV and both span ends at the crossed corners), measured by sesringsizer.sizing.runs.measured_figures, not those of the sign-off benches. csring3's whole sign-off run of 2026-12-23 (runs/signoff_csring3.csv, doc/rival.md) measured the same candidate at 658.8 MHz, 2100 MHz/V and 31.9 uA at tt, but at a deviation of 5.04 % on the tune bench's 7 points, which misses the linearity row (csring3:spec:linearity in signoff/pending). The area is that of its layout, which passed signoff's drc and lvs (`signoff run signoff/csring3.toml --only drc,lvs`, 2026-12-23). At ss and ff the candidate deviates by 4.03 % and 6.81 %, which the linearity row does not judge. It draws 24 % less current than ring3 at nearly the same f0 and KVCO on the sizing step's runs, with a pushing ratio more than five times as large.
+csring3's figures are those of its whole sign-off run of 2026-12-24 at commit 3533d1e (`make rival-signoff`, SIGNOFF OPEN on the aggressor row alone). The sizing step measured the same candidate at 638.2 MHz, 2047 MHz/V, 4.700 % and 27.0 uA at tt on the tune bench's seven inputs, and the sign-off's tune bench gave 4.702 %, so the two deviations agree within 0.01 point (tests/test_starved.py holds them within 0.2). The extracted candidate draws 35 % less current than ring3 at nearly the same f0 and KVCO, with a pushing ratio nearly six times as large. The planted bias_diode_open fault is caught through the linearity row.
 
 At the first starting sizing of 2026-12-22 the delay model without the switch resistance was under ngspice at every input at tt:
 
@@ -304,7 +304,53 @@ At the first starting sizing of 2026-12-22 the delay model without the switch re
 | 0.875 V | 820 MHz | 667.2 MHz | -19 % |
 | 0.950 V | 943 MHz | 840.4 MHz | -11 % |
 
-The model's values were computed with the same characterisation at tt and no wiring, outside the step. The switch resistance slows the model further, and at the candidate of run 6 the committed model gives 718 MHz at mid input against 903 MHz in ngspice (runs/linearity_csring3.csv), 20 % under. The error stands as plan:model:aim-csring3, and the model at ss and ff beside ngspice waits for a sizing table.
+The model's values were computed with the same characterisation at tt and no wiring, outside the step. The switch resistance slows the model further, and at the candidate of run 6 the committed model gives 718 MHz at mid input against 903 MHz in ngspice (runs/linearity_csring3.csv), 20 % under. At run 18's candidate (runs/sizing_csring3.csv, schematic runs) the uncorrected model is 19 % to 36 % under ngspice at tt, 12 % to 33 % at ss and 23 % to 40 % at ff, most at vin_lo, and the current 19 % under at tt. The error stands as plan:model:aim-csring3.
+
+
+### Supply sensitivity and the aggressor row
+
+csring3 misses the aggressor row (1 mV) at every corner, by 1.91 mV at tt, 1.12 mV at ss and 1.81 mV at ff, where ring3 holds it at 0.18 mV or less. The bench's error at each input is the toggling chain's mean supply drop times df/dVDD at that input over the local KVCO. The drop is set by the chain and the 10 ohm feed, not by the ring (2.64 mV to 2.66 mV at tt, 1.51 mV at ss and 2.14 mV to 2.19 mV at ff in csring3's run). With the push bench's df/dVDD of the same run, the product gives 0.515, 1.007 and 1.914 mV at vin_lo, mid input and vin_hi at tt, against the bench's 0.517, 1.002 and 1.913 mV, and 1.124 mV and 1.818 mV at vin_hi at ss and ff, against 1.118 mV and 1.814 mV. The row at tt therefore asks for |df/dVDD| under 0.376 times the local KVCO at every input, which at vin_hi (1717 MHz/V) is 646 MHz/V. ring3's df/dVDD is -5.5, -141 and -115 MHz/V at the same three inputs at tt (runs/push_ring3.csv), a ratio of 0.068 or less, so its error stays under a fifth of the row.
+
+An inverter ring swings from rail to rail, so each edge moves its node by about VDD, f is about I / (2 N C VDD), and df/dVDD is about -f0 / VDD before the starving devices' own dependence on their drain voltages. At mid input that is -532 MHz/V, 0.26 x KVCO, and at vin_hi -746 MHz/V. csring3's push bench measures +799 MHz/V at mid input and +1246 MHz/V at vin_hi, so the drain-voltage terms add about +1330 MHz/V and +1990 MHz/V. With ideal current sources the rail-to-rail term alone would give 1.15 mV at vin_hi at tt, so the row needs the drain-voltage terms to cancel part of it, between about +100 MHz/V and +1390 MHz/V at vin_hi, against the +1990 MHz/V measured.
+
+The hand check of those terms was made on the candidate of run 16, on its schematic at tt and mid input (0.805 V), from the operating points of the push deck's devices averaged over the windows of one stage's fall and rise, with the deck run again at 1.14 V and 1.26 V. The ring ran at 899.3 MHz with the fall taking 0.534 of the period, and the deck's own slope was 1060.5 MHz/V against the push bench's 1060 MHz/V.
+
+| device | current | gds/Id | drain movement per volt of VDD |
+|---|---|---|---|
+| starving NMOS, in the fall | 17.38 uA | 20.97 /V | 0.104 |
+| starving PMOS, in the rise | 14.40 uA | 2.71 /V | 0.407 |
+| bias NMOS | 11.26 uA | 0.204 /V | 0.973 |
+| diode PMOS | 11.26 uA | 0.346 /V | |
+
+The starving NMOS works in deep triode (its drain at 45 mV in the fall), so the first estimate, with every drain following VDD, gave f (0.534 x 20.97 + 0.466 x (0.204 + 2.71) - 1/VDD) = 10536 MHz/V, ten times the bench's figure. Weighting each gds/Id with its drain's measured movement gives 2.18 /V on the n side and 1.31 /V on the p side (the starving PMOS and the bias path copied through the mirror), and f (0.534 x 2.18 + 0.466 x 1.31 - 0.833) = 847 MHz/V, 20 % under the bench. The currents themselves moved by 2.08 /V (starving NMOS), 0.95 /V (starving PMOS) and 0.20 /V (bias NMOS) between 1.14 V and 1.26 V, so the p-side term of the estimate is about 40 % high and the n-side term is the largest. The n side is not starved at this sizing: the fall is set by the NMOS switch, whose gate drive follows VDD.
+
+The levers of the topology were run on the push bench on the schematic of the same candidate at tt, one at a time. The lengths of the bias branch follow those of the starving devices in the design file, so they are no lever of their own, and sky130_fd_pr__pfet_01v8_lvt has no model under 0.35 um, so the PMOS lengths cannot be shortened. The schematic runs faster than the extraction (835 MHz against 610 MHz at the push bench's first run), so the rows compare with each other and not with the f0 row. Only the first row was hand-checked, with the table above. The other rows were not.
+
+| lever | f0 | KVCO | ratio at vin_lo / mid / vin_hi |
+|---|---|---|---|
+| the candidate of run 16 | 835 MHz | 3071 MHz/V | 0.156 / 0.345 / 0.581 |
+| starving and bias lengths and widths 1.5 times | 1102 MHz | 3175 MHz/V | 0.367 / 0.520 / 0.796 |
+| starving and bias lengths at the model's least (0.15 um, 0.35 um), currents held | 572 MHz | 3069 MHz/V | 0.006 / 0.199 / 0.417 |
+| mirror ratio 2.9 (diode 0.7 times as wide) | 950 MHz | 3306 MHz/V | 0.117 / 0.362 / 0.622 |
+| mirror ratio 1.44 (diode 1.4 times as wide) | 736 MHz | 2753 MHz/V | 0.197 / 0.352 / 0.561 |
+| switch widths 2 times | 547 MHz | 2421 MHz/V | 0.056 / 0.199 / 0.409 |
+| PMOS switch, starving PMOS and diode widths 2 times | 686 MHz | 2441 MHz/V | 0.292 / 0.360 / 0.526 |
+| starving and bias widths 2 times, span 135 mV lower | 785 MHz | 4154 MHz/V | 0.100 / 0.402 / 0.543 |
+
+Shorter starving lengths and wider switches lower the ratio at every input, and longer lengths raise it. The mirror ratio moves it little. Wider starving devices at a lower span, which keep them further from triode, do not help, and at vin_lo with the supply 60 mV low their swing fell to 0.48 VDD. Five extracted attempts on the candidate of run 16 followed the strongest levers, wider switches and a harder-starved n side, with the span raised to hold f0. Their design files are in runs/csring3_aggressor/, and each was drawn, extracted and run on the push and aggressor benches at tt, ss and ff (2026-12-24, a configuration of the two benches kept in build/, on the extracted netlist).
+
+| design | aggressor error, tt / ss / ff | f0 at tt | KVCO at tt | df/dVDD at vin_hi, tt | area |
+|---|---|---|---|---|---|
+| the candidate of run 16 | 1.93 / 1.09 / 1.84 mV | 658.5 MHz | 2070 MHz/V | 1291 MHz/V | 135.7 um2 |
+| attempt 1: switches 3 times, starving and bias 2 times | 1.59 / 0.93 / 1.46 mV | 653.9 MHz | 2118 MHz/V | 1166 MHz/V | 247.0 um2 |
+| attempt 2: switches 4 times, starving and bias 2 times, span 30 mV higher | 1.56 / 0.92 / 1.65 mV | 590.5 MHz | 1816 MHz/V | 948 MHz/V | 269.9 um2 |
+| attempt 3: switches 3 times, starving NMOS kept, the rest 2 times, span 30 mV higher | 1.47 / 0.88 / 1.45 mV | 593.3 MHz | 1952 MHz/V | 929 MHz/V | 230.6 um2 |
+| attempt 4: as 3 with the starving NMOS 0.6 times as wide, span 60 mV higher | 1.29 / 0.88 / 1.00 mV | 528.7 MHz | 1677 MHz/V | 721 MHz/V | 224.1 um2 |
+| attempt 5: as 4 with the starving NMOS 0.4 times as wide, span 120 mV higher | 1.46 / 1.07 / 1.10 mV | 512.1 MHz | 1292 MHz/V | 625 MHz/V | 217.5 um2 |
+
+f0 is the aggressor bench's idle frequency at mid input and 1.2 V, and KVCO that of the push bench. The worst input was vin_hi in every design. Starving the n side harder lowered df/dVDD at vin_hi from 1166 MHz/V to 721 MHz/V, but it lowered f0 and the local KVCO at vin_hi with it (1862, 1628 and 1421 MHz/V in attempts 1, 3 and 4), so the error fell only from 1.59 mV to 1.29 mV, and attempt 5 lost more KVCO than it saved. Attempt 4 comes nearest, at 1.29 mV at tt with ss and ff under the row, but its f0 and KVCO no longer match ring3's within 5 %. Its drain-voltage term at vin_hi (about 1340 MHz/V) would have to fall by a further 12 % at the same local KVCO.
+
+The five attempts do not show the row out of reach, because the levers moved the error by steps of 0.1 mV to 0.3 mV and no search was run near attempt 4, so csring3:spec:aggressor stays in signoff/pending with its best figure (1.29 mV at tt, attempt 4) and without out_of_reach. The sizing step holds no margin on the pushing ratio at vin_hi, and the aggressor row is not among its margins. The topology is kept as the plan's conventional current-starved ring, with no regulator or replica bias.
 
 ## VGA
 
@@ -357,4 +403,4 @@ pmos_below_startup_swing and pmos_below_startup_start (tests/faults) set WP to h
 
 The sizing step does not run in CI, because it takes several hundred ngspice runs; CI holds its outputs through the device, start-up and sizing tests and the whole sign-off. The two-finger PMOS and the gate contacted at both ends were not drawn, because the search keeps the least PMOS (2 um). The crossed corners are held at both span ends only, where the least swing lies in every run above, and not at the inputs between.
 
-The three-round run of ring3 from the first start was not repeated on commit 0283fcb, only the one-round run from the committed sizing. For csring3 no sizing has settled, so there is no sizing table, no model at ss and ff beside ngspice and no sized design. Its runs of 2026-12-23 were stopped before the round limit, so the step's writing of its best candidate at the limit has been run only by the tests, with rounds that stand in for the real ones. The ring3 sizing was not run again after these changes. The shared search changed only in refusing a corner without a correction, and the wiring reader in taking the most common size of a device class, which for ring3's single size in each class is the size it took before.
+The three-round run of ring3 from the first start was not repeated on commit 0283fcb, only the one-round run from the committed sizing. For csring3 no sizing has settled. Run 18 reached the round limit and wrote its best candidate, its sizing table and its device tables, so there is a sizing table but no sized design. The ring3 sizing was not run again after these changes, nor after the searches of a round were held near its candidate, which for ring3 applies from the second round on. The shared search changed only in refusing a corner without a correction, and the wiring reader in taking the most common size of a device class, which for ring3's single size in each class is the size it took before.
