@@ -427,10 +427,12 @@ def test_committed_boundary_at_the_sign_off_supply_is_the_study():
 
 
 def test_committed_rival_at_the_sign_off_supply_is_its_sizing():
-    # the best extracted candidate's f0 of 658.8 MHz (signoff/pending, plan:size:csring3) and 31.9 uA at tt
+    # the study's kicked run at 1.2 V is the tune bench's run at mid input
+    rows = {row["row"]: row["value"] for row in record_files.read_values(ROOT / "runs/signoff_csring3.csv")
+            if row["where"] == "tt"}
     mid = committed()["csring3", 1.2, "mid"]
-    assert mid.f_mhz == pytest.approx(658.8, rel=0.01)
-    assert mid.idd_ma == pytest.approx(0.0319, rel=0.02)
+    assert mid.f_mhz == pytest.approx(rows["f0"], rel=0.01)
+    assert mid.idd_ma == pytest.approx(rows["current"], rel=0.02)
 
 
 def test_committed_ratio_decision_agrees_with_the_ramp_at_vin_hi():
