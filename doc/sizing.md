@@ -72,7 +72,7 @@ A hand calculation in tests/test_sizing.py holds the swing loss at one cell: a c
 
 ## Search and correction
 
-The search is scipy's differential evolution (fixed seed, 60 generations of 40 candidates, the previous best in the first population) over WN, LN, WP, LP and the span centre, with every margin a constraint that it holds with 1 % to spare. Only the first search of the first round ranges over the whole of the bounds. Every later search stays within 15 % of the last measured candidate's sizes and 30 mV of its centre, because the corrections hold near the candidate they were measured on. A search that walks from the round's own candidate also stays within the same distance of that candidate, because the extraction factor of the round was measured there. Without that second bound the searches of one round could move up to six times 15 % from it, and the factor, applied far from where it was measured, sent csring3's rounds back and forth across the f0 match (runs 12 to 17 below). Among candidates of equal current it prefers the larger least swing margin, at 1 uA for 0.1 VDD. Sizes are rounded to 0.01 um and the centre to 5 mV.
+The search is scipy's differential evolution (fixed seed, 60 generations of 40 candidates, the previous best in the first population) over WN, LN, WP, LP and the span centre, with every margin a constraint that it holds with 1 % to spare. Only the first search of the first round ranges over the whole of the bounds. Every later search stays within 15 % of the last measured candidate's sizes and 30 mV of its centre, because the corrections hold near the candidate they were measured on. A search that walks from the round's own candidate also stays within the same distance of that candidate, because the extraction factor of the round was measured there. Without that second bound the searches of one round could move up to six times 15 % from it, and the factor was applied far from where it was measured. In a replay of csring3 from run 16's candidate without it (2026-12-23, stopped in its fifth round), the extracted f0 went 591, 677, 616 and 688 MHz in rounds 1 to 4, across the f0 match and back. Among candidates of equal current it prefers the larger least swing margin, at 1 uA for 0.1 VDD. Sizes are rounded to 0.01 um and the centre to 5 mV.
 
 Each candidate that the search proposes is corrected by 41 schematic runs with drain areas: five inputs at tt and three at ss and ff, mid input at VDD plus and minus 60 mV at tt, ss and ff, and both span ends at each of the six crossed corners, each a 30 ns transient with a 200 uA, 20 ps kick and three flip-flop loads. The ratio of ngspice to the model (frequency), their difference (swing and pushing) and the current ratio at tt become the corrections of the next search, taken against the position in the span, and the swing at each crossed corner is corrected at both span ends in the same way. A search round ends when the search proposes the measured candidate again, or when the measured candidate meets every margin with its wiring added and the new proposal would save less than 2 % of its current. At most six searches run in a round.
 
@@ -275,7 +275,7 @@ At its own best sizing for ring3's ratio (WNS 0.9 / LNS 1.23 um, WPS 4.12 / LPS 
 
 ### State of the csring3 sizing
 
-`make size DESIGN=designs/csring3.toml` on 2026-12-24 (run 18) started from the best candidate of run 16 and reached its round limit of six rounds without settling, in 1517 ngspice runs and 56 minutes on 6 jobs. With the searches of each round held near the round's candidate, the extraction factor moved little from round to round (1.015 to 1.081 at vin_lo and 0.929 to 0.961 at vin_hi), where in runs 12 to 17 it had swung with the f0 of each round. Rounds 1 and 3 missed the f0 margin and round 2 the swing margin at slow_cold_1v26, by 0.017 to 0.021, and rounds 4, 5 and 6 met every margin after extraction at 26.4 uA to 27.6 uA. The step did not settle because every round's search proposed a sizing that the model said would save more than 2 % of the current, which the extracted runs never showed. At the round limit the step took round 4 by its rule of the greatest least margin. That rule ties among candidates that meet every margin, because the span margin is zero by construction, so it took the earliest of the three (plan:size:csring3 in signoff/pending).
+`make size DESIGN=designs/csring3.toml` on 2026-12-24 (run 18) started from the best candidate of run 16 and reached its round limit of six rounds without settling, in 1517 ngspice runs and 56 minutes on 6 jobs. With the searches of each round held near the round's candidate, the extraction factor moved little from round to round (1.015 to 1.081 at vin_lo and 0.929 to 0.961 at vin_hi), and the extracted f0 stayed between 612 MHz and 650 MHz. Rounds 1 and 3 missed the f0 margin and round 2 the swing margin at slow_cold_1v26, by 0.017 to 0.021, and rounds 4, 5 and 6 met every margin after extraction at 26.4 uA to 27.6 uA. The step did not settle because every round's search proposed a sizing that the model said would save more than 2 % of the current, which the extracted runs never showed. At the round limit the step took round 4 by its rule of the greatest least margin. That rule ties among candidates that meet every margin, because the span margin is zero by construction, so it took the earliest of the three (plan:size:csring3 in signoff/pending).
 
 designs/csring3.toml holds round 4's candidate with status "candidate", written by the step with runs/sizing_csring3.csv and the device tables in runs/csring3/. cells/csring3.spice and benches/csring3_span.inc are rendered from it by `make netlist`.
 
