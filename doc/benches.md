@@ -38,7 +38,7 @@ The aggressor's inputs are vin_lo, mid input, vin_hi and the two inputs where th
 
 The jitter deck senses the current into the held phases through a 1 ohm current-controlled voltage source, takes its one-sided density at 1 GHz from .noise and divides it by three cells. A trnoise source with rms amplitude sqrt(S / (2 NT)) at a step NT of 20 ps has that one-sided density S below 1/NT. The conversion is tested on its own (tests/test_benches.py): the same two lines of the deck drive a trnoise source into 10 kohm and 10 fF, whose transient rms must match the .noise total of the resistor, kT/C, within 10 %. Note that trnoise in ngspice 45 does not repeat from run to run, even with setseed before the reset or rndseed in .spiceinit (both tried), so the period jitter changes by about 1 % between runs.
 
-The mc bench runs 24 ns, the least that any bench may run (the 4 ns settling time and two periods at 100 MHz), because its 40 samples made it the costliest bench of a sign-off, about 43 % of the ring time of the startup, tune, push and mc benches together. The other benches keep 40 ns, which the slow-cold crossed corner needs (csring3 runs at 77 MHz there). On ring3's extracted netlist at commit 2a077b6 (2026-12-23, `signoff run --only spec` of copies of the decks kept in build/, not committed), 24 ns against 40 ns moved the f0 spread by less than 0.05 % and cut the bench's core time by about 40 %. A 3 ps step in startup, tune, push and mc moved the pushing ratio at ff by 1.5 % and the deviation by 0.3 %, and a 5 ps step moved the pushing ratio by 2 % to 2.9 % and the deviation by 1.2 %. The push and mc benches therefore keep a 2 ps step, because the pushing ratio is the difference of two nearly equal frequencies. The startup and tune benches run at 3 ps. With only those two at 3 ps (ring3's extracted netlist at commit eb331c9, 2026-12-24, a configuration of the two benches kept in build/), every figure stayed within 0.3 % of runs/signoff_ring3.csv: the deviation moved from 1.730 % to 1.735 %, f0 by -0.035 % and every other figure by less than 0.01 %. csring3's whole sign-off (`make rival-signoff` on two cores pinned with taskset, with other runs on the other six cores) took 1058 s with the mc bench at 40 ns and every step at 2 ps (commit eb331c9 with the netlist of its design rendered, 2026-12-24), and 845 s with both changes (commit 3533d1e), under the plan's 15 minutes. ring3's and the VGA's sign-offs were not timed on two pinned cores.
+The mc bench runs 24 ns, the least that any bench may run (the 4 ns settling time and two periods at 100 MHz), because its 40 samples made it the costliest bench of a sign-off, about 43 % of the ring time of the startup, tune, push and mc benches together. The other benches keep 40 ns, which the slow-cold crossed corner needs (csring3 runs at 77 MHz there). On ring3's extracted netlist at commit 2a077b6 (2026-12-23, `signoff run --only spec` of copies of the decks kept in build/, not committed), 24 ns against 40 ns moved the f0 spread by less than 0.05 % and cut the bench's core time by about 40 %. A 3 ps step in startup, tune, push and mc moved the pushing ratio at ff by 1.5 % and the deviation by 0.3 %, and a 5 ps step moved the pushing ratio by 2 % to 2.9 % and the deviation by 1.2 %. The push and mc benches therefore keep a 2 ps step, because the pushing ratio is the difference of two nearly equal frequencies. The startup and tune benches run at 3 ps. With only those two at 3 ps (ring3's extracted netlist at commit eb331c9, 2026-12-24, a configuration of the two benches kept in build/), every figure stayed within 0.3 % of runs/signoff_ring3.csv: the deviation moved from 1.730 % to 1.735 %, f0 by -0.035 % and every other figure by less than 0.01 %. csring3's whole sign-off (`make rival-signoff` on two cores pinned with taskset) took 1058 s with the mc bench at 40 ns and every step at 2 ps (commit eb331c9 with the netlist of its design rendered, 2026-12-24, with other runs on the other six cores). With both changes it took 845 s at commit 3533d1e with other runs beside it, 952 s inside the CI run on two pinned cores at commit fdd56e8 and 973 s alone on the machine at the same commit, so it does not fit the plan's 15 minutes reliably (plan:ci:csring3-time in signoff/pending). In the last run the spec group took 866 s. From the start of a bench's first corner to the end of its last, the push bench took 263 s, mc 251 s, aggressor 181 s, tune 154 s, jitter 149 s and startup 74 s. ring3's and the VGA's sign-offs were not timed on two pinned cores.
 
 ## Results
 
