@@ -12,12 +12,12 @@ ikick 0 ph0 pulse(0 200u 0 1p 1p 20p 1)
 
 .save v(vin) v(ph0) i(vring)
 
-* the least run of the benches, the 4 ns settling time and two periods at 100 MHz, because the 40 samples
-* make this bench the costliest of a sign-off
+* the least run of the benches, the 4 ns settling time and two periods at 100 MHz, and a 3 ps step, because the
+* 40 samples make this bench the costliest of a sign-off
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 24n
+tran 3p 24n
 wrdata mc_0 v(vin) v(ph0) i(vring)
 .endc
 .end

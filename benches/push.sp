@@ -18,7 +18,10 @@ ikick 0 ph0 pulse(0 200u 0 1p 1p 20p 1)
 .save v(vin) v(ph0) i(vring)
 
 * runs 0 to 5 step the ring supply by -60 mV and +60 mV at mid input, vin_lo and vin_hi;
-* runs 6 and 7 hold it at vdd at vin_lo and vin_hi for the KVCO
+* runs 6 and 7 hold it at vdd at vin_lo and vin_hi for the KVCO.
+* The runs at vin_lo, the slowest input, run 40 ns, which the slow-cold crossed corner needs; the runs at mid
+* input and vin_hi run 24 ns, the mc bench's length, and held at least 5 whole periods at every corner tried
+* (doc/benches.md)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -35,10 +38,14 @@ while k < 8
   if k < 6
     let s = vnom + 0.06 * (2 * (k % 2) - 1)
   end
+  let stop = 24e-9
+  if v = vlo
+    let stop = 40e-9
+  end
   alterparam vin_v = $&v
   alterparam vddr_v = $&s
   reset
-  tran 2p 40n
+  tran 2p $&stop
   wrdata push_$&k v(vin) v(ph0) i(vring)
   if k = 0
     echo "$&k $&v $&s" > push_runs
