@@ -324,7 +324,7 @@ The hand check of those terms was made on the candidate of run 16, on its schema
 
 The starving NMOS works in deep triode (its drain at 45 mV in the fall), so the first estimate, with every drain following VDD, gave f (0.534 x 20.97 + 0.466 x (0.204 + 2.71) - 1/VDD) = 10536 MHz/V, ten times the bench's figure. Weighting each gds/Id with its drain's measured movement gives 2.18 /V on the n side and 1.31 /V on the p side (the starving PMOS and the bias path copied through the mirror), and f (0.534 x 2.18 + 0.466 x 1.31 - 0.833) = 847 MHz/V, 20 % under the bench. The currents themselves moved by 2.08 /V (starving NMOS), 0.95 /V (starving PMOS) and 0.20 /V (bias NMOS) between 1.14 V and 1.26 V, so the p-side term of the estimate is about 40 % high and the n-side term is the largest. The n side is not starved at this sizing: the fall is set by the NMOS switch, whose gate drive follows VDD.
 
-The levers of the topology were run on the push bench on the schematic of the same candidate at tt, one at a time. The lengths of the bias branch follow those of the starving devices in the design file, so they are no lever of their own, and sky130_fd_pr__pfet_01v8_lvt has no model under 0.35 um, so the PMOS lengths cannot be shortened. The schematic runs faster than the extraction (835 MHz against 610 MHz at the push bench's first run), so the rows compare with each other and not with the f0 row. Only the first row was hand-checked, with the table above. The other rows were not.
+The levers of the topology were run on the push bench on the schematic of the same candidate at tt, one at a time. The lengths of the bias branch follow those of the starving devices in the design file, so they are no lever of their own, and sky130_fd_pr__pfet_01v8_lvt has no model under 0.35 um, so the PMOS lengths cannot be shortened. The schematic runs faster than the extraction (835 MHz against 610 MHz at the push bench's first run), so the rows compare with each other and not with the f0 row.
 
 | lever | f0 | KVCO | ratio at vin_lo / mid / vin_hi |
 |---|---|---|---|
@@ -336,6 +336,21 @@ The levers of the topology were run on the push bench on the schematic of the sa
 | switch widths 2 times | 547 MHz | 2421 MHz/V | 0.056 / 0.199 / 0.409 |
 | PMOS switch, starving PMOS and diode widths 2 times | 686 MHz | 2441 MHz/V | 0.292 / 0.360 / 0.526 |
 | starving and bias widths 2 times, span 135 mV lower | 785 MHz | 4154 MHz/V | 0.100 / 0.402 / 0.543 |
+
+Each row was then hand-checked the same way at mid input (0.805 V), with an operating-point deck of the push deck's cell, flip-flops and kick run 24 ns at a 2 ps step at 1.14 V, 1.2 V and 1.26 V on the schematic at tt (2026-12-24, decks and scripts kept in build/, not committed). A fall window runs from PH2, the stage's input, rising through VDD/2 to PH0 falling through it, a rise window the other way, both from 4 ns on, and gds/Id is the ratio of Id and gds each averaged over its windows. The slope is the deck's own, (f at 1.26 V less f at 1.14 V) over 0.12 V. The first row run again gave 859 MHz/V against the 847 MHz/V above. The push bench on each variant gave the table's f0, KVCO and ratios to the printed digits, except in the row of the least lengths, where the table does not say how the currents were held. That variant was rebuilt by holding each starving device's saturation current at mid input through its width (starving NMOS 1.34/0.15 um, starving PMOS 3.15/0.35 um, bias NMOS 0.42/0.15 um, so the bias current rose from 11.26 uA to 12.82 uA), and its push bench gave 671 MHz, 3394 MHz/V and 0.009 / 0.218 / 0.467, near the table's row but not equal to it.
+
+| lever | f at mid input | slope | n term | p term | fall fraction | estimate | estimate against slope |
+|---|---|---|---|---|---|---|---|
+| the candidate of run 16 | 899.3 MHz | 1060.5 MHz/V | 2.214 /V | 1.301 /V | 0.534 | 859 MHz/V | -19.0 % |
+| lengths and widths 1.5 times | 1202.2 MHz | 1651.6 MHz/V | 2.129 /V | 1.803 /V | 0.529 | 1373 MHz/V | -16.9 % |
+| least lengths, currents held (rebuilt) | 717.2 MHz | 741.0 MHz/V | 2.420 /V | 1.408 /V | 0.523 | 792 MHz/V | +6.8 % |
+| mirror ratio 2.9 | 1023.3 MHz | 1195.0 MHz/V | 2.192 /V | 1.453 /V | 0.528 | 1033 MHz/V | -13.5 % |
+| mirror ratio 1.44 | 793.8 MHz | 969.7 MHz/V | 2.273 /V | 1.194 /V | 0.536 | 745 MHz/V | -23.1 % |
+| switch widths 2 times | 577.2 MHz | 480.6 MHz/V | 2.215 /V | 0.978 /V | 0.514 | 450 MHz/V | -6.3 % |
+| PMOS switch, starving PMOS and diode 2 times | 739.1 MHz | 877.7 MHz/V | 2.297 /V | 1.137 /V | 0.638 | 771 MHz/V | -12.1 % |
+| starving and bias widths 2 times, span 135 mV lower | 882.3 MHz | 1670.8 MHz/V | 2.187 /V | 1.248 /V | 0.518 | 796 MHz/V | -52.4 % |
+
+The estimate follows the slope within 24 % in the first seven rows, which is close enough to tell which term a lever moves, and it misses by half in the last. There PH0 tops out near 1.0 V at mid input (1.009 V and 1.028 V at the two supplies), so an edge moves by 0.115 V per volt of VDD instead of about 1 V per volt, and with that movement in place of 1/VDD the estimate becomes about 1431 MHz/V (-14 %). The n term stays between 2.13 /V and 2.42 /V in every row, because the starving NMOS sits in deep triode under the switch, whose gate drive follows VDD. The levers act on the p term. Longer devices put the starving PMOS deeper in triode (138 mV across it against 230 mV), so its gds/Id rose from 2.71 /V to 5.70 /V and the p term from 1.30 /V to 1.80 /V. Wider switches leave it 339 mV across and lower the p term to 0.98 /V, which gives the lowest slope. The mirror ratio moves the starving PMOS current (17.8 uA at 2.9 and 11.6 uA at 1.44) and its gds/Id with it (3.58 /V and 2.18 /V). Wider p-side devices shorten the rise, so the fall takes 0.638 of the period and the n term weighs more.
 
 Shorter starving lengths and wider switches lower the ratio at every input, and longer lengths raise it. The mirror ratio moves it little. Wider starving devices at a lower span, which keep them further from triode, do not help, and at vin_lo with the supply 60 mV low their swing fell to 0.48 VDD. Five extracted attempts on the candidate of run 16 followed the strongest levers, wider switches and a harder-starved n side, with the span raised to hold f0. Their design files are in runs/csring3_aggressor/, and each was drawn, extracted and run on the push and aggressor benches at tt, ss and ff (2026-12-24, a configuration of the two benches kept in build/, on the extracted netlist).
 
