@@ -28,8 +28,10 @@ set wr_vecnames
 let k = 0
 while k < 8
   let v = (vlo + vhi) / 2
+  let stop = 24e-9
   if k = 2 | k = 3 | k = 6
     let v = vlo
+    let stop = 40e-9
   end
   if k = 4 | k = 5 | k = 7
     let v = vhi
@@ -37,10 +39,6 @@ while k < 8
   let s = vnom
   if k < 6
     let s = vnom + 0.06 * (2 * (k % 2) - 1)
-  end
-  let stop = 24e-9
-  if v = vlo
-    let stop = 40e-9
   end
   alterparam vin_v = $&v
   alterparam vddr_v = $&s

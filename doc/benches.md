@@ -38,7 +38,7 @@ The aggressor's inputs are vin_lo, mid input, vin_hi and the two inputs where th
 
 The jitter deck senses the current into the held phases through a 1 ohm current-controlled voltage source, takes its one-sided density at 1 GHz from .noise and divides it by three cells. A trnoise source with rms amplitude sqrt(S / (2 NT)) at a step NT of 20 ps has that one-sided density S below 1/NT. The conversion is tested on its own (tests/test_benches.py): the same two lines of the deck drive a trnoise source into 10 kohm and 10 fF, whose transient rms must match the .noise total of the resistor, kT/C, within 10 %. Note that trnoise in ngspice 45 does not repeat from run to run, even with setseed before the reset or rndseed in .spiceinit (both tried), so the period jitter changes by about 1 % between runs.
 
-The mc bench runs 24 ns, the least that any bench may run (the 4 ns settling time and two periods at 100 MHz), because its 40 samples made it the costliest bench of a sign-off, about 43 % of the ring time of the startup, tune, push and mc benches together. The other benches keep 40 ns, which the slow-cold crossed corner needs (csring3 runs at 77 MHz there). On ring3's extracted netlist at commit 2a077b6 (2026-12-23, `signoff run --only spec` of copies of the decks kept in build/, not committed), 24 ns against 40 ns moved the f0 spread by less than 0.05 % and cut the bench's core time by about 40 %. A 3 ps step in startup, tune, push and mc moved the pushing ratio at ff by 1.5 % and the deviation by 0.3 %, and a 5 ps step moved the pushing ratio by 2 % to 2.9 % and the deviation by 1.2 %. The push bench therefore keeps a 2 ps step, because the pushing ratio is the difference of two nearly equal frequencies. The startup and tune benches run at 3 ps. With only those two at 3 ps (ring3's extracted netlist at commit eb331c9, 2026-12-24, a configuration of the two benches kept in build/), every figure stayed within 0.3 % of runs/signoff_ring3.csv: the deviation moved from 1.730 % to 1.735 %, f0 by -0.035 % and every other figure by less than 0.01 %. csring3's whole sign-off (`make rival-signoff` on two cores pinned with taskset) took 1058 s with the mc bench at 40 ns and every step at 2 ps (commit eb331c9 with the netlist of its design rendered, 2026-12-24, with other runs on the other six cores). With both changes it took 845 s at commit 3533d1e with other runs beside it, 952 s inside the CI run on two pinned cores at commit fdd56e8 and 973 s alone on the machine at the same commit, so it did not fit the plan's 15 minutes reliably. In the last run the spec group took 866 s. From the start of a bench's first corner to the end of its last, the push bench took 263 s, mc 251 s, aggressor 181 s, tune 154 s, jitter 149 s and startup 74 s.
+The mc bench runs 24 ns, the least that any bench may run (the 4 ns settling time and two periods at 100 MHz), because its 40 samples made it the costliest bench of a sign-off, about 43 % of the ring time of the startup, tune, push and mc benches together. The other benches kept 40 ns then, which the slow-cold crossed corner needs (csring3 runs at 77 MHz there). On ring3's extracted netlist at commit 2a077b6 (2026-12-23, `signoff run --only spec` of copies of the decks kept in build/, not committed), 24 ns against 40 ns moved the f0 spread by less than 0.05 % and cut the bench's core time by about 40 %. A 3 ps step in startup, tune, push and mc moved the pushing ratio at ff by 1.5 % and the deviation by 0.3 %, and a 5 ps step moved the pushing ratio by 2 % to 2.9 % and the deviation by 1.2 %. The push bench therefore keeps a 2 ps step, because the pushing ratio is the difference of two nearly equal frequencies. The startup and tune benches run at 3 ps. With only those two at 3 ps (ring3's extracted netlist at commit eb331c9, 2026-12-24, a configuration of the two benches kept in build/), every figure stayed within 0.3 % of runs/signoff_ring3.csv: the deviation moved from 1.730 % to 1.735 %, f0 by -0.035 % and every other figure by less than 0.01 %. csring3's whole sign-off (`make rival-signoff` on two cores pinned with taskset) took 1058 s with the mc bench at 40 ns and every step at 2 ps (commit eb331c9 with the netlist of its design rendered, 2026-12-24, with other runs on the other six cores). With both changes it took 845 s at commit 3533d1e with other runs beside it, 952 s inside the CI run on two pinned cores at commit fdd56e8 and 973 s alone on the machine at the same commit, so it did not fit the plan's 15 minutes reliably. In the last run the spec group took 866 s. From the start of a bench's first corner to the end of its last, the push bench took 263 s, mc 251 s, aggressor 181 s, tune 154 s, jitter 149 s and startup 74 s.
 
 Two more changes followed on 2026-12-24. The push bench's runs at mid input and vin_hi run 24 ns, the mc bench's length, and its three runs at vin_lo keep 40 ns, because the slow-cold crossed corner needs them there: csring3 holds only 2 to 3 whole periods at vin_lo in 40 ns at slow-cold (and none in the run at 1.14 V less 60 mV, as before). The mc bench steps at 3 ps. Each was checked with `signoff sim` of copies of the decks on the extracted netlists. With every push run at 24 ns, ring3's pushing ratio moved by at most 0.007 % at tt, ss and ff against runs/signoff_ring3.csv. With the committed push deck, ring3's ratio moved by at most 0.007 % at tt, ss and ff and by at most 0.12 % at the six crossed corners (slow_cold_1v14, 0.06079 against 0.06086) against runs/crossings_ring3.csv, and csring3's by at most 0.002 % at tt, ss, ff and its six crossed corners against its records. The fewest whole periods in a 24 ns run over those runs and csring3's tt, ss and ff was 5 (csring3 at slow_cold_1v14, mid input, 60 mV under). At 3 ps, ring3's f0 spread moved from 0.0081230 to 0.0081168 of the mean (-0.08 %) and its least f0 by -0.03 %, for 21 % less core time, and csring3's f0 spread from 0.0449725 to 0.0449742. csring3's whole sign-off with both changes (`make rival-signoff` on cores 2 and 3 pinned with taskset, beside the CI run of commit e954a5c on cores 0 and 1 and `signoff sim` runs on the other cores) took 603 s, against 735 s for commit e954a5c in the same conditions right after it; the spec group took 534 s against 662 s. Every row figure of that run was within 1 % of runs/signoff_csring3.csv (make record-check-csring3), and in the same CI run at commit e954a5c csring3's sign-off took 717 s. So the sign-off fits the plan's 15 minutes on two pinned cores in these runs, with the same 40 mismatch samples, three corners and seven tuning points as before. The records were not made again, because no figure moved by more than 0.12 %. Run lengths counted in ring periods by the bench itself were not tried; the lengths are fixed for each input. ring3's and the VGA's sign-offs were timed only inside CI.
 

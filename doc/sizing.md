@@ -342,12 +342,12 @@ Each row was then hand-checked the same way at mid input (0.805 V), with an oper
 | lever | f at mid input | slope | n term | p term | fall fraction | estimate | estimate against slope |
 |---|---|---|---|---|---|---|---|
 | the candidate of run 16 | 899.3 MHz | 1060.5 MHz/V | 2.214 /V | 1.301 /V | 0.534 | 859 MHz/V | -19.0 % |
-| lengths and widths 1.5 times | 1202.2 MHz | 1651.6 MHz/V | 2.129 /V | 1.803 /V | 0.529 | 1373 MHz/V | -16.9 % |
+| starving and bias lengths and widths 1.5 times | 1202.2 MHz | 1651.6 MHz/V | 2.129 /V | 1.803 /V | 0.529 | 1373 MHz/V | -16.9 % |
 | least lengths, currents held (rebuilt) | 717.2 MHz | 741.0 MHz/V | 2.420 /V | 1.408 /V | 0.523 | 792 MHz/V | +6.8 % |
 | mirror ratio 2.9 | 1023.3 MHz | 1195.0 MHz/V | 2.192 /V | 1.453 /V | 0.528 | 1033 MHz/V | -13.5 % |
 | mirror ratio 1.44 | 793.8 MHz | 969.7 MHz/V | 2.273 /V | 1.194 /V | 0.536 | 745 MHz/V | -23.1 % |
 | switch widths 2 times | 577.2 MHz | 480.6 MHz/V | 2.215 /V | 0.978 /V | 0.514 | 450 MHz/V | -6.3 % |
-| PMOS switch, starving PMOS and diode 2 times | 739.1 MHz | 877.7 MHz/V | 2.297 /V | 1.137 /V | 0.638 | 771 MHz/V | -12.1 % |
+| PMOS switch, starving PMOS and diode widths 2 times | 739.1 MHz | 877.7 MHz/V | 2.297 /V | 1.137 /V | 0.638 | 771 MHz/V | -12.1 % |
 | starving and bias widths 2 times, span 135 mV lower | 882.3 MHz | 1670.8 MHz/V | 2.187 /V | 1.248 /V | 0.518 | 796 MHz/V | -52.4 % |
 
 The estimate follows the slope within 24 % in the first seven rows, which is close enough to tell which term a lever moves, and it misses by half in the last. There PH0 tops out near 1.0 V at mid input (1.009 V and 1.028 V at the two supplies), so an edge moves by 0.115 V per volt of VDD instead of about 1 V per volt, and with that movement in place of 1/VDD the estimate becomes about 1431 MHz/V (-14 %). The n term stays between 2.13 /V and 2.42 /V in every row, because the starving NMOS sits in deep triode under the switch, whose gate drive follows VDD. The levers act on the p term. Longer devices put the starving PMOS deeper in triode (138 mV across it against 230 mV), so its gds/Id rose from 2.71 /V to 5.70 /V and the p term from 1.30 /V to 1.80 /V. Wider switches leave it 339 mV across and lower the p term to 0.98 /V, which gives the lowest slope. The mirror ratio moves the starving PMOS current (17.8 uA at 2.9 and 11.6 uA at 1.44) and its gds/Id with it (3.58 /V and 2.18 /V). Wider p-side devices shorten the rise, so the fall takes 0.638 of the period and the n term weighs more.
