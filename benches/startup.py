@@ -7,7 +7,8 @@ from sesringsizer import measure  # noqa: E402
 
 
 def figures(folder, vdd):
-    return measure.startup_figures(measure.read_runs(folder, "startup", measure.STARTUP_RUNS), vdd)
+    runs = measure.read_runs(folder, "startup", measure.STARTUP_RUNS, measure.PHASE_COLUMNS)
+    return measure.startup_figures(runs, vdd)
 
 
 if __name__ == "__main__":

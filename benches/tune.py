@@ -7,7 +7,8 @@ from sesringsizer import measure  # noqa: E402
 
 
 def figures(folder, vdd):
-    return measure.tune_figures(measure.read_runs(folder, "tune", measure.read_count(folder, "tune")), vdd)
+    runs = measure.read_runs(folder, "tune", measure.read_count(folder, "tune"), measure.PHASE_COLUMNS)
+    return measure.tune_figures(runs, vdd)
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ while k < npts
   reset
 * a 3 ps step moves no figure of ring3 by more than 0.3 % against 2 ps
   tran 3p 40n
-  wrdata tune_$&k v(vin) v(ph0) i(vring)
+  wrdata tune_$&k v(vin) v(ph0) v(ph1) v(ph2) i(vring)
   let k = k + 1
 end
 echo "$&npts" > tune_points

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "v(vin)", "v(ph0)", "i(vring)")
+PHASE_COLUMNS = ("time", "v(vin)", "v(ph0)", "v(ph1)", "v(ph2)", "i(vring)")
 SHARED_COLUMNS = ("time", "v(vin)", "v(ph0)", "i(vfeed)", "v(vddr)")
 SETTLE_S = 4e-9
 MIN_PERIODS = 2
@@ -31,6 +32,8 @@ class Waveform:
     ph0: np.ndarray
     current: np.ndarray
     supply: np.ndarray | None = None
+    ph1: np.ndarray | None = None
+    ph2: np.ndarray | None = None
 
 
 def environment(variables=None):
@@ -93,12 +96,15 @@ def read(path, columns=COLUMNS):
         raise MeasureError(f"{path} holds {len(lines) - 1} rows, too few for a transient")
     table = read_numbers(path, lines[1:], len(columns), first_line=2)
 
-    time = table[:, 0]
+    column = dict(zip(columns, table.T))
+    time = column["time"]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path} has time running backwards")
     if time[-1] <= SETTLE_S:
         raise MeasureError(f"{path} ends at {time[-1] * 1e9:.6g} ns, before the {SETTLE_S * 1e9:g} ns settling time")
-    return Waveform(time, table[:, 1], table[:, 2], table[:, 3], table[:, 4] if len(columns) > 4 else None)
+    current = column["i(vring)"] if "i(vring)" in column else column["i(vfeed)"]
+    return Waveform(time, column["v(vin)"], column["v(ph0)"], current, column.get("v(vddr)"), column.get("v(ph1)"),
+                    column.get("v(ph2)"))
 
 
 def deck_points(text):
@@ -163,6 +169,16 @@ def levels(time, voltage):
 def swing(time, voltage):
     top, bottom = levels(time, voltage)
     return top - bottom
+
+
+def phases(run):
+    if run.ph1 is None or run.ph2 is None:
+        raise MeasureError("the run holds PH0 alone, and a least swing needs all three phases")
+    return run.ph0, run.ph1, run.ph2
+
+
+def least_swing(run):
+    return min(swing(run.time, phase) for phase in phases(run))
 
 
 def rising_crossings(time, voltage, level, rearm):
@@ -255,13 +271,19 @@ def best_fit(vin, f):
     return slope, 100 * deviation / tuning_range
 
 
+def phase_swings(runs, vdd):
+    """Least swing of each phase over the runs."""
+    swings = np.array([[swing(run.time, phase) / vdd for phase in phases(run)] for run in runs])
+    return {f"swing_frac_ph{n}": value for n, value in enumerate(swings.min(axis=0))}
+
+
 def tune_figures(runs, vdd):
     if len(runs) < 3 or len(runs) % 2 == 0:
         raise MeasureError(f"the tuning sweep needs an odd number of at least 3 points, not {len(runs)}")
     vin = np.array([run.vin.mean() for run in runs])
     f_mhz = np.array([frequency(run.time, run.ph0, vdd) / 1e6 for run in runs])
-    swing_frac = np.array([swing(run.time, run.ph0) / vdd for run in runs])
-    period_swing_frac = min(period_swing(run.time, run.ph0, vdd) / vdd for run in runs)
+    swing_frac = np.array([least_swing(run) / vdd for run in runs])
+    period_swing_frac = min(period_swing(run.time, phase, vdd) / vdd for run in runs for phase in phases(run))
     idd_ma = np.array([supply_current(run.time, run.current, run.ph0, vdd) * 1e3 for run in runs])
     middle = len(runs) // 2
 
@@ -269,7 +291,7 @@ def tune_figures(runs, vdd):
     for k in range(len(runs)):
         figures |= {f"f_mhz_{k}": f_mhz[k], f"swing_frac_{k}": swing_frac[k], f"idd_ma_{k}": idd_ma[k]}
     figures |= {"swing_frac": swing_frac.min(), "period_swing_frac": period_swing_frac, "f0_mhz": f_mhz[middle],
-                "idd_ma": idd_ma[middle]}
+                "idd_ma": idd_ma[middle]} | phase_swings(runs, vdd)
 
     # fit only when every point runs
     if np.all(f_mhz > 0):
@@ -284,11 +306,11 @@ def tune_figures(runs, vdd):
 def startup_figures(runs, vdd):
     if len(runs) != STARTUP_RUNS:
         raise MeasureError(f"the start-up bench has {STARTUP_RUNS} runs, not {len(runs)}")
-    swing_frac = [swing(run.time, run.ph0) / vdd for run in runs]
+    swing_frac = [least_swing(run) / vdd for run in runs]
     starts = [start_time(run.time, run.ph0, vdd) for run in runs]
 
     figures = {"swing_frac": min(swing_frac)}
-    figures |= {f"swing_frac_{k}": value for k, value in enumerate(swing_frac)}
+    figures |= {f"swing_frac_{k}": value for k, value in enumerate(swing_frac)} | phase_swings(runs, vdd)
     if all(start is not None for start in starts):
         figures["time_ns"] = max(starts) * 1e9
     return figures

@@ -72,7 +72,7 @@ def test_push_plan_that_does_not_step_the_supply_fails():
 
 def test_push_script(tmp_path):
     for k, wave in enumerate(push_runs(PUSH_PLAN)):
-        write(tmp_path / f"push_{k}", wave)
+        write(tmp_path / f"push_{k}", wave, measure.COLUMNS)
     (tmp_path / "push_runs").write_text("".join(f"{k} {vin} {supply}\n" for k, (vin, supply) in enumerate(PUSH_PLAN)))
     done, figures = post("push", tmp_path)
     assert done.returncode == 0, done.stderr
@@ -171,7 +171,7 @@ def test_aggressor_script(tmp_path):
     done, figures = post("aggressor", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures["error_mv"] == pytest.approx(0.5, rel=0.05)
-    write(tmp_path / "agg_on_3", run(trapezoid(500e6), vin=0.8))
+    write(tmp_path / "agg_on_3", run(trapezoid(500e6), vin=0.8), measure.COLUMNS)
     done, _ = post("aggressor", tmp_path)
     assert done.returncode == 1 and "agg_on_3 has columns" in done.stderr
 

@@ -23,8 +23,10 @@ def trapezoid(f_hz, start_s=0.0, low=0.1, high=1.1):
     return np.interp(phase, [0, 0.07, 0.5, 0.57, 1], [low, high, high, low, low])
 
 
-def run(ph0, vin=0.9, current=-1e-4):
-    return measure.Waveform(TIME, np.full_like(TIME, vin), ph0, np.broadcast_to(current, TIME.shape).astype(float))
+def run(ph0, vin=0.9, current=-1e-4, ph1=None, ph2=None):
+    """A run whose PH1 and PH2 repeat PH0 unless given."""
+    return measure.Waveform(TIME, np.full_like(TIME, vin), ph0, np.broadcast_to(current, TIME.shape).astype(float),
+                            ph1=ph0 if ph1 is None else ph1, ph2=ph0 if ph2 is None else ph2)
 
 
 def dented(peak, start_s=10e-9):
@@ -33,9 +35,12 @@ def dented(peak, start_s=10e-9):
     return np.where(clipped, np.minimum(trapezoid(500e6), peak), trapezoid(500e6))
 
 
-def write(path, wave):
-    table = np.column_stack([wave.time, wave.vin, wave.ph0, wave.current])
-    np.savetxt(path, table, fmt="% .10e", header=" ".join(measure.COLUMNS), comments=" ")
+def write(path, wave, columns=measure.PHASE_COLUMNS):
+    """The wave as a deck writes it, with all three phases or, for the benches that read PH0 alone, without."""
+    traces = {"time": wave.time, "v(vin)": wave.vin, "v(ph0)": wave.ph0, "v(ph1)": wave.ph1, "v(ph2)": wave.ph2,
+              "i(vring)": wave.current}
+    table = np.column_stack([traces[name] for name in columns])
+    np.savetxt(path, table, fmt="% .10e", header=" ".join(columns), comments=" ")
 
 
 def post(script, folder, vdd="1.2"):
@@ -196,6 +201,28 @@ def test_least_swing_in_either_order(weak):
     assert figures[f"swing_frac_{weak}"] == figures["swing_frac"]
 
 
+@pytest.mark.parametrize("weak", ["ph1", "ph2"])
+def test_least_phase_swing_in_either_order(weak):
+    # one phase of the mid point holds 0.1 V higher than the others at the bottom
+    runs = [run(trapezoid(700e6), vin=vin) for vin in SPAN]
+    runs[3] = run(trapezoid(700e6), vin=SPAN[3], **{weak: trapezoid(700e6, low=0.2)})
+    figures = measure.tune_figures(runs, VDD)
+    assert figures["swing_frac"] == figures["swing_frac_3"] == pytest.approx(0.9 / 1.2, abs=1e-6)
+    assert figures[f"swing_frac_{weak}"] == pytest.approx(0.9 / 1.2, abs=1e-6)
+    assert figures["swing_frac_ph0"] == pytest.approx(1.0 / 1.2, abs=1e-6)
+    assert figures["period_swing_frac"] == pytest.approx(0.9 / 1.2, abs=1e-6)
+
+
+def test_least_swing_needs_every_phase():
+    alone = measure.Waveform(TIME, np.full_like(TIME, 0.9), trapezoid(700e6), np.full_like(TIME, -1e-4))
+    with pytest.raises(measure.MeasureError, match="all three phases"):
+        measure.least_swing(alone)
+    with pytest.raises(measure.MeasureError, match="all three phases"):
+        measure.tune_figures([alone] * 3, VDD)
+    with pytest.raises(measure.MeasureError, match="all three phases"):
+        measure.startup_figures([alone] * 3, VDD)
+
+
 @pytest.mark.parametrize("peaks", [(0.8, 0.9), (0.9, 0.8)])
 def test_least_period_swing_in_either_order(peaks):
     runs = [run(dented(peak), vin=vin) for peak, vin in zip((peaks[0], 1.2, peaks[1]), (0.8, 0.9, 1.0))]
@@ -292,7 +319,7 @@ def test_tune_script_refuses_bad_files(tune_copy, damage):
     elif damage == "empty":
         (tune_copy / "tune_1").write_text("")
     elif damage == "header only":
-        (tune_copy / "tune_5").write_text(" ".join(measure.COLUMNS) + "\n")
+        (tune_copy / "tune_5").write_text(" ".join(measure.PHASE_COLUMNS) + "\n")
     elif damage == "no count":
         (tune_copy / "tune_points").unlink()
     elif damage == "garbled count":
@@ -326,6 +353,29 @@ def test_startup_script(tmp_path):
     (tmp_path / "startup_2").unlink()
     done, _ = post("startup", tmp_path)
     assert done.returncode != 0 and "startup_2" in done.stderr
+
+
+@pytest.mark.parametrize("weak", ["ph1", "ph2"])
+def test_startup_script_takes_the_least_phase(tmp_path, weak):
+    for k in range(3):
+        weaker = {weak: trapezoid(700e6, high=0.8)} if k == 1 else {}
+        write(tmp_path / f"startup_{k}", run(trapezoid(700e6), **weaker))
+    done, figures = post("startup", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["swing_frac"] == figures["swing_frac_1"] == pytest.approx(0.7 / 1.2, abs=1e-6)
+    assert figures[f"swing_frac_{weak}"] == pytest.approx(0.7 / 1.2, abs=1e-6)
+    assert figures["swing_frac_0"] == pytest.approx(1.0 / 1.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("script", ["tune", "startup"])
+def test_scripts_refuse_a_run_of_ph0_alone(tune_copy, tmp_path, script):
+    folder = tune_copy if script == "tune" else tmp_path
+    for k in range(7 if script == "tune" else 3):
+        write(folder / f"{script}_{k}", run(trapezoid(700e6), vin=SPAN[k]), measure.COLUMNS)
+    done, _ = post(script, folder)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "v(ph1) v(ph2)" in done.stderr
 
 
 # aggressor figures

@@ -19,7 +19,8 @@ jitter,tt,3.40957,ps rms,layout
 def square(folder, name, f_hz, vin, low=0.15, high=1.15):
     time = np.linspace(0, 20e-9, 4001)
     ph0 = np.where(np.sin(2 * np.pi * f_hz * time) > 0, high, low)
-    rows = ["time v(vin) v(ph0) i(vring)"] + [f"{t:.6e} {vin} {v} -4e-05" for t, v in zip(time, ph0)]
+    rows = ["time v(vin) v(ph0) v(ph1) v(ph2) i(vring)"]
+    rows += [f"{t:.6e} {vin} {v} {v} {v} -4e-05" for t, v in zip(time, ph0)]
     (folder / name).write_text("\n".join(rows) + "\n")
 
 

@@ -93,7 +93,7 @@ def simulate(folder, text, files=()):
 def frequencies(folder, prefix, count, vdd):
     """(input, frequency in MHz) of each run that a tune deck wrote."""
     try:
-        runs = measure.read_runs(folder, prefix, count)
+        runs = measure.read_runs(folder, prefix, count, measure.PHASE_COLUMNS)
     except measure.MeasureError as error:
         raise CheckError(str(error)) from None
     return [(float(run.vin.mean()), measure.frequency(run.time, run.ph0, vdd) / 1e6) for run in runs]

@@ -110,7 +110,7 @@ def tuning_rows(run):
         folder = Path(run) / "spec" / "tune" / corner
         figures = read_figures(folder / "post.log")
         try:
-            waves = measure.read_runs(folder, "tune", measure.read_count(folder, "tune"))
+            waves = measure.read_runs(folder, "tune", measure.read_count(folder, "tune"), measure.PHASE_COLUMNS)
         except measure.MeasureError as error:
             raise RecordError(str(error)) from None
         for k, wave in enumerate(waves):
