@@ -343,6 +343,20 @@ def test_wiring_at_the_extracted_sizes():
     assert "here by 1.000" in note
 
 
+@pytest.mark.parametrize("section, key, value, drawn", [(None, None, None, True), ("nmos", "w_um", 1.27, False),
+                                                         ("pmos", "l_um", 0.51, False)])
+def test_extraction_drawn_at_the_design_sizes(section, key, value, drawn):
+    design = load(CASES / "design_reference.toml")
+    if section:
+        design[section][key] = value
+    assert rounds.drawn_at(design, EXTRACTED) is drawn
+
+
+def test_no_extraction_is_not_drawn_at_the_design(tmp_path):
+    assert not rounds.drawn_at(load(CASES / "design_reference.toml"), tmp_path / "absent.spice")
+    assert not rounds.drawn_at(load(CASES / "design_reference.toml"), None)
+
+
 def wiring_of(design, extracted):
     return runs.wiring_estimate(design, extracted, twodevice.Sizing.of_design(design))
 
@@ -387,6 +401,34 @@ def test_a_missing_measured_run_fails():
                                                                        "idd_ma": 0.1}
     with pytest.raises(SizingError, match="no measured run at tt, position 0.5000 of the span"):
         runs.measured_figures(RING, measured, [corner])
+
+
+@pytest.mark.parametrize("weak", ["v(ph1)", "v(ph2)"])
+def test_a_sizing_run_holds_the_least_phase_swing(tmp_path, monkeypatch, weak):
+    time = np.linspace(0, runs.RUN_NS * 1e-9, 6001)
+    square = np.where(np.sin(2 * np.pi * 700e6 * time) > 0, 1.1, 0.1)
+    traces = {"time": time, "v(vin)": np.full_like(time, VIN), "v(ph0)": square, "v(ph1)": square,
+              "v(ph2)": square, "i(vring)": np.full_like(time, -4e-5)}
+    traces[weak] = np.where(square > 0.6, 1.1, 0.4)
+    decks = []
+    monkeypatch.setattr(devices, "simulate", lambda folder, deck: decks.append(deck) or folder / "run.raw")
+    monkeypatch.setattr(devices, "read_raw", lambda path, names, error=None: {name: traces[name] for name in names})
+    found = runs.run_one("ring3", tmp_path, "* ring3\n", devices.lock_corners(LIMITS)[0], VIN, 1.2, kit())
+    assert ".save v(vin) v(ph0) v(ph1) v(ph2) i(vring)" in decks[0].splitlines()
+    assert found["swing_frac"] == pytest.approx(0.7 / 1.2, abs=1e-9)
+    assert found["f0_mhz"] == pytest.approx(700, rel=2e-3)
+
+
+def test_a_sizing_run_without_a_phase_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(devices, "simulate", lambda folder, deck: folder / "run.raw")
+    (tmp_path / "run.raw").write_text("")
+
+    def lacking(path, names, error=None):
+        raise error(f"{path} holds no v(ph2)")
+
+    monkeypatch.setattr(devices, "read_raw", lacking)
+    with pytest.raises(SizingError, match="no v\\(ph2\\)"):
+        runs.run_one("ring3", tmp_path, "* ring3\n", devices.lock_corners(LIMITS)[0], VIN, 1.2, kit())
 
 
 # limits and gm/ID inputs
@@ -488,16 +530,21 @@ def stub_round(setting, number, candidate, best, found):
                                 "idd_ma": 0.8} for name in search.PROCESS_ORDER}
     current.schematic["crossings"] = {}
     current.extracted_margins = search.measured_margins(found, setting.targets, best, current.context.extra(best))
+    current.swing_offsets = {name: (search.points_of(name), tuple(-0.001 * number for _ in search.points_of(name)))
+                             for name in search.PROCESS_ORDER}
     return current
 
 
-def rounds_with(monkeypatch, changes=None, settling=rounds.SIZING_ROUNDS + 1):
+def rounds_with(monkeypatch, changes=None, settling=rounds.SIZING_ROUNDS + 1, offsets_seen=None):
     """size() with every round replaced by one that moves the candidate until round settling, then keeps it;
-    changes holds (corner, figure, value) of the extracted candidate by round."""
+    changes holds (corner, figure, value) of the extracted candidate by round, and offsets_seen collects the
+    extracted swing offsets that each round is given."""
     calls = []
 
-    def one_round(setting, number, candidate, extraction, extracted, log=print):
+    def one_round(setting, number, candidate, extraction, extracted, log=print, offsets=None):
         calls.append(number)
+        if offsets_seen is not None:
+            offsets_seen.append(offsets)
         best = candidate if number >= settling else replace(candidate, wn=round(candidate.wn + 0.01, 6))
         found = extracted_met()
         for corner, key, value in (changes or {}).get(number, ()):
@@ -529,6 +576,15 @@ def test_size_stops_at_the_round_limit(tmp_path, monkeypatch):
     assert not converged
     assert calls == list(range(1, rounds.SIZING_ROUNDS + 1)) and len(found) == rounds.SIZING_ROUNDS
     assert rounds.best_round(found) is found[1]
+
+
+def test_each_round_is_given_the_swing_offsets_of_the_one_before(tmp_path, monkeypatch):
+    seen = []
+    rounds_with(monkeypatch, settling=3, offsets_seen=seen)
+    rounds.size(DESIGN, LIMITS, tmp_path / "work", log=lambda line: None)
+    assert seen[0] == {}
+    assert len(seen) == 3
+    assert [offsets["ss"][1][0] for offsets in seen[1:]] == pytest.approx([-0.001, -0.002])
 
 
 def test_size_settles_in_its_last_round(tmp_path, monkeypatch):
@@ -803,7 +859,9 @@ def test_delay_model_misses_are_listed():
     # a miss of the model's aim is allowed only as a row of signoff/pending that names its corner and input
     rows = [row for row in sizing_table() if row["corner"] in search.PROCESS_ORDER]
     inputs = {row["vin_v"] for row in rows if row["figure"] == "f_mhz"}
-    assert len([row for row in rows if row["figure"] == "f_mhz"]) == 11 and len(inputs) == 5
+    tt_inputs = len(search.points_of("tt"))
+    assert len([row for row in rows if row["figure"] == "f_mhz"]) == tt_inputs + 2 * len(search.CORNER_POINTS)
+    assert len(inputs) == tt_inputs
 
     # at mid input the model holds its aim at every corner, with no miss allowed
     centre = twodevice.Sizing.of_design(load(DESIGN)).centre

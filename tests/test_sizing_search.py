@@ -203,6 +203,123 @@ def test_extraction_at_mid_input_or_by_position():
     assert not twodevice.EXTRACTION_BY_POSITION and twodevice.GLOBAL_FIRST_SEARCH
 
 
+# corrections of the nearest measured candidate
+
+NEAR, FAR = replace(RING, ln=0.55), replace(RING, vin_lo=0.81, vin_hi=1.11)
+
+
+def test_distance_in_trust_regions():
+    assert search.distance(RING, RING) == 0
+    assert search.distance(RING, replace(RING, wn=RING.wn * (1 + search.TRUST_FRACTION))) == pytest.approx(1, rel=1e-9)
+    assert search.distance(RING, FAR) == pytest.approx(0.06 / search.TRUST_CENTRE_V, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_sizing_takes_the_correction_of_the_nearest_candidate(order):
+    low, high = search.Correction(current=0.5), search.Correction(current=2.0)
+    measured = [(NEAR, low), (FAR, high)]
+    nearest = search.Nearest(tuple(measured[k] for k in order))
+    assert nearest.at(RING) is low
+    assert nearest.at(replace(RING, vin_lo=0.8, vin_hi=1.1)) is high
+    assert low.at(FAR) is low
+
+
+def test_no_measured_candidate_fails():
+    with pytest.raises(SizingError, match="no measured candidate"):
+        search.Nearest(()).at(RING)
+
+
+def test_each_sizing_is_corrected_by_its_nearest_candidate():
+    plain = search.Correction(uncorrected=True)
+    doubled = replace(plain, current=2.0)
+    nearest = search.Nearest(((NEAR, plain), (FAR, doubled)))
+    found = {sizing: search.figures(twodevice, sizing, {"tt": PROCESS}, WIRE_FF, nearest.at(sizing))["tt"]["idd_ma"]
+             for sizing in (RING, FAR)}
+    alone = {sizing: search.figures(twodevice, sizing, {"tt": PROCESS}, WIRE_FF, plain)["tt"]["idd_ma"]
+             for sizing in (RING, FAR)}
+    assert found[RING] == pytest.approx(alone[RING], rel=1e-12)
+    assert found[FAR] == pytest.approx(2 * alone[FAR], rel=1e-12)
+
+
+# which measured candidate a round keeps
+
+class Stub:
+    """A context with no crossed corners and no margins of the cell's own."""
+    crossed = {}
+    processes = {}
+
+    @staticmethod
+    def extra(sizing):
+        return ()
+
+
+def standing_of(monkeypatch, current, least):
+    monkeypatch.setattr(search, "figures", lambda *args: {"tt": {"idd_ma": current}})
+    monkeypatch.setattr(search, "objective_value", lambda found: found["tt"]["idd_ma"])
+    monkeypatch.setattr(search, "margins", lambda *args: search.np.array([least, 0.5]))
+    return search.standing(twodevice, Stub, None, WIRE_FF, RING, None)
+
+
+@pytest.mark.parametrize("first, second", [((0.05, 0.01), (0.04, 0.01)), ((0.04, -0.01), (0.05, 0.0)),
+                                           ((0.05, -0.02), (0.04, -0.01))])
+def test_a_round_keeps_the_better_measured_candidate_in_either_order(monkeypatch, first, second):
+    # the second of each pair is preferred: less current, meets where the first misses, or misses by less
+    worse, better = standing_of(monkeypatch, *first), standing_of(monkeypatch, *second)
+    assert better > worse and not worse > better
+
+
+def test_a_candidate_that_cannot_switch_misses(monkeypatch):
+    monkeypatch.setattr(search, "figures", lambda *args: None)
+    assert search.standing(twodevice, Stub, readers.read_targets(LIMITS), WIRE_FF, RING, None) == (False, -1.0)
+
+
+# extracted swing offsets
+
+def test_extracted_swing_offsets_move_the_swing_at_their_corner():
+    crossed = {"fast_hot_1v26": PROCESS}
+    plain = search.Correction(uncorrected=True)
+    offsets = {"tt": (search.points_of("tt"), tuple(-0.01 * k for k in range(len(search.points_of("tt"))))),
+               "fast_hot_1v26": ((0.0, 1.0), (-0.03, -0.01))}
+    moved = replace(plain, extraction_swing=offsets)
+    before = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF, plain, crossed)
+    after = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF, moved, crossed)
+    assert after["tt"]["swing_frac"] == pytest.approx(before["tt"]["swing_frac"] + offsets["tt"][1], abs=1e-12)
+    assert after["crossings"]["fast_hot_1v26"] == pytest.approx(before["crossings"]["fast_hot_1v26"] + [-0.03, -0.01],
+                                                                abs=1e-12)
+    assert after["tt"]["f_mhz"] == pytest.approx(before["tt"]["f_mhz"], rel=1e-12)
+    assert moved.extraction_swing_at("fast_hot_1v26", 0.25) == pytest.approx(-0.025, rel=1e-12)
+
+
+def test_no_extracted_swing_offsets_before_the_first_extraction():
+    assert search.Correction().extraction_swing_at("ss", 0.5) == 0.0
+
+
+def test_extracted_swing_offsets_without_a_corner_fail_there():
+    only_tt = search.Correction(uncorrected=True, extraction_swing={"tt": ((0.0, 1.0), (-0.01, -0.01))})
+    with pytest.raises(SizingError, match="no extracted swing offsets at fast_hot_1v26"):
+        search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF, only_tt, {"fast_hot_1v26": PROCESS})
+
+
+@pytest.mark.parametrize("weaker", [0, 1])
+def test_extracted_swing_offset_is_extracted_less_corrected(weaker):
+    # the extracted run swings 0.03 VDD under the corrected model at one span end and 0.01 VDD at the other
+    crossed = {"fast_hot_1v26": PROCESS}
+    correction = search.Correction(uncorrected=True, extraction=0.8,
+                                   extraction_swing={"tt": ((0.0, 1.0), (0.5, 0.5)),
+                                                     "fast_hot_1v26": ((0.0, 1.0), (0.5, 0.5))})
+    corrected = search.figures(twodevice, RING, {"tt": PROCESS}, WIRE_FF, search.Correction(uncorrected=True),
+                               crossed)
+    losses = [-0.01, -0.01]
+    losses[weaker] = -0.03
+    extracted = {"tt": {"swing_frac": corrected["tt"]["swing_frac"] - 0.02},
+                 "crossings": {"fast_hot_1v26": corrected["crossings"]["fast_hot_1v26"] + losses}}
+    offsets = search.extraction_swing(twodevice, RING, extracted, {"tt": PROCESS}, WIRE_FF, correction, crossed)
+    assert offsets["fast_hot_1v26"][0] == search.CROSSING_POINTS
+    assert offsets["fast_hot_1v26"][1] == pytest.approx(losses, abs=1e-12)
+    assert offsets["tt"][0] == search.points_of("tt")
+    assert offsets["tt"][1] == pytest.approx([-0.02] * len(search.points_of("tt")), abs=1e-12)
+
+
 # inputs of the tune bench
 
 def bench_inputs(folder, deck_text):

@@ -84,6 +84,9 @@ def comparison(final, targets, design):
         row("pushing_extracted", name, best.centre, None, final.extracted[name]["pushing"], "x KVCO")
     for name in sorted(context.crossed):
         row("swing_frac_extracted", name, None, None, final.extracted["crossings"][name].min(), "VDD")
+    for name, (positions, offsets) in final.swing_offsets.items():
+        for u, offset in zip(positions, offsets):
+            row("swing_offset_extracted", name, best.at(u), offset, None, "VDD")
     cell.comparison_rows(context, best, row)
     row("wire_ff", "", None, final.wire_ff, None, "fF")
     row("node_ff", "tt", None, wired.node_ff, None, "fF")

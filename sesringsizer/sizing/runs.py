@@ -22,6 +22,7 @@ RUN_NS = 30
 STEP_PS = 2
 KICK_UA = 200
 KICK_PS = 20
+TRACES = ("time", "v(vin)", "v(ph0)", "v(ph1)", "v(ph2)", "i(vring)")
 
 # wiring per phase of the first extracted ring, used only until a layout has been extracted
 DEFAULT_WIRE_FF = 3.3
@@ -76,7 +77,7 @@ def ring_deck(cell, corner, vin, vdd, pdk_root):
     lines = study.bench_lines(f"{cell} sizing run at {corner.name}, {vin:.4f} V in, {vdd:g} V supply",
                               replace(corner, vdd=vdd), vin, f"{vdd:g}", pdk_root, cell)
     lines += [f"ikick 0 ph0 pulse(0 {KICK_UA}u 0 1p 1p {KICK_PS}p 1)",
-              ".save v(vin) v(ph0) i(vring)", f".tran {STEP_PS}p {RUN_NS}n 0 {STEP_PS}p", ".end", ""]
+              f".save {' '.join(TRACES[1:])}", f".tran {STEP_PS}p {RUN_NS}n 0 {STEP_PS}p", ".end", ""]
     return "\n".join(lines)
 
 
@@ -84,11 +85,13 @@ def run_one(cell, folder, netlist_text, corner, vin, vdd, pdk_root):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{cell}.spice").write_text(netlist_text)
     raw = devices.simulate(folder, ring_deck(cell, corner, vin, vdd, pdk_root))
-    traces = devices.read_raw(raw, ["time", "v(vin)", "v(ph0)", "i(vring)"], SizingError)
-    wave = measure.Waveform(np.abs(traces["time"]), traces["v(vin)"], traces["v(ph0)"], traces["i(vring)"])
+    traces = devices.read_raw(raw, list(TRACES), SizingError)
+    wave = measure.Waveform(np.abs(traces["time"]), traces["v(vin)"], traces["v(ph0)"], traces["i(vring)"],
+                            ph1=traces["v(ph1)"], ph2=traces["v(ph2)"])
     if wave.time[-1] < RUN_NS * 1e-9 * (1 - 1e-6):
         raise SizingError(f"the transient in {folder} ends at {wave.time[-1] * 1e9:.3f} ns")
-    return measure.single_figures(wave, vdd)
+    # the swing of a phase that carries more wiring than the others falls first, so the least phase is held
+    return measure.single_figures(wave, vdd) | {"swing_frac": measure.least_swing(wave) / vdd}
 
 
 def plan_runs(corners, crossed=()):

@@ -1,5 +1,5 @@
 import functools
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -50,13 +50,15 @@ class Correction:
     """Schematic over model: frequency factors and swing offsets against the position in the span, current
     factor and pushing offsets. extraction is extracted over corrected model at tt, a number taken at mid input,
     or (positions, factors) against the position in the span for a cell whose extraction bends its tuning curve.
-    A corner without factors or offsets fails, unless uncorrected, which leaves the model as it is at every
-    corner."""
+    extraction_swing holds the extracted least phase swing less the corrected model's at each corner, against the
+    position in the span, empty before the first extraction. A corner without factors or offsets fails, unless
+    uncorrected, which leaves the model as it is at every corner."""
     frequency: dict = field(default_factory=dict)
     swing: dict = field(default_factory=dict)
     pushing: dict = field(default_factory=dict)
     current: float = 1.0
     extraction: object = 1.0
+    extraction_swing: dict = field(default_factory=dict)
     uncorrected: bool = False
 
     def frequency_at(self, corner, u):
@@ -71,12 +73,42 @@ class Correction:
             return float(np.interp(u, *self.extraction))
         return self.extraction
 
+    def extraction_swing_at(self, corner, u):
+        if not self.extraction_swing:
+            return 0.0
+        if corner not in self.extraction_swing:
+            raise SizingError(f"the correction holds no extracted swing offsets at {corner}")
+        return float(np.interp(u, *self.extraction_swing[corner]))
+
+    def at(self, sizing):
+        return self
+
     def swing_at(self, corner, u):
         if self.uncorrected:
             return 0.0
         if corner not in self.swing:
             raise SizingError(f"the correction holds no swing offsets at {corner}")
         return float(np.interp(u, *self.swing[corner]))
+
+
+def distance(first, second):
+    """How far apart two sizings lie, in trust regions: each size by the log of its ratio and the span centre by its
+    shift."""
+    sizes = np.log(np.array(first.searched()) / np.array(second.searched())) / np.log(1 + TRUST_FRACTION)
+    return float(np.hypot(np.linalg.norm(sizes), (first.centre - second.centre) / TRUST_CENTRE_V))
+
+
+@dataclass(frozen=True)
+class Nearest:
+    """The corrections measured at the candidates of one round, as (sizing, correction) pairs. A sizing is corrected
+    by the measured candidate nearest to it, because a correction measured at one candidate can be far off at
+    another, and a search that carries it there swings between the two."""
+    measured: tuple
+
+    def at(self, sizing):
+        if not self.measured:
+            raise SizingError("no measured candidate to correct a sizing by")
+        return min(self.measured, key=lambda entry: distance(sizing, entry[0]))[1]
 
 
 @functools.cache
@@ -113,6 +145,7 @@ def figures(cell, sizing, processes, wire_ff, correction, crossed=None):
         if any(item is None for item in found):
             return None
         result["crossings"][name] = np.array([item.swing_frac + correction.swing_at(name, u)
+                                              + correction.extraction_swing_at(name, u)
                                               for item, u in zip(found, CROSSING_POINTS)])
     for name, process in processes.items():
         points = points_of(name)
@@ -124,7 +157,8 @@ def figures(cell, sizing, processes, wire_ff, correction, crossed=None):
             return None
         f = np.array([item.f_mhz * correction.frequency_at(name, u) * correction.extraction_at(u)
                       for item, u in zip(found, points)])
-        swing = np.array([item.swing_frac + correction.swing_at(name, u) for item, u in zip(found, points)])
+        swing = np.array([item.swing_frac + correction.swing_at(name, u) + correction.extraction_swing_at(name, u)
+                          for item, u in zip(found, points)])
         vin = np.array([sizing.at(u) for u in points])
         kvco, lin_err = measure.best_fit(vin, f)
         push = abs(stepped[1].f_mhz - stepped[0].f_mhz) / (2 * PUSH_STEP_V) / (
@@ -232,7 +266,7 @@ def search(cell, context, targets, wire_ff, correction, start=None, local=False,
         key = tuple(np.round(vector, 9))
         if key not in cache:
             sizing = cell.Sizing.of_vector(vector, targets.span_v)
-            found = figures(cell, sizing, context.processes, wire_ff, correction, context.crossed)
+            found = figures(cell, sizing, context.processes, wire_ff, correction.at(sizing), context.crossed)
             cache[key] = (found, margins(found, targets, sizing, context.extra(sizing), names))
         return cache[key]
 
@@ -249,7 +283,7 @@ def search(cell, context, targets, wire_ff, correction, start=None, local=False,
                                     maxiter=SEARCH_GENERATIONS, popsize=SEARCH_POPULATION, polish=False,
                                     tol=1e-7, init="sobol", x0=None if start is None else vector_of(start, bounds))
     best = cell.Sizing.of_vector(result.x, targets.span_v).rounded()
-    found = figures(cell, best, context.processes, wire_ff, correction, context.crossed)
+    found = figures(cell, best, context.processes, wire_ff, correction.at(best), context.crossed)
     return best, found, margins(found, targets, best, context.extra(best), names)
 
 
@@ -258,18 +292,30 @@ def settled(cell, context, best, proposal, wire_ff, correction, targets):
     if best is None:
         return False
     names = sorted(context.crossed or {})
-    kept = figures(cell, best, context.processes, wire_ff, correction, context.crossed)
+    kept = figures(cell, best, context.processes, wire_ff, correction.at(best), context.crossed)
     if not (margins(kept, targets, best, context.extra(best), names) >= 0).all():
         return False
-    proposed = figures(cell, proposal, context.processes, wire_ff, correction, context.crossed)
+    proposed = figures(cell, proposal, context.processes, wire_ff, correction.at(proposal), context.crossed)
     if proposed is None:
         return True
     return 1 - proposed["tt"]["idd_ma"] / kept["tt"]["idd_ma"] < SETTLED_FRACTION
 
 
-def correction_from(cell, sizing, measured, processes, extraction=1.0, crossed=None):
+def standing(cell, context, targets, wire_ff, sizing, correction):
+    """How a measured sizing stands under its own correction, greater when preferred: one that meets every margin
+    before one that misses, then the lower objective among those that meet and the greater least margin among those
+    that miss."""
+    names = sorted(context.crossed or {})
+    found = figures(cell, sizing, context.processes, wire_ff, correction, context.crossed)
+    values = margins(found, targets, sizing, context.extra(sizing), names)
+    if found is not None and (values >= 0).all():
+        return True, -objective_value(found)
+    return False, float(values.min())
+
+
+def correction_from(cell, sizing, measured, processes, extraction=1.0, crossed=None, extraction_swing=None):
     """Schematic over model at the candidate, with no wiring on either."""
-    correction = Correction(extraction=extraction)
+    correction = Correction(extraction=extraction, extraction_swing=extraction_swing or {})
     for name, process in (crossed or {}).items():
         found = [cell.estimate(sizing, process, sizing.at(u), 0.0) for u in CROSSING_POINTS]
         if any(item is None for item in found):
@@ -291,3 +337,17 @@ def correction_from(cell, sizing, measured, processes, extraction=1.0, crossed=N
         if name == "tt":
             correction.current = sim["idd_ma"] / found[points.index(0.5)].idd_ma
     return correction
+
+
+def extraction_swing(cell, sizing, extracted, processes, wire_ff, correction, crossed=None):
+    """Extracted least phase swing less the corrected model's with wiring, at every measured position of every
+    corner and crossed corner, as (positions, offsets)."""
+    corrected = figures(cell, sizing, processes, wire_ff, replace(correction, extraction=1.0, extraction_swing={}),
+                        crossed)
+    if corrected is None:
+        raise SizingError(f"the model cannot switch the extracted candidate {sizing.describe()}")
+    offsets = {name: (CROSSING_POINTS, tuple(float(value) for value in extracted["crossings"][name]
+                                             - corrected["crossings"][name])) for name in (crossed or {})}
+    offsets |= {name: (points_of(name), tuple(float(value) for value in extracted[name]["swing_frac"]
+                                              - corrected[name]["swing_frac"])) for name in processes}
+    return offsets
