@@ -278,7 +278,9 @@ def test_extracted_netlist_missing_fails_with_the_steps_that_write_it(tmp_path):
 def test_extracted_netlist_of_other_sizes_or_cell_fails(tmp_path):
     design = load(ROOT / "designs/ring3.toml")
     text = render_design(design, "a test")
-    (tmp_path / "ring3.spice").write_text(text.replace("w=2.0 l=0.35", "w=2.2 l=0.35", 1))
+    pmos = f"w={design['pmos']['w_um']} l={design['pmos']['l_um']}"
+    assert pmos in text
+    (tmp_path / "ring3.spice").write_text(text.replace(pmos, f"w=2.2 l={design['pmos']['l_um']}", 1))
     with pytest.raises(supply.SupplyError, match="other devices than designs/ring3.toml"):
         supply.extracted_netlist(tmp_path, "ring3", design, ROOT / "designs/ring3.toml")
     (tmp_path / "ring3.spice").write_text(text.replace(".subckt ring3", ".subckt ring4"))
