@@ -18,10 +18,10 @@ The figures of the specification rows, the extracted tuning curve and the wiring
 
 | device | kit device | W | L |
 |---|---|---|---|
-| NMOS transconductor | sky130_fd_pr__nfet_01v8_lvt | 1.26 um | 1.33 um |
-| PMOS load | sky130_fd_pr__pfet_01v8_lvt | 2 um | 0.35 um |
+| NMOS transconductor | sky130_fd_pr__nfet_01v8_lvt | 1.26 um | 1.27 um |
+| PMOS load | sky130_fd_pr__pfet_01v8_lvt | 2 um | 0.36 um |
 
-The input span runs from 0.695 V to 0.995 V. The W/L ratio r = (W/L)P / (W/L)N is 6.032. The design file has the status sized and was written by the sizing step after 3 rounds and 596 ngspice runs.
+The input span runs from 0.695 V to 0.995 V. The W/L ratio r = (W/L)P / (W/L)N is 5.600. The design file has the status sized and was written by the sizing step after 3 rounds and 771 ngspice runs.
 
 ## Corners
 
@@ -84,11 +84,11 @@ The ring starts by itself when r is above the self-start boundary, which ngspice
 
 | corner | boundary at 1.2 V | supply ramp at 1.05 times | tool's (4) | boundary at 1.14 V | r over boundary | status |
 |---|---|---|---|---|---|---|
-| tt | 2.9260 | started | 3.0885 | 3.4490 | 2.061 | met |
-| ss | 2.9436 | started | 3.0753 | 3.4270 | 2.049 | met |
-| ff | 2.9963 | started | 3.1406 | 3.5632 | 2.013 | met |
+| tt | 2.9216 | started | 3.0272 | 3.4358 | 1.917 | met |
+| ss | 2.9260 | started | 3.0164 | 3.4050 | 1.914 | met |
+| ff | 2.9919 | started | 3.0703 | 3.5588 | 1.872 | met |
 
-The sizing step holds r at or above a floor of 4.632, which is 1.300 times the greatest boundary at either supply (3.5632 at ff and 1.14 V).
+The sizing step holds r at or above a floor of 4.626, which is 1.300 times the greatest boundary at either supply (3.5588 at ff and 1.14 V).
 
 ## ADC figures
 
@@ -99,7 +99,7 @@ The sizing step holds r at or above a floor of 4.632, which is 1.300 times the g
 | N x f0 at tt | 1875 MHz |
 | tuning range at tt (f_tune) | 623.4 MHz |
 | sample rate (f_s) | 100.0 MHz |
-| resolution, log2(f_tune / f_s x N) | 4.225 bits |
+| resolution, log2(f_tune / f_s x N) | 4.252 bits |
 
 ## Layout
 
