@@ -9,7 +9,7 @@ The same decks serve csring3. signoff supplies a cell only to a deck that names 
 | figure | definition |
 |---|---|
 | frequency | whole periods of PH0 between 4 ns and the end of the run, from rising crossings of the mid level (the mean of the maximum and minimum over the last half of the run) with hysteresis, at least 2 periods, else 0 |
-| swing | maximum less minimum of PH0 over the last half of the run, as a fraction of VDD |
+| swing | maximum less minimum of a phase over the last half of the run, as a fraction of VDD; the tune and startup benches write all three phases and take the least of them, the push and mc benches write PH0 alone |
 | current | mean ring supply current over the whole periods used for the frequency, or over the last half of the run when there are none |
 | KVCO | slope of the least-squares line of frequency against input over the span |
 | deviation | largest distance of a point from that line, in percent of the tuning range (largest less least frequency) |
@@ -23,8 +23,8 @@ A ring that stops prints a swing near 0 and a frequency of 0, so it fails its ro
 
 | bench | deck | what it runs | figures |
 |---|---|---|---|
-| startup | benches/startup.sp | VDDR ramps from 0 to {vdd} in 1 ns with no initial condition and no kick, at vin_lo, mid input and vin_hi, with 0.3 fF more on ph2, 40 ns each | swing_frac (least of the three), time_ns (latest start, printed only when all three start) |
-| tune | benches/tune.sp | a 200 uA, 20 ps current kick into ph0 at t = 0, then 40 ns at each of 7 evenly spaced inputs over the span (31 with `make sweep`) | f0_mhz, kvco_mhz_per_v, lin_err_pct, swing_frac (least over the span), period_swing_frac (the least peak-to-peak of PH0 within one of the whole periods that the frequency uses, least over the span and 0 where the frequency is 0, which catches a swing that changes from period to period, printed only and held by no row or record), span_mv, idd_ma, and per point f_mhz_K, swing_frac_K and idd_ma_K |
+| startup | benches/startup.sp | VDDR ramps from 0 to {vdd} in 1 ns with no initial condition and no kick, at vin_lo, mid input and vin_hi, with 0.3 fF more on ph2, 40 ns each | swing_frac (least of the three phases and three inputs), swing_frac_K (least phase at input K), swing_frac_ph0 to swing_frac_ph2 (each phase's least), time_ns (latest start of PH0, printed only when all three inputs start) |
+| tune | benches/tune.sp | a 200 uA, 20 ps current kick into ph0 at t = 0, then 40 ns at each of 7 evenly spaced inputs over the span (31 with `make sweep`) | f0_mhz, kvco_mhz_per_v, lin_err_pct, swing_frac (least of the three phases over the span), swing_frac_ph0 to swing_frac_ph2 (each phase's least over the span), period_swing_frac (the least peak-to-peak of a phase within one of its whole periods, least over the phases and the span and 0 where a phase has fewer than two periods, which catches a swing that changes from period to period, printed only and held by no row or record), span_mv, idd_ma, and per point f_mhz_K, swing_frac_K (least phase) and idd_ma_K |
 | push | benches/push.sp | kicked, 40 ns at vin_lo and 24 ns at mid input and vin_hi: VDDR at {vdd} - 60 mV and {vdd} + 60 mV at mid input, vin_lo and vin_hi, then VDDR at {vdd} at vin_lo and vin_hi; the flip-flops stay on {vdd} | dfdvdd_mhz_per_v (signed, mid input), kvco_mhz_per_v (end points at {vdd}), ratio, and dfdvdd and ratio at _lo and _hi |
 | aggressor | benches/aggressor.sp | VDDR is one node fed from {vdd} through {rsup} with {csup} to ground, shared with 16 sky130_fd_sc_hd__inv_4 in a chain, each loaded with 30 fF, whose first input is a {fagg} clock from its own source; kicked, 40 ns with the clock held and 40 ns with it toggling at each of 5 inputs | error_mv (greatest), drop_mv and ripple_mv, and per input vin_v_K, f_off_mhz_K, f_on_mhz_K, kvco_mhz_per_v_K, error_mv_K, drop_mv_K, ripple_mv_K |
 | mc | benches/mc.sp | kicked, 24 ns at mid input at a 3 ps step, the least run of the benches (the 4 ns settling time and two periods at 100 MHz); signoff runs it over 40 fixed-seed mismatch samples at tt | f0_mhz, swing_frac, idd_ma |
