@@ -1,5 +1,5 @@
 // ring3 behavioural model, written by python -m sesringsizer veriloga from runs/tuning_ring3.csv and runs/push_ring3.csv
-// figures of the extracted ring3, run 2026-12-22 18:08 UTC at commit 5534b34, SIGNOFF PASS
+// figures of the extracted ring3, run 2026-12-24 22:05 UTC at commit bc0393e, SIGNOFF PASS
 // corner: 0 tt, 1 ss, 2 ff
 `include "disciplines.vams"
 `include "constants.vams"
@@ -24,62 +24,62 @@ module ring3(VIN, PH0, PH1, PH2, VDDR, VSS);
         if (corner == 0) begin
             if (vin < 0.695) begin
                 x = vin - 0.695;
-                f_nom = 326265000 + x * (1.69130357e+09 + x * (0 + x * 0));
-                idd = 1.75329e-05 + x * 0;
-                high = 1.17649 + x * 0;
-                low = 0.201839 + x * 0;
+                f_nom = 324679000 + x * (1.7251369e+09 + x * (0 + x * 0));
+                idd = 1.80573e-05 + x * 0;
+                high = 1.17683 + x * 0;
+                low = 0.182054 + x * 0;
             end
             else if (vin < 0.745) begin
                 x = vin - 0.695;
-                f_nom = 326265000 + x * (1.69130357e+09 + x * (2.65229286e+09 + x * -4.23128571e+09));
-                idd = 1.75329e-05 + x * 0.00014872;
-                high = 1.17649 + x * -0.164;
-                low = 0.201839 + x * -1.09442;
+                f_nom = 324679000 + x * (1.7251369e+09 + x * (2.84579286e+09 + x * -5.34661905e+09));
+                idd = 1.80573e-05 + x * 0.000152474;
+                high = 1.17683 + x * -0.1928;
+                low = 0.182054 + x * -0.96908;
             end
             else if (vin < 0.795) begin
                 x = vin - 0.745;
-                f_nom = 416932000 + x * (1.92479821e+09 + x * (2.0176e+09 + x * -4.23128571e+09));
-                idd = 2.49689e-05 + x * 0.000162646;
-                high = 1.16829 + x * -0.2952;
-                low = 0.147118 + x * -0.502;
+                f_nom = 417382000 + x * (1.96961655e+09 + x * (2.0438e+09 + x * -5.34661905e+09));
+                idd = 2.5681e-05 + x * 0.000166434;
+                high = 1.16719 + x * -0.334;
+                low = 0.1336 + x * -0.4412;
             end
             else if (vin < 0.845) begin
                 x = vin - 0.795;
-                f_nom = 517687000 + x * (2.09482357e+09 + x * (1.38290714e+09 + x * -6.21157143e+09));
-                idd = 3.31012e-05 + x * 0.000174436;
-                high = 1.15353 + x * -0.4158;
-                low = 0.122018 + x * -0.2616;
+                f_nom = 520304000 + x * (2.1338969e+09 + x * (1.24180714e+09 + x * -4.40290476e+09));
+                idd = 3.40027e-05 + x * 0.000178616;
+                high = 1.15049 + x * -0.4574;
+                low = 0.11154 + x * -0.236592;
             end
             else if (vin < 0.895) begin
                 x = vin - 0.845;
-                f_nom = 625109000 + x * (2.1865275e+09 + x * (451171429 + x * -4.41842857e+09));
-                idd = 4.1823e-05 + x * 0.00018481;
-                high = 1.13274 + x * -0.512;
-                low = 0.108938 + x * -0.17154;
+                f_nom = 629553000 + x * (2.22505583e+09 + x * (581371429 + x * -6.0257619e+09));
+                idd = 4.29335e-05 + x * 0.000189274;
+                high = 1.12762 + x * -0.549;
+                low = 0.0997104 + x * -0.161622;
             end
             else if (vin < 0.945) begin
                 x = vin - 0.895;
-                f_nom = 735011000 + x * (2.19850643e+09 + x * (-211592857 + x * -3.03471429e+09));
-                idd = 5.10635e-05 + x * 0.000193392;
-                high = 1.10714 + x * -0.5696;
-                low = 0.100361 + x * -0.139188;
+                f_nom = 741506000 + x * (2.23799976e+09 + x * (-322492857 + x * -2.06204762e+09));
+                idd = 5.23972e-05 + x * 0.000197864;
+                high = 1.10017 + x * -0.619;
+                low = 0.0916293 + x * -0.136492;
             end
             else if (vin < 0.995) begin
                 x = vin - 0.945;
-                f_nom = 844028000 + x * (2.15458679e+09 + x * (-666800000 + x * -3.03471429e+09));
-                idd = 6.07331e-05 + x * 0.000200248;
-                high = 1.07866 + x * -0.6846;
-                low = 0.0934016 + x * -0.12455;
+                f_nom = 852342000 + x * (2.19028512e+09 + x * (-631800000 + x * -2.06204762e+09));
+                idd = 6.22904e-05 + x * 0.000204786;
+                high = 1.06922 + x * -0.7612;
+                low = 0.0848047 + x * -0.127626;
             end
             else if (vin >= 0.995) begin
                 x = vin - 0.995;
-                f_nom = 949711000 + x * (2.06514643e+09 + x * (0 + x * 0));
-                idd = 7.07455e-05 + x * 0;
-                high = 1.04443 + x * 0;
-                low = 0.0871741 + x * 0;
+                f_nom = 960019000 + x * (2.11163976e+09 + x * (0 + x * 0));
+                idd = 7.25297e-05 + x * 0;
+                high = 1.03116 + x * 0;
+                low = 0.0784234 + x * 0;
             end
             u = min(max(vin, 0.695), 0.995) - 0.845;
-            dfdvdd = -141414000 + u * (-366176400 + u * 3.59926489e+09);
+            dfdvdd = -146689000 + u * (-396710333 + u * 3.31873556e+09);
         end
 
         // ss: frequency in Hz, a cubic spline through the tune bench's points; current in A and
@@ -87,62 +87,62 @@ module ring3(VIN, PH0, PH1, PH2, VDDR, VSS);
         else if (corner == 1) begin
             if (vin < 0.695) begin
                 x = vin - 0.695;
-                f_nom = 282352000 + x * (1.38832226e+09 + x * (0 + x * 0));
-                idd = 1.56439e-05 + x * 0;
-                high = 1.17484 + x * 0;
-                low = 0.193977 + x * 0;
+                f_nom = 281122000 + x * (1.41883595e+09 + x * (0 + x * 0));
+                idd = 1.60786e-05 + x * 0;
+                high = 1.17486 + x * 0;
+                low = 0.176819 + x * 0;
             end
             else if (vin < 0.745) begin
                 x = vin - 0.695;
-                f_nom = 282352000 + x * (1.38832226e+09 + x * (1.89633214e+09 + x * -3.51154762e+09));
-                idd = 1.56439e-05 + x * 0.000119006;
-                high = 1.17484 + x * -0.1876;
-                low = 0.193977 + x * -0.86754;
+                f_nom = 281122000 + x * (1.41883595e+09 + x * (1.97722143e+09 + x * -4.06280952e+09));
+                idd = 1.60786e-05 + x * 0.000121992;
+                high = 1.17486 + x * -0.217;
+                low = 0.176819 + x * -0.77162;
             end
             else if (vin < 0.795) begin
                 x = vin - 0.745;
-                f_nom = 356070000 + x * (1.55161887e+09 + x * (1.3696e+09 + x * -3.51154762e+09));
-                idd = 2.15942e-05 + x * 0.000128538;
-                high = 1.16546 + x * -0.3024;
-                low = 0.1506 + x * -0.41656;
+                f_nom = 356499000 + x * (1.58608702e+09 + x * (1.3678e+09 + x * -4.06280952e+09));
+                idd = 2.21782e-05 + x * 0.00013174;
+                high = 1.16401 + x * -0.3376;
+                low = 0.138238 + x * -0.37234;
             end
             else if (vin < 0.845) begin
                 x = vin - 0.795;
-                f_nom = 436636000 + x * (1.66224226e+09 + x * (842867857 + x * -4.1942619e+09));
-                idd = 2.80211e-05 + x * 0.000136812;
-                high = 1.15034 + x * -0.404;
-                low = 0.129772 + x * -0.22996;
+                f_nom = 438715000 + x * (1.69239595e+09 + x * (758378571 + x * -3.45395238e+09));
+                idd = 2.87652e-05 + x * 0.000140238;
+                high = 1.14713 + x * -0.4418;
+                low = 0.119621 + x * -0.212;
             end
             else if (vin < 0.895) begin
                 x = vin - 0.845;
-                f_nom = 521331000 + x * (1.71507208e+09 + x * (213728571 + x * -3.22340476e+09));
-                idd = 3.48617e-05 + x * 0.000143994;
-                high = 1.13014 + x * -0.483;
-                low = 0.118274 + x * -0.15586;
+                f_nom = 524799000 + x * (1.74232917e+09 + x * (240285714 + x * -3.51338095e+09));
+                idd = 3.57771e-05 + x * 0.000147542;
+                high = 1.12504 + x * -0.5182;
+                low = 0.109021 + x * -0.14866;
             end
             else if (vin < 0.945) begin
                 x = vin - 0.895;
-                f_nom = 607216000 + x * (1.7122694e+09 + x * (-269782143 + x * -1.64011905e+09));
-                idd = 4.20614e-05 + x * 0.000149926;
-                high = 1.10599 + x * -0.5416;
-                low = 0.110481 + x * -0.128;
+                f_nom = 612077000 + x * (1.74000738e+09 + x * (-286721429 + x * -1.36452381e+09));
+                idd = 4.31542e-05 + x * 0.000153472;
+                high = 1.09913 + x * -0.5894;
+                low = 0.101588 + x * -0.128456;
             end
             else if (vin < 0.995) begin
                 x = vin - 0.945;
-                f_nom = 691950000 + x * (1.6729903e+09 + x * (-515800000 + x * -1.64011905e+09));
-                idd = 4.95577e-05 + x * 0.000154718;
-                high = 1.07891 + x * -0.6422;
-                low = 0.104081 + x * -0.11448;
+                f_nom = 698190000 + x * (1.70110131e+09 + x * (-491400000 + x * -1.36452381e+09));
+                idd = 5.08278e-05 + x * 0.000158282;
+                high = 1.06966 + x * -0.71;
+                low = 0.0951652 + x * -0.114736;
             end
             else if (vin >= 0.995) begin
                 x = vin - 0.995;
-                f_nom = 774105000 + x * (1.6091094e+09 + x * (0 + x * 0));
-                idd = 5.72936e-05 + x * 0;
-                high = 1.0468 + x * 0;
-                low = 0.098357 + x * 0;
+                f_nom = 781846000 + x * (1.64172738e+09 + x * (0 + x * 0));
+                idd = 5.87419e-05 + x * 0;
+                high = 1.03416 + x * 0;
+                low = 0.0894284 + x * 0;
             end
             u = min(max(vin, 0.695), 0.995) - 0.845;
-            dfdvdd = -120460000 + u * (-286415000 + u * 2.84656222e+09);
+            dfdvdd = -124182000 + u * (-307345667 + u * 2.57541556e+09);
         end
 
         // ff: frequency in Hz, a cubic spline through the tune bench's points; current in A and
@@ -150,62 +150,62 @@ module ring3(VIN, PH0, PH1, PH2, VDDR, VSS);
         else if (corner == 2) begin
             if (vin < 0.695) begin
                 x = vin - 0.695;
-                f_nom = 373361000 + x * (2.23599143e+09 + x * (0 + x * 0));
-                idd = 1.92757e-05 + x * 0;
-                high = 1.18033 + x * 0;
-                low = 0.201146 + x * 0;
+                f_nom = 371490000 + x * (2.28545774e+09 + x * (0 + x * 0));
+                idd = 1.98696e-05 + x * 0;
+                high = 1.18099 + x * 0;
+                low = 0.179973 + x * 0;
             end
             else if (vin < 0.745) begin
                 x = vin - 0.695;
-                f_nom = 373361000 + x * (2.23599143e+09 + x * (3.91525714e+09 + x * -5.99771429e+09));
-                idd = 1.92757e-05 + x * 0.000195908;
-                high = 1.18033 + x * -0.1452;
-                low = 0.201146 + x * -1.34962;
+                f_nom = 371490000 + x * (2.28545774e+09 + x * (3.82496786e+09 + x * -4.69045238e+09));
+                idd = 1.98696e-05 + x * 0.000201172;
+                high = 1.18099 + x * -0.169;
+                low = 0.179973 + x * -1.2131;
             end
             else if (vin < 0.795) begin
                 x = vin - 0.745;
-                f_nom = 494199000 + x * (2.58253429e+09 + x * (3.0156e+09 + x * -5.99771429e+09));
-                idd = 2.90711e-05 + x * 0.000218812;
-                high = 1.17307 + x * -0.294;
-                low = 0.133665 + x * -0.5853;
+                f_nom = 494739000 + x * (2.63277613e+09 + x * (3.1214e+09 + x * -4.69045238e+09));
+                idd = 2.99282e-05 + x * 0.000223658;
+                high = 1.17254 + x * -0.339;
+                low = 0.119318 + x * -0.506392;
             end
             else if (vin < 0.845) begin
                 x = vin - 0.795;
-                f_nom = 630115000 + x * (2.83911143e+09 + x * (2.11594286e+09 + x * -6.72342857e+09));
-                idd = 4.00117e-05 + x * 0.000236482;
-                high = 1.15837 + x * -0.445;
-                low = 0.1044 + x * -0.27495;
+                f_nom = 633595000 + x * (2.90973774e+09 + x * (2.41783214e+09 + x * -1.07957381e+10));
+                idd = 4.11111e-05 + x * 0.000242272;
+                high = 1.15559 + x * -0.4926;
+                low = 0.0939984 + x * -0.236434;
             end
             else if (vin < 0.895) begin
                 x = vin - 0.845;
-                f_nom = 776520000 + x * (3.00028e+09 + x * (1.10742857e+09 + x * -1.01965714e+10));
-                idd = 5.18358e-05 + x * 0.000251908;
-                high = 1.13612 + x * -0.5638;
-                low = 0.0906525 + x * -0.165284;
+                f_nom = 783777000 + x * (3.07055292e+09 + x * (798471429 + x * -8.16659524e+09));
+                idd = 5.32247e-05 + x * 0.000257972;
+                high = 1.13096 + x * -0.603;
+                low = 0.0821767 + x * -0.15209;
             end
             else if (vin < 0.945) begin
                 x = vin - 0.895;
-                f_nom = 928028000 + x * (3.03454857e+09 + x * (-422057143 + x * -4.40228571e+09));
-                idd = 6.44312e-05 + x * 0.000263978;
-                high = 1.10793 + x * -0.6156;
-                low = 0.0823883 + x * -0.137172;
+                f_nom = 938280000 + x * (3.0891506e+09 + x * (-426517857 + x * -4.00988095e+09));
+                idd = 6.61233e-05 + x * 0.000270044;
+                high = 1.10081 + x * -0.6684;
+                low = 0.0745722 + x * -0.134;
             end
             else if (vin < 0.995) begin
                 x = vin - 0.945;
-                f_nom = 1.07815e+09 + x * (2.95932571e+09 + x * (-1.0824e+09 + x * -4.40228571e+09));
-                idd = 7.76301e-05 + x * 0.000273028;
-                high = 1.07715 + x * -0.748;
-                low = 0.0755297 + x * -0.13173;
+                f_nom = 1.09117e+09 + x * (3.0164247e+09 + x * (-1.028e+09 + x * -4.00988095e+09));
+                idd = 7.96255e-05 + x * 0.00027915;
+                high = 1.06739 + x * -0.837;
+                low = 0.0678722 + x * -0.137718;
             end
             else if (vin >= 0.995) begin
                 x = vin - 0.995;
-                f_nom = 1.22286e+09 + x * (2.81806857e+09 + x * (0 + x * 0));
-                idd = 9.12815e-05 + x * 0;
-                high = 1.03975 + x * 0;
-                low = 0.0689432 + x * 0;
+                f_nom = 1.23892e+09 + x * (2.8835506e+09 + x * (0 + x * 0));
+                idd = 9.3583e-05 + x * 0;
+                high = 1.02554 + x * 0;
+                low = 0.0609863 + x * 0;
             end
             u = min(max(vin, 0.695), 0.995) - 0.845;
-            dfdvdd = -184476000 + u * (-523618067 + u * 4.79878711e+09);
+            dfdvdd = -192520000 + u * (-598047333 + u * 4.47542667e+09);
         end
 
         // the ring runs at the tuning curve's frequency, moved by the supply's step from 1.2 V

@@ -3,7 +3,7 @@
 
 ring3 is the three-stage ring oscillator of an open-loop VCO ADC on sky130A at a 1.2 V supply. Each delay cell has an NMOS transconductor (sky130_fd_pr__nfet_01v8_lvt) with its gate on the control input VIN and a PMOS load (sky130_fd_pr__pfet_01v8_lvt) whose gate is driven by the previous phase. The NMOS current sets the falling edge and the difference of the PMOS and NMOS currents sets the rising edge, so the frequency rises with VIN.
 
-The figures of the specification rows, the extracted tuning curve and the wiring come from the sign-off run of 2026-12-22 18:08 UTC at commit 5534b34, which ended SIGNOFF PASS. They were measured on the netlist extracted from the layout.
+The figures of the specification rows, the extracted tuning curve and the wiring come from the sign-off run of 2026-12-24 22:05 UTC at commit bc0393e, which ended SIGNOFF PASS. They were measured on the netlist extracted from the layout.
 
 ## Ports
 
@@ -39,15 +39,15 @@ A row is gated at every corner unless the specification names its corners. The m
 
 | row | measured as | unit | limit | tt | ss | ff | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| startup | peak-to-peak phase swing after a supply ramp with no initial condition, least of low, middle and high input | VDD | at least 0.6 | 0.7976 | 0.7904 | 0.8088 | +0.1904 VDD (+31.7 %) | met |
-| swing | peak-to-peak phase swing, least over the input span | VDD | at least 0.6 | 0.7977 | 0.7904 | 0.8090 | +0.1904 VDD (+31.7 %) | met |
+| startup | peak-to-peak phase swing after a supply ramp with no initial condition, least of low, middle and high input | VDD | at least 0.6 | 0.7758 | 0.7688 | 0.7860 | +0.1688 VDD (+28.1 %) | met |
+| swing | peak-to-peak phase swing, least over the input span | VDD | at least 0.6 | 0.7784 | 0.7714 | 0.7886 | +0.1714 VDD (+28.6 %) | met |
 | span | input span of the tuning sweep | mV | at least 300 | 300.0 | 300.0 | 300.0 | 0 mV (+0.0 %) | met |
-| f0 | frequency at mid input | MHz | at least 500 | 625.1 | (521.3) | (776.5) | +125.1 MHz (+25.0 %) | met |
-| kvco | slope of the best-fit line over the input span | MHz/V | at least 400 | 2101 | (1655) | (2867) | +1701 MHz/V (+425.3 %) | met |
-| linearity | largest deviation from the best-fit line, in percent of the tuning range | % | at most 5 | 1.730 | (1.307) | (2.035) | +3.270 % (+65.4 %) | met |
-| pushing | \|df/dVDD\| at mid input over KVCO, both at the same corner | x KVCO | at most 0.8 | 0.06805 | 0.07349 | 0.06515 | +0.7265 x KVCO (+90.8 %) | met |
-| current | mean ring supply current at mid input | mA | at most 1.2 | 0.04182 | (0.03486) | (0.05184) | +1.158 mA (+96.5 %) | met |
-| aggressor | mean frequency shift from a toggling inverter chain on the shared RC supply, referred to the input (rsup = 10, csup = 1p, fagg = 500meg) | mV | at most 1 | 0.1846 | 0.1146 | 0.1490 | +0.8154 mV (+81.5 %) | met |
+| f0 | frequency at mid input | MHz | at least 500 | 629.6 | (524.8) | (783.8) | +129.6 MHz (+25.9 %) | met |
+| kvco | slope of the best-fit line over the input span | MHz/V | at least 400 | 2141 | (1685) | (2928) | +1741 MHz/V (+435.2 %) | met |
+| linearity | largest deviation from the best-fit line, in percent of the tuning range | % | at most 5 | 1.682 | (1.249) | (2.031) | +3.318 % (+66.4 %) | met |
+| pushing | \|df/dVDD\| at mid input over KVCO, both at the same corner | x KVCO | at most 0.8 | 0.06927 | 0.07440 | 0.06658 | +0.7256 x KVCO (+90.7 %) | met |
+| current | mean ring supply current at mid input | mA | at most 1.2 | 0.04293 | (0.03578) | (0.05322) | +1.157 mA (+96.4 %) | met |
+| aggressor | mean frequency shift from a toggling inverter chain on the shared RC supply, referred to the input (rsup = 10, csup = 1p, fagg = 500meg) | mV | at most 1 | 0.1844 | 0.1136 | 0.1519 | +0.8156 mV (+81.6 %) | met |
 
 Figures in parentheses are not gated, because the specification does not set their row at that corner. They are taken from the tune bench of the same run: f0 and the current at mid input, and KVCO and the deviation from the best-fit line over the span.
 
@@ -57,24 +57,24 @@ The stretch rows are printed by the sign-off and gate nothing.
 
 | row | measured as | unit | limit | figure | where | margin | status |
 |---|---|---|---|---|---|---|---|
-| area | ring3.area_um2 | um2 | at most 2000 | 87.65 | the bounding box of ring3 | +1912 um2 (+95.6 %) | met |
-| f0_sigma | f0 spread over fixed-seed mismatch samples | of mean | at most 0.05 | 0.008123 | tt, sigma/mean of 40 samples | +0.04188 of mean (+83.8 %) | met |
-| jitter | period jitter with trnoise sources sized against .noise, measured and printed | ps rms | none | 3.4709 | tt |  | printed |
+| area | ring3.area_um2 | um2 | at most 2000 | 84.54 | the bounding box of ring3 | +1915 um2 (+95.8 %) | met |
+| f0_sigma | f0 spread over fixed-seed mismatch samples | of mean | at most 0.05 | 0.01006 | tt, sigma/mean of 40 samples | +0.03994 of mean (+79.9 %) | met |
+| jitter | period jitter with trnoise sources sized against .noise, measured and printed | ps rms | none | 3.09306 | tt |  | printed |
 
 The period jitter is printed as the run recorded it. It moves by a few per cent from run to run, because the trnoise sources of ngspice 45 do not repeat from one run to the next.
 
 ## Crossed corners
 
-The ends of the operating range (1.14 V to 1.26 V, -40 C to 85 C) are checked at the crossed corners, with the wiring corner crossed against the transistor corner. Their figures come from a separate run of the startup, tune and push benches, of 2026-12-22 18:20 UTC at commit ce49ec1, which ended SIGNOFF PARTIAL. The swings are fractions of the corner's own supply, and the margin is that of the smaller of the two swings against its row.
+The ends of the operating range (1.14 V to 1.26 V, -40 C to 85 C) are checked at the crossed corners, with the wiring corner crossed against the transistor corner. Their figures come from a separate run of the startup, tune and push benches, of 2026-12-24 22:09 UTC at commit bc0393e, which ended SIGNOFF PARTIAL. The swings are fractions of the corner's own supply, and the margin is that of the smaller of the two swings against its row.
 
 | corner | process | temperature | supply | resistors and capacitors | startup | swing | margin | status |
 |---|---|---|---|---|---|---|---|---|
-| slow_cold_1v14 | ss | -40 C | 1.14 V | low | 0.7746 | 0.7750 | +0.1746 VDD | met |
-| slow_cold_1v26 | ss | -40 C | 1.26 V | low | 0.8531 | 0.8530 | +0.2530 VDD | met |
-| fast_hot_1v14 | ff | 85 C | 1.14 V | high | 0.6783 | 0.6763 | +0.07626 VDD | met |
-| fast_hot_1v26 | ff | 85 C | 1.26 V | high | 0.6235 | 0.6214 | +0.02142 VDD | met |
-| tt_1v14 | tt | 27 C | 1.14 V | typical | 0.7753 | 0.7755 | +0.1753 VDD | met |
-| tt_1v26 | tt | 27 C | 1.26 V | typical | 0.7883 | 0.7836 | +0.1836 VDD | met |
+| slow_cold_1v14 | ss | -40 C | 1.14 V | low | 0.7011 | 0.7080 | +0.1011 VDD | met |
+| slow_cold_1v26 | ss | -40 C | 1.26 V | low | 0.8281 | 0.8307 | +0.2281 VDD | met |
+| fast_hot_1v14 | ff | 85 C | 1.14 V | high | 0.6703 | 0.6744 | +0.07028 VDD | met |
+| fast_hot_1v26 | ff | 85 C | 1.26 V | high | 0.6159 | 0.6206 | +0.01587 VDD | met |
+| tt_1v14 | tt | 27 C | 1.14 V | typical | 0.7470 | 0.7501 | +0.1470 VDD | met |
+| tt_1v26 | tt | 27 C | 1.26 V | typical | 0.7568 | 0.7619 | +0.1568 VDD | met |
 
 At tt, ss and ff the figures of the crossing run are within 1 % of those of the sign-off run.
 
@@ -96,14 +96,14 @@ The sizing step holds r at or above a floor of 4.626, which is 1.300 times the g
 |---|---|
 | cells N | 3 |
 | effective frequency aimed at (f_eff) | 1875 MHz |
-| N x f0 at tt | 1875 MHz |
-| tuning range at tt (f_tune) | 623.4 MHz |
+| N x f0 at tt | 1889 MHz |
+| tuning range at tt (f_tune) | 635.3 MHz |
 | sample rate (f_s) | 100.0 MHz |
 | resolution, log2(f_tune / f_s x N) | 4.252 bits |
 
 ## Layout
 
-The bounding box of the layout is given by the area row above. The extracted netlist carries 12.33 fF of wiring capacitance (the figure wiring_fF of the sign-off report).
+The bounding box of the layout is given by the area row above. The extracted netlist carries 12.05 fF of wiring capacitance (the figure wiring_fF of the sign-off report).
 
 ## Tuning curve
 
@@ -113,6 +113,6 @@ The points are the extracted ring in the tune bench, filled at the bench's own i
 
 | corner | greatest frequency error | at VIN | greatest df/dVDD error | at |
 |---|---|---|---|---|
-| tt | -0.05887 % | 0.7200 V | +0.00008146 % | vin_hi |
-| ss | -0.01901 % | 0.7200 V | +0.00002466 % | vin_hi |
-| ff | -0.1250 % | 0.7200 V | -0.0002360 % | vin_lo |
+| tt | -1.074 % | 0.9950 V | +56.01 % | vin_lo |
+| ss | -0.9901 % | 0.9950 V | +33.19 % | vin_lo |
+| ff | -1.296 % | 0.9950 V | +196.4 % | vin_lo |
