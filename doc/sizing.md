@@ -74,9 +74,11 @@ A hand calculation in tests/test_sizing.py holds the swing loss at one cell: a c
 
 The search is scipy's differential evolution (fixed seed, 60 generations of 40 candidates, the previous best in the first population) over WN, LN, WP, LP and the span centre, with every margin a constraint that it holds with 1 % to spare. Only the first search of the first round ranges over the whole of the bounds. Every later search stays within 15 % of the last measured candidate's sizes and 30 mV of its centre, because the corrections hold near the candidate they were measured on. A search that walks from the round's own candidate also stays within the same distance of that candidate, because the extraction factor of the round was measured there. Without that second bound the searches of one round could move up to six times 15 % from it, and the factor was applied far from where it was measured. In a replay of csring3 from run 16's candidate without it (2026-12-23, stopped in its fifth round), the extracted f0 went 591, 677, 616 and 688 MHz in rounds 1 to 4, across the f0 match and back. Among candidates of equal current it prefers the larger least swing margin, at 1 uA for 0.1 VDD. Sizes are rounded to 0.01 um and the centre to 5 mV.
 
-Each candidate that the search proposes is corrected by 41 schematic runs with drain areas: five inputs at tt and three at ss and ff, mid input at VDD plus and minus 60 mV at tt, ss and ff, and both span ends at each of the six crossed corners, each a 30 ns transient with a 200 uA, 20 ps kick and three flip-flop loads. The ratio of ngspice to the model (frequency), their difference (swing and pushing) and the current ratio at tt become the corrections of the next search, taken against the position in the span, and the swing at each crossed corner is corrected at both span ends in the same way. A search round ends when the search proposes the measured candidate again, or when the measured candidate meets every margin with its wiring added and the new proposal would save less than 2 % of its current. At most six searches run in a round.
+Each candidate that the search proposes is corrected by schematic runs with drain areas: the tune bench's seven inputs at tt and three inputs at ss and ff, mid input at VDD plus and minus 60 mV at tt, ss and ff, and both span ends at each of the six crossed corners (31 runs), each a 30 ns transient with a 200 uA, 20 ps kick and three flip-flop loads. Every run saves the three phases, and its swing is that of the least phase, as in the tune and startup benches. The ratio of ngspice to the model (frequency), their difference (swing and pushing) and the current ratio at tt become the candidate's correction, taken against the position in the span, and the swing at each crossed corner is corrected at both span ends in the same way. Each measured candidate of a round keeps its own correction, and a search corrects each sizing that it tries by the measured candidate nearest to it, counting each size by the log of its ratio and the centre by its shift, both in steps of the trust region. The round's best is the measured candidate that meets every margin at the least current, or, while none meets them, the one that misses by least, and the next search starts from it. A search round ends when the search proposes a measured candidate again, or when the best meets every margin with its wiring added and the new proposal would save less than 2 % of its current. At most six searches run in a round.
 
-A sizing round first runs the characterisation at tt, ss, ff and the six crossed corners, each at its own temperature and supply (36 runs), and the start-up study at 1.2 V and at 1.14 V (66 runs) at the candidate's lengths and span, then searches, then draws the best candidate, extracts it with `signoff extract` and runs the same 41 runs on the extracted netlist. The ratio of the extracted f0 at tt to the corrected model with wiring becomes the extraction factor of the next round. The floor moves with a candidate's vin_hi in proportion to the tool's equation (4), anchored on the study of the round. The sizing is taken when a round ends on the candidate that it characterised and studied, and every margin, the crossed corners' swing among them, holds on the extracted netlist. At most six rounds run. When the sizing still changes after the sixth, the step picks the round whose extracted candidate has the greatest least margin, the earliest among equal ones. It writes that candidate to the design file with status "candidate" and a header that names its round, and writes that round's sizing table and device tables. The device tables, the start-up prediction and the boundary file are those of the candidate that the round characterised, which can differ from its best. The step then prints an unmet line for every margin that the candidate misses, with its extracted figure and its bound, and exits with an error.
+A correction measured at one candidate does not carry far. At fast_hot_1v26 and vin_lo the delay model's swing is about 0.06 VDD above ngspice, and it follows a longer PMOS and a higher span too little: on the schematic, LP of 0.40 um against 0.35 um or a span 30 mV higher lifts the swing there from 0.62 to 0.74 VDD, while at slow_cold_1v14 and vin_hi the longer PMOS drops it from 0.78 to 0.56 VDD. With one correction for every sizing and the last proposal as the best, the searches of `make size` on 2026-12-24 swung between the two ends of that range and did not settle.
+
+A sizing round first runs the characterisation at tt, ss, ff and the six crossed corners, each at its own temperature and supply (36 runs), and the start-up study at 1.2 V and at 1.14 V (66 runs) at the candidate's lengths and span, then searches, then draws the best candidate, extracts it with `signoff extract` and runs the same 31 runs on the extracted netlist. The ratio of the extracted f0 at tt to the corrected model with wiring becomes the extraction factor of the next round. The extracted swing less the corrected model's swing with wiring, at every measured input of every corner and crossed corner, becomes the swing offset that the next round's searches add. It carries what the schematic cannot show: the phases of the drawn ring carry unequal wiring (PH2, the feedback wire, about 0.7 fF more than PH0), so their swings differ, and at fast_hot_1v26 and vin_lo the least phase of the extracted ring swings about 0.03 VDD less than the schematic. When the build folder holds an extraction drawn at the start's own sizes, round 1 takes its extraction factor and swing offsets from 31 runs of it before its first search. The floor moves with a candidate's vin_hi in proportion to the tool's equation (4), anchored on the study of the round. The sizing is taken when a round ends on the candidate that it characterised and studied, and every margin, the crossed corners' swing among them, holds on the extracted netlist. At most six rounds run. When the sizing still changes after the sixth, the step picks the round whose extracted candidate has the greatest least margin, the earliest among equal ones. It writes that candidate to the design file with status "candidate" and a header that names its round, and writes that round's sizing table and device tables. The device tables, the start-up prediction and the boundary file are those of the candidate that the round characterised, which can differ from its best. The step then prints an unmet line for every margin that the candidate misses, with its extracted figure and its bound, and exits with an error.
 
 The crossed corners differ from the corners of the specification in temperature or supply, so each is characterised at its own. An earlier form of the step modelled each crossed corner with the fits of the specification corner of the same process and the first-order model, plus a measured swing offset. It did not converge in six rounds (1512 ngspice runs, `make size` of 2026-12-22), because the first-order model has no swing loss and the offset changed with every candidate.
 
