@@ -1,5 +1,5 @@
 // ring3 behavioural model, written by python -m sesringsizer veriloga from runs/tuning_ring3.csv and runs/push_ring3.csv
-// figures of the extracted ring3, run 2026-12-24 22:05 UTC at commit bc0393e, SIGNOFF PASS
+// figures of the extracted ring3, run 2026-12-24 22:33 UTC at commit 570350f, SIGNOFF PASS
 // corner: 0 tt, 1 ss, 2 ff
 `include "disciplines.vams"
 `include "constants.vams"

@@ -3,7 +3,7 @@
 
 ring3 is the three-stage ring oscillator of an open-loop VCO ADC on sky130A at a 1.2 V supply. Each delay cell has an NMOS transconductor (sky130_fd_pr__nfet_01v8_lvt) with its gate on the control input VIN and a PMOS load (sky130_fd_pr__pfet_01v8_lvt) whose gate is driven by the previous phase. The NMOS current sets the falling edge and the difference of the PMOS and NMOS currents sets the rising edge, so the frequency rises with VIN.
 
-The figures of the specification rows, the extracted tuning curve and the wiring come from the sign-off run of 2026-12-24 22:05 UTC at commit bc0393e, which ended SIGNOFF PASS. They were measured on the netlist extracted from the layout.
+The figures of the specification rows, the extracted tuning curve and the wiring come from the sign-off run of 2026-12-24 22:33 UTC at commit 570350f, which ended SIGNOFF PASS. They were measured on the netlist extracted from the layout.
 
 ## Ports
 
@@ -59,7 +59,7 @@ The stretch rows are printed by the sign-off and gate nothing.
 |---|---|---|---|---|---|---|---|
 | area | ring3.area_um2 | um2 | at most 2000 | 84.54 | the bounding box of ring3 | +1915 um2 (+95.8 %) | met |
 | f0_sigma | f0 spread over fixed-seed mismatch samples | of mean | at most 0.05 | 0.01006 | tt, sigma/mean of 40 samples | +0.03994 of mean (+79.9 %) | met |
-| jitter | period jitter with trnoise sources sized against .noise, measured and printed | ps rms | none | 3.09306 | tt |  | printed |
+| jitter | period jitter with trnoise sources sized against .noise, measured and printed | ps rms | none | 3.20515 | tt |  | printed |
 
 The period jitter is printed as the run recorded it. It moves by a few per cent from run to run, because the trnoise sources of ngspice 45 do not repeat from one run to the next.
 
@@ -113,6 +113,6 @@ The points are the extracted ring in the tune bench, filled at the bench's own i
 
 | corner | greatest frequency error | at VIN | greatest df/dVDD error | at |
 |---|---|---|---|---|
-| tt | -1.074 % | 0.9950 V | +56.01 % | vin_lo |
-| ss | -0.9901 % | 0.9950 V | +33.19 % | vin_lo |
-| ff | -1.296 % | 0.9950 V | +196.4 % | vin_lo |
+| tt | -0.01732 % | 0.8200 V | -0.00004444 % | vin_hi |
+| ss | -0.008366 % | 0.7200 V | -0.00006204 % | vin_hi |
+| ff | -0.04260 % | 0.7200 V | -0.0001850 % | vin_hi |
