@@ -35,7 +35,7 @@ The specification sets its rows at the following corners.
 
 ## Specification
 
-A row is gated at every corner unless the specification names its corners. The margin is that of the worst gated figure, positive inside the limit, with its fraction of the limit in parentheses.
+A row is gated at every corner unless the specification names its corners. The margin is that of the worst gated figure, positive inside the limit, with its fraction of the limit in parentheses. The startup and swing figures are the least swing of the three phases PH0 to PH2, which carry unequal wiring in the layout.
 
 | row | measured as | unit | limit | tt | ss | ff | margin | status |
 |---|---|---|---|---|---|---|---|---|
