@@ -410,12 +410,12 @@ def test_committed_table_covers_both_rings_at_every_supply_and_input():
 
 
 def test_committed_ring3_at_the_sign_off_supply_matches_the_extracted_tune_bench():
-    # the tune bench of the last whole sign-off, on the same extracted ring at tt and mid input: 625.109 MHz and
-    # 41.823 uA; a second simulation of the same deck, so 1 % catches anything that is not the same ring
+    # the tune bench of the last whole sign-off, on the same extracted ring at tt and mid input: 629.553 MHz and
+    # 42.934 uA; a second simulation of the same deck, so 1 % catches anything that is not the same ring
     values = {(row["row"], row["where"]): row["value"] for row in record_files.read_values(RECORD)}
     mid = committed()["ring3", 1.2, "mid"]
     assert mid.status == supply.OSCILLATES
-    assert values["f0", "tt"] == pytest.approx(625.109)
+    assert values["f0", "tt"] == pytest.approx(629.553)
     assert mid.f_mhz == pytest.approx(values["f0", "tt"], rel=0.01)
     assert mid.idd_ma == pytest.approx(values["current", "tt"], rel=0.01)
     assert mid.swing_frac >= 0.6

@@ -9,25 +9,25 @@ Every figure of a ring below comes from the record of one whole sign-off run of 
 
 | ring | record | sign-off run | commit | verdict |
 |---|---|---|---|---|
-| ring3 | runs/signoff_ring3.csv, runs/tuning_ring3.csv and runs/push_ring3.csv | 2026-12-22 18:08 UTC | 5534b34 | SIGNOFF PASS |
-| csring3 | runs/signoff_csring3.csv, runs/tuning_csring3.csv and runs/push_csring3.csv | 2026-12-24 02:33 UTC | 3533d1e | SIGNOFF OPEN |
+| ring3 | runs/signoff_ring3.csv, runs/tuning_ring3.csv and runs/push_ring3.csv | 2026-12-24 22:33 UTC | 570350f | SIGNOFF PASS |
+| csring3 | runs/signoff_csring3.csv, runs/tuning_csring3.csv and runs/push_csring3.csv | 2026-12-24 22:42 UTC | b85c6c1 | SIGNOFF OPEN |
 
 ## Figures at each corner
 
-The specification sets f0, KVCO, deviation and current at tt only, so at tt they are the rows of the record, and at ss and ff they are computed from the recorded tuning points with the tune bench's own fit. f0 and the current are those of the middle point, and f0 per current is f0 over the current at mid input. The least swing is the least of the tuning points at the corner. Where a figure is held both as a row and in the tuning or push points, the two must agree within 1 %, or the report is not written.
+The specification sets f0, KVCO, deviation and current at tt only, so at tt they are the rows of the record, and at ss and ff they are computed from the recorded tuning points with the tune bench's own fit. f0 and the current are those of the middle point, and f0 per current is f0 over the current at mid input. The least swing is the least of the tuning points at the corner, each the least of the three phases. Where a figure is held both as a row and in the tuning or push points, the two must agree within 1 %, or the report is not written.
 
 | figure | unit | ring3 tt | csring3 tt | ring3 ss | csring3 ss | ring3 ff | csring3 ff |
 |---|---|---|---|---|---|---|---|
-| f0 at mid input | MHz | 625.1 | 638.2 | 521.3 | 482.5 | 776.5 | 851.9 |
-| KVCO, slope of the best-fit line | MHz/V | 2101 | 2047 | 1655 | 1484 | 2867 | 2935 |
-| deviation from the best-fit line | % of range | 1.730 | 4.702 | 1.307 | 3.899 | 2.035 | 5.666 |
-| least swing over the span | VDD | 0.7977 | 0.7882 | 0.7904 | 0.8044 | 0.8090 | 0.7618 |
-| current at mid input | uA | 41.82 | 27.02 | 34.86 | 20.32 | 51.84 | 35.84 |
-| f0 per current | MHz/uA | 14.95 | 23.62 | 14.95 | 23.74 | 14.98 | 23.77 |
-| pushing ratio at vin_lo | x KVCO | 0.002649 | 0.2274 | 0.008205 | 0.2601 | 0.0007202 | 0.1876 |
-| pushing ratio at mid input | x KVCO | 0.06805 | 0.3959 | 0.07349 | 0.4264 | 0.06515 | 0.3713 |
-| pushing ratio at vin_hi | x KVCO | 0.05551 | 0.6173 | 0.06062 | 0.6402 | 0.05475 | 0.6001 |
-| aggressor error | mV | 0.1846 | 1.913 | 0.1146 | 1.118 | 0.1490 | 1.814 |
+| f0 at mid input | MHz | 629.6 | 638.2 | 524.8 | 482.5 | 783.8 | 851.9 |
+| KVCO, slope of the best-fit line | MHz/V | 2141 | 2047 | 1685 | 1484 | 2928 | 2935 |
+| deviation from the best-fit line | % of range | 1.682 | 4.702 | 1.249 | 3.899 | 2.031 | 5.666 |
+| least swing over the span | VDD | 0.7784 | 0.7699 | 0.7714 | 0.7866 | 0.7886 | 0.7437 |
+| current at mid input | uA | 42.93 | 27.02 | 35.78 | 20.32 | 53.22 | 35.84 |
+| f0 per current | MHz/uA | 14.66 | 23.62 | 14.67 | 23.74 | 14.73 | 23.77 |
+| pushing ratio at vin_lo | x KVCO | 0.005908 | 0.2274 | 0.01206 | 0.2601 | 0.0007317 | 0.1876 |
+| pushing ratio at mid input | x KVCO | 0.06927 | 0.3959 | 0.07440 | 0.4264 | 0.06658 | 0.3713 |
+| pushing ratio at vin_hi | x KVCO | 0.06210 | 0.6173 | 0.06730 | 0.6402 | 0.06278 | 0.6001 |
+| aggressor error | mV | 0.1844 | 1.913 | 0.1136 | 1.118 | 0.1519 | 1.814 |
 
 ## Figures at tt and of the layout
 
@@ -35,63 +35,63 @@ The f0 spread is taken over 40 mismatch samples. The period jitter moves from ru
 
 | figure | unit | ring3 | csring3 |
 |---|---|---|---|
-| f0 spread, sigma/mean over the mismatch samples at tt | of mean | 0.008123 | 0.04497 |
-| period jitter at tt | ps rms | 3.471 | 2.110 |
-| area of the bounding box | um2 | 87.65 | 135.7 |
-| extracted wiring capacitance | fF | 12.33 | 26.05 |
+| f0 spread, sigma/mean over the mismatch samples at tt | of mean | 0.01006 | 0.04497 |
+| period jitter at tt | ps rms | 3.205 | 2.392 |
+| area of the bounding box | um2 | 84.54 | 135.7 |
+| extracted wiring capacitance | fF | 12.05 | 26.05 |
 
 ## Supply study
 
-Both extracted rings were run at tt with the ring supply and the flip-flops at each supply below, once kicked as in the tune bench and once from a supply ramp with no kick as in the start-up bench. The figures come from runs/supply_rival.csv, written by python -m sesringsizer rival-study from build/extracted/ring3.spice (designs/ring3.toml) and build/extracted/csring3.spice (designs/csring3.toml) at tt of signoff/ring3.limits.toml, VDDR and the flip-flops at 1.2, 1, 0.9 V; kicked as benches/tune.sp and from the supply ramp of benches/startup.sp; boundary_ratio is the start-up study's bisection of the ring3 schematic at vin_hi at that supply; input rival_f0 is ring3 at csring3's f0 of the highest supply, linear between its inputs. The row at csring3's f0 is the file's rival_f0 input. It names the run of 2026-12-24 02:50 UTC at commit 5f0176c.
+Both extracted rings were run at tt with the ring supply and the flip-flops at each supply below, once kicked as in the tune bench and once from a supply ramp with no kick as in the start-up bench. The figures come from runs/supply_rival.csv, written by python -m sesringsizer rival-study from build/extracted/ring3.spice (designs/ring3.toml) and build/extracted/csring3.spice (designs/csring3.toml) at tt of signoff/ring3.limits.toml, VDDR and the flip-flops at 1.2, 1, 0.9 V; kicked as benches/tune.sp and from the supply ramp of benches/startup.sp; boundary_ratio is the start-up study's bisection of the ring3 schematic at vin_hi at that supply; input rival_f0 is ring3 at csring3's f0 of the highest supply, linear between its inputs. The row at csring3's f0 is the file's rival_f0 input. It names the run of 2026-12-24 22:49 UTC at commit 7b88a94. The swing of the study is that of PH0, which its runs save alone.
 
 ### 1.2 V
 
 | ring | input | VIN (V) | kicked run | f (MHz) | swing (VDD) | current (uA) | power (uW) | from the supply ramp |
 |---|---|---|---|---|---|---|---|---|
-| ring3 | vin_lo | 0.695 | oscillates | 326.2 | 0.8122 | 17.53 | 21.04 | starts |
-| ring3 | mid | 0.845 | oscillates | 624.9 | 0.8532 | 41.82 | 50.19 | starts |
-| ring3 | vin_hi | 0.995 | oscillates | 949.7 | 0.7977 | 70.75 | 84.89 | starts |
-| ring3 | csring3's f0 | 0.8512 | oscillates | 638.5 | 0.8517 | 42.94 | 51.53 | starts |
+| ring3 | vin_lo | 0.695 | oscillates | 324.7 | 0.8290 | 18.06 | 21.67 | starts |
+| ring3 | mid | 0.845 | oscillates | 629.6 | 0.8566 | 42.93 | 51.52 | starts |
+| ring3 | vin_hi | 0.995 | oscillates | 960.0 | 0.7939 | 72.53 | 87.04 | starts |
+| ring3 | csring3's f0 | 0.8489 | oscillates | 638.2 | 0.8555 | 43.65 | 52.38 | starts |
 | csring3 | vin_lo | 0.63 | oscillates | 290.8 | 0.7882 | 9.614 | 11.54 | starts |
 | csring3 | mid | 0.78 | oscillates | 638.2 | 0.9638 | 27.02 | 32.43 | starts |
 | csring3 | vin_hi | 0.93 | oscillates | 896.2 | 1.015 | 45.38 | 54.45 | starts |
 
-The start-up study puts the self-start boundary of ring3 at a ratio of 2.9260 at 1.2 V, and a supply ramp started the ring 5 % above it. ring3's own ratio of 6.0317 lies above the boundary.
+The start-up study puts the self-start boundary of ring3 at a ratio of 2.9216 at 1.2 V, and a supply ramp started the ring 5 % above it. ring3's own ratio of 5.5996 lies above the boundary.
 
 ### 1.0 V
 
 | ring | input | VIN (V) | kicked run | f (MHz) | swing (VDD) | current (uA) | power (uW) | from the supply ramp |
 |---|---|---|---|---|---|---|---|---|
-| ring3 | vin_lo | 0.695 | oscillates | 332.7 | 0.8709 | 16.64 | 16.64 | starts |
-| ring3 | mid | 0.845 | oscillates | 653.6 | 0.8238 | 38.02 | 38.02 | starts |
-| ring3 | vin_hi | 0.995 | oscillates | 966.5 | 0.6193 | 63.66 | 63.66 | starts |
-| ring3 | csring3's f0 | 0.8378 | oscillates | 637.9 | 0.8280 | 36.89 | 36.89 | starts |
+| ring3 | vin_lo | 0.695 | oscillates | 333.0 | 0.8793 | 17.02 | 17.02 | starts |
+| ring3 | mid | 0.845 | oscillates | 660.2 | 0.8217 | 38.88 | 38.88 | starts |
+| ring3 | vin_hi | 0.995 | oscillates | 989.7 | 0.5506 | 65.60 | 65.60 | starts |
+| ring3 | csring3's f0 | 0.8349 | oscillates | 637.8 | 0.8283 | 37.26 | 37.26 | starts |
 | csring3 | vin_lo | 0.63 | oscillates | 207.3 | 0.9236 | 6.755 | 6.755 | starts |
 | csring3 | mid | 0.78 | oscillates | 480.8 | 1.035 | 20.11 | 20.11 | starts |
 | csring3 | vin_hi | 0.93 | oscillates | 643.9 | 1.071 | 33.56 | 33.56 | starts |
 
-The start-up study puts the self-start boundary of ring3 at a ratio of 5.2595 at 1.0 V, and a supply ramp started the ring 5 % above it. ring3's own ratio of 6.0317 lies above the boundary.
+The start-up study puts the self-start boundary of ring3 at a ratio of 5.2332 at 1.0 V, and a supply ramp started the ring 5 % above it. ring3's own ratio of 5.5996 lies above the boundary.
 
 ### 0.9 V
 
 | ring | input | VIN (V) | kicked run | f (MHz) | swing (VDD) | current (uA) | power (uW) | from the supply ramp |
 |---|---|---|---|---|---|---|---|---|
-| ring3 | vin_lo | 0.695 | oscillates | 342.1 | 0.8744 | 15.88 | 14.29 | starts |
-| ring3 | mid | 0.845 | oscillates | 665.4 | 0.7752 | 35.69 | 32.12 | starts |
-| ring3 | vin_hi | 0.995 | stopped |  | 1.051e-08 | 60.09 | 54.08 | no start |
-| ring3 | csring3's f0 | 0.8324 | oscillates | 638.3 | 0.7901 | 33.86 | 30.48 | starts |
+| ring3 | vin_lo | 0.695 | oscillates | 343.3 | 0.8790 | 16.19 | 14.57 | starts |
+| ring3 | mid | 0.845 | oscillates | 675.2 | 0.7609 | 36.45 | 32.81 | starts |
+| ring3 | vin_hi | 0.995 | stopped |  | 3.441e-09 | 60.14 | 54.12 | no start |
+| ring3 | csring3's f0 | 0.8283 | oscillates | 637.2 | 0.7861 | 33.97 | 30.57 | starts |
 | csring3 | vin_lo | 0.63 | oscillates | 172.2 | 0.9795 | 5.598 | 5.038 | starts |
 | csring3 | mid | 0.78 | oscillates | 392.0 | 1.074 | 16.87 | 15.19 | starts |
 | csring3 | vin_hi | 0.93 | oscillates | 500.7 | 1.101 | 27.59 | 24.83 | starts |
 
-The start-up study puts the self-start boundary of ring3 at a ratio of 7.3758 at 0.9 V, and a supply ramp started the ring 5 % above it. ring3's own ratio of 6.0317 lies at or below the boundary.
+The start-up study puts the self-start boundary of ring3 at a ratio of 7.3407 at 0.9 V, and a supply ramp started the ring 5 % above it. ring3's own ratio of 5.5996 lies at or below the boundary.
 
 ## Verdict
 
-At 1.2 V and tt, csring3 draws less current than ring3 at the same f0 and KVCO. Its extracted ring runs at 638.2 MHz and 2047 MHz/V on 27.0 uA at mid input in its whole sign-off run, while ring3 draws 42.94 uA at the input where it runs at the same 638.2 MHz in the supply study, which is 1.59 times the current of csring3. At its own mid input ring3 runs at 625.1 MHz on 41.8 uA. csring3 meets every row of the specification but one. Its aggressor error of up to 1.91 mV misses the specification's 1 mV, because its supply pushing ratio is 5.7 to 5.8 times ring3's at mid input and about eleven times ring3's at vin_hi (doc/sizing.md, Supply sensitivity and the aggressor row). Its deviation of 4.70 % meets the 5 % row with less room than ring3's 1.73 %.
+At 1.2 V and tt, csring3 draws less current than ring3 at the same f0 and KVCO. Its extracted ring runs at 638.2 MHz and 2047 MHz/V on 27.0 uA at mid input in its whole sign-off run, while ring3 draws 43.65 uA at the input where it runs at the same 638.2 MHz in the supply study, which is 1.62 times the current of csring3. At its own mid input ring3 runs at 629.6 MHz on 42.9 uA. csring3 meets every row of the specification but one. Its aggressor error of up to 1.91 mV misses the specification's 1 mV, because its supply pushing ratio is 5.6 to 5.7 times ring3's at mid input and 9.5 to 9.9 times ring3's at vin_hi (doc/sizing.md, Supply sensitivity and the aggressor row). Its deviation of 4.70 % meets the 5 % row with less room than ring3's 1.68 %.
 
-The paper "High-Speed and Energy-Efficient Ring-Oscillator for Analog-to-Digital Conversion" (section IV) reports that at the same f0 and KVCO the conventional ring at 1 V draws nearly twice the power of the two-device ring at 0.7 V. That claim does not hold here. Against csring3 at 1.2 V (32.43 uW), ring3 at the same f0 draws 36.89 uW at 1.0 V and 30.48 uW at 0.9 V, so csring3 draws 0.88 and 1.06 times the power of ring3. At 0.9 V ring3 no longer covers its span. It stops at vin_hi, both kicked and from the supply ramp, because its self-start boundary there (a ratio of 7.38) lies above its own ratio of 6.03. Of the three supplies, 1.0 V is the lowest at which ring3 runs and starts over its whole span, and there csring3 at 1.2 V draws less power than ring3. The power of ring3 falls by less than its supply, because each cell carries static current while its input is low (the same paper, section III.B), and at 0.9 V ring3 still draws 1.25 times the current of csring3 at 1.2 V.
+The paper "High-Speed and Energy-Efficient Ring-Oscillator for Analog-to-Digital Conversion" (section IV) reports that at the same f0 and KVCO the conventional ring at 1 V draws nearly twice the power of the two-device ring at 0.7 V. That claim does not hold here. Against csring3 at 1.2 V (32.43 uW), ring3 at the same f0 draws 37.26 uW at 1.0 V and 30.57 uW at 0.9 V, so csring3 draws 0.87 and 1.06 times the power of ring3. At 0.9 V ring3 no longer covers its span. It stops at vin_hi, both kicked and from the supply ramp, because its self-start boundary there (a ratio of 7.34) lies above its own ratio of 5.60. Of the three supplies, 1.0 V is the lowest at which ring3 runs and starts over its whole span, and there csring3 at 1.2 V draws less power than ring3. At 1.0 V and vin_hi the PH0 swing of ring3 is 0.55 VDD, under the swing row, which the specification holds over its operating range of 1.14 V to 1.26 V only. The power of ring3 falls by less than its supply, because each cell carries static current while its input is low (the same paper, section III.B), and at 0.9 V ring3 still draws 1.26 times the current of csring3 at 1.2 V.
 
-The paper's other observation holds. csring3 slows as its supply falls (638.2, 480.8 and 392.0 MHz at mid input at 1.2, 1.0 and 0.9 V), while ring3 stays near its 1.2 V frequency (624.9, 653.6 and 665.4 MHz). Only ring3 keeps the specification's f0 and KVCO at a lower supply, and only down to 1.0 V.
+The paper's other observation holds. csring3 slows as its supply falls (638.2, 480.8 and 392.0 MHz at mid input at 1.2, 1.0 and 0.9 V), while ring3 stays near its 1.2 V frequency (629.6, 660.2 and 675.2 MHz). Only ring3 keeps the specification's f0 and KVCO at a lower supply, and only down to 1.0 V.
 
 csring3's swing reads above 1 VDD at vin_hi at every supply and at mid input at 1.0 V and 0.9 V (1.101 VDD at 0.9 V and vin_hi). In the supply study of the earlier candidate the waveforms showed its phases overshooting both rails by a few tens of mV. The waveforms of this study were not inspected.
