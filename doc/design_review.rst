@@ -188,3 +188,17 @@ The findings of the review of the VGA plan, and what covers each in the VGA as b
    * - V5
      - An uncorrected input offset drives a full-scale ring out of its span.
      - An offset servo integrates the differential output and steers a current into the outputs (doc/vga.md, Offset). The offset row over 40 mismatch samples at tt, and the fault vga_servo_open.
+
+Findings after sign-off
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - id
+     - finding
+     - covered by
+   * - A1
+     - ring3's PH2 swung 0.590 VDD at fast_hot_1v26 and vin_lo, unseen while the benches read PH0 alone.
+     - The tune and startup benches and the sizing step hold the least phase (tests/test_measure.py, the crossing run).

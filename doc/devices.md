@@ -29,18 +29,18 @@ lambda is slope over intercept of the straight line through the output sweep fro
 
 ## Results
 
-Written by the sizing step on 2026-12-22 for the sized design (WN = 1.26 um, LN = 1.33 um, WP = 2.0 um, LP = 0.35 um, span 0.695 V to 0.995 V), at 1.2 V, and equal to a run of `python -m sesringsizer characterise` on the same design the same day, which printed the fit errors. The committed runs/devices.csv is this run, and the test suite holds it within 0.1 % of a fresh run.
+Written by the sizing step on 2026-12-24 for the sized design (WN = 1.26 um, LN = 1.27 um, WP = 2.0 um, LP = 0.36 um, span 0.695 V to 0.995 V), at 1.2 V, and equal to a run of `python -m sesringsizer characterise` on the same design the same day, which printed the fit errors. The committed runs/devices.csv is this run, and the test suite holds it within 0.1 % of a fresh run.
 
 | corner | device | K' (uA/V2) | Vth (V) | lambda (1/V) | worst fit error |
 |---|---|---|---|---|---|
-| tt, 27 C | nfet_01v8_lvt | 196.22 | 0.4490 | 0.0788 | 0.9 % |
-| tt, 27 C | pfet_01v8_lvt | 43.16 | 0.3387 | 0.3259 | 1.8 % |
-| ss, 85 C | nfet_01v8_lvt | 143.84 | 0.4225 | 0.0753 | 1.0 % |
-| ss, 85 C | pfet_01v8_lvt | 35.28 | 0.3249 | 0.3095 | 1.6 % |
-| ff, -40 C | nfet_01v8_lvt | 295.18 | 0.4851 | 0.0846 | 1.0 % |
-| ff, -40 C | pfet_01v8_lvt | 55.00 | 0.3626 | 0.3487 | 1.8 % |
+| tt, 27 C | nfet_01v8_lvt | 196.15 | 0.4507 | 0.0806 | 0.9 % |
+| tt, 27 C | pfet_01v8_lvt | 43.58 | 0.3448 | 0.3159 | 1.8 % |
+| ss, 85 C | nfet_01v8_lvt | 143.88 | 0.4247 | 0.0769 | 1.1 % |
+| ss, 85 C | pfet_01v8_lvt | 35.57 | 0.3301 | 0.3004 | 1.7 % |
+| ff, -40 C | nfet_01v8_lvt | 295.20 | 0.4866 | 0.0866 | 1.1 % |
+| ff, -40 C | pfet_01v8_lvt | 55.81 | 0.3699 | 0.3352 | 1.7 % |
 
-The worst fit error is the largest relative distance between the law and ngspice inside the transfer window. Vth is lower at ss than at tt for both devices, because the corner's 85 C lowers the threshold by more than the slow process raises it, and -40 C makes the ff thresholds the highest. The least K' of both devices is at ss. The 0.35 um PMOS has a lower K', a lower |Vth,P| and a lambda about 1.7 times that of the 0.5 um device below.
+The worst fit error is the largest relative distance between the law and ngspice inside the transfer window. Vth is lower at ss than at tt for both devices, because the corner's 85 C lowers the threshold by more than the slow process raises it, and -40 C makes the ff thresholds the highest. The least K' of both devices is at ss. The 0.36 um PMOS has a lower K', a lower |Vth,P| and a lambda about 1.6 times that of the 0.5 um device below.
 
 The same step at the reference sizing (WN = 1.26 um, LN = 0.5 um, WP = 6 um, LP = 0.5 um, span 0.75 V to 1.05 V), run on 2026-12-22 before the sizing step replaced it, gave:
 
@@ -76,11 +76,11 @@ gm and Cgg come from ngspice's operating-point output of the BSIM4 instance and 
 
 | check | result at tt |
 |---|---|
-| the law with the tt fit against a separate ngspice run at NMOS VGS = 0.90 V, VDS = 0.6 V | 19.80 uA against 19.84 uA |
-| the same for the PMOS at VSG = 1.10 V, VSD = 0.6 V | 81.61 uA against 81.36 uA |
-| gm/ID at VGS = 0.90 V against the central difference of two ngspice runs at 0.895 V and 0.905 V | 4.39 /V against 4.36 /V (NMOS), 3.26 /V against 3.18 /V (PMOS) |
+| the law with the tt fit against a separate ngspice run at NMOS VGS = 0.90 V, VDS = 0.6 V | 20.59 uA against 20.63 uA |
+| the same for the PMOS at VSG = 1.10 V, VSD = 0.6 V | 78.67 uA against 78.42 uA |
+| gm/ID at VGS = 0.90 V against the central difference of two ngspice runs at 0.895 V and 0.905 V | 4.41 /V against 4.38 /V (NMOS), 3.31 /V against 3.23 /V (PMOS) |
 
-These figures are from the same decks as the tests run, at the sized design's devices (LN = 1.33 um), run on 2026-12-22 after the sizing of doc/sizing.md. The tests hold the first two within 10 % and the third within 3 %. The fits also recover K', Vth and lambda from square-law data made in the test within 1 %, for an NMOS in saturation and for a PMOS window that crosses into triode.
+These figures are from the same decks as the tests run, at the sized design's devices (LN = 1.27 um, LP = 0.36 um), run on 2026-12-24 after the sizing of doc/sizing.md. The tests hold the first two within 10 % and the third within 3 %. The fits also recover K', Vth and lambda from square-law data made in the test within 1 %, for an NMOS in saturation and for a PMOS window that crosses into triode.
 
 ## The VGA's devices
 

@@ -4,7 +4,7 @@ The ring3 layout is drawn by a laygo2 generator (layout/ring3.py) on a laygo2 te
 
 ## Floorplan
 
-The three cells stand side by side at a pitch of 1.56 um. Each cell has a one-finger sky130_fd_pr__nfet_01v8_lvt in the lower row and a one-finger sky130_fd_pr__pfet_01v8_lvt above it, with source on the left, gate in the middle and drain on the right. All gates are vertical poly with their contact below the diffusion. The source and drain diffusions extend exactly SD_LENGTH of sesringsizer/rules.py (0.285 um) beyond the gate, which is the length the netlist template uses for ad, as, pd and ps.
+The three cells stand side by side at a pitch of four tracks (3.10 um for the sized design, whose 1.27 um NMOS is the longest gate, and 1.56 um at the reference sizing's 0.5 um). Each cell has a one-finger sky130_fd_pr__nfet_01v8_lvt in the lower row and a one-finger sky130_fd_pr__pfet_01v8_lvt above it, with source on the left, gate in the middle and drain on the right. All gates are vertical poly with their contact below the diffusion. The source and drain diffusions extend exactly SD_LENGTH of sesringsizer/rules.py (0.285 um) beyond the gate, which is the length the netlist template uses for ad, as, pd and ps.
 
 VIN runs on met1 through the NMOS gate contacts. The NMOS sources reach the bottom side of the guard ring on li1. A met1 strap joins the NMOS drain to the PMOS drain of its cell. Each phase then crosses to the next PMOS gate on a met2 row of its own between the two device rows, with a via at the drain strap and a via on the gate contact. The rows are staggered so that no cell has its gate via and its drain via side by side, and a gate contact that lies below its via row climbs to it on met1. PH2 returns to the PMOS gate of cell 0 on the lowest row, which is the ring feedback metal and is drawn by one separate call in the generator.
 
@@ -17,7 +17,7 @@ The PMOS row sits in one continuous n-well that also holds an n+ tap row above t
 | VDDR | met2 (69/5) | VDDR strap |
 | VSS | met1 (68/5) | bottom side of the guard ring |
 
-The guard ring measures 6.58 um by 11.14 um over its outer edges and leaves 5.90 um by 10.46 um inside. With the implants the bounding box is 6.83 um by 11.39 um, which is the 77.8 um2 that signoff reports as ring3.area_um2.
+For the sized design the bounding box, with the implants, is 7.39 um by 11.44 um, which is the 84.5 um2 that signoff reports as ring3.area_um2 (77.8 um2 at the reference sizing).
 
 ## Technology
 
@@ -30,7 +30,7 @@ All laygo2 coordinates are integers in nanometres. The layer map holds the drawi
 | ntap | n+ tap strip in nsdm and n-well with licon, li1, mcon and met1 |
 | via_mcon, via_via1 | contact with its landing pads, centred on a grid point |
 
-The track pitch is half the contacted poly pitch of the longest gate (L + 0.28 um, 0.39 um here). It is widened where a short gate would bring via pads on neighbouring tracks too close, and the source and drain li1 then bridge from the contacts to the tracks. The placement grid has the contacted poly pitch (0.78 um) in x and 0.40 um rows in y, and a cell takes two placement columns. The routing grid li1_met1 carries li1 on the tracks and met1 on the rows with mcon at the crossings. The routing grid met1_met2 carries met1 on the tracks and met2 on the rows with via1 at the crossings.
+The track pitch is half the contacted poly pitch of the longest gate (L + 0.28 um, 0.775 um for the sized design). It is widened where a short gate would bring via pads on neighbouring tracks too close, and the source and drain li1 then bridge from the contacts to the tracks. The placement grid has the contacted poly pitch (1.55 um for the sized design) in x and 0.40 um rows in y, and a cell takes two placement columns. The routing grid li1_met1 carries li1 on the tracks and met1 on the rows with mcon at the crossings. The routing grid met1_met2 carries met1 on the tracks and met2 on the rows with via1 at the crossings.
 
 A PMOS gate contact lies 0.235 um below its diffusion against 0.19 um for the NMOS, because a poly licon must clear psdm by 0.11 um. Where a short gate leaves the source and drain li1 near the gate li1 pad, the contact steps down further.
 
@@ -109,6 +109,8 @@ The circuit fault of csring3, bias_diode_open, patches templates/csring3.spice.j
 | pex | Magic extraction with resistance and capacitance | pass, 14.24 fF and 91 resistors of wiring |
 
 The capacitance that the extracted netlist places on each phase, counted over every capacitor on the net, is 3.07 fF on PH0, 3.13 fF on PH1 and 3.43 fF on PH2. About 1.8 fF of it on PH0 and PH1 and 1.1 fF on PH2 couples to VDDR, mostly between the 6 um drain and source straps of the PMOS. PH2 has 1.1 fF to VSS from its longer met2 return.
+
+For the sized design (`signoff extract signoff/ring3.toml` of 2026-12-24) the phases carry 1.75 fF (PH0), 1.88 fF (PH1) and 2.49 fF (PH2) of wiring, 2.04 fF on average. PH2 carries the ring feedback back across the block on the lowest met2 row and has the most, and its swing, like that of PH1, falls below PH0's at the low end of the span (doc/crossings.md).
 
 The same three checks passed on layouts drawn from copies of the design file with other sizes.
 

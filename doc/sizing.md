@@ -84,95 +84,97 @@ The crossed corners differ from the corners of the specification in temperature 
 
 ## Outputs
 
-runs/sizing.csv holds one row a figure of the final round: the uncorrected delay model and the first-order model, both with no wiring, beside the schematic runs (frequency and swing at every input and corner, the swing at both span ends of every crossed corner, pushing, current), the model with wiring beside the extracted netlist at tt mid input, the extracted figures at every corner and crossed corner, the start-up boundaries at 1.2 V and 1.14 V with the tool's equation (4) beside them, the floor, the ratio, the wiring and node capacitance, and N with the resolution. N is the fewest odd number of cells, at least three, for which N x f_osc reaches the effective frequency of the design file's [adc] feff_mhz, 1875 MHz by default (three times the f0 margin). The resolution is log2(f_tune / f_s x N) with f_tune the extracted tuning range at tt and f_s from [adc] fs_mhz, 100 MHz by default. When the step stops at the round limit, the rows are those of the round whose candidate it writes.
+runs/sizing.csv holds one row a figure of the final round: the uncorrected delay model and the first-order model, both with no wiring, beside the schematic runs (frequency and swing at every input and corner, the swing at both span ends of every crossed corner, pushing, current), the model with wiring beside the extracted netlist at tt mid input, the extracted figures at every corner and crossed corner, the extracted swing offsets at every measured input, the start-up boundaries at 1.2 V and 1.14 V with the tool's equation (4) beside them, the floor, the ratio, the wiring and node capacitance, and N with the resolution. N is the fewest odd number of cells, at least three, for which N x f_osc reaches the effective frequency of the design file's [adc] feff_mhz, 1875 MHz by default (three times the f0 margin). The resolution is log2(f_tune / f_s x N) with f_tune the extracted tuning range at tt and f_s from [adc] fs_mhz, 100 MHz by default. When the step stops at the round limit, the rows are those of the round whose candidate it writes.
 
 The delay model aims to be within 10 % of the schematic frequency and 0.05 VDD of the schematic swing at every input of the span at tt, ss and ff. The step prints a miss line for every point outside that aim, and every such point stands as a plan:model:aim row in signoff/pending, which tests/test_sizing.py holds against runs/sizing.csv.
 
 ## The sized design
 
-`make size` on 2026-12-22 started from the sizing of the first run of the step (WN = 1.26 um, LN = 1.0 um, WP = 2.0 um, LP = 0.35 um, span 0.655 V to 0.955 V) with no extracted layout in the build folder, and settled in three rounds and 596 ngspice runs (218, 218 and 160), taking 32 minutes on 8 cores.
+`make size` on 2026-12-24 started from the sizing of the step's run of 2026-12-22 (WN = 1.26 um, LN = 1.33 um, WP = 2.0 um, LP = 0.35 um, span 0.695 V to 0.995 V) with that sizing's extraction in the build folder, and settled in three rounds and 771 ngspice runs (381, 226 and 164), taking 45 minutes on 8 cores.
 
 | round | candidate characterised and studied | best of the round | extracted f0 at tt |
 |---|---|---|---|
-| 1 | the first run's sizing: WN 1.26, LN 1.0, WP 2.0, LP 0.35 um, 0.655 to 0.955 V | WN 1.26, LN 1.4, WP 2.01, LP 0.35 um, 0.750 to 1.050 V | 719.3 MHz |
-| 2 | the best of round 1 | WN 1.26, LN 1.33, WP 2.0, LP 0.35 um, 0.695 to 0.995 V | 625.1 MHz |
-| 3 | the best of round 2 | the same | 625.1 MHz |
+| 1 | the start: WN 1.26, LN 1.33, WP 2.0, LP 0.35 um, 0.695 to 0.995 V | WN 1.26, LN 1.34, WP 2.01, LP 0.36 um, 0.710 to 1.010 V | 639.0 MHz |
+| 2 | the best of round 1 | WN 1.26, LN 1.27, WP 2.0, LP 0.36 um, 0.695 to 0.995 V | 629.8 MHz |
+| 3 | the best of round 2 | the same | 629.8 MHz |
 
-The first search met the crossed corners' swing by moving the span to its upper bound, where the NMOS is strong enough at vin_lo to pull a phase further down, and lengthened the NMOS to hold f0 and the current. The second round's study raised the floor to 5.88 at that vin_hi, and its search brought the span back down by 55 mV, to where fast_hot_1v26 keeps 0.620 VDD at vin_lo, the swing row plus 0.02 VDD. The third round's search proposed a sizing that would save less than 2 % of the current, so the round ended on its candidate.
+Round 1 took its extraction factor (0.990) and swing offsets from the start's extraction, on which the least phase at fast_hot_1v26 and vin_lo swung 0.590 VDD against the 0.62 VDD margin. Its first, global search moved far from the start (WN 1.62, LN 1.69 um, LP 0.37 um, span 30 mV higher), and the next five searches, each corrected by the candidates measured nearest to it, came back to a PMOS 0.01 um longer and a span 15 mV higher. Round 2 traded that span for a shorter NMOS, and round 3's search proposed a sizing that would save less than 2 % of the current, so the round ended on its candidate.
 
-After the step was split into the modules above, it was run again on 2026-12-22. From the same start as above (the first run's sizing in a copy of the design file under build/replay, with no extracted netlist) it settled again in three rounds and 596 ngspice runs (218, 218 and 160) on the same sizing, and its sizing table, device tables, start-up prediction and boundary file equal the committed ones line for line below their first lines, which name the inputs. That run used the split before its commit, without the cell models' later settings (the fit window by what drives a gate, the overdrive bound, the linearity aim and the extraction factor by position), whose values for ring3 are those the step had before. From the committed sizing, `make size` settled in one round of 160 runs on the same sizing with the same figures, both on that form of the split and on commit 0283fcb.
-
-The sized design is WN = 1.26 um, LN = 1.33 um, WP = 2.0 um, LP = 0.35 um and a span of 0.695 V to 0.995 V, at r = 6.032 against a floor of 4.632. WN, WP and LP sit at their least values, as in the first run. The binding margins are f0 after extraction (625.1 MHz against 625 MHz) and the swing at fast_hot_1v26 at vin_lo (0.620 VDD on the schematic and 0.621 VDD extracted, against 0.62 VDD).
+The sized design is WN = 1.26 um, LN = 1.27 um, WP = 2.0 um, LP = 0.36 um and a span of 0.695 V to 0.995 V, at r = 5.600 against a floor of 4.626. WN and WP sit at their least values. The binding margins are the swing of the least phase at fast_hot_1v26 and vin_lo (0.621 VDD extracted against 0.62 VDD) and f0 after extraction (629.8 MHz against 625 MHz).
 
 ## Model against ngspice
 
-Final round of `make size` on 2026-12-22, schematic runs with drain areas and no wiring against the delay model and the first-order model, both with no wiring and uncorrected (runs/sizing.csv).
+Final round of `make size` on 2026-12-24, schematic runs with drain areas and no wiring against the delay model and the first-order model, both with no wiring and uncorrected (runs/sizing.csv). The swing of ngspice is that of the least phase.
 
 | corner | input | ngspice | delay model | error | first-order | error | swing, ngspice | swing, delay model | swing, first-order |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.695 V | 450.8 MHz | 443.9 MHz | -1.5 % | 377.8 MHz | -16.2 % | 0.783 | 0.789 | 0.976 |
-| tt | 0.770 V | 635.0 MHz | 641.4 MHz | +1.0 % | 582.7 MHz | -8.2 % | 0.844 | 0.842 | 0.958 |
-| tt | 0.845 V | 844.5 MHz | 867.0 MHz | +2.7 % | 821.3 MHz | -2.7 % | 0.845 | 0.845 | 0.936 |
-| tt | 0.920 V | 1057.8 MHz | 1122.1 MHz | +6.1 % | 1093.9 MHz | +3.4 % | 0.824 | 0.823 | 0.909 |
-| tt | 0.995 V | 1258.2 MHz | 1380.0 MHz | +9.7 % | 1402.4 MHz | +11.5 % | 0.798 | 0.791 | 0.877 |
-| ss | 0.695 V | 385.2 MHz | 396.1 MHz | +2.8 % | 338.5 MHz | -12.1 % | 0.793 | 0.789 | 0.974 |
-| ss | 0.845 V | 698.3 MHz | 735.4 MHz | +5.3 % | 689.9 MHz | -1.2 % | 0.834 | 0.834 | 0.936 |
-| ss | 0.995 V | 1017.2 MHz | 1136.7 MHz | +11.7 % | 1141.3 MHz | +12.2 % | 0.789 | 0.785 | 0.881 |
-| ff | 0.695 V | 526.2 MHz | 515.6 MHz | -2.0 % | 432.5 MHz | -17.8 % | 0.780 | 0.785 | 0.978 |
-| ff | 0.845 V | 1064.3 MHz | 1096.7 MHz | +3.0 % | 1050.3 MHz | -1.3 % | 0.864 | 0.859 | 0.936 |
-| ff | 0.995 V | 1643.0 MHz | 1822.6 MHz | +10.9 % | 1887.2 MHz | +14.9 % | 0.811 | 0.796 | 0.869 |
+| tt | 0.695 V | 445.9 MHz | 443.5 MHz | -0.5 % | 380.7 MHz | -14.6 % | 0.803 | 0.802 | 0.974 |
+| tt | 0.745 V | 567.5 MHz | 573.6 MHz | +1.1 % | 515.9 MHz | -9.1 % | 0.847 | 0.841 | 0.962 |
+| tt | 0.795 V | 703.4 MHz | 716.1 MHz | +1.8 % | 666.6 MHz | -5.2 % | 0.857 | 0.853 | 0.948 |
+| tt | 0.845 V | 847.1 MHz | 872.3 MHz | +3.0 % | 832.9 MHz | -1.7 % | 0.850 | 0.848 | 0.932 |
+| tt | 0.895 V | 991.8 MHz | 1041.6 MHz | +5.0 % | 1015.0 MHz | +2.3 % | 0.835 | 0.832 | 0.913 |
+| tt | 0.945 V | 1132.1 MHz | 1219.6 MHz | +7.7 % | 1213.4 MHz | +7.2 % | 0.818 | 0.811 | 0.892 |
+| tt | 0.995 V | 1265.3 MHz | 1384.6 MHz | +9.4 % | 1429.3 MHz | +13.0 % | 0.796 | 0.788 | 0.868 |
+| ss | 0.695 V | 381.3 MHz | 395.4 MHz | +3.7 % | 340.7 MHz | -10.7 % | 0.810 | 0.801 | 0.972 |
+| ss | 0.845 V | 699.7 MHz | 738.8 MHz | +5.6 % | 698.6 MHz | -0.2 % | 0.839 | 0.837 | 0.932 |
+| ss | 0.995 V | 1021.7 MHz | 1139.1 MHz | +11.5 % | 1161.4 MHz | +13.7 % | 0.788 | 0.782 | 0.873 |
+| ff | 0.695 V | 520.5 MHz | 515.2 MHz | -1.0 % | 436.1 MHz | -16.2 % | 0.801 | 0.800 | 0.977 |
+| ff | 0.845 V | 1069.4 MHz | 1104.8 MHz | +3.3 % | 1066.7 MHz | -0.3 % | 0.868 | 0.861 | 0.932 |
+| ff | 0.995 V | 1656.0 MHz | 1830.1 MHz | +10.5 % | 1927.2 MHz | +16.4 % | 0.808 | 0.792 | 0.859 |
 
-The delay model is within 0.015 VDD of the schematic swing at every input and corner, where the first-order model was 0.06 to 0.20 VDD high, and within 10 % of the schematic frequency at every point but vin_hi at ss (+11.7 %) and ff (+10.9 %), which stand as plan:model:aim in signoff/pending. At vin_lo the swing loss and the gate charge that follows the phase voltage take the error from -12 % to -18 % down to 3 %. At vin_hi both models are fast, because the previous phase's fall there is slower than the model's ramp at the NMOS rate of the trip point. The pushing ratio of the model is 13 % to 23 % under ngspice, and its current at tt mid input 11 % under (0.0382 against 0.0427 mA). The schematic runs correct all of these in the search.
+The delay model is within 0.02 VDD of the schematic swing at every input and corner, where the first-order model is 0.05 to 0.18 VDD high, and within 10 % of the schematic frequency at every point but vin_hi at ss (+11.5 %) and ff (+10.5 %), which stand as plan:model:aim in signoff/pending. At vin_lo the swing loss and the gate charge that follows the phase voltage take the error from -11 % to -16 % down to 4 % or less. At vin_hi both models are fast, because the previous phase's fall there is slower than the model's ramp at the NMOS rate of the trip point. The pushing ratio of the model is 7 % to 18 % under ngspice, and its current at tt mid input 10 % under (0.0397 against 0.0439 mA). The schematic runs correct all of these in the search.
 
-At the crossed corners the delay model's swing is within 0.03 VDD of ngspice except at fast-hot vin_lo, where it is 0.049 VDD (1.14 V) and 0.071 VDD (1.26 V) high, against 0.29 and 0.35 VDD for the first-order model. The measured offset there is what the search corrects.
+At the crossed corners the delay model's swing is within 0.02 VDD of ngspice at tt and slow_cold_1v26, and high elsewhere: by 0.029 and 0.035 VDD at fast_hot_1v14, by 0.056 VDD at fast_hot_1v26 and vin_lo, and by 0.038 VDD at slow_cold_1v14 and vin_hi. These are the two ends that bound the span and the PMOS length, and the offsets measured there are what the search corrects.
 
 | crossed corner | input | swing, ngspice | swing, delay model | swing, first-order |
 |---|---|---|---|---|
-| fast_hot_1v14 | 0.695 V | 0.676 | 0.725 | 0.966 |
-| fast_hot_1v14 | 0.995 V | 0.705 | 0.735 | 0.870 |
-| fast_hot_1v26 | 0.695 V | 0.620 | 0.691 | 0.973 |
-| fast_hot_1v26 | 0.995 V | 0.746 | 0.760 | 0.899 |
-| slow_cold_1v14 | 0.695 V | 0.922 | 0.938 | 0.980 |
-| slow_cold_1v14 | 0.995 V | 0.779 | 0.799 | 0.831 |
-| slow_cold_1v26 | 0.695 V | 0.879 | 0.870 | 0.985 |
-| slow_cold_1v26 | 0.995 V | 0.847 | 0.833 | 0.878 |
-| tt_1v14 | 0.695 V | 0.811 | 0.814 | 0.972 |
-| tt_1v14 | 0.995 V | 0.779 | 0.776 | 0.857 |
-| tt_1v26 | 0.695 V | 0.753 | 0.763 | 0.979 |
-| tt_1v26 | 0.995 V | 0.810 | 0.803 | 0.893 |
+| fast_hot_1v14 | 0.695 V | 0.705 | 0.740 | 0.963 |
+| fast_hot_1v14 | 0.995 V | 0.704 | 0.732 | 0.860 |
+| fast_hot_1v26 | 0.695 V | 0.650 | 0.706 | 0.972 |
+| fast_hot_1v26 | 0.995 V | 0.750 | 0.760 | 0.892 |
+| slow_cold_1v14 | 0.695 V | 0.930 | 0.944 | 0.979 |
+| slow_cold_1v14 | 0.995 V | 0.753 | 0.790 | 0.819 |
+| slow_cold_1v26 | 0.695 V | 0.890 | 0.882 | 0.985 |
+| slow_cold_1v26 | 0.995 V | 0.843 | 0.828 | 0.869 |
+| tt_1v14 | 0.695 V | 0.828 | 0.827 | 0.970 |
+| tt_1v14 | 0.995 V | 0.773 | 0.771 | 0.846 |
+| tt_1v26 | 0.695 V | 0.773 | 0.776 | 0.977 |
+| tt_1v26 | 0.995 V | 0.810 | 0.801 | 0.885 |
+
+The extracted least phase swings less than the schematic at every corner, by 0.03 to 0.07 VDD against the corrected model with wiring (the swing_offset_extracted rows of runs/sizing.csv), most at vin_lo. At fast_hot_1v26 and vin_lo the schematic swings 0.650 VDD and the extracted least phase 0.621 VDD.
 
 The first run of the step, at its own sizing (LN = 1.0 um, span 0.655 V to 0.955 V), had only the first-order model, which was within 3.3 % at mid input at every corner, 16 % to 23 % slow at vin_lo and 10 % to 13 % fast at vin_hi, with its swing 5 % to 9 % high over most of the span and about 30 % high at vin_lo.
 
-With wiring (2.06 fF per phase, scaled from the round's extraction) the delay model gives 648.0 MHz at tt mid input against 625.1 MHz on the extracted netlist, 3.7 % apart. The node capacitance at tt with the mean gate capacitance is 8.53 fF.
+With wiring (2.04 fF per phase, scaled from the round's extraction) the delay model gives 655.8 MHz at tt mid input against 629.8 MHz on the extracted netlist, 4.1 % apart. The node capacitance at tt with the mean gate capacitance is 8.57 fF.
 
 ## Sized design against the earlier sizings
 
-Reference sizing: `signoff run signoff/ring3.toml --only spec` (and `--only lvs` for the area) on a clone of commit 81c0b40, 2026-12-22, and the crossing run of doc/crossings.md at that sizing. First sizing: the whole `make signoff` and `make crossings` runs of 2026-12-22 on the sizing of the first run of the step. Sized design: `make signoff` and `make crossings` of 2026-12-22 on the present sizing. All on the extracted ring (rc).
+Reference sizing: `signoff run signoff/ring3.toml --only spec` (and `--only lvs` for the area) on a clone of commit 81c0b40, 2026-12-22, and the crossing run of doc/crossings.md at that sizing. First sizing: the whole `make signoff` and `make crossings` runs of 2026-12-22 on the sizing of the first run of the step. Sized design: the whole sign-off run of 2026-12-24 at commit 570350f (the record in runs/) and the crossing run of 2026-12-24 at commit bc0393e. All on the extracted ring (rc). The swings of the reference and first sizings are those of PH0, which the benches then measured alone, and those of the sized design are those of the least phase.
 
 | figure | reference sizing | first sizing | sized design |
 |---|---|---|---|
-| WN / LN, WP / LP | 1.26 / 0.5 um, 6 / 0.5 um | 1.26 / 1.0 um, 2.0 / 0.35 um | 1.26 / 1.33 um, 2.0 / 0.35 um |
+| WN / LN, WP / LP | 1.26 / 0.5 um, 6 / 0.5 um | 1.26 / 1.0 um, 2.0 / 0.35 um | 1.26 / 1.27 um, 2.0 / 0.36 um |
 | span | 0.750 V to 1.050 V | 0.655 V to 0.955 V | 0.695 V to 0.995 V |
-| W/L ratio | 4.762 | 4.535 | 6.032 |
-| ngspice runs of the sizing step | none | 805 in 4 rounds | 596 in 3 rounds |
-| current at tt, mid input | 0.1035 mA | 0.0422 mA | 0.0418 mA |
-| f0 at tt | 589.8 MHz | 639.9 MHz | 625.1 MHz |
-| f0 at ss and ff (printed, not gated) | 483.9 and 748.1 MHz | 535.6 and 787.1 MHz | 521.3 and 776.5 MHz |
-| KVCO at tt | 1990 MHz/V | 2543 MHz/V | 2101 MHz/V |
-| deviation at tt | 1.08 % | 2.87 % | 1.73 % |
-| least tune swing, tt / ss / ff | 0.827 / 0.826 / 0.829 VDD | 0.772 / 0.786 / 0.763 VDD | 0.798 / 0.790 / 0.809 VDD |
-| least startup swing, tt / ss / ff | 0.826 / 0.826 / 0.829 VDD | 0.777 / 0.791 / 0.768 VDD | 0.798 / 0.790 / 0.809 VDD |
-| least tune swing, slow_cold 1.14 V / 1.26 V | 0.614 VDD at 1.14 V, the least of all crossed corners | 0.765 / 0.856 VDD | 0.775 / 0.853 VDD |
-| least tune swing, fast_hot 1.14 V / 1.26 V | not recorded, above 0.614 VDD | 0.648 / 0.592 VDD | 0.676 / 0.621 VDD |
-| least tune swing, tt 1.14 V / 1.26 V | not recorded, above 0.614 VDD | 0.775 / 0.739 VDD | 0.776 / 0.784 VDD |
-| least startup swing, fast_hot 1.14 V / 1.26 V | not recorded | 0.650 / 0.594 VDD | 0.678 / 0.624 VDD |
-| pushing ratio at mid input, tt / ss / ff | 0.123 / 0.125 / 0.119 | 0.066 / 0.072 / 0.062 | 0.068 / 0.073 / 0.065 |
+| W/L ratio | 4.762 | 4.535 | 5.600 |
+| ngspice runs of the sizing step | none | 805 in 4 rounds | 771 in 3 rounds |
+| current at tt, mid input | 0.1035 mA | 0.0422 mA | 0.0429 mA |
+| f0 at tt | 589.8 MHz | 639.9 MHz | 629.6 MHz |
+| f0 at ss and ff (printed, not gated) | 483.9 and 748.1 MHz | 535.6 and 787.1 MHz | 524.8 and 783.8 MHz |
+| KVCO at tt | 1990 MHz/V | 2543 MHz/V | 2141 MHz/V |
+| deviation at tt | 1.08 % | 2.87 % | 1.68 % |
+| least tune swing, tt / ss / ff | 0.827 / 0.826 / 0.829 VDD | 0.772 / 0.786 / 0.763 VDD | 0.778 / 0.771 / 0.789 VDD |
+| least startup swing, tt / ss / ff | 0.826 / 0.826 / 0.829 VDD | 0.777 / 0.791 / 0.768 VDD | 0.776 / 0.769 / 0.786 VDD |
+| least tune swing, slow_cold 1.14 V / 1.26 V | 0.614 VDD at 1.14 V, the least of all crossed corners | 0.765 / 0.856 VDD | 0.708 / 0.831 VDD |
+| least tune swing, fast_hot 1.14 V / 1.26 V | not recorded, above 0.614 VDD | 0.648 / 0.592 VDD | 0.674 / 0.621 VDD |
+| least tune swing, tt 1.14 V / 1.26 V | not recorded, above 0.614 VDD | 0.775 / 0.739 VDD | 0.750 / 0.762 VDD |
+| least startup swing, fast_hot 1.14 V / 1.26 V | not recorded | 0.650 / 0.594 VDD | 0.670 / 0.616 VDD |
+| pushing ratio at mid input, tt / ss / ff | 0.123 / 0.125 / 0.119 | 0.066 / 0.072 / 0.062 | 0.069 / 0.074 / 0.067 |
 | aggressor error, tt / ss / ff | 0.42 / 0.26 / 0.33 mV | 0.24 / 0.14 / 0.18 mV | 0.18 / 0.11 / 0.15 mV |
-| f0 spread (sigma over mean, 40 samples) | 0.0153 | 0.0120 | 0.0081 |
-| period jitter at tt | 2.00 ps | 3.41 ps | 3.51 ps |
-| area (bounding box) | 77.8 um2 | 80.0 um2 | 87.6 um2 |
+| f0 spread (sigma over mean, 40 samples) | 0.0153 | 0.0120 | 0.0101 |
+| period jitter at tt | 2.00 ps | 3.41 ps | 3.21 ps |
+| area (bounding box) | 77.8 um2 | 80.0 um2 | 84.5 um2 |
 
-The sized design holds the swing row with 0.02 VDD to spare at every corner of the operating range, where the first sizing fell to 0.592 VDD at fast_hot_1v26, for 1 % less current than the first sizing and 40 % of the reference's. The longer NMOS raises its gate area from 1.26 um2 to 1.68 um2 and the block area by 9 %, and the f0 spread falls from 0.0120 to 0.0081. The slow-cold deviation falls from 4.98 % to 2.79 % at 1.14 V. The jitter bench moves by about 1 % from run to run (plan:bench:jitter-seed), so the first and present sizings are not told apart by it.
+The sized design holds the swing row with its least phase at every corner of the operating range, for 2 % more current than the first sizing and 41 % of the reference's. The least margin lies at fast_hot_1v26 and vin_lo: 0.021 VDD in the kicked run and 0.016 VDD in the start-up run, whose 0.3 fF of extra load sits on PH2, the phase that already carries the most wiring. The PMOS at 0.36 um is what lifts the low level there, and it lowers the high level at slow-cold and vin_hi, where 1.14 V leaves 0.708 VDD. The slow-cold deviation is 3.07 % at 1.14 V. The jitter bench moves by up to about 10 % from run to run at this sizing (plan:bench:jitter-seed), so the first and present sizings are not told apart by it.
 
 ## csring3
 
@@ -244,7 +246,7 @@ tests/test_starved.py holds the model to a hand calculation at one point (0.85 V
 
 ### Linearity at ring3's ratio
 
-ring3's extracted KVCO over f0 is 2101 / 625.1 = 3.36 /V, and csring3 must match both figures within 5 %, so it must tune about 2.9 to 1 over its 300 mV span. `make rival-linearity` (`python -m sesringsizer linearity`, sesringsizer/linearity.py) characterises the design at tt and searches the uncorrected delay model, without wiring, for the least deviation among the sizings within the bounds above whose KVCO over f0 lies within 1 % of a given ratio (differential evolution with a fixed seed, 80 generations of 90 sizings, the rounded sizes judged). It then runs the model's best sizing at ring3's ratio in ngspice as the check of the curve at one point (schematic, tt, the sizing step's 30 ns kicked runs at its five inputs), and runs the design with one section's width scaled at a time, in the model and in ngspice. The study was run twice on 2026-12-23 on the candidate of run 6 with its bias branch at the starving sizes, first with the delay model of commit 323a4f2, which had no switch resistance (runs/linearity_csring3.csv at that commit), and then with the committed model (runs/linearity_csring3.csv).
+ring3's extracted KVCO over f0 was 2101 / 625.1 = 3.36 /V in its record of 2026-12-22, on which this study was run (2141 / 629.6 = 3.40 /V in the present record), and csring3 must match both figures within 5 %, so it must tune about 2.9 to 1 over its 300 mV span. `make rival-linearity` (`python -m sesringsizer linearity`, sesringsizer/linearity.py) characterises the design at tt and searches the uncorrected delay model, without wiring, for the least deviation among the sizings within the bounds above whose KVCO over f0 lies within 1 % of a given ratio (differential evolution with a fixed seed, 80 generations of 90 sizings, the rounded sizes judged). It then runs the model's best sizing at ring3's ratio in ngspice as the check of the curve at one point (schematic, tt, the sizing step's 30 ns kicked runs at its five inputs), and runs the design with one section's width scaled at a time, in the model and in ngspice. The study was run twice on 2026-12-23 on the candidate of run 6 with its bias branch at the starving sizes, first with the delay model of commit 323a4f2, which had no switch resistance (runs/linearity_csring3.csv at that commit), and then with the committed model (runs/linearity_csring3.csv).
 
 | KVCO over f0 | least deviation, model without switch resistance | least deviation, committed model |
 |---|---|---|
@@ -283,18 +285,18 @@ designs/csring3.toml holds round 4's candidate with status "candidate", written 
 
 | figure after extraction | csring3 (runs/signoff_csring3.csv) | ring3 (runs/signoff_ring3.csv) |
 |---|---|---|
-| sizes | WNS 2.29 / LNS 0.37 um, WPS 5.72 / LPS 0.35 um, WN 1.07 / 0.15 um, WP 1.23 / 0.35 um, WNB 0.42 / 0.37 um, WPB 2.33 / 0.35 um | WN 1.26 / LN 1.33 um, WP 2.0 / LP 0.35 um |
+| sizes | WNS 2.29 / LNS 0.37 um, WPS 5.72 / LPS 0.35 um, WN 1.07 / 0.15 um, WP 1.23 / 0.35 um, WNB 0.42 / 0.37 um, WPB 2.33 / 0.35 um | WN 1.26 / LN 1.27 um, WP 2.0 / LP 0.36 um |
 | span | 0.63 V to 0.93 V | 0.695 V to 0.995 V |
-| f0 at tt | 638.2 MHz | 625.1 MHz |
-| KVCO at tt | 2047 MHz/V | 2101 MHz/V |
-| deviation at tt | 4.70 % | 1.73 % |
-| current at mid input, tt | 27.0 uA | 41.8 uA |
-| least swing over the span, tt / ss / ff | 0.788 / 0.804 / 0.762 VDD | 0.798 / 0.790 / 0.809 VDD |
-| pushing ratio at mid input, tt / ss / ff | 0.396 / 0.426 / 0.371 | 0.068 / 0.073 / 0.065 |
+| f0 at tt | 638.2 MHz | 629.6 MHz |
+| KVCO at tt | 2047 MHz/V | 2141 MHz/V |
+| deviation at tt | 4.70 % | 1.68 % |
+| current at mid input, tt | 27.0 uA | 42.9 uA |
+| least swing over the span, tt / ss / ff | 0.770 / 0.787 / 0.744 VDD | 0.778 / 0.771 / 0.789 VDD |
+| pushing ratio at mid input, tt / ss / ff | 0.396 / 0.426 / 0.371 | 0.069 / 0.074 / 0.067 |
 | aggressor error, tt / ss / ff | 1.91 / 1.12 / 1.81 mV | 0.18 / 0.11 / 0.15 mV |
-| area (bounding box) | 135.71 um2 | 87.6 um2 |
+| area (bounding box) | 135.71 um2 | 84.5 um2 |
 
-csring3's figures are those of its whole sign-off run of 2026-12-24 at commit 3533d1e (`make rival-signoff`, SIGNOFF OPEN on the aggressor row alone). The sizing step measured the same candidate at 638.2 MHz, 2047 MHz/V, 4.700 % and 27.0 uA at tt on the tune bench's seven inputs, and the sign-off's tune bench gave 4.702 %, so the two deviations agree within 0.01 point (tests/test_starved.py holds them within 0.2). The extracted candidate draws 35 % less current than ring3 at nearly the same f0 and KVCO, with a pushing ratio nearly six times as large. The planted bias_diode_open fault is caught through the linearity row.
+csring3's figures are those of its whole sign-off run of 2026-12-24 at commit b85c6c1 (`make rival-signoff`, SIGNOFF OPEN on the aggressor row alone), and ring3's those of its record. The swings are those of the least phase. csring3 was sized to ring3's record of 2026-12-22 (625.1 MHz and 2101 MHz/V), and its extracted f0 and KVCO lie within 5 % of the present record too (1.4 % over and 4.4 % under). The sizing step measured the same candidate at 638.2 MHz, 2047 MHz/V, 4.700 % and 27.0 uA at tt on the tune bench's seven inputs, and the sign-off's tune bench gave 4.702 %, so the two deviations agree within 0.01 point (tests/test_starved.py holds them within 0.2). The extracted candidate draws 37 % less current than ring3 at nearly the same f0 and KVCO, with a pushing ratio nearly six times as large. The planted bias_diode_open fault is caught through the linearity row.
 
 At the first starting sizing of 2026-12-22 the delay model without the switch resistance was under ngspice at every input at tt:
 
@@ -414,10 +416,10 @@ runs/sizing_vga.csv holds every round's model, the model with the previous round
 
 ## Faults
 
-pmos_below_startup_swing and pmos_below_startup_start (tests/faults) set WP to half the PMOS width at the lowest self-start boundary of the committed boundary file, which is 0.49 um for the sized design (tt, r = 2.926), and are rebuilt with `make netlist layout`. Half of that width is above 0.42 um, so LP is not doubled. The first fault must fail the swing row and the second the startup row in signoff's faults check. gm_width_third divides WN by three (0.42 um) and must fail the f0 row. tests/test_sizing.py holds the three patches to their rules against the committed design and boundary file. The patches are rewritten with every sizing, because their context lines hold the design file's sizes.
+pmos_below_startup_swing and pmos_below_startup_start (tests/faults) set WP to half the PMOS width at the lowest self-start boundary of the committed boundary file, which is 0.52 um for the sized design (tt, r = 2.922), and are rebuilt with `make netlist layout`. Half of that width is above 0.42 um, so LP is not doubled. The first fault must fail the swing row and the second the startup row in signoff's faults check. gm_width_third divides WN by three (0.42 um) and must fail the f0 row. tests/test_sizing.py holds the three patches to their rules against the committed design and boundary file. The patches are rewritten with every sizing, because their context lines hold the design file's sizes.
 
 ## Not run
 
 The sizing step does not run in CI, because it takes several hundred ngspice runs; CI holds its outputs through the device, start-up and sizing tests and the whole sign-off. The two-finger PMOS and the gate contacted at both ends were not drawn, because the search keeps the least PMOS (2 um). The crossed corners are held at both span ends only, where the least swing lies in every run above, and not at the inputs between.
 
-The three-round run of ring3 from the first start was not repeated on commit 0283fcb, only the one-round run from the committed sizing. For csring3 no sizing has settled. Run 18 reached the round limit and wrote its best candidate, its sizing table and its device tables, so there is a sizing table but no sized design. The ring3 sizing was not run again after these changes, nor after the searches of a round were held near its candidate, which for ring3 applies from the second round on. The shared search changed only in refusing a corner without a correction, and the wiring reader in taking the most common size of a device class, which for ring3's single size in each class is the size it took before.
+The run of ring3 from the first start of 2026-12-22 was not repeated with the present step, only the run from the sizing it settled on. For csring3 no sizing has settled. Run 18 reached the round limit and wrote its best candidate, its sizing table and its device tables, so there is a sizing table but no sized design. csring3 was not sized again with the present step (the least phase, the extracted swing offsets, the correction of the nearest measured candidate and the round's best measured candidate), so its candidate holds its swing margins on PH0 alone in the step, while its sign-off holds the rows on the least phase.

@@ -53,21 +53,21 @@ The study finds the self-start boundary at vin_hi at each corner as the startup 
 | loads | one sky130_fd_sc_hd__dfxtp_1 on every phase (clock low, own supply), drain areas of the netlist template |
 | runs | one ngspice thread a run, one folder a corner under build/study, corners in parallel |
 
-The study stops with an error when the ring started at every step or at none, because the boundary then lies outside the bracket. A run whose transient ends before 100 ns or whose output cannot be read also stops it. Near the boundary a kicked ring grows slowly, so the boundary is where the swing exceeds 0.3 VDD within 100 ns. For the sized design at ff the step at r = 2.994 had grown to 0.155 V and counted as at rest. The sizing step runs the same study at 1.14 V as well (doc/sizing.md).
+The study stops with an error when the ring started at every step or at none, because the boundary then lies outside the bracket. A run whose transient ends before 100 ns or whose output cannot be read also stops it. Near the boundary a kicked ring grows slowly, so the boundary is where the swing exceeds 0.3 VDD within 100 ns. For the sized design at ff the step at r = 2.990 had grown to 0.087 V and counted as at rest. The sizing step runs the same study at 1.14 V as well (doc/sizing.md).
 
 The low edge of the band was a fold at all three corners for the first sizing of the step (LN = 1.0 um). At the reference sizing it was a fold at tt and ff and the saturation edge of the NMOS of cell 0 at ss.
 
 ## Results
 
-Boundaries from the last round of `make size` on 2026-12-22 (the committed tests/cases/startup_boundary.csv), which a run of `python -m sesringsizer study` the same day repeated exactly and printed the ramp figures of, predictions from the same sizing run (runs/startup.csv), both for the sized design (r = 6.032) at 1.2 V and vin_hi = 0.995 V.
+Boundaries from the last round of `make size` on 2026-12-24 (the committed tests/cases/startup_boundary.csv), which a run of `make study-check` the same day repeated exactly and printed the ramp figures of, predictions from the same sizing run (runs/startup.csv), both for the sized design (r = 5.600) at 1.2 V and vin_hi = 0.995 V.
 
 | corner | boundary | ramp at 1.05 times | tool (4) | tool against boundary | paper's (4) | paper over boundary | latch band | gain estimate |
 |---|---|---|---|---|---|---|---|---|
-| tt, 27 C | 2.9260 | started, 0.664 V | 3.0885 | +5.6 % | 1.8274 | 0.625 | 2.2586 to 3.0885 | 3.4660 (+18.5 %) |
-| ss, 85 C | 2.9436 | started, 0.667 V | 3.0753 | +4.5 % | 1.7445 | 0.593 | 2.1867 to 3.0753 | 3.3614 (+14.2 %) |
-| ff, -40 C | 2.9963 | started, 0.671 V | 3.1406 | +4.8 % | 1.9901 | 0.664 | 2.4059 to 3.1406 | 3.6848 (+23.0 %) |
+| tt, 27 C | 2.9216 | started, 0.673 V | 3.0272 | +3.6 % | 1.8230 | 0.624 | 2.2418 to 3.0272 | 3.4740 (+18.9 %) |
+| ss, 85 C | 2.9260 | started, 0.673 V | 3.0164 | +3.1 % | 1.7384 | 0.594 | 2.1691 to 3.0164 | 3.3628 (+14.9 %) |
+| ff, -40 C | 2.9919 | started, 0.679 V | 3.0703 | +2.6 % | 1.9842 | 0.663 | 2.3852 to 3.0703 | 3.6988 (+23.6 %) |
 
-For the sized design the tool's equation (4) lies 4.5 % to 5.6 % above the boundary, inside the 30 % that the boundary test allows, and the paper's printed (4) lies at 0.59 to 0.66 times the boundary. The boundary is highest at ff, where K'N / K'P is also highest (5.37 against 4.55 at tt and 4.08 at ss). At 1.14 V the sizing step's study put the boundary at 3.4490 (tt), 3.4270 (ss) and 3.5632 (ff), 16 % to 19 % above the 1.2 V figures (runs/sizing.csv, `make size` of 2026-12-22). The sized r = 6.032 is 1.69 times the greatest of these, above the floor of 1.3 times.
+For the sized design the tool's equation (4) lies 2.6 % to 3.6 % above the boundary, inside the 30 % that the boundary test allows, and the paper's printed (4) lies at 0.59 to 0.66 times the boundary. The boundary is highest at ff, where K'N / K'P is also highest (5.29 against 4.50 at tt and 4.05 at ss). At 1.14 V the sizing step's study put the boundary at 3.4358 (tt), 3.4050 (ss) and 3.5588 (ff), 16 % to 19 % above the 1.2 V figures (runs/sizing.csv, `make size` of 2026-12-24). The sized r = 5.600 is 1.57 times the greatest of these, above the floor of 1.3 times.
 
 The same study and prediction at the reference sizing (r = 4.76, vin_hi = 1.05 V), run on 2026-12-22 before the sizing step replaced it, gave:
 

@@ -53,7 +53,7 @@ At the least control the input is 203.5 mVpp (run A, tt). The pair's drains sit 
 
 ### Bandwidth
 
-Each output carries the input of one ring (three gates of 1.26 um by 1.33 um and their wiring, about 45 fF), one compensation capacitor of 15 um2 (about 30 fF), the drains of two loads (21 um2 of drain and 150 um of gate overlap, about 58 fF), one steering drain (about 16 fF) and a gate of the servo, about 150 fF in all. With R_eff of 32.4 kohm the output pole lies near 33 MHz. The droop of run A at tt, 1.53 dB from 2 MHz to 20 MHz, corresponds to a single pole at 30.6 MHz, and the gain of 22.7 at that pole is a gain-bandwidth of about 695 MHz into the rings. The droop reaches 2.20 dB at ss, where R_eff and the capacitances are highest, and 0.99 dB at ff.
+Each output carries the input of one ring (three gates of 1.26 um by 1.33 um, ring3's NMOS at the time of run A, and their wiring, about 45 fF), one compensation capacitor of 15 um2 (about 30 fF), the drains of two loads (21 um2 of drain and 150 um of gate overlap, about 58 fF), one steering drain (about 16 fF) and a gate of the servo, about 150 fF in all. With R_eff of 32.4 kohm the output pole lies near 33 MHz. The droop of run A at tt, 1.53 dB from 2 MHz to 20 MHz, corresponds to a single pole at 30.6 MHz, and the gain of 22.7 at that pole is a gain-bandwidth of about 695 MHz into the rings. The droop reaches 2.20 dB at ss, where R_eff and the capacitances are highest, and 0.99 dB at ff.
 
 ### Noise
 

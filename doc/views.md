@@ -18,14 +18,14 @@ The Verilog-A model and the datasheet are made from figures of the extracted rin
 | file | contents |
 |---|---|
 | runs/signoff_ring3.csv | signoff's spec/values.csv and the extracted wiring capacitance of the report |
-| runs/tuning_ring3.csv | frequency, swing, current and the high and low level of PH0 at each input of the tune bench, at tt, ss and ff |
+| runs/tuning_ring3.csv | frequency, swing (least phase), current and the high and low level of PH0 at each input of the tune bench, at tt, ss and ff |
 | runs/push_ring3.csv | df/dVDD and its ratio to KVCO of the push bench at vin_lo, mid input and vin_hi, at tt, ss and ff |
 | runs/model_ring3.csv | the model check of the same run |
 | runs/crossings_ring3.csv | spec/values.csv of the crossed-corner run (`make crossings`) |
 
 The record is refused when the run did not end SIGNOFF PASS or OPEN, when checks were left out (except for the crossed-corner run, which runs the spec group alone), or when a committed input of the run (netlist, benches, span, fault patches) has changed since. The commit named is the one that `make signoff` and `make crossings` write beside the run folder (build/signoff/ring3.commit) just before the run, with a note when the tree held uncommitted changes, and a run without that file is not recorded. The built GDS is left out of the comparison of inputs because it holds the time at which it was written.
 
-Because the views are built from the record and not from the run in progress, the rebuilt check compares files that do not move from run to run. The period jitter is the one figure that moves (trnoise does not repeat in ngspice 45, see plan:bench:jitter-seed in signoff/pending). The three whole sign-off runs of 2026-12-22 gave 3.410, 3.484 and 3.471 ps rms at tt, and the datasheet prints the recorded one. `make record-check` holds every other figure of a specification row of a fresh sign-off run (signoff's spec/values.csv), and the wiring capacitance, within 1 % of runs/signoff_ring3.csv and leaves the jitter out. Figures that a bench only prints, such as the KVCO at ss and ff or the tune bench's period_swing_frac, are not held. A change of the design that moves a held figure fails until the record and the views are made again:
+Because the views are built from the record and not from the run in progress, the rebuilt check compares files that do not move from run to run. The period jitter is the one figure that moves (trnoise does not repeat in ngspice 45, see plan:bench:jitter-seed in signoff/pending). The five whole sign-off runs of 2026-12-24 on the present sizing gave 3.648, 2.940, 3.093, 3.172 and 3.205 ps rms at tt, and the datasheet prints the recorded one. `make record-check` holds every other figure of a specification row of a fresh sign-off run (signoff's spec/values.csv), and the wiring capacitance, within 1 % of runs/signoff_ring3.csv and leaves the jitter out. Figures that a bench only prints, such as the KVCO at ss and ff or the tune bench's period_swing_frac, are not held. A change of the design that moves a held figure fails until the record and the views are made again:
 
     make signoff model-check crossings
     make record
@@ -120,20 +120,20 @@ The datasheet holds the ports, the sizing, the corners, one table of every row o
 
 A figure that the record holds twice must agree in both places within the record's drift tolerance of 1 %: f0, KVCO, deviation and current at tt, the least swing and the pushing ratio at mid input at every corner. The report is not written when a record file is missing, names another run than the other two, lacks a row, a corner or a tuning point, holds a row twice, in another unit or measured on another netlist than the extracted one, or when the two rings' f0 spreads are over different numbers of samples. The supply study must hold every ring at vin_lo, mid input and vin_hi of every supply, with the self-start boundary of ring3 at each supply, and every field must be of its kind.
 
-On the record of ring3's whole sign-off run of 2026-12-22 18:08 UTC at commit 5534b34 (SIGNOFF PASS), the fit of the tuning points at tt gives 2101.32 MHz/V and 1.73007 % against the tune bench's 2101.32 MHz/V and 1.73001 %. f0 per current there is 625.109 MHz over 41.823 uA, 14.95 MHz/uA, which tests/test_rival.py holds to a hand calculation. The whole sign-off run of CI of 2026-12-23 06:43 UTC at commit b743203 (SIGNOFF PASS) gave the same tuning points, and its tune bench printed a KVCO of 1655.43 MHz/V at ss and 2867.37 MHz/V at ff with 1.30741 % and 2.03526 % of deviation, where the fit of the recorded points gives 1655.43 and 2867.37 MHz/V and 1.30737 % and 2.03528 %.
+On the record of ring3's whole sign-off run of 2026-12-24 22:33 UTC at commit 570350f (SIGNOFF PASS), the fit of the tuning points at tt gives 2140.82 MHz/V and 1.68244 % against the tune bench's 2140.82 MHz/V and 1.68239 %. f0 per current there is 629.553 MHz over 42.934 uA, 14.66 MHz/uA, which tests/test_rival.py holds to a hand calculation. The same run's tune bench printed a KVCO of 1684.94 MHz/V at ss and 2928.45 MHz/V at ff with 1.24943 % and 2.03121 % of deviation, where the fit of the recorded points gives 1684.94 and 2928.45 MHz/V and 1.24942 % and 2.03123 %.
 
 Figures are rounded to four significant digits, in fixed notation down to 0.0001 and in exponent form below it (the swing of a stopped ring).
 
 ## Results
 
-The record of the views is the whole sign-off run of 2026-12-22 18:08 UTC at commit 5534b34 (SIGNOFF PASS, faults 9 of 9), and the model check below was run on it by `make model-check` the same day. The model's greatest frequency error lies at 0.72 V, the first midpoint, at every corner, where the spline bends most.
+The record of the views is the whole sign-off run of 2026-12-24 22:33 UTC at commit 570350f (SIGNOFF PASS, faults 9 of 9), and the model check below was run on it by `make model-check` the same day. The model's greatest frequency error lies at a midpoint between the bench's inputs at every corner, at 0.72 V, the first midpoint, at ss and ff and at 0.82 V at tt.
 
 | corner | greatest frequency error | at VIN | model | extracted | df/dVDD at mid input, model and push bench |
 |---|---|---|---|---|---|
-| tt | -0.059 % | 0.72 V | 370.14 MHz | 370.36 MHz | -141.4 MHz/V |
-| ss | -0.019 % | 0.72 V | 318.19 MHz | 318.25 MHz | -120.5 MHz/V |
-| ff | -0.125 % | 0.72 V | 431.61 MHz | 432.15 MHz | -184.5 MHz/V |
+| tt | -0.017 % | 0.82 V | 574.36 MHz | 574.46 MHz | -146.7 MHz/V |
+| ss | -0.008 % | 0.72 V | 317.77 MHz | 317.79 MHz | -124.2 MHz/V |
+| ff | -0.043 % | 0.72 V | 430.94 MHz | 431.13 MHz | -192.5 MHz/V |
 
 At the bench's own inputs the model reproduces the extracted frequency within 0.001 %, because the spline passes through them. The model's df/dVDD equals the push bench's at its three inputs within 0.001 %, because the quadratic passes through them too, so the pushing comparison guards the sign, the scale and the input at which the slope is taken, not the shape between the inputs.
 
-`make xschem-check` on the same day gave 844.466 MHz from the xschem testbench and 844.466 MHz from the tune bench on the schematic at tt and 0.845 V.
+`make xschem-check` on 2026-12-24 gave 847.104 MHz from the xschem testbench and 847.095 MHz from the tune bench on the schematic at tt and 0.845 V.
