@@ -19,12 +19,12 @@ First review
      - high
      - The start-up equations (2) to (4) of the reduced-overhead paper describe a latch of two cells, not the start of a three-stage ring. At tt and the reference sizing the printed (4) gives a ratio of 1.80 and the consistent band of (2) and (3) is 2.00 to 2.36, while ngspice puts the self-start boundary near 2.87.
      - The boundary is found in ngspice by bisection from the rest point with a 1 uA, 20 ps perturbation and confirmed by a supply ramp. The tool's closed form is the top edge of the band, the printed (4) is held between 0.3 and 1.0 times the boundary, and the single-pole gain estimate is printed beside them.
-     - tests/test_boundary.py at tt, ss and ff against tests/cases/startup_boundary.csv, written by the start-up study, and the faults kn_kp_swapped and kn_kp_swapped_paper in signoff's faults check (doc/startup.md).
+     - tests/test_boundary.py at tt, ss and ff against tests/cases/startup_boundary.csv, written by the start-up study, and the faults kn_kp_swapped and kn_kp_swapped_paper in signoff's faults check (Start-up).
    * - R2
      - high
      - A sizing floor of 1.3 times the printed (4) is a ratio of 2.34, where a ring stays still even when kicked. A ring between the kicked and the self-start boundary passes the kicked tune bench and fails only the unkicked start-up row. A supply of 1.14 V raises the boundary by about 17 %.
      - The floor is 1.3 times the self-start boundary at the worst corner and at 1.14 V.
-     - The sizing step holds the ratio to 1.3 times the greatest boundary of its own start-up study at tt, ss and ff and at 1.2 V and 1.14 V (doc/sizing.md, runs/sizing.csv). tests/test_sizing.py holds the floor margin either side of its limit and the worst pick in both orders. The startup row at tt, ss and ff in the whole signoff run, and the crossing run (`make crossings`, doc/crossings.md) at 1.14 V and 1.26 V.
+     - The sizing step holds the ratio to 1.3 times the greatest boundary of its own start-up study at tt, ss and ff and at 1.2 V and 1.14 V (Sizing; runs/sizing.csv). tests/test_sizing.py holds the floor margin either side of its limit and the worst pick in both orders. The startup row at tt, ss and ff in the whole signoff run, and the crossing run (`make crossings`; Crossed corners) at 1.14 V and 1.26 V.
    * - R3
      - high
      - Faults that stop or slow the ring void the bench runs, because a frequency measure that finds no crossing voids the run and a voided run is no catch.
@@ -39,17 +39,17 @@ First review
      - medium
      - The steps read each other in a circle, since the fits depend on the lengths and bias of the sizing, and nothing reran the study after a change of the span.
      - The order is size, characterise, predict, study, test, and `make test` reruns the study and compares it with the committed boundary file within 2 %.
-     - The sizing step reruns the characterisation, the start-up prediction and the study at every candidate's lengths and span, and stops when a round ends on the sizing it characterised (doc/sizing.md). The test that holds runs/devices.csv to a fresh run, and `make study-check`, which `make test` runs before the tests.
+     - The sizing step reruns the characterisation, the start-up prediction and the study at every candidate's lengths and span, and stops when a round ends on the sizing it characterised (Sizing). The test that holds runs/devices.csv to a fresh run, and `make study-check`, which `make test` runs before the tests.
    * - R6
      - medium
      - The f0 margin set on the schematic, with no drain areas and no wiring, loses about a quarter after extraction and can fall under the 500 MHz row.
      - The template writes ad, as, pd and ps from the layout rules, the delay model adds the wiring capacitance, f0 and swing are checked on the extracted netlist before a sizing is frozen, and the PMOS stays at least 2 um wide.
-     - tests/test_netlist.py (drain areas from the layout rules), tests/test_sizing.py (the node capacitance holds the wiring, the PMOS bound), the extracted check of every sizing round (doc/sizing.md) and the f0 row on the extracted netlist in the whole signoff run.
+     - tests/test_netlist.py (drain areas from the layout rules), tests/test_sizing.py (the node capacitance holds the wiring, the PMOS bound), the extracted check of every sizing round (Sizing) and the f0 row on the extracted netlist in the whole signoff run.
    * - R7
      - medium
      - The smallest ratio with no consistent latch solution is ill-defined, because the consistent band is narrow and a scan or a bisection misses it.
      - The band edges are computed in closed form and reported, and the step fails when the band is empty.
-     - tests/test_startup.py (band edges against a scan of the equations at tt, ss and ff, empty bands). The top edge is in closed form; the low edge is the least ratio along the closed-form solution curve, because it is a fold at tt and ff (doc/startup.md).
+     - tests/test_startup.py (band edges against a scan of the equations at tt, ss and ff, empty bands). The top edge is in closed form; the low edge is the least ratio along the closed-form solution curve, because it is a fold at tt and ff (Start-up).
    * - R8
      - medium
      - Halving a small WP for the start-up fault can go below 0.42 um, where the kit has no model and ngspice stops.
@@ -77,15 +77,15 @@ The second review read the plan and the specification and simulated nothing.
    * - 1
      - A whole-period count plus the XOR fraction of the sampled phases does not give the phase advance. An XOR sets one bit for an advance of one state and of five, and the edge count already holds part of the fraction.
      - The sampled phases are decoded into a state from 0 to 5, the word 6 x count + state is formed at each sample, and the output is the modulo difference of successive words.
-     - doc/quantizer.md. Waits for the quantizer (plan:block:quantizer).
+     - The document Quantizer (not built yet). Waits for the quantizer (plan:block:quantizer).
    * - 2
      - A ripple counter sampled by an asynchronous clock can be read while its carry ripples, an error of up to 16 periods, and a settled counter can still disagree with the PH0 sampler by one period.
      - A synchronous counter is captured at two instants half a PH0 period apart, and the sampled state selects the settled copy and its count.
-     - doc/quantizer.md. Waits for the quantizer (plan:block:quantizer).
+     - The document Quantizer (not built yet). Waits for the quantizer (plan:block:quantizer).
    * - 3
      - The aggressor error measured only at mid input can pass while the span fails, since supply sensitivity grows near vin_hi and the ring crosses 500 MHz and 1 GHz within the span, where the aggressor can pull it.
      - The aggressor bench runs at both span ends, mid input and inputs just beside ring frequencies of 500 MHz and 1 GHz, divides each error by the local KVCO and reports the greatest.
-     - benches/aggressor.sp and its post script at tt, ss and ff in the whole signoff run (aggressor row), with tests/test_benches.py for the greatest-error pick in both orders (doc/benches.md).
+     - benches/aggressor.sp and its post script at tt, ss and ff in the whole signoff run (aggressor row), with tests/test_benches.py for the greatest-error pick in both orders (Benches).
 
 Third review
 ------------
@@ -147,7 +147,7 @@ A mutation draw with a new seed (24 single changes over sesringsizer/, layout/ch
      - tests/test_startup.py, test_cell_0_saturated_from_its_edge (Vph,0 exactly at the edge, with and without the slack, and the next float below it)
    * - c
      - starved.BOUNDS, the upper bound of LNS 2 um made 4 um
-     - tests/test_sizing_search.py, test_rival_bounds_of_the_search (every bound that search.bounds_of gives csring3, against the sizes of the bounds table in doc/sizing.md typed out and a centre from 0.55 V, or from 0.10 V above the highest Vth,N plus half the span, to 0.90 V, with the thresholds in both orders) and test_rival_start_just_past_the_length_bound_is_clipped (a start at LNS 2.01 um is clipped inside 2 um by search.vector_of, and its trust region ends at 2 um)
+     - tests/test_sizing_search.py, test_rival_bounds_of_the_search (every bound that search.bounds_of gives csring3, against the sizes of the bounds table of Sizing, csring3, typed out and a centre from 0.55 V, or from 0.10 V above the highest Vth,N plus half the span, to 0.90 V, with the thresholds in both orders) and test_rival_start_just_past_the_length_bound_is_clipped (a start at LNS 2.01 um is clipped inside 2 um by search.vector_of, and its trust region ends at 2 um)
    * - d
      - search.correction_from, the current factor taken at vin_hi instead of mid input
      - tests/test_sizing_search.py, test_current_correction_is_taken_at_mid_input (a model whose current at vin_hi is about twice that at mid input)
@@ -164,7 +164,7 @@ A mutation draw with a new seed (24 single changes over sesringsizer/, layout/ch
 Review of the VGA plan
 ----------------------
 
-The findings of the review of the VGA plan, and what covers each in the VGA as built (doc/vga.md). The rows are held on the VGA's schematic, with ring3's extracted netlist as the load, until the VGA has a layout.
+The findings of the review of the VGA plan, and what covers each in the VGA as built (VGA). The rows are held on the VGA's schematic, with ring3's extracted netlist as the load, until the VGA has a layout.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +175,7 @@ The findings of the review of the VGA plan, and what covers each in the VGA as b
      - covered by
    * - V1
      - A pair whose gain is set by its tail current spans too little gain at -30 dB of distortion.
-     - The gain is set by the fraction of a fixed tail current that ICTRL steers to the outputs, so the pair's bias does not move with the control (doc/vga.md, Gain control). The gain rows gain_max, gain_min and gain_step and the thd row at tt, ss and ff in signoff/vga.toml; the hand sizing in doc/vga.md.
+     - The gain is set by the fraction of a fixed tail current that ICTRL steers to the outputs, so the pair's bias does not move with the control (VGA, Gain control). The gain rows gain_max, gain_min and gain_step and the thd row at tt, ss and ff in signoff/vga.toml; the hand sizing in VGA, Hand sizing.
    * - V2
      - An input amplitude set from the small-signal gain misses full scale where the pair compresses.
      - benches/vga_thd.sp scales its input four times by the swing reached, and benches/vga_system.sp twice by the output step, within their own runs. tests/test_vga_measure.py, test_full_scale_of_a_compressing_amplifier (and the cases around it); swing_mv_lo and swing_mv_hi printed by both benches.
@@ -187,7 +187,7 @@ The findings of the review of the VGA plan, and what covers each in the VGA as b
      - benches/vga_gain.sp ramps VDDA and the control current from 0 with no .ic at the least and greatest control, and cm_err_mv includes the greatest deviation of the 10 ns running mean of the output common mode over the last 100 ns (tests/test_vga_measure.py, test_running_mean_shows_a_slow_common_mode_oscillation and test_cm_err_is_the_greatest_of_points_and_ramps). Faults vga_cmfb_open and vga_compensation_removed in signoff/vga.toml.
    * - V5
      - An uncorrected input offset drives a full-scale ring out of its span.
-     - An offset servo integrates the differential output and steers a current into the outputs (doc/vga.md, Offset). The offset row over 40 mismatch samples at tt, and the fault vga_servo_open.
+     - An offset servo integrates the differential output and steers a current into the outputs (VGA, Offset). The offset row over 40 mismatch samples at tt, and the fault vga_servo_open.
 
 Findings after sign-off
 -----------------------
@@ -202,3 +202,6 @@ Findings after sign-off
    * - A1
      - ring3's PH2 swung 0.590 VDD at fast_hot_1v26 and vin_lo, unseen while the benches read PH0 alone.
      - The tune and startup benches and the sizing step hold the least phase (tests/test_measure.py, the crossing run).
+   * - A2
+     - The documents did not say that PH0 to PH2 stop short of the rails, and read csring3's deviation over seven inputs as meeting its row.
+     - The datasheet, README and comparison say both; make sweep runs 31 inputs.

@@ -5,17 +5,19 @@ sesringsizer sizes ring-oscillator VCOs for open-loop VCO ADCs and proves the re
 | port | direction | function |
 |---|---|---|
 | VIN | input | control voltage on every NMOS gate |
-| PH0, PH1, PH2 | output | ring phases, PHn drives the PMOS gate of cell n+1 |
+| PH0, PH1, PH2 | output | ring phases, PHn drives the PMOS gate of cell n+1; they do not swing rail to rail |
 | VDDR | supply | ring supply on its own strap |
 | VSS | ground | NMOS sources, substrate and guard ring |
 
-The block is built from source in three steps. The design file designs/ring3.toml holds the sizing, written by the sizing step `python -m sesringsizer size` from the specification, the device fits, the start-up study, the flip-flop's D pin in the kit's Liberty and the wiring of the last extracted layout (doc/sizing.md). `python -m sesringsizer characterise` fits K', Vth and lambda of both devices at the design's lengths and at every corner of the limits file, and writes runs/devices.csv and the gm/ID tables runs/gmid_DEVICE_CORNER.csv (doc/devices.md). `python -m sesringsizer predict` turns the fits into the least W/L ratio at which the ring starts by itself (runs/startup.csv), and `python -m sesringsizer study` finds that ratio in ngspice at every corner (tests/cases/startup_boundary.csv); doc/startup.md compares the two. `python -m sesringsizer netlist` renders templates/ring3.spice.j2 into cells/ring3.spice, with drain and source areas taken from the layout rules, and writes the input span to benches/ring3_span.inc. layout/ring3.py draws the block with laygo2 into build/gds/ring3.gds.
+The phases do not swing rail to rail: the datasheet's swing row gives their least peak-to-peak as a fraction of VDD. A sky130_fd_sc_hd__dfxtp_1 on the 1.2 V supply is not known to read them. The one on each phase in every bench is a load with its clock held low, and no run of the project clocks it on the phases. The phases are to be read by samplers sized for their levels, such as the quantizer's TSPC flip-flops (not built yet).
 
-The specification is the locked signoff/ring3.limits.toml. The lock also holds signoff/csring3.limits.toml for the current-starved rival csring3, three inverters between an NMOS starving device on VIN and a PMOS starving device mirrored from a VIN-driven bias branch of its own widths, with the same ports as ring3. The same sizing step sizes it to ring3's extracted f0 and KVCO from a cell model of its own (templates/csring3.spice.j2, cells/csring3.spice, layout/csring3.py, doc/sizing.md). Its last run reached the round limit without settling, and designs/csring3.toml holds the extracted candidate that the step chose there (plan:size:csring3 in signoff/pending). signoff/csring3.toml runs its whole sign-off with ring3's six benches, written for csring3 by `make benches`, and faults of its own, and ends SIGNOFF OPEN on the aggressor row, which csring3 misses (csring3:spec:aggressor in signoff/pending), and doc/rival.md sets both rings side by side after extraction, with their comparison at lower supplies. The lock holds signoff/vga.limits.toml too, the specification of the VGA that drives the inputs of two rings in a pseudo-differential VCO ADC. The sizing step sizes it from the hand sizing of doc/vga.md with an amplifier cell model of its own (doc/sizing.md, VGA) into designs/vga.toml, which is rendered through templates/vga.spice.j2 into cells/vga.spice and described in doc/vga.md. signoff/vga.toml holds it to its specification on its schematic, with ring3's extracted netlist as the load on each output, through six benches of its own (benches/vga_*.sp, measured through sesringsizer.vga_measure) and four planted faults. The VGA has no layout yet, so its rows on an extracted netlist stand in signoff/pending (plan:block:vga). The configuration signoff/ring3.toml names the schematic, the layout, the "rc" parasitics, the benches startup, tune, push, aggressor, mc and jitter, whose post scripts (benches/*.py) measure the waveforms through sesringsizer.measure (doc/benches.md), and the planted faults under tests/faults. Every figure not met yet and every part of the plan not built yet has a row in signoff/pending.
+The block is built from source in three steps. The design file designs/ring3.toml holds the sizing, written by the sizing step `python -m sesringsizer size` from the specification, the device fits, the start-up study, the flip-flop's D pin in the kit's Liberty and the wiring of the last extracted layout (Sizing). `python -m sesringsizer characterise` fits K', Vth and lambda of both devices at the design's lengths and at every corner of the limits file, and writes runs/devices.csv and the gm/ID tables runs/gmid_DEVICE_CORNER.csv (Device characterisation). `python -m sesringsizer predict` turns the fits into the least W/L ratio at which the ring starts by itself (runs/startup.csv), and `python -m sesringsizer study` finds that ratio in ngspice at every corner (tests/cases/startup_boundary.csv); the document Start-up compares the two. `python -m sesringsizer netlist` renders templates/ring3.spice.j2 into cells/ring3.spice, with drain and source areas taken from the layout rules, and writes the input span to benches/ring3_span.inc. layout/ring3.py draws the block with laygo2 into build/gds/ring3.gds.
+
+The specification is the locked signoff/ring3.limits.toml. The lock also holds signoff/csring3.limits.toml for the current-starved rival csring3, three inverters between an NMOS starving device on VIN and a PMOS starving device mirrored from a VIN-driven bias branch of its own widths, with the same ports as ring3. The same sizing step sizes it to ring3's extracted f0 and KVCO from a cell model of its own (templates/csring3.spice.j2, cells/csring3.spice, layout/csring3.py; Sizing, csring3). Its last run reached the round limit without settling, and designs/csring3.toml holds the extracted candidate that the step chose there (plan:size:csring3 in signoff/pending). signoff/csring3.toml runs its whole sign-off with ring3's six benches, written for csring3 by `make benches`, and faults of its own, and ends SIGNOFF OPEN on the aggressor row, which csring3 misses (csring3:spec:aggressor in signoff/pending), and the document ring3 and csring3 sets both rings side by side after extraction, with their comparison at lower supplies. The lock holds signoff/vga.limits.toml too, the specification of the VGA that drives the inputs of two rings in a pseudo-differential VCO ADC. The sizing step sizes it from the hand sizing of the document VGA with an amplifier cell model of its own (Sizing, VGA) into designs/vga.toml, which is rendered through templates/vga.spice.j2 into cells/vga.spice and described in the document VGA. signoff/vga.toml holds it to its specification on its schematic, with ring3's extracted netlist as the load on each output, through six benches of its own (benches/vga_*.sp, measured through sesringsizer.vga_measure) and four planted faults. The VGA has no layout yet, so its rows on an extracted netlist stand in signoff/pending (plan:block:vga). The configuration signoff/ring3.toml names the schematic, the layout, the "rc" parasitics, the benches startup, tune, push, aggressor, mc and jitter, whose post scripts (benches/*.py) measure the waveforms through sesringsizer.measure (Benches), and the planted faults under tests/faults. Every figure not met yet and every part of the plan not built yet has a row in signoff/pending.
 
 ## Views
 
-ring3 is handed over with an xschem symbol and testbench (xschem/ring3.sym, xschem/tb_ring3.sch, with the project's xschemrc), a LEF abstract (lef/ring3.lef), a Verilog-A model (veriloga/ring3.va, compiled by OpenVAF and loaded in ngspice with pre_osdi) and a datasheet (doc/datasheet/ring3.md with the tuning plot ring3_tuning.png). Each is written by a generator from committed files, and signoff's rebuilt check holds the committed copies to a fresh build. The model and the datasheet are made from the figures of a whole sign-off run, which `make record` copies into runs/ with the date and commit of the run (doc/views.md).
+ring3 is handed over with an xschem symbol and testbench (xschem/ring3.sym, xschem/tb_ring3.sch, with the project's xschemrc), a LEF abstract (lef/ring3.lef), a Verilog-A model (veriloga/ring3.va, compiled by OpenVAF and loaded in ngspice with pre_osdi) and a datasheet (doc/datasheet/ring3.md with the tuning plot ring3_tuning.png). Each is written by a generator from committed files, and signoff's rebuilt check holds the committed copies to a fresh build. The model and the datasheet are made from the figures of a whole sign-off run, which `make record` copies into runs/ with the date and commit of the run (Views of ring3).
 
 ## Setting up
 
@@ -40,13 +42,13 @@ The machine needs ngspice, Magic, netgen, KLayout, xschem, OpenVAF and the sky13
 | make netlist | cells/ring3.spice and benches/ring3_span.inc from the design file (cells/csring3.spice and benches/csring3_span.inc with DESIGN=designs/csring3.toml, cells/vga.spice and benches/vga_bias.inc with DESIGN=designs/vga.toml) |
 | make layout | build/gds/ring3.gds (build/gds/csring3.gds with DESIGN=designs/csring3.toml) |
 | make pytest | the Python tests alone |
-| make benches | build/benches/BLOCK/, the committed decks with ring3's name and span file replaced by the block's, for DESIGN=designs/csring3.toml (doc/benches.md) |
-| make check-layout | the layout check of build/gds/ring3.gds (build/gds/csring3.gds with DESIGN=designs/csring3.toml, doc/layout.md) |
-| make crossings | startup, tune and push at slow-cold, fast-hot and tt at 1.14 V and 1.26 V for both rings, outside CI (doc/crossings.md) |
+| make benches | build/benches/BLOCK/, the committed decks with ring3's name and span file replaced by the block's, for DESIGN=designs/csring3.toml (Benches) |
+| make check-layout | the layout check of build/gds/ring3.gds (build/gds/csring3.gds with DESIGN=designs/csring3.toml; Layout of ring3 and csring3) |
+| make crossings | startup, tune and push at slow-cold, fast-hot and tt at 1.14 V and 1.26 V for both rings, outside CI (Crossed corners) |
 | make rival-signoff | csring3's netlist, layout check, benches and whole sign-off (signoff/csring3.toml) |
 | make vga-signoff | ring3's layout, the VGA's netlist and bias include (cells/vga.spice, benches/vga_bias.inc), and the VGA's sign-off on its schematic with ring3's extracted netlist as the load (signoff/vga.toml) |
-| make rival-linearity | runs/linearity_csring3.csv, the csring3 model's least deviation from a straight tuning line against KVCO over f0 at tt, its point at ring3's ratio run in ngspice, and the design with its width levers in the model and in ngspice, outside CI (doc/sizing.md) |
-| make sweep | the tune bench with 31 points instead of the 7 run in CI |
+| make rival-linearity | runs/linearity_csring3.csv, the csring3 model's least deviation from a straight tuning line against KVCO over f0 at tt, its point at ring3's ratio run in ngspice, and the design with its width levers in the model and in ngspice, outside CI (Sizing, Linearity at ring3's ratio) |
+| make sweep | the tune bench with 31 points, 10 mV apart over a 300 mV span, instead of the 7 run in CI; for csring3 after `make benches DESIGN=designs/csring3.toml`, with DESIGN=designs/csring3.toml CONFIG=signoff/csring3.toml |
 | make lef | build/lef/ring3.lef, the LEF abstract of build/gds/ring3.gds, of which lef/ring3.lef is a copy |
 | make xschem-views | build/views/xschem/, the symbol and testbench from the design file and the tt corner of the limits file |
 | make veriloga | build/views/veriloga/ring3.va from runs/tuning_ring3.csv and runs/push_ring3.csv, compiled into build/views/ring3.osdi |

@@ -10,9 +10,11 @@ The figures of the specification rows, the extracted tuning curve and the wiring
 | port | direction | function |
 |---|---|---|
 | VIN | input | control voltage on every NMOS gate |
-| PH0, PH1, PH2 | output | ring phases, PHn drives the PMOS gate of cell n+1 |
+| PH0, PH1, PH2 | output | ring phases, PHn drives the PMOS gate of cell n+1; they do not swing rail to rail |
 | VDDR | supply | ring supply on its own strap |
 | VSS | ground | NMOS sources, substrate and guard ring |
+
+The phases do not swing rail to rail: the swing row below gives their least peak-to-peak as a fraction of VDD. A sky130_fd_sc_hd__dfxtp_1 on the 1.2 V supply is not known to read them. The one on each phase in every bench is a load with its clock held low, and no run of the project clocks it on the phases. The phases are to be read by samplers sized for their levels, such as the quantizer's TSPC flip-flops (not built yet).
 
 ## Sizing
 
@@ -50,6 +52,8 @@ A row is gated at every corner unless the specification names its corners. The m
 | aggressor | mean frequency shift from a toggling inverter chain on the shared RC supply, referred to the input (rsup = 10, csup = 1p, fagg = 500meg) | mV | at most 1 | 0.1844 | 0.1136 | 0.1519 | +0.8156 mV (+81.6 %) | met |
 
 Figures in parentheses are not gated, because the specification does not set their row at that corner. They are taken from the tune bench of the same run: f0 and the current at mid input, and KVCO and the deviation from the best-fit line over the span.
+
+KVCO and the deviation from the best-fit line are fitted over the tune bench's seven inputs, 50 mV apart over the span, and the 31 inputs of make sweep find a larger deviation at tt (ring3 and csring3, Verdict).
 
 ### Stretch rows
 
