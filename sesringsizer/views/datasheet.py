@@ -174,6 +174,14 @@ def tuning_figures(tuning, corners, path):
     return figures
 
 
+def tune_inputs(tuning):
+    """The number of the tune bench's inputs at tt and their spacing in mV, as the record holds them."""
+    vin = tuning[tuning["corner"] == "tt"]["vin_v"]
+    if len(vin) < 2:
+        raise DatasheetError(f"the tuning record has {len(vin)} points at tt")
+    return {"count": len(vin), "step_mv": f"{1000 * (vin.max() - vin.min()) / (len(vin) - 1):.3g}"}
+
+
 def spec_rows(specs, corners, found, tuning, path):
     rows = []
     for spec in specs:
@@ -398,6 +406,7 @@ def generate(design_file, limits_file, record_file, tuning_file, push_file, mode
         crossed=crossed_rows(crossings_limits.get("corner", []), specs, crossing_found, crossings_file),
         differ=same_corners(found, crossing_found, corners),
         startup=startup_rows(ratio, predicted, boundary, sizing, sizing_file), adc=adc_figures,
+        tune_inputs=tune_inputs(tuning),
         wiring=rounded(next(iter(found["wiring"].values()))[1]),
         plot=Path(os.path.relpath(Path(plot_out).resolve(), Path(out).resolve().parent)).as_posix(),
         model=model_rows(model_tune, model_push, corners),

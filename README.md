@@ -9,7 +9,7 @@ sesringsizer sizes ring-oscillator VCOs for open-loop VCO ADCs and proves the re
 | VDDR | supply | ring supply on its own strap |
 | VSS | ground | NMOS sources, substrate and guard ring |
 
-The phases do not swing rail to rail: the datasheet's swing row gives their least peak-to-peak as a fraction of VDD. A sky130_fd_sc_hd__dfxtp_1 on the 1.2 V supply is not known to read them. The one on each phase in every bench is a load with its clock held low, and no run of the project clocks it on the phases. The phases are to be read by samplers sized for their levels, such as the quantizer's TSPC flip-flops (not built yet).
+The phases do not swing rail to rail, and a sky130_fd_sc_hd__dfxtp_1 on the 1.2 V supply is not known to read them. The datasheet (Ports) says what loads them in the benches and what is to read them.
 
 The block is built from source in three steps. The design file designs/ring3.toml holds the sizing, written by the sizing step `python -m sesringsizer size` from the specification, the device fits, the start-up study, the flip-flop's D pin in the kit's Liberty and the wiring of the last extracted layout (Sizing). `python -m sesringsizer characterise` fits K', Vth and lambda of both devices at the design's lengths and at every corner of the limits file, and writes runs/devices.csv and the gm/ID tables runs/gmid_DEVICE_CORNER.csv (Device characterisation). `python -m sesringsizer predict` turns the fits into the least W/L ratio at which the ring starts by itself (runs/startup.csv), and `python -m sesringsizer study` finds that ratio in ngspice at every corner (tests/cases/startup_boundary.csv); the document Start-up compares the two. `python -m sesringsizer netlist` renders templates/ring3.spice.j2 into cells/ring3.spice, with drain and source areas taken from the layout rules, and writes the input span to benches/ring3_span.inc. layout/ring3.py draws the block with laygo2 into build/gds/ring3.gds.
 

@@ -53,7 +53,7 @@ A row is gated at every corner unless the specification names its corners. The m
 
 Figures in parentheses are not gated, because the specification does not set their row at that corner. They are taken from the tune bench of the same run: f0 and the current at mid input, and KVCO and the deviation from the best-fit line over the span.
 
-KVCO and the deviation from the best-fit line are fitted over the tune bench's seven inputs, 50 mV apart over the span, and the 31 inputs of make sweep find a larger deviation at tt (ring3 and csring3, Verdict).
+KVCO and the deviation from the best-fit line are fitted over the tune bench's 7 inputs, 50 mV apart over the span, and the 31 inputs of make sweep find a larger deviation at tt (ring3 and csring3, Verdict).
 
 ### Stretch rows
 
